@@ -1,0 +1,10 @@
+class RosctankError(Exception):
+    pass
+
+
+class InputError(RosctankError):
+    pass
+
+
+class SimulationError(RosctankError):
+    pass
