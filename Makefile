@@ -10,7 +10,7 @@ LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
 .PHONY: all setup build netlists layouts signoff test lock clean
 
-all: setup build signoff
+all: setup signoff
 
 setup:
 	$(PYTHON) -m pip install --quiet -e '.[test]'

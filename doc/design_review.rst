@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan of the DCO core was reviewed before design work began, and a second
+reading of the plan added the cases D1 to D4. Each row gives the failing case,
+its severity, the fix or the reason for none, and the test or run that covers
+it. Where the part is not built yet, the row names the pending entry that
+keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A complementary pair of 40/80 um a side leaves the tail 0.11 V at typ
+       and does not start at the slow and cold crossing, because two
+       thresholds and a tail do not fit in 1.08 V.
+     - high
+     - NMOS cross pair with an NMOS tail, fed through two inductor2 spirals
+       whose joint is at VDD. The current is taken at the DC balance point,
+       and the tail keeps 50 mV over its Vdsat at slow and at slow and cold.
+     - Not built yet. Pending ``unbuilt:hand_equations``,
+       ``unbuilt:gm_cell`` and ``unbuilt:acceptance``.
+   * - 2
+     - The tuning budget left out the pair, so a 240 um pair added 650 fF
+       and f_high fell to 4.77 GHz.
+     - high
+     - The hand equations charge the pair, the banks' off states, the load
+       and the inductor oxide to the tank, and coverage is an optimiser
+       constraint.
+     - Not built yet. Pending ``unbuilt:hand_equations`` and
+       ``dco:spec:tune_high``. The unit benches measure the banks' off-state
+       capacitance per unit (units report).
+   * - 3
+     - With a unit step sigma of 2.8 to 4.5 %, the 127 to 128 step of the
+       binary fine bank has a sigma of 0.44 to 0.7 LSB, so 30 samples all
+       within 0.5 to 1.5 LSB is very unlikely.
+     - high
+     - None to the bank plan or the limit. Row 6 stays pending and follows
+       the out-of-reach procedure if three recorded attempts confirm the
+       analysis.
+     - The fine_unit Monte Carlo of the units report is the first recorded
+       attempt. Pending ``dco:spec:fine_step_min``,
+       ``dco:spec:fine_step_max`` and ``unbuilt:bench_fine``.
+   * - 4
+     - With source and drain following the bit, a high bit removed
+       capacitance, and the series pair gives half the expected step.
+     - high
+     - The joined source and drain of the fine unit are driven by the bit's
+       complement, and the first cut is 46 aF, 150 kHz.
+     - The unit bench fails on any step that is not positive, and its test
+       with the states swapped must fail.
+   * - 5
+     - An off MSB switch with its terminals at VDD sees 0.87 to 1.77 V
+       against its grounded gate at fast.
+     - medium
+     - The off-state bias of the switch terminals is VDD/2, and the osc
+       bench holds the device stress row at every corner.
+     - The unit bench prints the largest terminal voltage of every device
+       at fast. The core figure is pending as ``dco:spec:device_stress``.
+   * - 6
+     - The planned benches take about 8 hours on 2 cores at 9.4 ms per
+       timepoint of the extracted core.
+     - high
+     - Every short form is budgeted in timepoints from the measured cost of
+       an extracted netlist, and the CI run is timed.
+     - The ms per timepoint of the extracted units and its scaling to the
+       core are in the units report. The core benches are pending.
+   * - 7
+     - trnoise gave a different value at the same point in two runs with the
+       same seed.
+     - medium
+     - Start-up uses trrandom seeded from SIGNOFF_SEED. The pn figures keep
+       trnoise, with a window long enough that ten repeats spread by less
+       than a third of each tolerance.
+     - Not built yet. Pending ``unbuilt:bench_osc`` and
+       ``unbuilt:pn_repeat_spread``.
+   * - 8
+     - Halving the cross pair's width leaves the current-limited swing and a
+       start-up margin above 2, so neither row may fail.
+     - high
+     - Two named fault entries, one for swing and one for start-up. A fault
+       that the honest design does not expose stays as a listed miss.
+     - Not built yet. Pending ``unbuilt:fault_pair_halved_swing`` and
+       ``unbuilt:fault_pair_halved_startup``.
+   * - 9
+     - Shorting a fine unit's source to its drain changes nothing, and a
+       fault copy that keeps the clean build simulates the clean netlist.
+     - high
+     - The short joins bit 7's drive net to VSS, and every layout fault
+       reruns the layout script and the own extraction.
+     - Not built yet. Pending ``unbuilt:fault_fine_msb_short``.
+   * - 10
+     - fine_cover needs the largest LSB step and the fine span at every
+       corner, which no bench measured.
+     - medium
+     - The tune bench measures the LSB carries at MSB 0 and FINE 0 and 255
+       at every corner, and owns the fine LSB row.
+     - Not built yet. Pending ``unbuilt:bench_tune``.
+   * - 11
+     - cornerCAP.lib scales cap_cmim by 0.9 and 1.1, a 22 % spread where the
+       plan said 10 %.
+     - low
+     - The plan states the scale factors.
+     - The unit benches run at cap_bcs (fast) and cap_wcs (slow).
+   * - D1
+     - OUTP and OUTN swing about VDD, so an inverter wired straight to a
+       tank node never toggles. An sg13_lv inverter (Wn = 2 um,
+       Wp = 4 um) driven at 4.9 GHz with VDD plus 0.2 V peak (mos_tt,
+       1.2 V), 0.3 V peak (mos_ss, 1.08 V) and 0.33 V peak (mos_ff, 1.32 V),
+       all at 27 C, held its output within 17 mV of ground. The typ run is
+       ``tests/cases/review/divider_load_direct.sp``, and the other two
+       change its model, supply and amplitude.
+     - high
+     - The divider load is a coupling capacitor into a self-biased
+       inverter, in the ports table and in every bench, and each bench
+       checks that its output toggles rail to rail at every corner.
+     - Not built yet. Pending ``unbuilt:divider_load``.
+   * - D2
+     - At the balanced static point the tail noise is common mode, so the
+       differential .noise that sizes the sources leaves out the mirror
+       noise, which the frequency pushing turns into about -105 dBc/Hz.
+     - high
+     - Measure df/dI from two transients at different bias currents, and
+       add the tail and mirror noise density at 1 MHz, flicker included,
+       to pn.l1m_dbc.
+     - Not built yet. Pending ``unbuilt:pn_tail_pushing``.
+   * - D3
+     - The osc rows take the worst over the measured codes but osc measured
+       mid code only, where the fast stress and the slow swing pass with
+       less margin than at the end codes.
+     - high
+     - The osc bench runs the all-on, mid and all-off codes at every corner
+       and prints the worst value of each figure.
+     - Not built yet. Pending ``unbuilt:osc_end_codes``.
+   * - D4
+     - The MASH output of -3 to +4 added to a fine code of 253 gives 257,
+       which wraps to 1 and jumps about 38 MHz for one dither clock.
+     - medium
+     - The dithered integer code is held to 3 to 251, the PLL moves the LSB
+       code beyond it, and fine_cover is computed over that range.
+     - Not built yet. Pending ``unbuilt:dither_code_range``.
