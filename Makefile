@@ -24,7 +24,7 @@ layouts: $(LAYOUTS)
 $(SCHEMATICS) &: design/units.yaml templates/switched_unit.spice.j2 templates/fine_unit.spice.j2 rosctank/netlist.py rosctank/design.py
 	$(PYTHON) -m rosctank.netlist --out build/schematic
 
-build/gds/%.gds: layout/units.py design/units.yaml
+build/gds/%.gds: layout/units.py design/units.yaml rosctank/design.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/units.py -rd cell=$* -rd out=$@
 
