@@ -8,9 +8,9 @@ CELLS := msb_unit lsb_unit fine_unit
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts signoff test lock clean
+.PHONY: all setup build netlists layouts signoff units test lock clean
 
-all: setup signoff
+all: setup signoff units
 
 setup:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
@@ -30,6 +30,10 @@ build/gds/%.gds: layout/units.py design/units.yaml rosctank/design.py
 
 signoff: build
 	signoff run signoff/dco.toml
+
+# No row of the specification names the unit figures, so signoff run leaves these benches out.
+units: build
+	signoff sim signoff/dco.toml msb_unit lsb_unit fine_unit -j 2
 
 test: setup
 	$(PYTHON) -m pytest -q tests

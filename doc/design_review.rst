@@ -44,33 +44,39 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - None to the bank plan or the limit. Row 6 stays pending and follows
        the out-of-reach procedure if three recorded attempts confirm the
        analysis.
-     - The fine_unit Monte Carlo of the units report is the first recorded
-       attempt. Pending ``dco:spec:fine_step_min``,
-       ``dco:spec:fine_step_max`` and ``unbuilt:bench_fine``.
+     - The 30-sample fine_unit Monte Carlo of the units report is the
+       first recorded attempt. It found a unit sigma of 3.71 % on the
+       extracted netlist, 0.59 LSB on the 127 to 128 step. Pending
+       ``dco:spec:fine_step_min``, ``dco:spec:fine_step_max`` and
+       ``unbuilt:bench_fine``.
    * - 4
      - With source and drain following the bit, a high bit removed
        capacitance, and the series pair gives half the expected step.
      - high
      - The joined source and drain of the fine unit are driven by the bit's
        complement, and the first cut is 46 aF, 150 kHz.
-     - The unit bench fails on any step that is not positive, and its test
-       with the states swapped must fail.
+     - The unit bench fails on any step that is not positive, in
+       ``make units`` at every corner, and
+       ``tests/test_unitbench.py::test_swapped_states_fail`` swaps the
+       states and expects the failure.
    * - 5
      - An off MSB switch with its terminals at VDD sees 0.87 to 1.77 V
        against its grounded gate at fast.
      - medium
      - The off-state bias of the switch terminals is VDD/2, and the osc
        bench holds the device stress row at every corner.
-     - The unit bench prints the largest terminal voltage of every device
-       at fast. The core figure is pending as ``dco:spec:device_stress``.
+     - The unit bench fails when any device of a unit sees more than
+       1.65 V. At fast the off MSB switch sees 0.79 V extracted (units
+       report). The core figure is pending as ``dco:spec:device_stress``.
    * - 6
      - The planned benches take about 8 hours on 2 cores at 9.4 ms per
        timepoint of the extracted core.
      - high
      - Every short form is budgeted in timepoints from the measured cost of
        an extracted netlist, and the CI run is timed.
-     - The ms per timepoint of the extracted units and its scaling to the
-       core are in the units report. The core benches are pending.
+     - An array of extracted units with the core's 600 PSP devices took
+       8.8 to 11 ms per timepoint (units report). The core benches are
+       pending.
    * - 7
      - trnoise gave a different value at the same point in two runs with the
        same seed.
@@ -107,7 +113,8 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        plan said 10 %.
      - low
      - The plan states the scale factors.
-     - The unit benches run at cap_bcs (fast) and cap_wcs (slow).
+     - The unit benches run at cap_bcs (fast) and cap_wcs (slow), and the
+       MSB hand check applies the same scale factors.
    * - D1
      - OUTP and OUTN swing about VDD, so an inverter wired straight to a
        tank node never toggles. An sg13_lv inverter (Wn = 2 um,

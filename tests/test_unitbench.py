@@ -1,0 +1,205 @@
+import json
+from pathlib import Path
+
+import pytest
+
+from rosctank import unitbench
+from rosctank.design import load_units
+from rosctank.errors import InputError
+from rosctank.netlist import write_cells
+
+CASES = Path(__file__).parent / "cases" / "units"
+
+
+@pytest.fixture
+def short_runs(monkeypatch):
+    monkeypatch.setattr(unitbench, "SETTLE_PERIODS", 2)
+    monkeypatch.setattr(unitbench, "WINDOW_PERIODS", 2)
+    monkeypatch.setattr(unitbench, "POINTS_PER_PERIOD", 100)
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CAP"):
+        monkeypatch.delenv(key, raising=False)
+
+
+@pytest.fixture
+def schematics(tmp_path):
+    return {path.stem: path for path in write_cells(tmp_path / "schematic")}
+
+
+def figures(step_ff=1.0, on_stress=1.2, off_stress=0.8, hand_ratio=None):
+    found = {"c_on_ff": 2.0 + step_ff, "c_off_ff": 2.0, "step_ff": step_ff,
+             "vstress_on_v": on_stress, "vstress_off_v": off_stress}
+    if hand_ratio is not None:
+        found["hand_ratio"] = hand_ratio
+        found["c_hand_ff"] = 14.54
+    return found
+
+
+def test_step_just_positive_passes():
+    assert unitbench.problems_of("fine_unit", figures(step_ff=1e-6)) == []
+
+
+@pytest.mark.parametrize("step", [0.0, -1e-6, float("nan")])
+def test_step_not_positive_fails(step):
+    found = unitbench.problems_of("fine_unit", figures(step_ff=step))
+    assert len(found) == 1 and "on minus off must be positive" in found[0]
+
+
+@pytest.mark.parametrize("ratio", [0.8, 1.0, 1.25])
+def test_hand_ratio_inside(ratio):
+    assert unitbench.problems_of("msb_unit", figures(hand_ratio=ratio)) == []
+
+
+@pytest.mark.parametrize("ratio", [0.7999, 1.2501, 0.5, 2.0, 0.234])
+def test_hand_ratio_outside(ratio):
+    found = unitbench.problems_of("msb_unit", figures(hand_ratio=ratio))
+    assert len(found) == 1 and "cap_cmim hand value" in found[0]
+
+
+def test_stress_at_the_limit_passes():
+    assert unitbench.problems_of("fine_unit", figures(on_stress=1.65, off_stress=1.65)) == []
+
+
+@pytest.mark.parametrize("on, off, state", [(1.6501, 1.0, "on"), (1.0, 1.6501, "off")])
+def test_stress_past_the_limit_fails(on, off, state):
+    found = unitbench.problems_of("fine_unit", figures(on_stress=on, off_stress=off))
+    assert len(found) == 1 and f"{state} state puts 1.65 V" in found[0]
+
+
+def result(capacitance, stress, timepoints=1000, cpu=0.5):
+    return {"admittance": {"capacitance": capacitance, "conductance": 1e-6},
+            "stress": stress, "usage": {"timepoints": timepoints, "cpu_s": cpu}}
+
+
+def test_figures_take_the_greatest_stress_in_both_orders():
+    drive = {"frequency": 4.9e9, "tank_capacitance": 753.6e-15}
+    for first, second in ((1.3, 0.9), (0.9, 1.3)):
+        found = unitbench.figures_of("fine_unit", {
+            "on": result(150e-18, {"XMP": first, "XMN": second}),
+            "off": result(100e-18, {"XMP": second, "XMN": 0.5}, timepoints=3000, cpu=0.1),
+        }, drive, None)
+        assert found["vstress_on_v"] == pytest.approx(1.3)
+        assert found["vstress_off_v"] == pytest.approx(max(second, 0.5))
+        assert found["vstress_v"] == pytest.approx(1.3)
+        assert found["step_ff"] == pytest.approx(0.05)
+        assert found["ms_per_point"] == pytest.approx(0.15)
+        assert found["step_mhz"] == pytest.approx(4.9e3 * 0.05 / (2 * 753.6))
+
+
+def test_hand_value_of_the_msb_unit():
+    units = load_units()
+    assert unitbench.hand_on_capacitance(units["msb_unit"], units["basis"], "typ") == \
+        pytest.approx((1.5e-15 * 4.35 ** 2 + 40e-18 * 4 * 4.35) / 2)
+    assert unitbench.hand_on_capacitance(units["msb_unit"], units["basis"], "wcs") > \
+        unitbench.hand_on_capacitance(units["msb_unit"], units["basis"], "bcs")
+    with pytest.raises(InputError, match="no cap_cmim scale"):
+        unitbench.hand_on_capacitance(units["msb_unit"], units["basis"], "high")
+
+
+def test_number_written_without_exponent_sign():
+    assert unitbench.positive({"frequency_hz": "4.9e9"}, "frequency_hz", "basis") == 4.9e9
+    with pytest.raises(InputError, match="not a number"):
+        unitbench.positive({"frequency_hz": "4.9 GHz"}, "frequency_hz", "basis")
+    with pytest.raises(InputError, match="not a number"):
+        unitbench.positive({}, "frequency_hz", "basis")
+    with pytest.raises(InputError, match="must be positive"):
+        unitbench.positive({"amplitude_v": -0.2}, "amplitude_v", "drive")
+
+
+def test_states_of_each_cell():
+    drive = {"off_bias_fraction_of_vdd": 0.5}
+    assert unitbench.controls("msb_unit", "on", drive) == {"BIT": "vdd", "BIAS": "0"}
+    assert unitbench.controls("lsb_unit", "off", drive) == {"BIT": "0", "BIAS": "vdd*0.5"}
+    assert unitbench.controls("fine_unit", "on", drive) == {"BITN": "0"}
+    assert unitbench.controls("fine_unit", "off", drive) == {"BITN": "vdd"}
+
+
+def test_port_that_the_bench_does_not_drive():
+    with pytest.raises(InputError, match="port EN of msb_unit"):
+        unitbench.connections(["P", "N", "EN", "VSS"], "msb_unit", {"BIT": "0"})
+    with pytest.raises(InputError, match="has no port BIAS"):
+        unitbench.connections(["P", "N", "BIT", "VSS"], "msb_unit", {"BIT": "0", "BIAS": "0"})
+
+
+def test_probes_name_inner_nodes_through_the_instance():
+    layout = unitbench.subcircuit(CASES / "census.spice", "switched_case")
+    assert unitbench.probes(layout["ports"], layout["devices"]) == {
+        "plate_n": "v(xdut.plate_n)", "bit": "v(bit)", "plate_p": "v(xdut.plate_p)"}
+
+
+def run_bench(capsys, *arguments):
+    code = unitbench.main(list(arguments))
+    captured = capsys.readouterr()
+    return code, captured.out, captured.err
+
+
+def test_fine_unit_on_the_schematic(short_runs, schematics, tmp_path, capsys):
+    code, out, err = run_bench(capsys, "fine_unit", "--corner", "typ", "--dir", str(tmp_path / "run"),
+                               "--netlist", str(schematics["fine_unit"]))
+    assert code == 0, err
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    assert 0.03 < float(printed["step_ff"]) < 0.09
+    record = json.loads((tmp_path / "run" / "figures.json").read_text())
+    assert record["figures"]["step_ff"] == pytest.approx(float(printed["step_ff"]), rel=1e-5)
+
+
+def test_swapped_states_fail(short_runs, schematics, tmp_path, capsys, monkeypatch):
+    normal = unitbench.controls
+    swapped = {"on": "off", "off": "on"}
+    monkeypatch.setattr(unitbench, "controls",
+                        lambda cell, state, drive: normal(cell, swapped[state], drive))
+    code, out, err = run_bench(capsys, "fine_unit", "--corner", "typ", "--dir", str(tmp_path / "run"),
+                               "--netlist", str(schematics["fine_unit"]))
+    assert code == 1
+    assert "on minus off must be positive" in err
+    assert float(dict(line.split(" = ") for line in out.splitlines())["step_ff"]) < 0
+
+
+def test_msb_on_state_matches_the_hand_value(short_runs, schematics, tmp_path, capsys):
+    code, out, err = run_bench(capsys, "msb_unit", "--corner", "typ", "--dir", str(tmp_path / "run"),
+                               "--netlist", str(schematics["msb_unit"]))
+    assert code == 0, err
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    assert float(printed["hand_ratio"]) == pytest.approx(1.0, abs=0.02)
+    assert float(printed["c_off_ff"]) < 0.5 * float(printed["c_on_ff"])
+
+
+def test_missing_netlist(short_runs, tmp_path, capsys):
+    code, out, err = run_bench(capsys, "lsb_unit", "--corner", "typ", "--dir", str(tmp_path / "run"),
+                               "--netlist", str(tmp_path / "lsb_unit.spice"))
+    assert code == 2 and out == ""
+    assert "lsb_unit.spice is missing" in err
+
+
+def test_failed_simulation(short_runs, tmp_path, capsys):
+    netlist = tmp_path / "fine_unit.spice"
+    netlist.write_text(".subckt fine_unit P N BITN VSS\n"
+                       "XMP BITN P BITN VSS sg13_lv_nmos w=0.15u l=0.13u ng=1\n"
+                       "XCP P N cap_cmin w=1.14u l=1.14u\n"
+                       ".ends fine_unit\n")
+    code, out, err = run_bench(capsys, "fine_unit", "--corner", "typ", "--dir", str(tmp_path / "run"),
+                               "--netlist", str(netlist))
+    assert code == 3 and out == ""
+    assert "ngspice failed" in err
+
+
+def test_unknown_corner(short_runs, schematics, tmp_path, capsys):
+    code, out, err = run_bench(capsys, "fine_unit", "--corner", "hot", "--dir", str(tmp_path / "run"),
+                               "--netlist", str(schematics["fine_unit"]))
+    assert code == 2 and "corner hot is not in" in err
+
+
+def test_signoff_environment_without_header(short_runs, tmp_path, capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    code, out, err = run_bench(capsys, "fine_unit")
+    assert code == 2 and "not SIGNOFF_HEADER" in err
+
+
+def test_fine_unit_stress_at_fast_matches_the_hand_value(short_runs, schematics, tmp_path, capsys):
+    # With BITN low the gate swings to VDD plus the amplitude over a grounded channel.
+    code, out, err = run_bench(capsys, "fine_unit", "--corner", "fast", "--dir", str(tmp_path / "run"),
+                               "--netlist", str(schematics["fine_unit"]))
+    assert code == 0, err
+    printed = dict(line.split(" = ") for line in out.splitlines())
+    hand = 1.32 + load_units()["drive"]["amplitude_v"]
+    assert float(printed["vstress_on_v"]) == pytest.approx(hand, abs=0.01)
+    assert float(printed["vstress_off_v"]) == pytest.approx(hand, abs=0.01)

@@ -18,12 +18,13 @@ kind, and run from the repository's root.
 
 | command | what it does |
 |---|---|
-| `make` | installs the package, builds every netlist and layout from source into `build/`, and runs `signoff run signoff/dco.toml` |
+| `make` | installs the package, builds every netlist and layout from source into `build/`, runs `signoff run signoff/dco.toml` and then the unit benches |
 | `make test` | installs the package with its test dependencies and runs the tests |
+| `make units` | runs the unit characterisation benches at every corner on the extracted netlists |
 
 `make lock` copies the locked specification into `signoff/`. CI runs
 `.ci/run`, which installs what it uses, runs `make test`, builds, runs the
-sign-off whole and prints `signoff/pending`.
+sign-off whole, runs the unit benches and prints `signoff/pending`.
 
 ## Sign-off
 
@@ -57,5 +58,5 @@ The specification is `spec.yaml`, which must equal the locked
 | `design/` | design points with the hand calculation behind each value |
 | `layout/` | klayout.db layout scripts |
 | `signoff/` | sign-off configuration, the copied limits and the pending list |
-| `doc/` | design review and reports |
+| `doc/` | design review and reports (`units_report.rst` for the bank units) |
 | `tests/` | pytest, own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/`, planted faults in `tests/faults/` |
