@@ -5,10 +5,11 @@ export PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := msb_unit lsb_unit fine_unit
+CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts signoff units test lock clean
+.PHONY: all setup build netlists layouts signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -34,6 +35,23 @@ signoff: build
 # No row of the specification names the unit figures, so signoff run leaves these benches out.
 units: build
 	signoff sim signoff/dco.toml msb_unit lsb_unit fine_unit -j 2
+
+# long forms, run outside CI for doc/units_report.rst
+crossings: build
+	signoff extract signoff/dco.toml $(CELLS) --to build/units/extracted --out build/signoff/units_extract
+	@failed=""; for cell in $(CELLS); do for crossing in $(CROSSINGS); do \
+	    echo "$$cell $$crossing"; \
+	    $(PYTHON) -m rosctank.unitbench $$cell --corner $$crossing --netlist build/units/extracted/$$cell.spice \
+	        --dir build/units/crossings/$$cell/$$crossing || failed="$$failed $$cell/$$crossing"; \
+	done; done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
+
+units-report: build crossings
+	signoff sim signoff/dco.toml $(CELLS) --schematic -j 3 --out build/signoff/units_schematic
+	signoff sim signoff/dco.toml $(CELLS) -j 3 --out build/signoff/units_extracted
+	$(PYTHON) -m rosctank.montecarlo --run --out build/signoff/units_mc
+	$(PYTHON) -m rosctank.montecarlo --run --extracted --out build/signoff/units_mc_extracted
+	$(PYTHON) -m rosctank.unitreport
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -75,8 +75,8 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - Every short form is budgeted in timepoints from the measured cost of
        an extracted netlist, and the CI run is timed.
      - An array of extracted units with the core's 600 PSP devices took
-       8.8 to 11 ms per timepoint (units report). The core benches are
-       pending.
+       10.9 and 11.1 ms per timepoint in two runs (units report). The core
+       benches are pending.
    * - 7
      - trnoise gave a different value at the same point in two runs with the
        same seed.

@@ -121,7 +121,9 @@ def resistor_params(unit):
 def resistor(sheet, unit, left, bottom):
     placed = sheet.device("rppd", resistor_params(unit), left, bottom, db.Trans.R180)
     terminals = placed.shapes(METAL[1])
-    if len(terminals) != 2 or terminals[0].bottom != terminals[1].bottom:
+
+    # The kit's PCell draws the far contact of a three-bend rppd 20 nm off the near one.
+    if len(terminals) != 2 or abs(terminals[0].bottom - terminals[1].bottom) > 50:
         raise InputError(f"the rppd ends must lie side by side, which takes an odd number of bends, "
                          f"not {unit['resistor_bends']}")
     return placed, terminals

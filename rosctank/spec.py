@@ -62,6 +62,14 @@ def load_spec(path: Path = SPEC_FILE) -> dict:
             if value is not None and (isinstance(value, bool) or not isinstance(value, (int, float))):
                 raise InputError(f"row {name} in {path} has a {bound} that is not a number")
 
+    crossings = _named(data.get("crossings"), "crossings", path)
+    for name in set(crossings) & set(corners):
+        raise InputError(f"{path} names {name} both as a corner and as a crossing")
+    for name, crossing in crossings.items():
+        for key in CORNER_KEYS:
+            if crossing.get(key) is None:
+                raise InputError(f"crossing {name} in {path} has no {key}")
+
     seeds = data.get("seeds")
     if not isinstance(seeds, dict):
         raise InputError(f"specification {path} has no seeds")
@@ -70,7 +78,15 @@ def load_spec(path: Path = SPEC_FILE) -> dict:
         if isinstance(value, bool) or not isinstance(value, int) or value < 0:
             raise InputError(f"seed {name} in {path} is not a whole number")
 
-    return {"rows": rows, "corners": corners, "seeds": seeds}
+    return {"rows": rows, "corners": corners, "crossings": crossings, "seeds": seeds}
+
+
+def operating_point(spec: dict, name: str) -> dict:
+    table = {**spec["corners"], **spec["crossings"]}
+    if name not in table:
+        raise InputError(f"{name} is neither a corner nor a crossing of the specification; "
+                         f"it has {', '.join(table)}")
+    return table[name]
 
 
 def load_limits(path: Path = LIMITS_FILE) -> dict:

@@ -12,7 +12,7 @@ from .design import UNITS_FILE, load_units
 from .driven import (differential_admittance, largest_stress, read_rusage, read_wrdata,
                      run_ngspice, subcircuit)
 from .errors import InputError, SimulationError
-from .spec import SPEC_FILE, load_spec
+from .spec import SPEC_FILE, load_spec, operating_point
 
 TEMPLATES = ROOT / "templates"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -82,10 +82,7 @@ def hand_on_capacitance(unit: dict, basis: dict, cap_corner: str) -> float:
 
 
 def corner_header(name: str, spec_file: Path = SPEC_FILE) -> str:
-    corners = load_spec(spec_file)["corners"]
-    if name not in corners:
-        raise InputError(f"corner {name} is not in {spec_file}; it has {', '.join(corners)}")
-    corner = corners[name]
+    corner = operating_point(load_spec(spec_file), name)
     return "\n".join([
         f"* {name}",
         f".lib {KIT_MODELS}/cornerMOSlv.lib mos_{corner['process']}",
@@ -268,7 +265,7 @@ def measure(cell: str, header: Path, netlist: Path, folder: Path, cap_corner: st
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m rosctank.unitbench")
     parser.add_argument("cell", choices=CELLS)
-    parser.add_argument("--corner", help="run outside signoff at this corner of spec.yaml")
+    parser.add_argument("--corner", help="run outside signoff at this corner or crossing of spec.yaml")
     parser.add_argument("--netlist", help="netlist holding the cell (default: the schematic)")
     parser.add_argument("--dir", help="run folder (default: build/units/CELL/CORNER)")
     parser.add_argument("--design", default=str(UNITS_FILE))
@@ -297,7 +294,7 @@ def main(argv=None) -> int:
             own_spiceinit(folder)
             environment = {"SPICE_USERINIT_DIR": str(folder.resolve())}
             netlist = Path(args.netlist or ROOT / "build" / "schematic" / f"{args.cell}.spice")
-            cap_corner = load_spec()["corners"][args.corner]["cap"]
+            cap_corner = operating_point(load_spec(), args.corner)["cap"]
             where = {"corner": args.corner, "seed": None}
 
         result = measure(args.cell, header, netlist, folder, cap_corner, Path(args.design),

@@ -109,3 +109,32 @@ def test_command_exit_codes(spec_copy, tmp_path):
     edit(spec_copy, lambda data: row(data, "startup").update(max=101))
     assert spec.main(["--spec", str(spec_copy)]) == 1
     assert spec.main(["--spec", str(tmp_path / "none.yaml")]) == 2
+
+
+def test_crossing_is_an_operating_point():
+    loaded = spec.load_spec()
+    assert spec.operating_point(loaded, "slow_cold") == {
+        "name": "slow_cold", "process": "ss", "vdd": 1.08, "temp": -40, "res": "wcs", "cap": "wcs"}
+    assert spec.operating_point(loaded, "fast")["temp"] == -40
+
+
+def test_unknown_operating_point_fails():
+    with pytest.raises(InputError, match="neither a corner nor a crossing"):
+        spec.operating_point(spec.load_spec(), "hot")
+
+
+def test_crossing_named_as_a_corner_fails(spec_copy):
+    edit(spec_copy, lambda data: data["crossings"][0].update(name="slow"))
+    with pytest.raises(InputError, match="both as a corner and as a crossing"):
+        spec.load_spec(spec_copy)
+
+
+def test_crossing_without_supply_fails(spec_copy):
+    edit(spec_copy, lambda data: data["crossings"][1].pop("vdd"))
+    with pytest.raises(InputError, match="crossing fast_hot_low .* has no vdd"):
+        spec.load_spec(spec_copy)
+
+
+def test_crossings_are_not_compared_with_the_limits(spec_copy):
+    edit(spec_copy, lambda data: data["crossings"][0].update(temp=-41))
+    assert spec.differences(spec.load_spec(spec_copy), spec.load_limits()) == []

@@ -185,7 +185,7 @@ def test_failed_simulation(short_runs, tmp_path, capsys):
 def test_unknown_corner(short_runs, schematics, tmp_path, capsys):
     code, out, err = run_bench(capsys, "fine_unit", "--corner", "hot", "--dir", str(tmp_path / "run"),
                                "--netlist", str(schematics["fine_unit"]))
-    assert code == 2 and "corner hot is not in" in err
+    assert code == 2 and "hot is neither a corner nor a crossing" in err
 
 
 def test_signoff_environment_without_header(short_runs, tmp_path, capsys, monkeypatch):
