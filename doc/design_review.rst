@@ -1,8 +1,9 @@
 Design review
 =============
 
-The plan of the DCO core was reviewed before design work began, and a second
-reading of the plan added the cases D1 to D4. Each row gives the failing case,
+The findings below come from the review of the plan of the DCO core that
+preceded design work, and a second reading of the plan added the cases D1
+to D4. Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers
 it. Where the part is not built yet, the row names the pending entry that
 keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
