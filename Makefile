@@ -16,7 +16,17 @@ all: setup signoff units
 setup:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
-build: netlists layouts
+build: netlists layouts model tank
+
+# inductor2 model (rosctank/inductor.py)
+model: build/models/inductor2.spice
+
+build/models/inductor2.spice: rosctank/inductor.py templates/inductor2.spice.j2 design/tank.yaml
+	@mkdir -p build/models
+	$(PYTHON) -m rosctank.inductor model --out $@
+
+# tank cell: schematic, layout and the own extraction that keeps the inductor2 devices
+tank: build/schematic/tank.spice build/gds/tank.gds build/extracted_own/tank.spice
 
 netlists: $(SCHEMATICS)
 
