@@ -9,7 +9,7 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -28,6 +28,20 @@ build/models/inductor2.spice: rosctank/inductor.py templates/inductor2.spice.j2 
 # tank cell: schematic, layout and the own extraction that keeps the inductor2 devices
 tank: build/schematic/tank.spice build/gds/tank.gds build/extracted_own/tank.spice
 
+build/schematic/tank.spice: design/tank.yaml templates/tank.spice.j2 rosctank/netlist.py rosctank/tank.py
+	$(PYTHON) -m rosctank.netlist tank --out build/schematic
+
+build/gds/tank.gds: layout/tank.py layout/sheet.py design/tank.yaml rosctank/tank.py
+	@mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/tank.py -rd out=$@
+
+build/extracted_own/tank.spice: build/gds/tank.gds rosctank/extract.py
+	$(PYTHON) -m rosctank.extract tank --gds build/gds/tank.gds --out $@
+
+# rail loop inductance and the frequency shift that it implies
+rail: build/gds/tank.gds rosctank/railinductance.py
+	$(PYTHON) -m rosctank.railinductance --gds build/gds/tank.gds
+
 netlists: $(SCHEMATICS)
 
 layouts: $(LAYOUTS)
@@ -35,7 +49,7 @@ layouts: $(LAYOUTS)
 $(SCHEMATICS) &: design/units.yaml templates/switched_unit.spice.j2 templates/fine_unit.spice.j2 rosctank/netlist.py rosctank/design.py
 	$(PYTHON) -m rosctank.netlist --out build/schematic
 
-build/gds/%.gds: layout/units.py design/units.yaml rosctank/design.py
+build/gds/%.gds: layout/units.py layout/sheet.py design/units.yaml rosctank/design.py
 	@mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/units.py -rd cell=$* -rd out=$@
 

@@ -101,7 +101,10 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - high
      - The short joins bit 7's drive net to VSS, and every layout fault
        reruns the layout script and the own extraction.
-     - Not built yet. Pending ``unbuilt:fault_fine_msb_short``.
+     - The tank faults (``tank_open`` and ``topmetal2_spacing``) rerun the
+       layout script and the own extraction, and ``signoff run`` catches
+       both. The fine-bank short is not built yet. Pending
+       ``unbuilt:fault_fine_msb_short``.
    * - 10
      - fine_cover needs the largest LSB step and the fine span at every
        corner, which no bench measured.

@@ -9,28 +9,9 @@ sys.path.insert(0, str(ROOT))
 from rosctank.design import UNITS_FILE, load_units
 from rosctank.errors import InputError
 
-LIBRARY = "SG13_dev"
+sys.path.insert(0, str(ROOT / "layout"))
 
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0)}
-PIN, TEXT = 2, 25
-ACTIV, POLY, CONTACT = (1, 0), (5, 0), (6, 0)
-
-VIA_SIZE = 190
-PAD = {1: 290, 2: 400, 3: 400, 4: 400, 5: 620}
-TOP_METAL_WIDTH = 1640
-CONTACT_SIZE, CONTACT_SPACE, CONTACT_POLY = 160, 180, 70
-GAP = 400
-RUN = 240
-GRID = 5
-
-
-def snap(value):
-    return GRID * round(value / GRID)
-
-
-def microns(value):
-    return f"{value:g}u"
+from sheet import ACTIV, CONTACT, CONTACT_SIZE, GAP, METAL, POLY, RUN, TOP_METAL_WIDTH, Sheet, microns, snap
 
 
 def check_fingers(unit):
@@ -38,79 +19,6 @@ def check_fingers(unit):
     width = unit["switch_w_um"] * 1000 / int(unit["switch_fingers"])
     if width < 300 and abs(width - 10 * round(width / 10)) > 1e-6:
         raise InputError(f"a switch finger of {width:g} nm is under 0.3 um and off the 10 nm grid")
-
-
-class Sheet:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.layout.technology_name = "sg13g2"
-        self.top = self.layout.create_cell(name)
-
-    def layer(self, spec):
-        return self.layout.layer(*spec)
-
-    def rect(self, spec, left, bottom, right, top):
-        # An odd capacitor side puts half-grid centres in the arithmetic, so every edge is snapped.
-        left, bottom, right, top = (snap(value) for value in (left, bottom, right, top))
-        box = db.Box(min(left, right), min(bottom, top), max(left, right), max(bottom, top))
-        self.top.shapes(self.layer(spec)).insert(box)
-        return box
-
-    def square(self, spec, x, y, side):
-        half = side // 2
-        return self.rect(spec, x - half, y - half, x - half + side, y - half + side)
-
-    def kit_cell(self, name, params):
-        cell = self.layout.create_cell(name, LIBRARY, params)
-        if cell is None:
-            raise InputError(f"the kit library {LIBRARY} has no PCell {name}; is KLAYOUT_PATH set?")
-        return cell
-
-    def device(self, name, params, left, bottom, turn=db.Trans.R0):
-        cell = self.kit_cell(name, params)
-        box = db.Trans(turn, 0, 0) * cell.bbox()
-        move = db.Trans(turn, snap(left - box.left), snap(bottom - box.bottom))
-        self.top.insert(db.CellInstArray(cell.cell_index(), move))
-        return Placed(self.layout, cell, move)
-
-    def stack(self, x, y, low, high, pads=None):
-        pads = {**PAD, **(pads or {})}
-        for level in range(low, high + 1):
-            width, height = pads[level] if isinstance(pads[level], tuple) else (pads[level], pads[level])
-            self.rect(METAL[level], x - width // 2, y - height // 2, x - width // 2 + width, y - height // 2 + height)
-        for level in range(low, high):
-            self.square(VIA[level], x, y, VIA_SIZE)
-
-    def contacts(self, left, bottom, right, top):
-        count = max(1, (right - left - 2 * CONTACT_POLY + CONTACT_SPACE) // (CONTACT_SIZE + CONTACT_SPACE))
-        span = count * CONTACT_SIZE + (count - 1) * CONTACT_SPACE
-        x = (left + right - span) // 2
-        y = (bottom + top - CONTACT_SIZE) // 2
-        for _ in range(count):
-            self.rect(CONTACT, x, y, x + CONTACT_SIZE, y + CONTACT_SIZE)
-            x += CONTACT_SIZE + CONTACT_SPACE
-
-    def port(self, name, level, box):
-        number = METAL[level][0]
-        self.rect((number, PIN), box.left, box.bottom, box.right, box.top)
-        self.top.shapes(self.layer((number, TEXT))).insert(db.Text(name, db.Trans(snap(box.center().x), snap(box.center().y))))
-
-    def write(self, path):
-        for index in [cell.cell_index() for cell in self.layout.top_cells() if cell.cell_index() != self.top.cell_index()]:
-            self.layout.delete_cell(index)
-        Path(path).parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
-
-
-class Placed:
-    def __init__(self, layout, cell, move):
-        self.layout, self.cell, self.move = layout, cell, move
-        self.box = move * cell.bbox()
-
-    def shapes(self, spec):
-        found = [self.move * shape.bbox() for shape in self.cell.shapes(self.layout.layer(*spec)).each() if shape.is_box()]
-        return sorted(found, key=lambda box: (box.left, box.bottom))
 
 
 def resistor_params(unit):

@@ -5,6 +5,8 @@ import jinja2
 
 from . import ROOT
 from .design import UNITS_FILE, load_units
+from .errors import InputError
+from .tank import TANK_FILE, load_tank
 
 TEMPLATES = ROOT / "templates"
 
@@ -28,6 +30,10 @@ def render_cell(cell: str, units: dict) -> str:
     return template.render(name=cell, u=units[cell])
 
 
+def render_tank(tank: dict) -> str:
+    return environment().get_template("tank.spice.j2").render(name="tank", l=tank["inductor"])
+
+
 def write_cells(out_dir: Path, design_file: Path = UNITS_FILE) -> list[Path]:
     units = load_units(design_file)
     out_dir.mkdir(parents=True, exist_ok=True)
@@ -39,12 +45,29 @@ def write_cells(out_dir: Path, design_file: Path = UNITS_FILE) -> list[Path]:
     return written
 
 
+def write_tank(out_dir: Path, design_file: Path = TANK_FILE) -> Path:
+    tank = load_tank(design_file)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    path = out_dir / "tank.spice"
+    path.write_text(render_tank(tank))
+    return path
+
+
 def main(argv=None) -> None:
     parser = argparse.ArgumentParser(prog="python3 -m rosctank.netlist")
+    parser.add_argument("cell", nargs="?", choices=["units", "tank"], default="units",
+                        help="the three bank units (default) or the tank")
     parser.add_argument("--out", default=str(ROOT / "build" / "schematic"))
-    parser.add_argument("--design", default=str(UNITS_FILE))
+    parser.add_argument("--design", help=f"design file (default {UNITS_FILE.name} or {TANK_FILE.name} in design/)")
     args = parser.parse_args(argv)
-    for path in write_cells(Path(args.out), Path(args.design)):
+    try:
+        if args.cell == "tank":
+            written = [write_tank(Path(args.out), Path(args.design or TANK_FILE))]
+        else:
+            written = write_cells(Path(args.out), Path(args.design or UNITS_FILE))
+    except InputError as error:
+        parser.exit(1, f"rosctank.netlist: {error}\n")
+    for path in written:
         print(path)
 
 

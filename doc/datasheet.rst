@@ -1,0 +1,250 @@
+DCO core datasheet
+==================
+
+Inductor model
+--------------
+
+The tank of ``dco_core`` is two of the kit's inductor2 spirals in series
+between OUTP and OUTN, with their joint at VDD. The kit has no simulation
+model for inductor2, so the project supplies the subcircuit ``inductor2`` in
+``models/inductor2.spice``, and ``[spice] include`` in ``signoff/dco.toml``
+adds it to every simulation. The file is written by
+``python3 -m rosctank.inductor model`` from ``templates/inductor2.spice.j2``
+and the design frequency in ``design/tank.yaml``. ``make model`` writes it
+again to ``build/models/inductor2.spice``, and sign-off holds the two copies
+equal.
+
+Terminals and parameters
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The subcircuit has the terminals and parameters that the kit's LVS extracts
+from a drawn inductor2, as in ``XL1 A B SUB inductor2 w=6u s=2.1u d=80u nr_r=2``.
+Every parameter must be given, and an instance that leaves one out stops
+ngspice.
+
+.. list-table:: Terminals and parameters of inductor2
+   :header-rows: 1
+
+   * - Name
+     - Kind
+     - Meaning
+     - Range
+   * - LA, LB
+     - terminal
+     - the two ports of the spiral
+     -
+   * - SUB
+     - terminal
+     - the substrate under the spiral
+     -
+   * - w
+     - parameter
+     - width of the TopMetal2 trace
+     - at least 2 um
+   * - s
+     - parameter
+     - space between turns
+     - at least 2.1 um and at most 3 w
+   * - d
+     - parameter
+     - width across the flats of the innermost octagon, inside the trace
+     - at least the PCell's minimum for w, s and nr_r
+   * - nr_r
+     - parameter
+     - number of turns
+     - a whole number of at least 1
+
+The PCell draws a d below its minimum at the minimum, without a warning.
+``rosctank.inductor`` therefore refuses such a d, and with it a turn count
+for which d is too small. At w = 6 um and s = 2.1 um the minimum d is
+34.08 um for one turn, 58.82 um for two turns and 97.82 um for three or
+more.
+
+Model
+~~~~~
+
+The model is a lumped pi. Half the series resistance, the inductance and the
+other half of the resistance run from LA to LB, and each port has half the
+oxide capacitance to SUB. Every element is an expression of w, s, d and
+nr_r inside the subcircuit, so one model serves any legal geometry. No field
+solver is used.
+
+The inductance is the modified Wheeler expression for an octagonal spiral
+(Mohan et al.), L = 2.25 mu0 n^2 d_avg / (1 + 3.55 rho). Here n is nr_r, the
+outer diameter is d_out = d + 2 n w + 2 (n - 1) s, d_avg = (d + d_out) / 2 and
+rho = (d_out - d) / (d_out + d). The trace is n octagons of mean width d_avg
+across the flats, so its length is 8 tan(pi/8) n d_avg.
+
+The series resistance is that of the trace in TopMetal2, at the target
+sheet resistance of 11 mOhm/sq and the thickness of 3 um given in the SG13G2
+Process Specification. The resistivity follows the temperature with the
+specification's coefficient of 3800 ppm/K about 27 C, through ngspice's
+temper. The skin depth delta = sqrt(resistivity / (pi f mu0)) is taken at
+the design frequency f of 4.9 GHz, and the current is taken to crowd to both
+broad faces of the trace, so the conducting thickness is
+2 delta (1 - exp(-t / (2 delta))). The resulting resistance is used in every
+analysis, so the DC drop of the model exceeds that of the trace.
+
+The oxide capacitance is the area of the trace over 11.21 um of oxide of
+relative permittivity 4.1. That thickness is the sum of every layer below
+TopMetal2 in the process specification, because the PCell blocks metal fill
+and active area under the spiral.
+
+The model leaves out substrate loss, the coupling between the two spirals of
+the tank and the inductance of the rails that join them to the core. It also
+leaves out the PCell's feed lines and TopMetal1 crossings, the capacitance
+between turns and the proximity effect. The sheet resistance is the target
+at every corner, so only the temperature moves it, although the
+specification allows 7.5 to 14.5 mOhm/sq.
+
+Figures
+~~~~~~~
+
+The table gives one spiral of the first-cut geometry of ``design/tank.yaml``
+(w = 6 um, s = 2.1 um, d = 80 um, nr_r = 2) at 4.9 GHz. Rp is Q w L of the
+two spirals in series, the parallel resistance that the inductors present
+across the differential tank. The figures were made by
+``python3 -m rosctank.inductor figures``.
+
+.. list-table:: One first-cut spiral at 4.9 GHz
+   :header-rows: 1
+
+   * - Corner
+     - Temperature
+     - L (nH)
+     - R at 4.9 GHz (Ohm)
+     - R at DC (Ohm)
+     - Q
+     - Rp of the pair (Ohm)
+   * - typ
+     - 27 C
+     - 0.695
+     - 1.923
+     - 1.143
+     - 11.12
+     - 476
+   * - slow
+     - 125 C
+     - 0.695
+     - 2.462
+     - 1.569
+     - 8.69
+     - 372
+   * - fast
+     - -40 C
+     - 0.695
+     - 1.541
+     - 0.852
+     - 13.88
+     - 594
+
+The skin depth is 1.31 um at 27 C, and each port carries 6.06 fF to the
+substrate.
+
+Checks
+~~~~~~
+
+``python3 -m rosctank.inductor check`` compares the model with independent
+figures at the first-cut geometry, and exits with status 1 when one lies
+outside its tolerance. The simulated figures come from an ngspice AC run of
+one subcircuit at 4.9 GHz at the three corner temperatures, with LB and SUB
+grounded so that the current in LB is that of the series branch.
+
+.. list-table:: Cross-checks of the inductor model
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Reference
+     - Difference
+     - Tolerance
+   * - L against the current-sheet expression of Mohan et al.
+     - 0.6947 nH
+     - 0.6911 nH
+     - 0.52 %
+     - 3 %
+   * - DC resistance against the trace's length, turn by turn, times 11 mOhm/sq over w
+     - 1.1433 Ohm
+     - 1.1433 Ohm
+     - below 0.001 %
+     - 1 %
+   * - L at the PCell's defaults (w = 2 um, s = 2.1 um, d = 15.48 um, nr_r = 1) against the PCell's lEstim
+     - 35.15 pH
+     - 33.30 pH
+     - 5.5 %
+     - 10 %
+   * - L, Q and port capacitance from ngspice against the tool, at typ, slow and fast
+     - as the tool
+     -
+     - below 0.001 %
+     - 1 %
+
+``python3 -m rosctank.equations tank`` simulates the two subcircuits in
+series, with their joint at a VDD source, their substrate grounded and
+753.6 fF across P and N, and takes the resonance from the peak of the
+differential impedance. The hand value is 1/(2 pi sqrt(L C)) for the two
+spirals in series and the bench capacitance plus a quarter of one spiral's
+oxide capacitance, 756.6 fF in all. At typ the simulated resonance is
+4.9087 GHz against 4.9087 GHz by hand, within the tolerance of 1 %. The peak
+impedance is 479.4 Ohm against the hand Rp of 475.8 Ohm, within its
+tolerance of 2 %, because a loss in series with the inductance raises the
+peak above Q w L by a factor of about 1 + 1/Q^2.
+
+Tank cell
+---------
+
+The cell ``tank`` holds the two spirals of the first-cut geometry side by
+side, with their joint on VDD in the gap between them. The rails run from
+the gap as a stacked pair, P on TopMetal2 over N on TopMetal1, each 10 um
+wide, and end below the spirals, where the banks and the gm cell will join
+them. The layout is drawn by ``layout/tank.py`` and its floorplan is
+described in ``layout/README.md``.
+
+.. list-table:: Ports of the tank cell
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Description
+   * - P, N
+     - TopMetal2, TopMetal1
+     - tank nodes at the foot of the rails
+   * - VDD
+     - TopMetal1
+     - joint of the two spirals
+   * - VSS
+     - Metal1
+     - substrate tie, the spirals' third terminal
+
+Magic can't extract an inductor2, so sign-off simulates the project's own
+extraction, written by ``python3 -m rosctank.extract``. It removes each
+spiral but for the metal under its pins, extracts the wiring capacitance of
+the rest with Magic and the kit's technology file, and puts the two
+inductor2 devices back on the nets of their pins. It holds capacitance only,
+because Magic's resistance extraction ends in a segmentation fault on every
+net of the abstracted cell. That gap is listed in ``signoff/pending``.
+
+The extraction is R and C only, so the loop inductance of the rails is
+estimated from the drawn geometry by ``make rail``, as the partial-inductance
+loop of two stacked strips. The feeds and the VDD joint in the gap are not
+counted.
+
+.. list-table:: Rail loop inductance of the first-cut tank
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - rail length
+     - 93.07 um
+   * - rail width
+     - 10 um
+   * - rail gap
+     - 2.8 um
+   * - loop inductance
+     - 29.74 pH
+   * - frequency shift at 4.9 GHz with 1.4 nH
+     - -51.23 MHz
+
+The tuning range must keep a coverage margin of at least twice this shift,
+102 MHz, at both ends. That margin is judged by the tune bench, which is not
+built yet.

@@ -1,12 +1,14 @@
-# Bank unit layouts
+# Layouts
 
-`units.py` draws the three bank unit cells on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from `design/units.yaml`, so the layout follows the schematics that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the script itself.
+`units.py` draws the three bank unit cells and `tank.py` draws the tank, both on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/tank.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`.
 
 ## Cells
 
 The MSB and LSB units share one floorplan. The two rppd blocking resistors stand at the left and right edges, turned so that both ends of each lie at the top. The two cap_cmim sit side by side between them, and the switch sits centred below the capacitors with its gates joined by a poly bar along the top of the fingers. The sources are collected on Metal2 across the top of the fingers and the drains on Metal2 below them. Each bus rises on Metal3 to a via stack in the margin of its capacitor's Metal5 plate. The inner resistor ends reach the outer top corners of the plates on Metal2, and BIAS runs on Metal3 along the top edge. A ptap1 beside the switch ties the substrate to VSS.
 
 The fine unit holds its two minimum devices side by side. Each gate is lengthened into a contacted poly pad with a via stack up to Metal5. One Metal1 bar below the channels joins every source and drain on BITN, and a ptap1 at the right ties the substrate to VSS.
+
+The tank holds two inductor2 spirals side by side with the design file's w, s, d and turns. The gap between them holds the feeds and the VDD joint, and is 26 um wide for a 6 um track. The left spiral is turned a quarter turn and the right one is its mirror image, so that the leads of both face the gap between them at mid-height. The upper lead of each spiral joins the other across the gap on TopMetal1, and this joint is VDD. The lower lead of the left spiral rises through a 3 by 3 TopVia2 array to TopMetal2 and becomes P. The lower lead of the right spiral stays on TopMetal1 and becomes N. From the gap the two rails run down as a stacked pair, P on TopMetal2 over N on TopMetal1, each 10 um wide, and end 10 um below the spirals. The banks and the gm cell join the rails at that foot. A ptap1 beside the foot ties the substrate, which is the spirals' third terminal, to VSS. With the first-cut spirals (d = 80 um) the cell is 362.48 um by 178.24 um.
 
 ## Ports
 
@@ -21,6 +23,10 @@ All port labels are texts on the metal's text purpose (datatype 25) over a pin s
 | fine_unit | P, N | Metal5 | top of each gate stack |
 | fine_unit | BITN | Metal1 | bar below the channels |
 | fine_unit | VSS | Metal1 | ptap1 |
+| tank | P | TopMetal2 | foot of the upper rail |
+| tank | N | TopMetal1 | foot of the lower rail |
+| tank | VDD | TopMetal1 | joint of the two spirals in the gap |
+| tank | VSS | Metal1 | ptap1 beside the rail foot |
 
 ## Building
 
@@ -32,6 +38,40 @@ klayout -zz -r layout/units.py -rd cell=msb_unit -rd out=build/gds/msb_unit.gds
 
 An optional `-rd design=PATH` reads another design file. The script exits with status 1 and a one-line message for an unknown cell, a missing or unreadable design file, a resistor with an even number of bends, or a switch finger that the kit's PCell would draw without contacts.
 
+`make tank` writes the tank's schematic, layout and own extraction.
+
+```
+python3 -m rosctank.netlist tank --out build/schematic
+klayout -zz -r layout/tank.py -rd out=build/gds/tank.gds
+python3 -m rosctank.extract tank --gds build/gds/tank.gds --out build/extracted_own/tank.spice
+```
+
+`tank.py` takes the same `-rd design=PATH`. It stops with a one-line message for a missing or unreadable design file, a size that is not a positive number, a fractional number of turns, a w or s under the PCell's own minimum, and a d under the minimum for the given w and turns. The PCell draws its smallest spiral for such a d and keeps the d that it was given, so the script compares the drawn outer size with d + 2 n w + 2 (n - 1) s.
+
+## Own extraction of the tank
+
+Magic cannot extract an inductor2, and the kit has no model of one, so the tank's pex runs on the project's own extraction. `rosctank.extract` flattens the cell with KLayout and takes out each inductor2 but for the TopMetal1 under its two pins, which gets a label of its own. Magic extracts that layout with the kit's technology file, capacitance only, as signoff's pex does for the unit cells. The pin labels then show which net each pin landed on, and each inductor2 is written back between those nets and the substrate with the w, s, d and nr_r stored in the GDS as the PCell's parameters. The spirals' own capacitance to the substrate belongs to the inductor2 model and is left out.
+
+Wire resistance is not extracted. Magic's `extresist` ends in a segmentation fault on any net that has two ports and no device, which is every net of the abstracted tank.
+
+The command stops with a one-line message for a missing or unreadable GDS, a spiral without PCell parameters or pins, a Magic run that fails or writes nothing, and a line of Magic's netlist that is not a capacitor.
+
+## Rail loop inductance
+
+Extraction gives no inductance, so `python3 -m rosctank.railinductance --gds build/gds/tank.gds` estimates the loop inductance of the stacked rails in closed form. It reads the rails' length and width from the overlap of TopMetal2 and TopMetal1 in the top cell, and the metal thicknesses and the TopVia2 oxide from the kit's cross-section script. The loop is the partial-inductance sum of two bars less twice their mutual inductance. Each bar's partial self inductance is Grover's rectangular-bar expression, and the mutual term is that of two filaments at the geometric mean distance of the two strips. The feeds and the VDD joint in the gap are not counted. The first-cut spirals give these figures.
+
+| figure | value |
+| --- | --- |
+| rail_length_um | 93.07 |
+| rail_width_um | 10 |
+| rail_gap_um | 2.8 |
+| rail_loop_ph | 29.74 |
+| rail_shift_mhz | -51.23 |
+
+The shift is f (sqrt(L / (L + L_rail)) - 1) at 4.9 GHz with L = 1.4 nH. It is negative because the rails add to the tank inductance.
+
 ## Checks
 
-`signoff run signoff/dco.toml --only drc,lvs,pex` checks the cells against the kit's DRC decks, matches them with Magic and netgen, and extracts the wiring capacitance. The LSB capacitor must be at least 1.30 um2 in area (MIM.f), which a 1.14 um square misses, so the design file gives it a 1.145 um side.
+`signoff run signoff/dco.toml --only drc,lvs,pex` checks the cells against the kit's DRC decks, matches them with Magic and netgen, and extracts the wiring capacitance. signoff matches the tank with the kit's KLayout deck, which extracts each inductor2 as a device with both pins and the substrate and compares its w, s, d and nr_r. The LSB capacitor must be at least 1.30 um2 in area (MIM.f), which a 1.14 um square misses, so the design file gives it a 1.145 um side.
+
+Two faults of the tank are planted by patches on `tank.py` (`tests/faults/`). One stops the N feed short of its spiral, which opens the tank net and must fail lvs. The other cuts a 1 um slot down the P rail's TopMetal2, under the 2.0 um space of TM2.b, and must fail drc. `signoff run signoff/dco.toml --only faults` checks both.
