@@ -190,6 +190,11 @@ impedance is 479.4 Ohm against the hand Rp of 475.8 Ohm, within its
 tolerance of 2 %, because a loss in series with the inductance raises the
 peak above Q w L by a factor of about 1 + 1/Q^2.
 
+The same bench was run once at the four crossings of ``spec.yaml`` with
+``python3 -m rosctank.equations tank --corner NAME``. The model depends on
+temperature alone, so the crossings at 125 C gave a peak impedance of
+375.4 Ohm and those at -40 C gave 597.3 Ohm, and both checks held at each.
+
 Tank cell
 ---------
 
