@@ -16,7 +16,7 @@ UNIT_KEYS = {
 }
 
 
-def load_units(path: Path = UNITS_FILE) -> dict:
+def read_table(path: Path) -> dict:
     path = Path(path)
     if not path.is_file():
         raise InputError(f"design file {path} is missing")
@@ -26,6 +26,11 @@ def load_units(path: Path = UNITS_FILE) -> dict:
         raise InputError(f"design file {path} does not parse: {error}") from error
     if not isinstance(data, dict):
         raise InputError(f"design file {path} holds no table")
+    return data
+
+
+def load_units(path: Path = UNITS_FILE) -> dict:
+    data = read_table(path)
 
     for cell, keys in UNIT_KEYS.items():
         entry = data.get(cell)

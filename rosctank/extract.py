@@ -86,8 +86,7 @@ def inductor_pins(layout, cell) -> dict:
     return pins
 
 
-def abstract(gds: Path, name: str, flat_gds: Path) -> Abstract:
-    """The cell flattened with every inductor2 taken out but for the metal of its two pins, which gets a label of its own."""
+def read_cell(gds: Path, name: str):
     import klayout.db as db
 
     if not gds.is_file():
@@ -99,8 +98,14 @@ def abstract(gds: Path, name: str, flat_gds: Path) -> Abstract:
         raise InputError(f"layout {gds} does not read: {error}") from None
     if not layout.has_cell(name):
         raise InputError(f"layout {gds} has no cell {name}")
-    top = layout.cell(name)
+    return layout, layout.cell(name)
 
+
+def abstract(gds: Path, name: str, flat_gds: Path) -> Abstract:
+    """The cell flattened with every inductor2 taken out but for the metal of its two pins, which gets a label of its own."""
+    import klayout.db as db
+
+    layout, top = read_cell(gds, name)
     out = db.Layout()
     out.dbu = layout.dbu
     flat = out.create_cell("flat")

@@ -7,15 +7,14 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import jinja2
-import yaml
 
 from . import ROOT
 from .driven import run_ngspice
 from .errors import InputError, SimulationError
 from .spec import load_spec, operating_point
+from .tank import TANK_FILE, load_tank
 from .unitbench import own_spiceinit
 
-TANK_FILE = ROOT / "design" / "tank.yaml"
 MODEL_FILE = ROOT / "models" / "inductor2.spice"
 TEMPLATES = ROOT / "templates"
 MODEL_COMMAND = "python3 -m rosctank.inductor model"
@@ -169,19 +168,8 @@ def from_instance(parameters: dict) -> Spiral:
 
 
 def load_design(path: Path = TANK_FILE) -> dict:
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"design file {path} is missing")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise InputError(f"design file {path} does not parse: {error}") from error
-    if not isinstance(data, dict) or not isinstance(data.get("inductor"), dict):
-        raise InputError(f"design file {path} has no inductor entry")
+    data = load_tank(path)
     entry = data["inductor"]
-    for key in ("w_um", "s_um", "d_um", "turns"):
-        if key not in entry:
-            raise InputError(f"inductor.{key} is missing from {path}")
 
     # YAML 1.1 reads an exponent without a sign, such as 4.9e9, as a string
     frequency = data.get("frequency_hz")

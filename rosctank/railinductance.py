@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import ROOT
 from .errors import InputError
+from .extract import read_cell
 
 MU0 = 4e-7 * math.pi
 TOP_METAL1, TOP_METAL2 = (126, 0), (134, 0)
@@ -46,16 +47,7 @@ def rails(gds: Path, cell: str = "tank", section: Path | None = None) -> Rails:
     """The stacked run of the tank rails: where the top cell's own TopMetal2 lies over its own TopMetal1."""
     import klayout.db as db
 
-    if not gds.is_file():
-        raise InputError(f"layout {gds} is missing; run make tank first")
-    layout = db.Layout()
-    try:
-        layout.read(str(gds))
-    except RuntimeError as error:
-        raise InputError(f"layout {gds} does not read: {error}") from None
-    if not layout.has_cell(cell):
-        raise InputError(f"layout {gds} has no cell {cell}")
-    top = layout.cell(cell)
+    layout, top = read_cell(gds, cell)
     regions = []
     for spec in (TOP_METAL1, TOP_METAL2):
         index = layout.find_layer(*spec)

@@ -1,8 +1,7 @@
 from pathlib import Path
 
-import yaml
-
 from . import ROOT
+from .design import read_table
 from .errors import InputError
 
 TANK_FILE = ROOT / "design" / "tank.yaml"
@@ -11,15 +10,7 @@ INDUCTOR_KEYS = ("w_um", "s_um", "d_um", "turns")
 
 
 def load_tank(path: Path = TANK_FILE) -> dict:
-    path = Path(path)
-    if not path.is_file():
-        raise InputError(f"design file {path} is missing")
-    try:
-        data = yaml.safe_load(path.read_text())
-    except yaml.YAMLError as error:
-        raise InputError(f"design file {path} does not parse: {error}") from error
-    if not isinstance(data, dict):
-        raise InputError(f"design file {path} holds no table")
+    data = read_table(path)
 
     inductor = data.get("inductor")
     if not isinstance(inductor, dict):
