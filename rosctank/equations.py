@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import ROOT
 from .driven import run_ngspice
-from .errors import InputError, SimulationError
+from .errors import InputError, RosctankError, SimulationError, exit_status
 from .inductor import (MODEL_FILE, TANK_FILE, agreement, environment, figures, finite_positive,
                        load_design, ngspice_environment, oxide_capacitance, read_figures,
                        wheeler_inductance)
@@ -138,12 +138,8 @@ def main(argv=None) -> int:
         folder = Path(args.dir or ROOT / "build" / "tank_bench" / args.corner)
         result = tank_bench(design["spiral"], design["frequency"], corner, folder,
                             args.capacitance, Path(args.model))
-    except InputError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    except SimulationError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 3
+    except RosctankError as error:
+        return exit_status(error)
 
     for name in ("f0_sim_ghz", "f0_hand_ghz", "rp_sim_ohm", "rp_hand_ohm", "c_total_ff"):
         print(f"{name} = {result[name]:.6g}")

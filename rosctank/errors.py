@@ -1,3 +1,6 @@
+import sys
+
+
 class RosctankError(Exception):
     pass
 
@@ -8,3 +11,8 @@ class InputError(RosctankError):
 
 class SimulationError(RosctankError):
     pass
+
+
+def exit_status(error: RosctankError) -> int:
+    print(f"error: {error}", file=sys.stderr)
+    return 3 if isinstance(error, SimulationError) else 2

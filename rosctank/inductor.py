@@ -10,7 +10,7 @@ import jinja2
 
 from . import ROOT
 from .driven import run_ngspice
-from .errors import InputError, SimulationError
+from .errors import InputError, RosctankError, SimulationError, exit_status
 from .spec import load_spec, operating_point
 from .tank import TANK_FILE, load_tank
 from .unitbench import own_spiceinit
@@ -409,12 +409,8 @@ def main(argv=None) -> int:
         simulated = simulate(design["spiral"], design["frequency"], temperatures,
                              Path(args.dir), Path(args.model))
         checks.update(spice_checks(tool, simulated))
-    except InputError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    except SimulationError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 3
+    except RosctankError as error:
+        return exit_status(error)
 
     print_checks(checks)
     failed = [name for name, check in checks.items() if not check["passed"]]

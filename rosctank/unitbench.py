@@ -11,7 +11,7 @@ from . import ROOT
 from .design import UNITS_FILE, load_units
 from .driven import (differential_admittance, largest_stress, read_rusage, read_wrdata,
                      run_ngspice, subcircuit)
-from .errors import InputError, SimulationError
+from .errors import InputError, RosctankError, exit_status
 from .spec import SPEC_FILE, load_spec, operating_point
 
 TEMPLATES = ROOT / "templates"
@@ -299,12 +299,8 @@ def main(argv=None) -> int:
 
         result = measure(args.cell, header, netlist, folder, cap_corner, Path(args.design),
                          environment)
-    except InputError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    except SimulationError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 3
+    except RosctankError as error:
+        return exit_status(error)
 
     for name, value in result["figures"].items():
         print(f"{name} = {value:.6g}")

@@ -7,7 +7,7 @@ import jinja2
 from . import ROOT
 from .design import load_units
 from .driven import read_rusage, run_ngspice
-from .errors import InputError, SimulationError
+from .errors import InputError, RosctankError, exit_status
 from .unitbench import (OPTIONS, POINTS_PER_PERIOD, SETTLE_PERIODS, TEMPLATES, WINDOW_PERIODS,
                         controls, corner_header, drive_settings, own_spiceinit)
 
@@ -166,12 +166,8 @@ def main(argv=None) -> int:
     try:
         netlists = {cell: Path(args.netlists) / f"{cell}.spice" for cell in CELLS}
         result = measure(netlists, args.corner, Path(args.dir), args.options)
-    except InputError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    except SimulationError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 3
+    except RosctankError as error:
+        return exit_status(error)
     for cell, count in result["counts"].items():
         print(f"{cell}_count = {count}")
     for name, value in result["figures"].items():

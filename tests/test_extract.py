@@ -1,24 +1,9 @@
 import os
-import subprocess
-from pathlib import Path
 
 import pytest
 
-from rosctank import ROOT, extract, railinductance, tank
+from rosctank import extract, railinductance, tank
 from rosctank.errors import InputError, SimulationError
-
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
-
-
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    out = tmp_path_factory.mktemp("tank") / "tank.gds"
-    environment = {**os.environ, "PDK_ROOT": str(PDK_ROOT), "KLAYOUT_PATH": str(KLAYOUT_PATH)}
-    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "tank.py"), "-rd", f"out={out}"],
-                            capture_output=True, text=True, timeout=120, env=environment)
-    assert result.returncode == 0, result.stderr
-    return out
 
 
 @pytest.fixture(scope="module")

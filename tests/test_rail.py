@@ -1,27 +1,11 @@
-import os
-import subprocess
-from pathlib import Path
-
 import pytest
 
-from rosctank import ROOT, railinductance as rail
+from rosctank import railinductance as rail
 from rosctank.errors import InputError
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
 
 # The first-cut rails: 93.07 um of 10 um TopMetal2 over TopMetal1, 2.8 um of TopVia2 oxide between them.
 FIRST_CUT = rail.Rails(length_um=93.07, width_um=10.0, gap_um=2.8, lower_um=2.0, upper_um=3.0)
-
-
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    out = tmp_path_factory.mktemp("tank") / "tank.gds"
-    environment = {**os.environ, "PDK_ROOT": str(PDK_ROOT), "KLAYOUT_PATH": str(KLAYOUT_PATH)}
-    result = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "tank.py"), "-rd", f"out={out}"],
-                            capture_output=True, text=True, timeout=120, env=environment)
-    assert result.returncode == 0, result.stderr
-    return out
 
 
 def write_gds(path, boxes):

@@ -1,17 +1,12 @@
-import os
 import shutil
-import subprocess
-from pathlib import Path
 
 import pytest
 import yaml
 
-from rosctank import ROOT, netlist, tank
+from rosctank import netlist, tank
 from rosctank.errors import InputError
 
-SCRIPT = ROOT / "layout" / "tank.py"
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
+from conftest import draw_tank as draw
 
 # Metal1 to TopMetal2, as GDS layer numbers; port texts are on datatype 25.
 METAL_LAYERS = {8, 10, 30, 50, 67, 126, 134}
@@ -29,22 +24,6 @@ def edit(path, change):
     data = yaml.safe_load(path.read_text())
     change(data["inductor"])
     path.write_text(yaml.safe_dump(data, sort_keys=False))
-
-
-def draw(out, design=None):
-    command = ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"out={out}"]
-    if design is not None:
-        command += ["-rd", f"design={design}"]
-    environment = {**os.environ, "PDK_ROOT": str(PDK_ROOT), "KLAYOUT_PATH": str(KLAYOUT_PATH)}
-    return subprocess.run(command, capture_output=True, text=True, timeout=120, env=environment)
-
-
-@pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    out = tmp_path_factory.mktemp("tank") / "tank.gds"
-    result = draw(out)
-    assert result.returncode == 0, result.stderr
-    return out
 
 
 def test_schematic_ports_and_spirals(tmp_path):
