@@ -31,7 +31,7 @@ def render_cell(cell: str, units: dict) -> str:
 
 
 def render_tank(tank: dict) -> str:
-    return environment().get_template("tank.spice.j2").render(name="tank", l=tank["inductor"])
+    return environment().get_template("tank.spice.j2").render(name="tank", inductor=tank["inductor"])
 
 
 def write_cells(out_dir: Path, design_file: Path = UNITS_FILE) -> list[Path]:
