@@ -6,8 +6,6 @@ import yaml
 from rosctank import netlist, tank
 from rosctank.errors import InputError
 
-from conftest import draw_tank as draw
-
 # Metal1 to TopMetal2, as GDS layer numbers; port texts are on datatype 25.
 METAL_LAYERS = {8, 10, 30, 50, 67, 126, 134}
 TEXT_TYPE = 25
@@ -105,16 +103,16 @@ def test_layout_ports_and_spirals(drawn, tmp_path):
     assert top.bbox().left == 0 and top.bbox().bottom == 0
 
 
-def test_layout_refuses_missing_design(tmp_path):
-    result = draw(tmp_path / "tank.gds", tmp_path / "absent.yaml")
+def test_layout_refuses_missing_design(tmp_path, draw_tank):
+    result = draw_tank(tmp_path / "tank.gds", tmp_path / "absent.yaml")
     assert result.returncode != 0
     assert "absent.yaml is missing" in result.stderr
     assert not (tmp_path / "tank.gds").exists()
 
 
-def test_layout_refuses_negative_width(tmp_path, design_copy):
+def test_layout_refuses_negative_width(tmp_path, design_copy, draw_tank):
     edit(design_copy, lambda inductor: inductor.update(w_um=-6.0))
-    result = draw(tmp_path / "tank.gds", design_copy)
+    result = draw_tank(tmp_path / "tank.gds", design_copy)
     assert result.returncode != 0
     assert "inductor.w_um" in result.stderr
 
@@ -124,15 +122,15 @@ def test_layout_refuses_negative_width(tmp_path, design_copy):
     ("w_um", 1.9, "inductor.w_um = 1.9 um is under the inductor2 minimum of 2 um"),
     ("d_um", 58.7, "d is under its minimum"),
 ])
-def test_layout_refuses_spiral_past_the_kit_minimum(tmp_path, design_copy, key, value, fails):
+def test_layout_refuses_spiral_past_the_kit_minimum(tmp_path, design_copy, key, value, fails, draw_tank):
     edit(design_copy, lambda inductor: inductor.update({key: value}))
-    result = draw(tmp_path / "tank.gds", design_copy)
+    result = draw_tank(tmp_path / "tank.gds", design_copy)
     assert result.returncode != 0
     assert fails in result.stderr
     assert not (tmp_path / "tank.gds").exists()
 
 
-def test_layout_takes_diameter_just_above_the_minimum(tmp_path, design_copy):
+def test_layout_takes_diameter_just_above_the_minimum(tmp_path, design_copy, draw_tank):
     edit(design_copy, lambda inductor: inductor.update(d_um=58.9))
-    result = draw(tmp_path / "tank.gds", design_copy)
+    result = draw_tank(tmp_path / "tank.gds", design_copy)
     assert result.returncode == 0, result.stderr
