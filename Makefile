@@ -1,7 +1,7 @@
 PYTHON ?= python3
 KLAYOUT ?= klayout
 PDK_ROOT ?= /opt/pdk
-export PDK_ROOT
+export KLAYOUT PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := msb_unit lsb_unit fine_unit
@@ -31,9 +31,9 @@ tank: build/schematic/tank.spice build/gds/tank.gds build/extracted_own/tank.spi
 build/schematic/tank.spice: design/tank.yaml templates/tank.spice.j2 rosctank/netlist.py rosctank/tank.py
 	$(PYTHON) -m rosctank.netlist tank --out build/schematic
 
-build/gds/tank.gds: layout/tank.py layout/sheet.py design/tank.yaml rosctank/tank.py
+build/gds/tank.gds: layout/tank.py layout/sheet.py layout/draw design/tank.yaml rosctank/tank.py
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r layout/tank.py -rd out=$@
+	layout/draw layout/tank.py -rd out=$@
 
 build/extracted_own/tank.spice: build/gds/tank.gds rosctank/extract.py
 	$(PYTHON) -m rosctank.extract tank --gds build/gds/tank.gds --out $@
@@ -49,9 +49,9 @@ layouts: $(LAYOUTS)
 $(SCHEMATICS) &: design/units.yaml templates/switched_unit.spice.j2 templates/fine_unit.spice.j2 rosctank/netlist.py rosctank/design.py
 	$(PYTHON) -m rosctank.netlist --out build/schematic
 
-build/gds/%.gds: layout/units.py layout/sheet.py design/units.yaml rosctank/design.py
+build/gds/%.gds: layout/units.py layout/sheet.py layout/draw design/units.yaml rosctank/design.py
 	@mkdir -p build/gds
-	$(KLAYOUT) -zz -r layout/units.py -rd cell=$* -rd out=$@
+	layout/draw layout/units.py -rd cell=$* -rd out=$@
 
 signoff: build
 	signoff run signoff/dco.toml

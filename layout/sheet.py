@@ -1,3 +1,5 @@
+import importlib
+import os
 from pathlib import Path
 
 import klayout.db as db
@@ -28,6 +30,27 @@ def microns(value):
     return f"{value:g}u"
 
 
+def kit_library():
+    library = db.Library.library_by_name(LIBRARY)
+    if library is not None:
+        return library
+
+    folders = [folder for folder in os.environ.get("KLAYOUT_PATH", "").split(os.pathsep) if folder]
+    if not any((Path(folder) / "python" / "sg13g2_pycell_lib").is_dir() for folder in folders):
+        raise InputError(f"KLAYOUT_PATH ({os.pathsep.join(folders) or 'unset'}) holds no folder of the kit's "
+                         f"PCell library {LIBRARY}")
+
+    # KLayout reports the kit's failure at start-up but carries on without the library. Importing
+    # it once more recovers the kit's message, and the drawing stops whether or not that import works.
+    try:
+        importlib.import_module("sg13g2_pycell_lib")
+    except BaseException as error:
+        raise InputError(f"the kit's PCell library {LIBRARY} did not load: "
+                         f"{type(error).__name__}: {error}") from None
+    raise InputError(f"the kit's PCell library {LIBRARY} did not load when KLayout started, "
+                     "although a second import worked; KLayout's message above gives the first failure")
+
+
 class Sheet:
     def __init__(self, name):
         self.layout = db.Layout()
@@ -50,9 +73,12 @@ class Sheet:
         return self.rect(spec, x - half, y - half, x - half + side, y - half + side)
 
     def kit_cell(self, name, params):
+        library = kit_library()
+        if library.layout().pcell_declaration(name) is None:
+            raise InputError(f"the kit library {LIBRARY} has no PCell {name}")
         cell = self.layout.create_cell(name, LIBRARY, params)
         if cell is None:
-            raise InputError(f"the kit library {LIBRARY} has no PCell {name}; is KLAYOUT_PATH set?")
+            raise InputError(f"the kit library {LIBRARY} did not draw its PCell {name}")
         return cell
 
     def device(self, name, params, left, bottom, turn=db.Trans.R0):
@@ -101,7 +127,9 @@ class Sheet:
         for index in [cell.cell_index() for cell in self.layout.top_cells() if cell.cell_index() != self.top.cell_index()]:
             self.layout.delete_cell(index)
         Path(path).parent.mkdir(parents=True, exist_ok=True)
-        self.layout.write(str(path))
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(str(path), options)
 
 
 class Placed:

@@ -1,13 +1,11 @@
 import os
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
 
 from rosctank import ROOT, netlist
 
-SCRIPT = ROOT / "layout" / "units.py"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 KLAYOUT_PATH = PDK_ROOT / "ihp-sg13g2" / "libs.tech" / "klayout"
 
@@ -21,33 +19,25 @@ def test_klayout_and_kit_present():
     assert KLAYOUT_PATH.is_dir(), f"the ihp-sg13g2 kit is not under {PDK_ROOT}"
 
 
-def draw(cell, out, design=None):
-    command = ["klayout", "-zz", "-r", str(SCRIPT), "-rd", f"cell={cell}", "-rd", f"out={out}"]
-    if design is not None:
-        command += ["-rd", f"design={design}"]
-    environment = {**os.environ, "PDK_ROOT": str(PDK_ROOT), "KLAYOUT_PATH": str(KLAYOUT_PATH)}
-    return subprocess.run(command, capture_output=True, text=True, timeout=120, env=environment)
-
-
-def test_unknown_cell_is_refused(tmp_path):
-    result = draw("mid_unit", tmp_path / "mid_unit.gds")
+def test_unknown_cell_is_refused(tmp_path, draw_unit):
+    result = draw_unit("mid_unit", tmp_path / "mid_unit.gds")
     assert result.returncode != 0
     assert "unknown cell 'mid_unit'" in result.stderr
     assert not (tmp_path / "mid_unit.gds").exists()
 
 
-def test_missing_design_file_is_refused(tmp_path):
+def test_missing_design_file_is_refused(tmp_path, draw_unit):
     missing = tmp_path / "absent.yaml"
-    result = draw("msb_unit", tmp_path / "msb_unit.gds", missing)
+    result = draw_unit("msb_unit", tmp_path / "msb_unit.gds", missing)
     assert result.returncode != 0
     assert str(missing) in result.stderr
     assert not (tmp_path / "msb_unit.gds").exists()
 
 
-def test_garbled_design_file_is_refused(tmp_path):
+def test_garbled_design_file_is_refused(tmp_path, draw_unit):
     garbled = tmp_path / "units.yaml"
     garbled.write_text("msb_unit: [cmim_w_um: 4.35\n")
-    result = draw("msb_unit", tmp_path / "msb_unit.gds", garbled)
+    result = draw_unit("msb_unit", tmp_path / "msb_unit.gds", garbled)
     assert result.returncode != 0
     assert "does not parse" in result.stderr
 
@@ -72,10 +62,10 @@ def top_labels(path):
 
 
 @pytest.mark.parametrize("cell", ["msb_unit", "lsb_unit", "fine_unit"])
-def test_every_port_is_labelled(tmp_path, cell):
+def test_every_port_is_labelled(tmp_path, cell, draw_unit):
     schematics = {path.stem: path for path in netlist.write_cells(tmp_path / "schematic")}
     out = tmp_path / f"{cell}.gds"
-    result = draw(cell, out)
+    result = draw_unit(cell, out)
     assert result.returncode == 0, result.stderr
     name, labels = top_labels(out)
     assert name == cell
