@@ -24,9 +24,31 @@ kind, and run from the repository's root.
 | `make units` | runs the unit characterisation benches at every corner on the extracted netlists |
 | `make rail` | prints the rail loop inductance of the tank and the frequency shift it implies |
 
-`make lock` copies the locked specification into `signoff/`. CI runs
-`.ci/run`, which installs what it uses, runs `make test`, builds, runs the
-sign-off whole, runs the unit benches and prints `signoff/pending`.
+`make lock` copies the locked specification into `signoff/`.
+
+Every KLayout run goes through `layout/draw`, which gives it a temporary
+folder of its own. The kit's PCell library writes its preprocessed modules
+under fixed names in the temporary folder and deletes them after the import,
+so two KLayout processes that share that folder can break each other's
+library load. signoff builds the faults side by side, which is where this
+was seen.
+
+## CI
+
+CI runs `.ci/run`, which installs what it uses, runs `make test`, builds,
+runs the sign-off whole, runs the unit benches and prints `signoff/pending`.
+It prints the time of each part. A fresh clone of main (e1368b9) under a
+CPU affinity of two cores, with an empty HOME and CI=true, gave these times
+on a machine whose Python packages were already installed.
+
+| part | time (s) |
+|---|---|
+| apt and pip install | 9 |
+| pytest (337 tests) | 56 |
+| build | 12 |
+| `signoff run signoff/dco.toml` | 26 |
+| unit benches (`make units`) | 8 |
+| whole run | 111 |
 
 ## Sign-off
 

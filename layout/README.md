@@ -30,19 +30,21 @@ All port labels are texts on the metal's text purpose (datatype 25) over a pin s
 
 ## Building
 
-`make layouts` runs the script once for each cell with the kit's KLayout folder on `KLAYOUT_PATH`.
+`make layouts` runs the script once for each cell with the kit's KLayout folder on `KLAYOUT_PATH`. Each run goes through `layout/draw`, which starts KLayout with a temporary folder of its own and removes it afterwards, because the kit's PCell loader writes fixed file names there and concurrent runs would race on them.
 
 ```
-klayout -zz -r layout/units.py -rd cell=msb_unit -rd out=build/gds/msb_unit.gds
+layout/draw layout/units.py -rd cell=msb_unit -rd out=build/gds/msb_unit.gds
 ```
 
 An optional `-rd design=PATH` reads another design file. The script exits with status 1 and a one-line message for an unknown cell, a missing or unreadable design file, a resistor with an even number of bends, or a switch finger that the kit's PCell would draw without contacts.
+
+Both scripts also stop when the kit's PCell library SG13_dev is not there. A `KLAYOUT_PATH` without the kit's library folder is named in the message. When the library is there but failed to load, KLayout reports the kit's error and carries on without it, so the script imports the library once more and passes the kit's message on.
 
 `make tank` writes the tank's schematic, layout and own extraction.
 
 ```
 python3 -m rosctank.netlist tank --out build/schematic
-klayout -zz -r layout/tank.py -rd out=build/gds/tank.gds
+layout/draw layout/tank.py -rd out=build/gds/tank.gds
 python3 -m rosctank.extract tank --gds build/gds/tank.gds --out build/extracted_own/tank.spice
 ```
 
