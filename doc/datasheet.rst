@@ -225,9 +225,12 @@ Magic can't extract an inductor2, so sign-off simulates the project's own
 extraction, written by ``python3 -m rosctank.extract``. It removes each
 spiral but for the metal under its pins, extracts the wiring capacitance of
 the rest with Magic and the kit's technology file, and puts the two
-inductor2 devices back on the nets of their pins. It holds capacitance only,
-because Magic's resistance extraction ends in a segmentation fault on every
-net of the abstracted cell. That gap is listed in ``signoff/pending``.
+inductor2 devices back on the nets of their pins. It holds capacitance only.
+Magic's resistance extraction (``extract do resistance``, ``extresist all``
+and ``ext2spice extresist on`` with the kit's magicrc) runs to its end on
+the abstracted cell but splits none of its four nets, because it only works
+on nets that reach a device and the abstracted cell holds none. That gap is
+listed in ``signoff/pending``.
 
 The extraction is R and C only, so the loop inductance of the rails is
 estimated from the drawn geometry by ``make rail``, as the partial-inductance

@@ -54,7 +54,7 @@ python3 -m rosctank.extract tank --gds build/gds/tank.gds --out build/extracted_
 
 Magic cannot extract an inductor2, and the kit has no model of one, so the tank's pex runs on the project's own extraction. `rosctank.extract` flattens the cell with KLayout and takes out each inductor2 but for the TopMetal1 under its two pins, which gets a label of its own. Magic extracts that layout with the kit's technology file, capacitance only, as signoff's pex does for the unit cells. The pin labels then show which net each pin landed on, and each inductor2 is written back between those nets and the substrate with the w, s, d and nr_r stored in the GDS as the PCell's parameters. The spirals' own capacitance to the substrate belongs to the inductor2 model and is left out.
 
-Wire resistance is not extracted. Magic's `extresist` ends in a segmentation fault on any net that has two ports and no device, which is every net of the abstracted tank.
+Wire resistance is not extracted. A Magic run with the kit's magicrc of `extract do resistance`, `extract all`, `ext2sim`, `extresist all` and `ext2spice extresist on` on the flattened, abstracted tank ends normally with `Nets extracted: 0` of four, because `extresist` only works on nets that reach a device and the abstracted tank has none.
 
 The command stops with a one-line message for a missing or unreadable GDS, a spiral without PCell parameters or pins, a Magic run that fails or writes nothing, and a line of Magic's netlist that is not a capacitor.
 
