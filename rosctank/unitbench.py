@@ -71,6 +71,23 @@ def drive_settings(units: dict) -> dict:
     }
 
 
+def bounds_of(cell: str, unit: dict, cap_corner: str) -> dict:
+    bands = unit.get("step_band_ff")
+    if not isinstance(bands, dict) or cap_corner not in bands:
+        raise InputError(f"{cell}.step_band_ff in the design file has no band for cap corner {cap_corner!r}")
+    band = bands[cap_corner]
+    where = f"{cell}.step_band_ff.{cap_corner}"
+    if not isinstance(band, list) or len(band) != 2:
+        raise InputError(f"{where} in the design file must be a pair [low, high], not {band!r}")
+    if any(isinstance(value, bool) or not isinstance(value, (int, float))
+           or not (math.isfinite(value) and value > 0) for value in band):
+        raise InputError(f"{where} in the design file must hold two positive numbers, not {band!r}")
+    low, high = band
+    if not low < high:
+        raise InputError(f"{where} in the design file is {band!r}; its low bound must lie below its high one")
+    return {"step_ff": (low, high), "g_off_us": positive(unit, "off_conductance_max_us", cell)}
+
+
 def hand_on_capacitance(unit: dict, basis: dict, cap_corner: str) -> float:
     if cap_corner not in CAP_AREA_SCALE:
         raise InputError(f"no cap_cmim scale is known for corner {cap_corner!r}")
@@ -216,12 +233,20 @@ def figures_of(cell: str, results: dict, drive: dict, hand: float | None) -> dic
     return figures
 
 
-def problems_of(cell: str, figures: dict) -> list:
+def problems_of(cell: str, figures: dict, bounds: dict) -> list:
     found = []
     if not figures["step_ff"] > 0:
         found.append(f"{cell} step is {figures['step_ff']:.4g} fF (on {figures['c_on_ff']:.4g} fF, "
                      f"off {figures['c_off_ff']:.4g} fF); on minus off must be positive, "
                      f"so the states are swapped or a state does not switch")
+    else:
+        low, high = bounds["step_ff"]
+        if not low <= figures["step_ff"] <= high:
+            found.append(f"{cell} step is {figures['step_ff']:.4g} fF, outside the design file's "
+                         f"band of {low:g} to {high:g} fF")
+    if not figures["g_off_us"] <= bounds["g_off_us"]:
+        found.append(f"{cell} off state conducts {figures['g_off_us']:.4g} uS, above the design file's "
+                     f"bound of {bounds['g_off_us']:g} uS")
     if "hand_ratio" in figures:
         low, high = HAND_RATIO_LIMITS
         if not low <= figures["hand_ratio"] <= high:
@@ -248,6 +273,8 @@ def measure(cell: str, header: Path, netlist: Path, folder: Path, cap_corner: st
     layout = subcircuit(netlist, cell)
     folder.mkdir(parents=True, exist_ok=True)
 
+    bounds = bounds_of(cell, units[cell], cap_corner)
+
     results = {state: run_state(cell, state, header, netlist, folder, drive, layout, environment)
                for state in STATES}
     hand = None
@@ -256,7 +283,7 @@ def measure(cell: str, header: Path, netlist: Path, folder: Path, cap_corner: st
     figures = figures_of(cell, results, drive, hand)
     return {
         "figures": figures,
-        "problems": problems_of(cell, figures),
+        "problems": problems_of(cell, figures, bounds),
         "stress": {state: results[state]["stress"] for state in STATES},
         "usage": {state: results[state]["usage"] for state in STATES},
     }

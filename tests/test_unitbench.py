@@ -25,8 +25,11 @@ def schematics(tmp_path):
     return {path.stem: path for path in write_cells(tmp_path / "schematic")}
 
 
-def figures(step_ff=1.0, on_stress=1.2, off_stress=0.8, hand_ratio=None):
-    found = {"c_on_ff": 2.0 + step_ff, "c_off_ff": 2.0, "step_ff": step_ff,
+BOUNDS = {"step_ff": (1e-9, 2.0), "g_off_us": 10.0}
+
+
+def figures(step_ff=1.0, on_stress=1.2, off_stress=0.8, hand_ratio=None, g_off_us=5.0):
+    found = {"c_on_ff": 2.0 + step_ff, "c_off_ff": 2.0, "step_ff": step_ff, "g_off_us": g_off_us,
              "vstress_on_v": on_stress, "vstress_off_v": off_stress}
     if hand_ratio is not None:
         found["hand_ratio"] = hand_ratio
@@ -35,34 +38,107 @@ def figures(step_ff=1.0, on_stress=1.2, off_stress=0.8, hand_ratio=None):
 
 
 def test_step_just_positive_passes():
-    assert unitbench.problems_of("fine_unit", figures(step_ff=1e-6)) == []
+    assert unitbench.problems_of("fine_unit", figures(step_ff=1e-6), {**BOUNDS, "step_ff": (1e-6, 2.0)}) == []
 
 
 @pytest.mark.parametrize("step", [0.0, -1e-6, float("nan")])
 def test_step_not_positive_fails(step):
-    found = unitbench.problems_of("fine_unit", figures(step_ff=step))
+    found = unitbench.problems_of("fine_unit", figures(step_ff=step), BOUNDS)
     assert len(found) == 1 and "on minus off must be positive" in found[0]
 
 
 @pytest.mark.parametrize("ratio", [0.8, 1.0, 1.25])
 def test_hand_ratio_inside(ratio):
-    assert unitbench.problems_of("msb_unit", figures(hand_ratio=ratio)) == []
+    assert unitbench.problems_of("msb_unit", figures(hand_ratio=ratio), BOUNDS) == []
 
 
 @pytest.mark.parametrize("ratio", [0.7999, 1.2501, 0.5, 2.0, 0.234])
 def test_hand_ratio_outside(ratio):
-    found = unitbench.problems_of("msb_unit", figures(hand_ratio=ratio))
+    found = unitbench.problems_of("msb_unit", figures(hand_ratio=ratio), BOUNDS)
     assert len(found) == 1 and "cap_cmim hand value" in found[0]
 
 
 def test_stress_at_the_limit_passes():
-    assert unitbench.problems_of("fine_unit", figures(on_stress=1.65, off_stress=1.65)) == []
+    assert unitbench.problems_of("fine_unit", figures(on_stress=1.65, off_stress=1.65), BOUNDS) == []
 
 
 @pytest.mark.parametrize("on, off, state", [(1.6501, 1.0, "on"), (1.0, 1.6501, "off")])
 def test_stress_past_the_limit_fails(on, off, state):
-    found = unitbench.problems_of("fine_unit", figures(on_stress=on, off_stress=off))
+    found = unitbench.problems_of("fine_unit", figures(on_stress=on, off_stress=off), BOUNDS)
     assert len(found) == 1 and f"{state} state puts 1.65 V" in found[0]
+
+
+@pytest.mark.parametrize("step", [0.5, 1.25, 2.0])
+def test_step_inside_the_band_passes(step):
+    assert unitbench.problems_of("lsb_unit", figures(step_ff=step), {**BOUNDS, "step_ff": (0.5, 2.0)}) == []
+
+
+@pytest.mark.parametrize("step", [0.4999, 2.0001])
+def test_step_just_outside_the_band_fails(step):
+    found = unitbench.problems_of("lsb_unit", figures(step_ff=step), {**BOUNDS, "step_ff": (0.5, 2.0)})
+    assert len(found) == 1 and "outside the design file's band of 0.5 to 2 fF" in found[0]
+
+
+def test_off_conductance_at_the_bound_passes():
+    assert unitbench.problems_of("msb_unit", figures(g_off_us=10.0), BOUNDS) == []
+
+
+@pytest.mark.parametrize("conductance", [10.0001, float("nan")])
+def test_off_conductance_past_the_bound_fails(conductance):
+    found = unitbench.problems_of("msb_unit", figures(g_off_us=conductance), BOUNDS)
+    assert len(found) == 1 and "above the design file's bound of 10 uS" in found[0]
+
+
+def test_bounds_follow_the_cap_corner():
+    units = load_units()
+    for cell in unitbench.CELLS:
+        for corner in ("typ", "wcs", "bcs"):
+            bounds = unitbench.bounds_of(cell, units[cell], corner)
+            low, high = bounds["step_ff"]
+            assert 0 < low < high and bounds["g_off_us"] > 0
+    assert unitbench.bounds_of("msb_unit", units["msb_unit"], "wcs")["step_ff"][0] > \
+        unitbench.bounds_of("msb_unit", units["msb_unit"], "bcs")["step_ff"][0]
+
+
+def test_lsb_band_bridges_the_msb_hand_step():
+    units = load_units()
+    basis = units["basis"]
+    switch = basis["switch_off_capacitance_f_per_um"] * units["msb_unit"]["switch_w_um"]
+    for corner in ("typ", "wcs", "bcs"):
+        plates = 2 * unitbench.hand_on_capacitance(units["msb_unit"], basis, corner)
+        msb = plates ** 2 / (2 * (plates + switch)) * 1e15
+        low, high = unitbench.bounds_of("msb_unit", units["msb_unit"], corner)["step_ff"]
+        assert (low, high) == pytest.approx((0.8 * msb, 1.2 * msb), abs=0.01)
+        lsb_low = unitbench.bounds_of("lsb_unit", units["lsb_unit"], corner)["step_ff"][0]
+        assert lsb_low == pytest.approx(0.9 * msb / 31, abs=0.001)
+
+
+@pytest.mark.parametrize("band, message", [
+    (None, "has no band for cap corner 'typ'"),
+    ([0.3], "must be a pair"),
+    ([0.3, 0.4, 0.5], "must be a pair"),
+    ("0.3 to 4.96", "must be a pair"),
+    ([0.3, "4.96 fF"], "two positive numbers"),
+    ([0.0, 4.96], "two positive numbers"),
+    ([0.3, float("inf")], "two positive numbers"),
+    ([True, 4.96], "two positive numbers"),
+    ([4.96, 0.3], "low bound must lie below"),
+])
+def test_garbled_band_fails(band, message):
+    unit = {"step_band_ff": {"wcs": [0.3, 4.96]}, "off_conductance_max_us": 6.5}
+    if band is not None:
+        unit["step_band_ff"]["typ"] = band
+    with pytest.raises(InputError, match=message):
+        unitbench.bounds_of("lsb_unit", unit, "typ")
+
+
+@pytest.mark.parametrize("value", [None, -6.5, "6.5 uS"])
+def test_missing_or_garbled_conductance_bound_fails(value):
+    unit = {"step_band_ff": {"typ": [0.3, 4.96]}}
+    if value is not None:
+        unit["off_conductance_max_us"] = value
+    with pytest.raises(InputError, match="off_conductance_max_us"):
+        unitbench.bounds_of("lsb_unit", unit, "typ")
 
 
 def result(capacitance, stress, timepoints=1000, cpu=0.5):
