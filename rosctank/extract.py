@@ -258,10 +258,21 @@ def netlist(found: Abstract, ext: str, spice: str, source: str) -> str:
             root = same[key]
             if root not in names or ports.index(text) < ports.index(names[root]):
                 names[root] = text
+    pins = {}
     for inductor in found.inductors:
         for pin, key in inductor.ports.items():
             if key not in same:
                 raise SimulationError(f"Magic lost the label of inductor2 pin {pin}; see its .ext")
+            pins.setdefault(same[key], []).append(f"{pin} of {inductor.name}")
+
+    # A pin alone on a net with no port label is open in the layout. The kit's LVS deck can miss
+    # this, because it merges TopMetal1 and TopMetal2 inside an inductor2 pin.
+    for root, held in pins.items():
+        if root not in names and len(held) == 1:
+            raise InputError(f"inductor2 pin {held[0]} lands on a net that reaches no port and no other "
+                             "inductor2 pin, so the layout leaves it open")
+    for inductor in found.inductors:
+        for pin, key in inductor.ports.items():
             names.setdefault(same[key], f"{inductor.name}_{pin}")
     if substrate not in names:
         names[substrate] = "VSS" if "VSS" in ports and "VSS" not in names.values() else "substrate"

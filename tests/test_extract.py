@@ -107,16 +107,28 @@ def test_missing_substrate_fails():
         extract.aliases('node "P" 0 1 0 0 m6\n')
 
 
-def test_open_pin_keeps_its_own_net():
-    found = extract.Abstract("tank", {"label0x": "P", "label1x": "N", "label2x": "VDD", "label3x": "VSS"}, [
+def two_spirals(labels, ext):
+    found = extract.Abstract("tank", labels, [
         extract.Inductor("XL0", {"w": 6, "s": 2.1, "d": 80, "nr_r": 2}, {"LA": "pin0LAx", "LB": "pin0LBx"}),
         extract.Inductor("XL1", {"w": 6, "s": 2.1, "d": 80, "nr_r": 2}, {"LA": "pin1LAx", "LB": "pin1LBx"})])
-    ext = "\n".join(['node "label0x" 0 1 0 0 m7', 'equiv "label0x" "pin0LAx"', 'node "label1x" 0 1 0 0 m6',
-                     'node "pin1LAx" 0 1 0 0 m6', 'node "label2x" 0 1 0 0 m6', 'equiv "label2x" "pin0LBx"',
-                     'equiv "label2x" "pin1LBx"', 'substrate "label3x" 0 0 0 0 m1'])
-    text = extract.netlist(found, ext, "C0 label1x label3x 3f\n", "tank.gds")
-    assert "XLP P VDD VSS inductor2 w=6u s=2.1u d=80u nr_r=2" in text
-    assert "XL1 XL1_LA VDD VSS inductor2" in text
+    return extract.netlist(found, "\n".join(ext), "C0 label1x label3x 3f\n", "tank.gds")
+
+
+def test_open_pin_fails_in_the_netlist():
+    with pytest.raises(InputError, match="pin LA of XL1 lands on a net that reaches no port"):
+        two_spirals({"label0x": "P", "label1x": "N", "label2x": "VDD", "label3x": "VSS"}, [
+            'node "label0x" 0 1 0 0 m7', 'equiv "label0x" "pin0LAx"', 'node "label1x" 0 1 0 0 m6',
+            'node "pin1LAx" 0 1 0 0 m6', 'node "label2x" 0 1 0 0 m6', 'equiv "label2x" "pin0LBx"',
+            'equiv "label2x" "pin1LBx"', 'substrate "label3x" 0 0 0 0 m1'])
+
+
+def test_pins_that_share_an_unlabelled_net_pass():
+    text = two_spirals({"label0x": "P", "label1x": "N", "label3x": "VSS"}, [
+        'node "label0x" 0 1 0 0 m7', 'equiv "label0x" "pin0LAx"', 'node "label1x" 0 1 0 0 m6',
+        'equiv "label1x" "pin1LAx"', 'node "pin0LBx" 0 1 0 0 m6', 'equiv "pin0LBx" "pin1LBx"',
+        'substrate "label3x" 0 0 0 0 m1'])
+    assert "XLP P XL0_LB VSS inductor2 w=6u s=2.1u d=80u nr_r=2" in text
+    assert "XLN N XL0_LB VSS inductor2" in text
     assert "C0 N VSS 3f" in text
 
 
@@ -125,3 +137,20 @@ def test_command_reports_missing_gds(tmp_path, capsys):
         extract.main(["tank", "--gds", str(tmp_path / "tank.gds"), "--out", str(tmp_path / "tank.spice")])
     assert stop.value.code == 1
     assert "tank.gds is missing" in capsys.readouterr().err
+
+
+def test_open_pin_fails(drawn, tmp_path):
+    import klayout.db as db
+
+    # The top cell's only TopVia2 cuts join the P landing to the P feed.
+    layout = db.Layout()
+    layout.read(str(drawn))
+    cuts = layout.cell("tank").shapes(layout.find_layer(133, 0))
+    assert not cuts.is_empty()
+    cuts.clear()
+    opened = tmp_path / "opened.gds"
+    layout.write(str(opened))
+
+    with pytest.raises(InputError, match="inductor2 pin LA of XL0 lands on a net that reaches no port"):
+        extract.extract("tank", opened, tmp_path / "tank.spice")
+    assert not (tmp_path / "tank.spice").exists()

@@ -56,7 +56,7 @@ Magic cannot extract an inductor2, and the kit has no model of one, so the tank'
 
 Wire resistance is not extracted. A Magic run with the kit's magicrc of `extract do resistance`, `extract all`, `ext2sim`, `extresist all` and `ext2spice extresist on` on the flattened, abstracted tank ends normally with `Nets extracted: 0` of four, because `extresist` only works on nets that reach a device and the abstracted tank has none.
 
-The command stops with a one-line message for a missing or unreadable GDS, a spiral without PCell parameters or pins, a Magic run that fails or writes nothing, and a line of Magic's netlist that is not a capacitor.
+The command stops with a one-line message for a missing or unreadable GDS, a spiral without PCell parameters or pins, a Magic run that fails or writes nothing, and a line of Magic's netlist that is not a capacitor. It also stops when a spiral's pin lands on a net that holds no port label and no other spiral pin, because the layout then leaves that pin open. This pin check stands in for lvs in one case that the kit's LVS deck misses (see Checks).
 
 ## Rail loop inductance
 
@@ -76,4 +76,6 @@ The shift is f (sqrt(L / (L + L_rail)) - 1) at 4.9 GHz with L = 1.4 nH. It is ne
 
 `signoff run signoff/dco.toml --only drc,lvs,pex` checks the cells against the kit's DRC decks, matches them with Magic and netgen, and extracts the wiring capacitance. signoff matches the tank with the kit's KLayout deck, which extracts each inductor2 as a device with both pins and the substrate and compares its w, s, d and nr_r. The LSB capacitor must be at least 1.30 um2 in area (MIM.f), which a 1.14 um square misses, so the design file gives it a 1.145 um side.
 
-Two faults of the tank are planted by patches on `tank.py` (`tests/faults/`). One stops the N feed short of its spiral, which opens the tank net and must fail lvs. The other cuts a 1 um slot down the P rail's TopMetal2, under the 2.0 um space of TM2.b, and must fail drc. `signoff run signoff/dco.toml --only faults` checks both.
+Three faults of the tank are planted by patches on `tank.py` (`tests/faults/`). One stops the N feed short of its spiral, which opens the tank net and must fail lvs. One cuts a 1 um slot down the P rail's TopMetal2, under the 2.0 um space of TM2.b, and must fail drc. The third leaves out the TopVia2 cuts between the P landing and the P feed, so that P no longer reaches the left spiral. `signoff run signoff/dco.toml --only faults` checks all three.
+
+The kit's LVS deck takes an inductor2 port as TopMetal1 and TopMetal2 merged inside the pin marker (27/2). The P feed on TopMetal2 overlaps the LA pin by 1 um, so without the cuts the deck still joins P to the spiral, and lvs passes the third fault. The own extraction keeps the spiral's own TopMetal1 under each pin and lets Magic find what reaches it, so it sees the open pin and stops, which a second entry of the same fault (`tank_p_vias_pins`) shows. The lvs entry stays on `signoff/pending` with a reason that starts with 'tool:'.
