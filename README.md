@@ -37,18 +37,18 @@ was seen.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, builds,
 runs the sign-off whole, runs the unit benches and prints `signoff/pending`.
-It prints the time of each part. A fresh clone of main (e1368b9) under a
+It prints the time of each part. A fresh clone of main (0b3faf2) under a
 CPU affinity of two cores, with an empty HOME and CI=true, gave these times
 on a machine whose Python packages were already installed.
 
 | part | time (s) |
 |---|---|
-| apt and pip install | 9 |
-| pytest (337 tests) | 56 |
-| build | 12 |
-| `signoff run signoff/dco.toml` | 26 |
+| apt and pip install | 7 |
+| pytest (361 tests) | 49 |
+| build | 11 |
+| `signoff run signoff/dco.toml` | 29 |
 | unit benches (`make units`) | 8 |
-| whole run | 111 |
+| whole run | 104 |
 
 ## Sign-off
 
