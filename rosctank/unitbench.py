@@ -59,13 +59,12 @@ def drive_settings(units: dict) -> dict:
     basis = units.get("basis")
     if not isinstance(drive, dict) or not isinstance(basis, dict):
         raise InputError("the design file has no drive or basis entry")
-    if drive.get("common_mode") != "vdd":
-        raise InputError(f"drive.common_mode is {drive.get('common_mode')!r}; the benches drive about vdd")
     frequency = positive(basis, "frequency_hz", "basis")
     inductance = positive(basis, "inductance_h", "basis")
     return {
         "frequency": frequency,
         "tank_capacitance": 1.0 / ((2 * math.pi * frequency) ** 2 * inductance),
+        "common_mode": positive(drive, "common_mode_v", "drive"),
         "amplitude": positive(drive, "amplitude_v", "drive"),
         "off_bias_fraction_of_vdd": positive(drive, "off_bias_fraction_of_vdd", "drive"),
     }
@@ -174,7 +173,7 @@ def run_state(cell: str, state: str, header: Path, netlist: Path, folder: Path,
         "frequency": f"{drive['frequency']:.6g}",
         "header": header,
         "netlist": netlist,
-        "common_mode": "vdd",
+        "common_mode": f"{drive['common_mode']:g}",
         "amplitude": drive["amplitude"],
         "controls": state_controls,
         "connections": connections(layout["ports"], cell, state_controls),

@@ -107,7 +107,7 @@ def run_array(name: str, counts: dict, netlists: dict, drive: dict, folder: Path
         frequency=f"{drive['frequency']:.6g}",
         header=(folder / "header.spice").resolve(),
         netlists=[Path(netlists[cell]).resolve() for cell in CELLS],
-        common_mode="vdd",
+        common_mode=f"{drive['common_mode']:g}",
         amplitude=drive["amplitude"],
         controls=array_controls(drive),
         instances=instances(counts),

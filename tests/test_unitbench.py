@@ -271,11 +271,12 @@ def test_signoff_environment_without_header(short_runs, tmp_path, capsys, monkey
 
 
 def test_fine_unit_stress_at_fast_matches_the_hand_value(short_runs, schematics, tmp_path, capsys):
-    # With BITN low the gate swings to VDD plus the amplitude over a grounded channel.
+    # With BITN low the gate swings to the common mode plus the amplitude over a grounded channel.
+    # With BITN high the joined source and drain sit at VDD over the grounded substrate.
     code, out, err = run_bench(capsys, "fine_unit", "--corner", "fast", "--dir", str(tmp_path / "run"),
                                "--netlist", str(schematics["fine_unit"]))
     assert code == 0, err
     printed = dict(line.split(" = ") for line in out.splitlines())
-    hand = 1.32 + load_units()["drive"]["amplitude_v"]
-    assert float(printed["vstress_on_v"]) == pytest.approx(hand, abs=0.01)
-    assert float(printed["vstress_off_v"]) == pytest.approx(hand, abs=0.01)
+    drive = load_units()["drive"]
+    assert float(printed["vstress_on_v"]) == pytest.approx(drive["common_mode_v"] + drive["amplitude_v"], abs=0.01)
+    assert float(printed["vstress_off_v"]) == pytest.approx(max(1.32, drive["common_mode_v"] + drive["amplitude_v"]), abs=0.01)
