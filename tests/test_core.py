@@ -1,0 +1,232 @@
+import json
+import math
+import shutil
+
+import pytest
+import yaml
+
+from rosctank import core
+from rosctank.errors import InputError
+from rosctank.inductor import spiral
+
+# a long-channel square law, k' = 200 uA/V2 per um, Vth = 0.4 V, lambda = 0.1 /V
+GAIN, THRESHOLD, MODULATION = 200e-6, 0.4, 0.1
+CGG, CGD, CDD = 1.2e-15, 0.3e-15, 0.6e-15
+
+
+class SquareLaw:
+    def at_vgs(self, length_um, vgs, vds):
+        overdrive = vgs - THRESHOLD
+        if overdrive <= 0:
+            current, gm, gds = 1e-15, 1e-14, 1e-15
+        elif vds >= overdrive:
+            current = 0.5 * GAIN * overdrive ** 2 * (1 + MODULATION * vds)
+            gm = GAIN * overdrive * (1 + MODULATION * vds)
+            gds = 0.5 * GAIN * overdrive ** 2 * MODULATION
+        else:
+            current = GAIN * (overdrive - vds / 2) * vds * (1 + MODULATION * vds)
+            gm = GAIN * vds
+            gds = GAIN * (overdrive - vds)
+        return {"id_a_per_um": current, "gm_s_per_um": gm, "gds_s_per_um": gds, "gm_id": gm / current,
+                "cgg_f_per_um": CGG, "cgd_f_per_um": CGD, "cdd_f_per_um": CDD, "vgs": vgs, "vds": vds}
+
+
+@pytest.fixture
+def design():
+    return core.load_core()
+
+
+@pytest.fixture
+def units():
+    figures = {name: 1.0 for name in core.UNIT_FIGURES}
+    figures.update(msb_on_ff=15.0, msb_off_ff=6.0, lsb_on_ff=1.4, lsb_off_ff=1.0, fine_on_ff=0.37, fine_off_ff=0.33)
+    return figures
+
+
+def test_diode_voltage_by_hand():
+    # 50 uA in 2 um: 0.5 k' W Vov^2 (1 + lambda Vgs) = 50 uA, so Vov near 0.5 V
+    gate = core.diode_voltage(SquareLaw(), 2.0, 0.5, 50e-6)
+    assert 2.0 * 0.5 * GAIN * (gate - THRESHOLD) ** 2 * (1 + MODULATION * gate) == pytest.approx(50e-6, rel=1e-6)
+
+
+def test_balance_point_holds_one_current(design):
+    point = core.balance_point(SquareLaw(), design, 1.0, 1.4)
+    table = SquareLaw()
+    tail = 60.0 * table.at_vgs(0.5, point["gate"], point["source"])["id_a_per_um"]
+    pair = 2 * 96.0 * table.at_vgs(0.13, point["drain"] - point["source"], point["drain"] - point["source"])["id_a_per_um"]
+    assert tail == pytest.approx(point["current"], rel=1e-6)
+    assert pair == pytest.approx(point["current"], rel=1e-6)
+    assert point["drain"] == pytest.approx(1.0 - point["current"] / 2 * 1.4)
+
+    # the tail's Vds is below the diode's, so it carries less than the mirror ratio
+    assert point["source"] < point["gate"]
+    assert point["current"] < point["mirror_ratio_current"]
+    mirror = table.at_vgs(0.5, point["gate"], point["source"])
+    assert point["tail_headroom"] == pytest.approx(point["source"] - 2 * mirror["id_a_per_um"] / mirror["gm_s_per_um"])
+    assert point["pair_capacitance"] == pytest.approx(96.0 * ((CGG + CDD) / 2 + CGD))
+
+
+def test_balance_point_without_solution(design):
+    with pytest.raises(InputError, match="no balance point"):
+        core.balance_point(SquareLaw(), design, 0.3, 1.4)
+
+
+def test_bank_counts_of_both_codes(design):
+    on, off = core.bank_counts(design, "all_on"), core.bank_counts(design, "all_off")
+    assert on == {"msb": {"on": 31, "off": 1}, "lsb": {"on": 31, "off": 1}, "fine": {"on": 0, "off": 256}}
+    assert off == {"msb": {"on": 0, "off": 32}, "lsb": {"on": 0, "off": 32}, "fine": {"on": 255, "off": 1}}
+    with pytest.raises(InputError, match="no code 'mid'"):
+        core.bank_counts(design, "mid")
+
+
+def test_tank_load_by_hand(design, units):
+    point = {"pair_capacitance": 130e-15, "gds": 2e-3}
+    load = core.tank_load(design, units, point, "all_on", 7e-15)
+    banks = 31 * 15.0 + 6.0 + 31 * 1.4 + 1.0 + 256 * 0.33
+    assert load["banks_capacitance"] == pytest.approx(banks * 1e-15)
+    assert load["capacitance"] == pytest.approx((130 + banks + 10.0 / 2 + 7 / 2 + 30.0) * 1e-15)
+    assert load["conductance"] == pytest.approx((31 + 1 + 31 + 1 + 256) * 1e-6 + 1e-3 + 2.5e-6)
+
+
+def test_oscillator_by_hand(design):
+    point = {"current": 1.5e-3, "gm": 20e-3}
+    load = {"capacitance": 600e-15, "conductance": 0.5e-3}
+    found = core.oscillator(design, point, load, 1.8e-9, 4.0, 1.2)
+    frequency = 1 / (2 * math.pi * math.sqrt(1.8e-9 * 600e-15))
+    reactance = 2 * math.pi * frequency * 1.8e-9
+    rp = 1 / ((4.0 / (reactance ** 2 + 16.0)) + 0.5e-3)
+    assert found["f0"] == pytest.approx(frequency)
+    assert found["rp"] == pytest.approx(rp)
+    assert found["startup"] == pytest.approx(20e-3 * rp / 2)
+    assert found["swing_vpp"] == pytest.approx(4 / math.pi * 1.5e-3 * rp)
+    assert found["stress"] == pytest.approx(max(1.0 + found["peak"] / 2, 1.2))
+
+
+def result(current=1.5e-3, headroom=0.1, on=None, off=None, low=100e6, high=100e6, shift=20e6):
+    codes = {}
+    for code, given in (("all_on", on or {}), ("all_off", off or {})):
+        codes[code] = {"swing_vpp": 0.9, "swing_derated_vpp": 0.8, "startup_derated": 3.0, "stress": 1.4, **given}
+    return {"point": {"current": current, "tail_headroom": headroom}, "codes": codes,
+            "low_margin": low, "high_margin": high, "rail_shift": shift}
+
+
+def test_margins_held():
+    assert core.problems_of("slow", result()) == []
+
+
+def test_current_just_past_the_limit():
+    assert core.problems_of("typ", result(current=2.0e-3)) == []
+    found = core.problems_of("typ", result(current=2.0001e-3))
+    assert len(found) == 1 and "core current 2 mA" in found[0]
+
+
+def test_headroom_judged_at_slow_only():
+    assert core.problems_of("slow", result(headroom=0.05)) == []
+    assert core.problems_of("typ", result(headroom=0.01)) == []
+    for name in ("slow", "slow_cold"):
+        found = core.problems_of(name, result(headroom=0.0499))
+        assert len(found) == 1 and "tail Vds exceeds Vdsat by 49.9 mV" in found[0]
+
+
+@pytest.mark.parametrize("on, off", [(1.5701, 1.2), (1.2, 1.5701)])
+def test_stress_takes_the_worse_code(on, off):
+    found = core.problems_of("fast", result(on={"stress": on}, off={"stress": off}))
+    assert len(found) == 1 and "largest device voltage 1.5701 V" in found[0]
+    assert core.problems_of("fast", result(on={"stress": 1.57}, off={"stress": 1.2})) == []
+
+
+@pytest.mark.parametrize("on, off", [(0.5999, 0.9), (0.9, 0.5999)])
+def test_swing_takes_the_worse_code(on, off):
+    found = core.problems_of("typ", result(on={"swing_vpp": on}, off={"swing_vpp": off}))
+    assert len(found) == 1 and "swing 0.5999 Vpp is under 0.6 Vpp" in found[0]
+
+
+@pytest.mark.parametrize("on, off", [(0.6599, 0.9), (0.9, 0.6599)])
+def test_derated_swing_at_slow(on, off):
+    assert core.problems_of("typ", result(on={"swing_derated_vpp": on}, off={"swing_derated_vpp": off})) == []
+    found = core.problems_of("slow", result(on={"swing_derated_vpp": on}, off={"swing_derated_vpp": off}))
+    assert len(found) == 1 and "with Q 20 % low is under 0.66 Vpp" in found[0]
+
+
+@pytest.mark.parametrize("on, off", [(1.9999, 3.0), (3.0, 1.9999)])
+def test_derated_startup_at_slow(on, off):
+    found = core.problems_of("slow_cold", result(on={"startup_derated": on}, off={"startup_derated": off}))
+    assert len(found) == 1 and "start-up margin 1.9999" in found[0]
+
+
+@pytest.mark.parametrize("low, high, side", [(39.99e6, 100e6, "low"), (100e6, 39.99e6, "high")])
+def test_coverage_needs_twice_the_rail_shift(low, high, side):
+    assert core.problems_of("typ", result(low=40e6, high=40e6)) == []
+    found = core.problems_of("typ", result(low=low, high=high))
+    assert len(found) == 1 and f"{side} coverage margin 39.99 MHz" in found[0]
+
+
+def test_evaluate_runs_every_code(design, units):
+    geometry = spiral(6.0, 2.1, 100.0, 2)
+    corner = {"vdd": 1.2, "temp": 27}
+    found = core.evaluate(design, units, SquareLaw(), corner, geometry, 4.9e9)
+    on, off = found["codes"]["all_on"], found["codes"]["all_off"]
+    assert on["f0"] < off["f0"]
+    assert on["f0_short"] > on["f0"] > on["f0_long"]
+    assert on["startup_derated"] < on["startup"]
+    assert found["low_margin"] == pytest.approx(4.7e9 - on["f0_short"])
+    assert found["high_margin"] == pytest.approx(off["f0_long"] - 5.1e9)
+
+
+@pytest.fixture
+def core_copy(tmp_path):
+    path = tmp_path / "dco_core.yaml"
+    shutil.copy(core.CORE_FILE, path)
+    return path
+
+
+def test_missing_or_garbled_design_fails(tmp_path, core_copy):
+    with pytest.raises(InputError, match="missing"):
+        core.load_core(tmp_path / "none.yaml")
+    core_copy.write_text("pair: {w_um: [\n")
+    with pytest.raises(InputError, match="does not parse"):
+        core.load_core(core_copy)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["pair"].pop("w_um"), "pair.w_um is not a number"),
+    (lambda data: data["tail"].update(copies=30.5), "tail.copies must be a whole number"),
+    (lambda data: data.update(joint_v=-1.0), "joint_v must be positive"),
+    (lambda data: data["banks"]["msb"].update(switched=-1), "whole, non-negative counts"),
+    (lambda data: data.pop("banks"), "has no banks entry"),
+])
+def test_bad_design_values_fail(core_copy, change, message):
+    data = yaml.safe_load(core_copy.read_text())
+    change(data)
+    core_copy.write_text(yaml.safe_dump(data))
+    with pytest.raises(InputError, match=message):
+        core.load_core(core_copy)
+
+
+def test_unit_figures_from_runs(tmp_path):
+    for cell in ("msb_unit", "lsb_unit", "fine_unit"):
+        for index, corner in enumerate(("typ", "slow", "fast")):
+            folder = tmp_path / "runs" / cell / corner
+            folder.mkdir(parents=True)
+            figures = {name: 1.0 + index for name in ("c_on_ff", "c_off_ff", "step_ff", "step_mhz", "g_on_us",
+                                                      "g_off_us", "vstress_on_v", "vstress_off_v")}
+            (folder / "figures.json").write_text(json.dumps({"cell": cell, "corner": corner, "seed": None,
+                                                             "figures": figures}))
+    out = core.write_unit_figures(tmp_path / "runs", tmp_path / "unit_figures.yaml")
+    assert out.read_text().startswith("# Generated by python3 -m rosctank.core units")
+    found = core.load_unit_figures(out)
+    assert found["typ"]["msb_on_ff"] == 1.0 and found["wcs"]["fine_off_us"] == 2.0 and found["bcs"]["lsb_on_ff"] == 3.0
+
+
+def test_missing_unit_figures_fail(tmp_path):
+    with pytest.raises(InputError, match="has no run of msb_unit at typ"):
+        core.unit_figures_from_runs(tmp_path)
+    path = tmp_path / "unit_figures.yaml"
+    path.write_text(yaml.safe_dump({"typ": {name: 1.0 for name in core.UNIT_FIGURES}}))
+    with pytest.raises(InputError, match="no unit figures at cap corner wcs"):
+        core.load_unit_figures(path)
+
+
+def test_unknown_point_fails():
+    with pytest.raises(InputError, match="hot is neither a corner nor a crossing"):
+        core.points_of({"corners": {"typ": {}}, "crossings": {"slow_cold": {}}}, ["hot"])
