@@ -1,0 +1,193 @@
+gm/ID tables
+============
+
+The hand equations of the core size their devices from tables of the kit's
+sg13_lv_nmos and sg13_lv_pmos. Each table holds the drain current, the small
+signal conductances, the capacitances and the threshold of one device at one
+corner over a grid of gate voltage, drain voltage and channel length, all per
+micrometre of width. ``rosctank/gmid.py`` writes the tables and looks them up.
+
+The sweep
+---------
+
+Every run is a batch ngspice DC sweep of one device at one length and one
+corner, with nested sweeps of the gate and drain sources. It runs through the
+kit's ``.spiceinit``, copied beside the deck with one thread, and the corner
+lines of the specification. The deck is ``templates/gmid.spice.j2``.
+
+.. list-table:: Sweep settings
+   :header-rows: 1
+
+   * - Setting
+     - Value
+   * - Devices
+     - sg13_lv_nmos, sg13_lv_pmos
+   * - Width
+     - 5 um in one finger (ng = 1), divided out of every stored value
+   * - Lengths
+     - 0.13, 0.15, 0.2, 0.3, 0.5, 1.0 and 2.0 um
+   * - VGS
+     - 0 to 1.32 V in 133 points (10 mV)
+   * - VDS
+     - 0 to 1.32 V in 67 points (20 mV)
+   * - Corners
+     - typ, slow, fast and the crossing slow_cold of the specification
+
+The NMOS has its source and bulk at ground. The PMOS has its source and bulk
+at 1.32 V, and its gate and drain sources are placed so that they give VSG
+and VSD directly. Every PMOS value is stored and returned as a magnitude.
+
+The quantities are the operating-point outputs of the PSP 103 instance inside
+the kit's subcircuit, read as ``@n.xm.nsg13_lv_nmos[gm]`` and so on. The
+model reports its capacitances without the overlaps, so the table adds them.
+
+.. list-table:: Stored quantities
+   :header-rows: 1
+
+   * - Quantity
+     - Lookup key
+     - Made from
+   * - Drain current
+     - ``id_a_per_um``
+     - the current of the drain source, which is the terminal current
+   * - Transconductance
+     - ``gm_s_per_um``
+     - gm
+   * - Output conductance
+     - ``gds_s_per_um``
+     - gds
+   * - Gate capacitance
+     - ``cgg_f_per_um``
+     - cgg + cgsol + cgdol
+   * - Gate to source
+     - ``cgs_f_per_um``
+     - cgs + cgsol
+   * - Gate to drain
+     - ``cgd_f_per_um``
+     - cgd + cgdol
+   * - Drain capacitance
+     - ``cdd_f_per_um``
+     - cdd + cgdol + cjd, with the drain junction of one finger
+   * - Threshold
+     - ``vth``
+     - vth, in volts and not per width
+
+The gate capacitance is the one an AC drive of the gate sees. The AC deck
+``tests/cases/gmid/gate_ac.spice``, run beside a typ corner header,
+gives 10.966 fF for the NMOS and 10.100 fF for the PMOS of 5 um at
+L = 0.2 um, VGS = 0.59 V and VDS = 0.63 V. ``at_vgs`` of the typ tables gives
+10.966 fF and 10.096 fF there. ``tests/test_gmid.py`` repeats this comparison
+on a small table of its own, and also holds the peak gm/ID of weak inversion
+at typ between 1/(1.6 UT) and 1/UT.
+
+Files
+-----
+
+``python3 -m rosctank.gmid sweep [--jobs N] [--out DIR]`` runs every
+(device, corner, length) job in parallel, with ``os.cpu_count()`` workers
+unless ``--jobs`` says otherwise. Each job has its own run folder
+``DIR/runs/DEVICE_CORNER_lL`` with its deck, corner header and log. The
+table of each device and corner is ``build/gmid/DEVICE_CORNER.npz``.
+
+.. list-table:: Arrays of a table
+   :header-rows: 1
+
+   * - Array
+     - Shape
+     - Contents
+   * - ``lengths_um``
+     - (7,)
+     - the swept lengths
+   * - ``vgs``, ``vds``
+     - (133,), (67,)
+     - the voltage axes, magnitudes for the PMOS
+   * - ``id``, ``gm``, ``gds``, ``cgg``, ``cgs``, ``cgd``, ``cdd``, ``vth``
+     - (7, 133, 67)
+     - the quantities above, per micrometre
+   * - ``record``
+     - scalar
+     - JSON with the sweep settings, the corner's process, vdd, temp, res and
+       cap, and the SHA-256 of cornerMOSlv.lib, sg13g2_moslv_mod.lib,
+       sg13g2_moslv_parm.lib, psp103.osdi and the kit's ``.spiceinit``
+
+A table is read only if its record equals the record that the current
+settings, ``spec.yaml`` and kit files give. A missing, stale or garbled
+table stops the lookup with an error that names ``make gmid``. The lookup
+never runs a sweep.
+
+Lookup
+------
+
+``load_table(device, corner)`` returns a table of ``build/gmid``. Its calls
+return one dictionary with the keys of the stored quantities and ``gm_id``,
+``vgs``, ``vds`` and ``l_um``. For the PMOS, ``vgs`` and ``vds`` mean VSG and
+VSD.
+
+.. list-table:: Lookup calls
+   :header-rows: 1
+
+   * - Call
+     - Finds the point by
+   * - ``Table.at_vgs(l_um, vgs, vds)``
+     - the gate and drain voltages
+   * - ``Table.at_gm_id(l_um, gm_id, vds)``
+     - gm/ID along VGS at the drain voltage
+   * - ``Table.at_current(l_um, id_a_per_um, vds)``
+     - the current density along VGS at the drain voltage
+
+Values between grid points come from a bicubic spline through the grid of
+the given length. The length must be one of the swept lengths. A voltage
+outside 0 to 1.32 V, a gm/ID or a current outside the table's range at that
+drain voltage, or a length not swept raises InputError. Nothing is
+extrapolated.
+
+In weak inversion gm/ID rises slightly with VGS to a peak at about 0.2 V and
+falls from there. ``at_gm_id`` searches only from the peak upward, so each
+gm/ID maps to one gate voltage between weak and strong inversion, and a value
+above the peak is an error. The peak is taken on the grid's VGS points. At
+VDS = 0 the drain carries no current, so ``at_vgs`` returns NaN for gm/ID
+there, and ``at_gm_id`` and ``at_current`` refuse that drain voltage.
+
+Check
+-----
+
+``python3 -m rosctank.gmid check`` runs a direct ngspice ``.op`` of each
+device at each corner and compares it with the lookup. The first point lies
+between grid points (L = 0.2 um, VGS = 0.555 V, VDS = 0.61 V) and is compared
+for id, gm, gds and cgg. A second point is found by ``at_gm_id`` at gm/ID =
+12 1/V and compared for gm/ID and id. Eight more points are drawn with a fixed
+seed over all lengths and the whole grid with VDS above 20 mV. The command
+prints every deviation in percent, fails above 2 % and exits with 2 on bad
+input and 3 on a failed run.
+
+.. list-table:: Worst deviation of the lookup from a direct .op, in percent
+   :header-rows: 1
+
+   * - Corner
+     - Fixed and gm/ID points
+     - Seeded points
+   * - typ
+     - 0.000013
+     - 0.066
+   * - slow
+     - 0.000015
+     - 0.060
+   * - fast
+     - 0.000012
+     - 0.053
+   * - slow_cold
+     - 0.000027
+     - 0.75
+
+The largest seeded deviation is the drain current of the slow_cold PMOS at
+L = 0.13 um and VSG = 0.18 V, 3.7 pA/um, deep in weak inversion. Every gm,
+gds and cgg of the seeded points is within 0.004 %.
+
+Cost
+----
+
+``taskset -c 2,3 python3 -m rosctank.gmid sweep`` ran the 56 jobs in 12.4 s
+of wall time on two cores (13.5 s with ``--jobs 2``). Each NMOS table takes
+3.1 MB and each PMOS table 3.5 MB, and ``build/gmid`` with its run folders
+28 MB. The sweep keeps the deck and log of every run and drops ngspice's data
+file once the values are read. The check took 7 s.
