@@ -9,14 +9,32 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail gmid gmid-check core signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
 setup:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
-build: netlists layouts model tank
+build: netlists layouts model tank gmid
+
+POINTS := typ slow fast slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
+GMID_TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach point,$(POINTS),build/gmid/$(device)_$(point).npz))
+KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+KIT_MOS := $(addprefix $(KIT_NGSPICE)/models/,cornerMOSlv.lib sg13g2_moslv_mod.lib sg13g2_moslv_parm.lib) $(KIT_NGSPICE)/osdi/psp103.osdi
+
+# gm/ID tables (rosctank/gmid.py) and their check against a direct .op
+gmid: $(GMID_TABLES)
+
+$(GMID_TABLES) &: rosctank/gmid.py templates/gmid.spice.j2 spec.yaml $(KIT_MOS)
+	$(PYTHON) -m rosctank.gmid sweep
+
+gmid-check: gmid
+	$(PYTHON) -m rosctank.gmid check
+
+# hand equations of the core at every corner and crossing
+core: gmid
+	$(PYTHON) -m rosctank.core hand
 
 # inductor2 model (rosctank/inductor.py)
 model: build/models/inductor2.spice

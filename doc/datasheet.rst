@@ -5,7 +5,7 @@ Inductor model
 --------------
 
 The tank of ``dco_core`` is two of the kit's inductor2 spirals in series
-between OUTP and OUTN, with their joint at VDD. The kit has no simulation
+between OUTP and OUTN, with their joint on the regulated centre tap. The kit has no simulation
 model for inductor2, so the project supplies the subcircuit ``inductor2`` in
 ``models/inductor2.spice``, and ``[spice] include`` in ``signoff/dco.toml``
 adds it to every simulation. The file is written by
@@ -100,13 +100,13 @@ specification allows 7.5 to 14.5 mOhm/sq.
 Figures
 ~~~~~~~
 
-The table gives one spiral of the first-cut geometry of ``design/tank.yaml``
-(w = 6 um, s = 2.1 um, d = 80 um, nr_r = 2) at 4.9 GHz. Rp is Q w L of the
+The table gives one spiral of the geometry of ``design/tank.yaml``
+(w = 10 um, s = 2.1 um, d = 107 um, nr_r = 2) at 4.9 GHz. Rp is Q w L of the
 two spirals in series, the parallel resistance that the inductors present
 across the differential tank. The figures were made by
 ``python3 -m rosctank.inductor figures``.
 
-.. list-table:: One first-cut spiral at 4.9 GHz
+.. list-table:: One spiral at 4.9 GHz
    :header-rows: 1
 
    * - Corner
@@ -118,34 +118,37 @@ across the differential tank. The figures were made by
      - Rp of the pair (Ohm)
    * - typ
      - 27 C
-     - 0.695
-     - 1.923
-     - 1.143
-     - 11.12
-     - 476
+     - 0.908
+     - 1.583
+     - 0.941
+     - 17.66
+     - 988
    * - slow
      - 125 C
-     - 0.695
-     - 2.462
-     - 1.569
-     - 8.69
-     - 372
+     - 0.908
+     - 2.027
+     - 1.292
+     - 13.80
+     - 772
    * - fast
      - -40 C
-     - 0.695
-     - 1.541
-     - 0.852
-     - 13.88
-     - 594
+     - 0.908
+     - 1.269
+     - 0.702
+     - 22.04
+     - 1232
 
-The skin depth is 1.31 um at 27 C, and each port carries 6.06 fF to the
-substrate.
+The skin depth is 1.31 um at 27 C, and each port carries 13.85 fF to the
+substrate. The model's Q rises with the track's width because it holds no
+substrate or current-crowding loss, so the Q of this 10 um track is less
+certain than that of a narrow one. The core's hand equations hold swing and
+start-up at slow with Q 20 % below the model's for that reason.
 
 Checks
 ~~~~~~
 
 ``python3 -m rosctank.inductor check`` compares the model with independent
-figures at the first-cut geometry, and exits with status 1 when one lies
+figures at the design's geometry, and exits with status 1 when one lies
 outside its tolerance. The simulated figures come from an ngspice AC run of
 one subcircuit at 4.9 GHz at the three corner temperatures, with LB and SUB
 grounded so that the current in LB is that of the series branch.
@@ -159,13 +162,13 @@ grounded so that the current in LB is that of the series branch.
      - Difference
      - Tolerance
    * - L against the current-sheet expression of Mohan et al.
-     - 0.6947 nH
-     - 0.6911 nH
-     - 0.52 %
+     - 0.9082 nH
+     - 0.9024 nH
+     - 0.65 %
      - 3 %
    * - DC resistance against the trace's length, turn by turn, times 11 mOhm/sq over w
-     - 1.1433 Ohm
-     - 1.1433 Ohm
+     - 0.9412 Ohm
+     - 0.9412 Ohm
      - below 0.001 %
      - 1 %
    * - L at the PCell's defaults (w = 2 um, s = 2.1 um, d = 15.48 um, nr_r = 1) against the PCell's lEstim
@@ -180,26 +183,31 @@ grounded so that the current in LB is that of the series branch.
      - 1 %
 
 ``python3 -m rosctank.equations tank`` simulates the two subcircuits in
-series, with their joint at a VDD source, their substrate grounded and
-753.6 fF across P and N, and takes the resonance from the peak of the
+series, with their joint at a VDD source, their substrate grounded and a
+bench capacitance across P and N that resonates the two spirals at 4.9 GHz,
+580.8 fF for this geometry, and takes the resonance from the peak of the
 differential impedance. The hand value is 1/(2 pi sqrt(L C)) for the two
 spirals in series and the bench capacitance plus a quarter of one spiral's
-oxide capacitance, 756.6 fF in all. At typ the simulated resonance is
-4.9087 GHz against 4.9087 GHz by hand, within the tolerance of 1 %. The peak
-impedance is 479.4 Ohm against the hand Rp of 475.8 Ohm, within its
-tolerance of 2 %, because a loss in series with the inductance raises the
-peak above Q w L by a factor of about 1 + 1/Q^2.
+oxide capacitance, 587.8 fF in all. The hand Rp is Q w L at that resonance,
+with Q taken as w L / R, because the model fixes R at the design frequency.
+At typ the simulated resonance is 4.8710 GHz against 4.8710 GHz by hand,
+within the tolerance of 1 %. The peak impedance is 977.8 Ohm against the
+hand Rp of 976.2 Ohm, within its tolerance of 2 %, because a loss in series
+with the inductance raises the peak above Q w L by a factor of about
+1 + 1/Q^2.
 
 The same bench was run once at the four crossings of ``spec.yaml`` with
 ``python3 -m rosctank.equations tank --corner NAME``. The model depends on
 temperature alone, so the crossings at 125 C gave a peak impedance of
-375.4 Ohm and those at -40 C gave 597.3 Ohm, and both checks held at each.
+764.5 Ohm and those at -40 C gave 1219.2 Ohm, and both checks held at each.
 
 Tank cell
 ---------
 
-The cell ``tank`` holds the two spirals of the first-cut geometry side by
-side, with their joint on VDD in the gap between them. The rails run from
+The cell ``tank`` holds the two spirals of ``design/tank.yaml`` side by
+side, with their joint on the port VDD in the gap between them. The core
+ties that port to its regulated centre tap. The cell is 456.48 um by
+221.24 um. The rails run from
 the gap as a stacked pair, P on TopMetal2 over N on TopMetal1, each 10 um
 wide, and end below the spirals, where the banks and the gm cell will join
 them. The layout is drawn by ``layout/tank.py`` and its floorplan is
@@ -237,22 +245,23 @@ estimated from the drawn geometry by ``make rail``, as the partial-inductance
 loop of two stacked strips. The feeds and the VDD joint in the gap are not
 counted.
 
-.. list-table:: Rail loop inductance of the first-cut tank
+.. list-table:: Rail loop inductance of the tank
    :header-rows: 1
 
    * - Figure
      - Value
    * - rail length
-     - 93.07 um
+     - 114.57 um
    * - rail width
      - 10 um
    * - rail gap
      - 2.8 um
    * - loop inductance
-     - 29.74 pH
-   * - frequency shift at 4.9 GHz with 1.4 nH
-     - -51.23 MHz
+     - 36.93 pH
+   * - frequency shift at 4.9 GHz with the tank's 1.816 nH
+     - -49.06 MHz
 
-The tuning range must keep a coverage margin of at least twice this shift,
-102 MHz, at both ends. That margin is judged by the tune bench, which is not
-built yet.
+The tuning range must keep a coverage margin of at least twice this shift
+at both ends. The core's hand equations hold that margin at the shift of
+each end code's own frequency (Core hand equations below), and the tune
+bench, which is not built yet, will judge it in simulation.

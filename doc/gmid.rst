@@ -31,7 +31,7 @@ lines of the specification. The deck is ``templates/gmid.spice.j2``.
    * - VDS
      - 0 to 1.32 V in 67 points (20 mV)
    * - Corners
-     - typ, slow, fast and the crossing slow_cold of the specification
+     - typ, slow, fast and the four crossings of the specification
 
 The NMOS has its source and bulk at ground. The PMOS has its source and bulk
 at 1.32 V, and its gate and drain sources are placed so that they give VSG
@@ -160,34 +160,37 @@ seed over all lengths and the whole grid with VDS above 20 mV. The command
 prints every deviation in percent, fails above 2 % and exits with 2 on bad
 input and 3 on a failed run.
 
-.. list-table:: Worst deviation of the lookup from a direct .op, in percent
+.. list-table:: Worst deviation of the lookup from a direct .op over all points, in percent
    :header-rows: 1
 
-   * - Corner
-     - Fixed and gm/ID points
-     - Seeded points
+   * - Corner or crossing
+     - Worst deviation
    * - typ
-     - 0.000013
      - 0.066
    * - slow
-     - 0.000015
      - 0.060
    * - fast
-     - 0.000012
      - 0.053
    * - slow_cold
-     - 0.000027
      - 0.75
+   * - fast_hot_low
+     - 0.085
+   * - slow_mos_fast_passives
+     - 0.060
+   * - fast_mos_slow_passives
+     - 0.053
 
-The largest seeded deviation is the drain current of the slow_cold PMOS at
-L = 0.13 um and VSG = 0.18 V, 3.7 pA/um, deep in weak inversion. Every gm,
-gds and cgg of the seeded points is within 0.004 %.
+The table gives the run of ``python3 -m rosctank.gmid check`` on the tables
+of all seven points. The largest deviation is the drain current of the
+slow_cold PMOS at a seeded point of L = 0.13 um and VSG = 0.18 V, 3.7 pA/um,
+deep in weak inversion.
 
 Cost
 ----
 
-``taskset -c 2,3 python3 -m rosctank.gmid sweep`` ran the 56 jobs in 12.4 s
-of wall time on two cores (13.5 s with ``--jobs 2``). Each NMOS table takes
-3.1 MB and each PMOS table 3.5 MB, and ``build/gmid`` with its run folders
-28 MB. The sweep keeps the deck and log of every run and drops ngspice's data
+``taskset -c 2,3 python3 -m rosctank.gmid sweep`` ran the 56 jobs of the
+first four points in 12.4 s of wall time on two cores (13.5 s with
+``--jobs 2``), and all seven points, 98 jobs, took 23.5 s with ``--jobs 2``
+on two cores. Each NMOS table takes 3.1 MB and each PMOS table 3.5 MB.
+The sweep keeps the deck and log of every run and drops ngspice's data
 file once the values are read. The check took 7 s.

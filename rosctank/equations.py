@@ -13,7 +13,6 @@ from .spec import load_spec, operating_point
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
-BENCH_CAPACITANCE_F = 753.6e-15
 SWEEP_SPAN = 0.1
 SWEEP_POINTS = 2001
 
@@ -73,22 +72,29 @@ def leeson(offset: float, frequency: float, quality: float, power: float,
     return 10 * math.log10(2 * noise_factor * BOLTZMANN * kelvin / power * shaping)
 
 
-def tank_hand(geometry, frequency: float, temperature_c: float, capacitance: float) -> dict:
-    capacitance = finite_positive(capacitance, "the bench capacitance")
+def tank_hand(geometry, frequency: float, temperature_c: float, capacitance: float | None = None) -> dict:
     inductor = figures(geometry, frequency, temperature_c)
     pair = 2 * wheeler_inductance(geometry)
+    if capacitance is None:
+        capacitance = 1.0 / ((2 * math.pi * frequency) ** 2 * pair)
+    capacitance = finite_positive(capacitance, "the bench capacitance")
 
     # each spiral's outer port puts its oxide to ground, which counts half across P and N
     total = capacitance + oxide_capacitance(geometry) / 4
+    resonance = resonance_frequency(pair, total)
+
+    # The model's series resistance is fixed at the design frequency, so Q follows w L / R at resonance.
+    quality = inductor["q"] * resonance / frequency
     return {
-        "f0_hand_ghz": resonance_frequency(pair, total) * 1e-9,
-        "rp_hand_ohm": parallel_resistance(inductor["q"], frequency, pair),
+        "f0_hand_ghz": resonance * 1e-9,
+        "rp_hand_ohm": parallel_resistance(quality, resonance, pair),
         "c_total_ff": total * 1e15,
+        "c_bench_f": capacitance,
     }
 
 
 def tank_bench(geometry, frequency: float, corner: dict, folder: Path,
-               capacitance: float = BENCH_CAPACITANCE_F, model: Path = MODEL_FILE) -> dict:
+               capacitance: float | None = None, model: Path = MODEL_FILE) -> dict:
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     model = Path(model).resolve()
@@ -102,7 +108,7 @@ def tank_bench(geometry, frequency: float, corner: dict, folder: Path,
     log = folder / "tank.log"
     deck.write_text(environment().get_template("bench_tank.j2").render(
         model=model, instance=geometry.instance(), temperature=corner["temp"], vdd=corner["vdd"],
-        capacitance=f"{capacitance:.6g}", start=f"{centre * (1 - SWEEP_SPAN):.6g}",
+        capacitance=f"{hand['c_bench_f']:.6g}", start=f"{centre * (1 - SWEEP_SPAN):.6g}",
         stop=f"{centre * (1 + SWEEP_SPAN):.6g}", points=SWEEP_POINTS))
     log.unlink(missing_ok=True)
 
@@ -126,7 +132,8 @@ def main(argv=None) -> int:
     commands = parser.add_subparsers(dest="command", required=True)
     tank = commands.add_parser("tank", help="resonance of two inductor2 models and a fixed capacitor")
     tank.add_argument("--corner", default="typ")
-    tank.add_argument("--capacitance", type=float, default=BENCH_CAPACITANCE_F)
+    tank.add_argument("--capacitance", type=float,
+                      help="bench capacitance in F (default: resonance of the design's pair at its frequency)")
     tank.add_argument("--design", default=str(TANK_FILE))
     tank.add_argument("--model", default=str(MODEL_FILE))
     tank.add_argument("--dir", help="run folder (default: build/tank_bench/CORNER)")

@@ -22,7 +22,7 @@ from .spec import CORNER_KEYS, SPEC_FILE, load_spec, operating_point
 from .unitbench import KIT_MODELS, KIT_SPICEINIT, PDK_ROOT, TEMPLATES, corner_header, own_spiceinit
 
 DEVICES = {"sg13_lv_nmos": "n", "sg13_lv_pmos": "p"}
-CORNERS = ("typ", "slow", "fast", "slow_cold")
+CORNERS = ("typ", "slow", "fast", "slow_cold", "fast_hot_low", "slow_mos_fast_passives", "fast_mos_slow_passives")
 FOLDER = ROOT / "build" / "gmid"
 COMMAND = "make gmid"
 MADE_BY = "python3 -m rosctank.gmid sweep"

@@ -8,6 +8,7 @@ from pathlib import Path
 from . import ROOT
 from .errors import InputError
 from .extract import read_cell
+from .inductor import load_design, wheeler_inductance
 
 MU0 = 4e-7 * math.pi
 TOP_METAL1, TOP_METAL2 = (126, 0), (134, 0)
@@ -109,13 +110,15 @@ def main(argv=None) -> None:
     parser = argparse.ArgumentParser(prog="python3 -m rosctank.railinductance")
     parser.add_argument("--gds", default=str(GDS))
     parser.add_argument("--cell", default="tank")
-    parser.add_argument("--inductance-nh", type=float, default=1.4, help="tank inductance (default 1.4 nH)")
+    parser.add_argument("--inductance-nh", type=float,
+                        help="tank inductance (default: both spirals of design/tank.yaml by Wheeler)")
     parser.add_argument("--frequency-ghz", type=float, default=4.9, help="tank frequency (default 4.9 GHz)")
     args = parser.parse_args(argv)
     try:
         found = rails(Path(args.gds), args.cell)
         loop = loop_inductance(found)
-        shift = frequency_shift(loop, args.inductance_nh * 1e-9, args.frequency_ghz * 1e9)
+        tank = args.inductance_nh * 1e-9 if args.inductance_nh else 2 * wheeler_inductance(load_design()["spiral"])
+        shift = frequency_shift(loop, tank, args.frequency_ghz * 1e9)
     except InputError as error:
         parser.exit(1, f"rosctank.railinductance: {error}\n")
     print(f"rail_length_um = {found.length_um:.6g}")

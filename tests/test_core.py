@@ -52,8 +52,10 @@ def test_diode_voltage_by_hand():
 def test_balance_point_holds_one_current(design):
     point = core.balance_point(SquareLaw(), design, 1.0, 1.4)
     table = SquareLaw()
-    tail = 60.0 * table.at_vgs(0.5, point["gate"], point["source"])["id_a_per_um"]
-    pair = 2 * 96.0 * table.at_vgs(0.13, point["drain"] - point["source"], point["drain"] - point["source"])["id_a_per_um"]
+    width = design["tail"]["copies"] * design["tail"]["diode_w_um"]
+    tail = width * table.at_vgs(0.5, point["gate"], point["source"])["id_a_per_um"]
+    overdrive = point["drain"] - point["source"]
+    pair = 2 * design["pair"]["w_um"] * table.at_vgs(0.13, overdrive, overdrive)["id_a_per_um"]
     assert tail == pytest.approx(point["current"], rel=1e-6)
     assert pair == pytest.approx(point["current"], rel=1e-6)
     assert point["drain"] == pytest.approx(1.0 - point["current"] / 2 * 1.4)
@@ -63,7 +65,7 @@ def test_balance_point_holds_one_current(design):
     assert point["current"] < point["mirror_ratio_current"]
     mirror = table.at_vgs(0.5, point["gate"], point["source"])
     assert point["tail_headroom"] == pytest.approx(point["source"] - 2 * mirror["id_a_per_um"] / mirror["gm_s_per_um"])
-    assert point["pair_capacitance"] == pytest.approx(96.0 * ((CGG + CDD) / 2 + CGD))
+    assert point["pair_capacitance"] == pytest.approx(design["pair"]["w_um"] * ((CGG + CDD) / 2 + CGD))
 
 
 def test_balance_point_without_solution(design):

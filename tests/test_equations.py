@@ -114,3 +114,20 @@ def test_amplitude_and_power_round_trip():
     peak = equations.amplitude(1.6e-3, 390)
     assert equations.signal_power(peak, 390) == pytest.approx(peak ** 2 / 780)
     assert math.isclose(peak, 2 / math.pi * 1.6e-3 * 390)
+
+
+def test_tank_rp_follows_the_resonance():
+    # The model's R is fixed at the design frequency, so off that frequency Rp is (w0 L)^2 / R.
+    from rosctank.inductor import figures, spiral, wheeler_inductance
+
+    geometry = spiral(10.0, 2.1, 107.0, 2)
+    pair = 2 * wheeler_inductance(geometry)
+    series = 2 * figures(geometry, 4.9e9, 27)["r_ohm"]
+    off = equations.tank_hand(geometry, 4.9e9, 27, 750e-15)
+    omega = 2 * math.pi * off["f0_hand_ghz"] * 1e9
+    assert off["f0_hand_ghz"] < 4.5
+    assert off["rp_hand_ohm"] == pytest.approx((omega * pair) ** 2 / series, rel=1e-9)
+
+    centred = equations.tank_hand(geometry, 4.9e9, 27)
+    assert centred["c_bench_f"] == pytest.approx(1 / ((2 * math.pi * 4.9e9) ** 2 * pair))
+    assert centred["f0_hand_ghz"] == pytest.approx(4.9, rel=0.01)

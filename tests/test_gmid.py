@@ -165,8 +165,8 @@ def test_missing_table(tmp_path):
 def test_unknown_device_or_corner(tables):
     with pytest.raises(InputError, match="device 'nokit_nmos'"):
         load_table("nokit_nmos", "typ", tables, SMALL)
-    with pytest.raises(InputError, match="corner 'fast_hot_low'"):
-        load_table("sg13_lv_nmos", "fast_hot_low", tables, SMALL)
+    with pytest.raises(InputError, match="corner 'hot'"):
+        load_table("sg13_lv_nmos", "hot", tables, SMALL)
 
 
 def rewrite(source: Path, target: Path, change) -> None:

@@ -15,7 +15,7 @@ TEMPERATURES = {"typ": 27, "slow": 125, "fast": -40}
 
 @pytest.fixture
 def first_cut():
-    return inductor.load_design()["spiral"]
+    return inductor.spiral(6.0, 2.1, 80.0, 2)
 
 
 def test_first_cut_geometry(first_cut):
@@ -259,7 +259,7 @@ def test_check_command_passes(tmp_path, capsys):
 
 
 def test_check_command_fails_past_a_tolerance(tmp_path, monkeypatch, capsys):
-    # Wheeler and the current sheet differ by 0.52 % at the first cut
-    monkeypatch.setitem(inductor.TOLERANCES, "current_sheet", 0.005)
+    # Wheeler and the current sheet differ by 0.645 % at the design's geometry
+    monkeypatch.setitem(inductor.TOLERANCES, "current_sheet", 0.006)
     assert inductor.main(["check", "--dir", str(tmp_path)]) == 1
-    assert "current_sheet_nh differs by 0.523 %" in capsys.readouterr().err
+    assert "current_sheet_nh differs by 0.645 %" in capsys.readouterr().err

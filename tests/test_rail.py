@@ -1,6 +1,7 @@
 import pytest
 
 from rosctank import railinductance as rail
+from rosctank.inductor import load_design, wheeler_inductance
 from rosctank.errors import InputError
 
 
@@ -57,7 +58,8 @@ def test_command_prints_both_figures(drawn, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     loop = rail.loop_inductance(rail.rails(drawn))
     assert float(printed["rail_loop_ph"]) == pytest.approx(loop * 1e12, rel=1e-3)
-    assert float(printed["rail_shift_mhz"]) == pytest.approx(rail.frequency_shift(loop, 1.4e-9, 4.9e9) * 1e-6, rel=1e-3)
+    tank = 2 * wheeler_inductance(load_design()["spiral"])
+    assert float(printed["rail_shift_mhz"]) == pytest.approx(rail.frequency_shift(loop, tank, 4.9e9) * 1e-6, rel=1e-3)
 
 
 def test_rails_just_longer_than_their_mean_distance():

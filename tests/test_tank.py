@@ -123,7 +123,8 @@ def test_layout_refuses_negative_width(tmp_path, design_copy, draw_tank):
     ("d_um", 58.7, "d is under its minimum"),
 ])
 def test_layout_refuses_spiral_past_the_kit_minimum(tmp_path, design_copy, key, value, fails, draw_tank):
-    edit(design_copy, lambda inductor: inductor.update({key: value}))
+    # at w = 6 um and two turns the PCell's smallest d is 58.82 um
+    edit(design_copy, lambda inductor: inductor.update({"w_um": 6.0, key: value}))
     result = draw_tank(tmp_path / "tank.gds", design_copy)
     assert result.returncode != 0
     assert fails in result.stderr
@@ -131,6 +132,6 @@ def test_layout_refuses_spiral_past_the_kit_minimum(tmp_path, design_copy, key, 
 
 
 def test_layout_takes_diameter_just_above_the_minimum(tmp_path, design_copy, draw_tank):
-    edit(design_copy, lambda inductor: inductor.update(d_um=58.9))
+    edit(design_copy, lambda inductor: inductor.update(w_um=6.0, d_um=58.9))
     result = draw_tank(tmp_path / "tank.gds", design_copy)
     assert result.returncode == 0, result.stderr

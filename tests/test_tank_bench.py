@@ -1,6 +1,9 @@
+import math
+
 import pytest
 
 from rosctank import equations, inductor
+from rosctank.inductor import figures
 from rosctank.errors import InputError, SimulationError
 from rosctank.spec import load_spec, operating_point
 
@@ -15,7 +18,10 @@ def test_resonance_matches_the_equation(tmp_path, design, corner):
     found = equations.tank_bench(design["spiral"], design["frequency"],
                                  operating_point(load_spec(), corner), tmp_path)
     assert found["f0"]["passed"] and found["rp"]["passed"]
-    assert found["f0_sim_ghz"] == pytest.approx(4.909, abs=0.005)
+    # the bench capacitance resonates the pair at 4.9 GHz, and each spiral's outer port adds half its oxide
+    port = figures(design["spiral"], design["frequency"], 27)["c_port_ff"] * 1e-15
+    bench = found["c_bench_f"]
+    assert found["f0_sim_ghz"] == pytest.approx(4.9 * math.sqrt(bench / (bench + port / 2)), abs=0.005)
 
 
 def test_command_prints_both_figures(tmp_path, capsys):

@@ -8,7 +8,7 @@ The MSB and LSB units share one floorplan. The two rppd blocking resistors stand
 
 The fine unit holds its two minimum devices side by side. Each gate is lengthened into a contacted poly pad with a via stack up to Metal5. One Metal1 bar below the channels joins every source and drain on BITN, and a ptap1 at the right ties the substrate to VSS.
 
-The tank holds two inductor2 spirals side by side with the design file's w, s, d and turns. The gap between them holds the feeds and the VDD joint, and is 26 um wide for a 6 um track. The left spiral is turned a quarter turn and the right one is its mirror image, so that the leads of both face the gap between them at mid-height. The upper lead of each spiral joins the other across the gap on TopMetal1, and this joint is VDD. The lower lead of the left spiral rises through a 3 by 3 TopVia2 array to TopMetal2 and becomes P. The lower lead of the right spiral stays on TopMetal1 and becomes N. From the gap the two rails run down as a stacked pair, P on TopMetal2 over N on TopMetal1, each 10 um wide, and end 10 um below the spirals. The banks and the gm cell join the rails at that foot. A ptap1 beside the foot ties the substrate, which is the spirals' third terminal, to VSS. With the first-cut spirals (d = 80 um) the cell is 362.48 um by 178.24 um.
+The tank holds two inductor2 spirals side by side with the design file's w, s, d and turns. The gap between them holds the feeds and the VDD joint, and is 34 um wide for a 10 um track. The left spiral is turned a quarter turn and the right one is its mirror image, so that the leads of both face the gap between them at mid-height. The upper lead of each spiral joins the other across the gap on TopMetal1, and this joint is VDD. The lower lead of the left spiral rises through a 5 by 5 TopVia2 array to TopMetal2 and becomes P. The lower lead of the right spiral stays on TopMetal1 and becomes N. From the gap the two rails run down as a stacked pair, P on TopMetal2 over N on TopMetal1, each 10 um wide, and end 10 um below the spirals. The banks and the gm cell join the rails at that foot. A ptap1 beside the foot ties the substrate, which is the spirals' third terminal, to VSS. With the spirals of the design file (w = 10 um, d = 107 um) the cell is 456.48 um by 221.24 um.
 
 ## Ports
 
@@ -60,17 +60,17 @@ The command stops with a one-line message for a missing or unreadable GDS, a spi
 
 ## Rail loop inductance
 
-Extraction gives no inductance, so `python3 -m rosctank.railinductance --gds build/gds/tank.gds` estimates the loop inductance of the stacked rails in closed form. It reads the rails' length and width from the overlap of TopMetal2 and TopMetal1 in the top cell, and the metal thicknesses and the TopVia2 oxide from the kit's cross-section script. The loop is the partial-inductance sum of two bars less twice their mutual inductance. Each bar's partial self inductance is Grover's rectangular-bar expression, and the mutual term is that of two filaments at the geometric mean distance of the two strips. The feeds and the VDD joint in the gap are not counted. The first-cut spirals give these figures.
+Extraction gives no inductance, so `python3 -m rosctank.railinductance --gds build/gds/tank.gds` estimates the loop inductance of the stacked rails in closed form. It reads the rails' length and width from the overlap of TopMetal2 and TopMetal1 in the top cell, and the metal thicknesses and the TopVia2 oxide from the kit's cross-section script. The loop is the partial-inductance sum of two bars less twice their mutual inductance. Each bar's partial self inductance is Grover's rectangular-bar expression, and the mutual term is that of two filaments at the geometric mean distance of the two strips. The feeds and the VDD joint in the gap are not counted. The spirals of the design file give these figures.
 
 | figure | value |
 | --- | --- |
-| rail_length_um | 93.07 |
+| rail_length_um | 114.57 |
 | rail_width_um | 10 |
 | rail_gap_um | 2.8 |
-| rail_loop_ph | 29.74 |
-| rail_shift_mhz | -51.23 |
+| rail_loop_ph | 36.93 |
+| rail_shift_mhz | -49.06 |
 
-The shift is f (sqrt(L / (L + L_rail)) - 1) at 4.9 GHz with L = 1.4 nH. It is negative because the rails add to the tank inductance.
+The shift is f (sqrt(L / (L + L_rail)) - 1) at 4.9 GHz with L the Wheeler inductance of the two spirals, 1.816 nH. It is negative because the rails add to the tank inductance.
 
 ## Checks
 
