@@ -95,7 +95,7 @@ units-report: build crossings
 	$(PYTHON) -m rosctank.montecarlo --run --extracted --out build/signoff/units_mc_extracted
 	$(PYTHON) -m rosctank.unitreport
 
-test: setup
+test: setup gmid
 	$(PYTHON) -m pytest -q tests
 
 # copy the locked specification; the pending list is the project's own narrowing

@@ -1,0 +1,16 @@
+from rosctank import ROOT, core
+
+# The plan's start-up margin of 2 at slow with the Q derated is missed, and the miss is listed in
+# signoff/pending as miss:core_startup_slow. Every other margin of the hand equations holds.
+LISTED = {"slow: start-up margin": "miss:core_startup_slow"}
+
+
+def test_hand_equations_hold_every_margin_but_the_listed_miss():
+    figures, problems = core.run(None, core.CORE_FILE, core.UNIT_FIGURES_FILE, core.TANK_FILE, None)
+    assert len(figures) > 0
+    unlisted = [problem for problem in problems if not any(problem.startswith(key) for key in LISTED)]
+    assert unlisted == []
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for key, row in LISTED.items():
+        assert any(problem.startswith(key) for problem in problems), f"{row} no longer fails; remove it"
+        assert row in pending
