@@ -1,0 +1,345 @@
+Clock buffer
+============
+
+``clock_buffer`` turns one tank node of the DCO core into a rail-to-rail
+clock on VDDB. The block holds two, one on OUTP driving CKP and one on OUTN
+driving CKN. The sizes and the reason for each are in
+``design/clock_buffer.yaml``, the netlist template is
+``templates/clock_buffer.spice.j2``, and ``python3 -m rosctank.clockbuffer``
+writes ``build/schematic/clock_buffer.spice``. The cell holds only
+sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim, all at L = 0.13 um.
+
+The design
+----------
+
+The tank node sits at the regulated joint, 0.95 to 1.05 V, with 0.15 V of
+peak at slow and at slow_cold and up to 0.35 V at fast. At ss and 1.08 V the
+thresholds of sg13_lv_nmos and sg13_lv_pmos add up to more than VDDB, so an
+inverter biased at its own trip point runs in weak inversion and two of them
+do not toggle (design review, third round, case D7). The buffer is therefore
+a chain of four split-gate inverters. In each stage the NMOS gate and the
+PMOS gate are coupled from the previous node by cap_cmim capacitors of their
+own and biased apart, so that both devices conduct in strong inversion and
+their transconductances add. The last stage drives CK.
+
+Each NMOS gate is biased from its own stage's output through two rppd in
+series. Their joint carries a cap_cmim to VSS and an rppd to VDDB, which sets
+the gate a third of the way from the output up to VDDB and puts every output
+near 0.6 V. The joint is a ground at the clock frequency, so the gate sees a
+plain resistor and no Miller resistance, while each stage keeps a DC loop of
+its own. A diode-connected sg13_lv_pmos with an rppd to VSS sets VBP, and
+each stage's PMOS gate returns through an rppd to a filtered copy of VBP
+(an rppd from VBP and a cap_cmim to VDDB). The filters keep the stages from
+forming a loop through VBP. The VDDB current follows (VDDB - Vsg)/R of the
+bias diode, so it roughly doubles from slow to fast.
+
+The cell is single-ended and each side has its own. A differential pair
+gives the same single-ended transconductance per unit of current as one
+split stage and needs a tail that 1.08 V does not leave room for under a
+0.8 V gate-source drop. The input is AC-coupled, so the tank's DC level sets
+only the charge of the input capacitors.
+
+.. list-table:: Ports of clock_buffer
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - IN
+     - input
+     - tank node, OUTP for the CKP buffer and OUTN for the CKN buffer
+   * - CK
+     - output
+     - rail-to-rail clock on VDDB, CKP or CKN
+   * - VDDB
+     - supply
+     - buffer supply, equal to the corner's VDD
+   * - VSS
+     - supply
+     - ground and the substrate terminal of every rppd
+
+.. list-table:: Devices of clock_buffer
+   :header-rows: 1
+
+   * - Part
+     - NMOS W (um)
+     - PMOS W (um)
+     - Coupling cap_cmim, NMOS and PMOS gate (um square)
+   * - stage 0
+     - 2
+     - 4
+     - 5 and 6
+   * - stage 1
+     - 2
+     - 4
+     - 5 and 6
+   * - stage 2
+     - 3
+     - 6
+     - 5 and 6
+   * - stage 3, drives CK
+     - 4
+     - 8
+     - 6 and 7
+   * - bias diode
+     -
+     - 1
+     - 10 um square bypass to VDDB
+
+Every stage also holds three rppd of 0.5 um width in its NMOS bias (10 um
+with 3 bends to the output, 10 um with 3 bends to the gate, 20 um with
+3 bends to VDDB) with a 6 um square cap_cmim at their joint, an rppd of
+10 um with 3 bends from its filtered VBP to the PMOS gate, and the VBP filter
+(10 um with 3 bends and a 6 um square cap_cmim). The bias resistor is 25 um
+of 0.5 um rppd. The cell has 9 MOS devices, 21 rppd and 17 cap_cmim.
+
+The bench
+---------
+
+``python3 -m rosctank.bufferbench`` drives IN from an ideal sine source about
+a DC level and loads CK with the divider's first inverter (sg13_lv, Wn = 2 um,
+Wp = 4 um, L = 0.13 um). The load sits on a source of its own at the corner's
+VDD, so the VDDB current is the cell's alone. The deck template is
+``templates/bench_clock_buffer.j2`` and every setting comes from the
+``bench`` entry of ``design/clock_buffer.yaml``. At each corner the bench
+runs every combination of 4.3 and 5.6 GHz, 0.15 and 0.35 V of peak, and a DC
+level of 0.95 and 1.05 V. Each case settles for 48 periods and is judged over
+the 16 that follow, at a step of 1/100 of a period. A ninth run, the quiet
+case, drives 0.35 V at 5.6 GHz with an amplitude that decays by e each
+nanosecond, and measures CK over the last 10 ns of 50 ns.
+
+Under signoff the bench includes ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``
+and works in ``$SIGNOFF_DIR``. Given ``--corner NAME``, it runs at that corner
+or crossing of ``spec.yaml`` in ``build/clock_buffer/NAME`` on the schematic,
+or on the netlist that ``--netlist`` names. It prints the figures below,
+each the worst over the cases, and keeps every case in ``figures.json``.
+
+.. list-table:: Figures of the clock buffer bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - toggle
+     - 1 when CK falls below 10 % and rises above 90 % of VDDB in every
+       cycle of every case's window, else 0
+   * - ck_low_v, ck_high_v
+     - the highest of the cycles' minima and the lowest of their maxima
+   * - idd_vddb_ua
+     - the cell's VDDB current, averaged over the window
+   * - idd_quiescent_ua
+     - the cell's VDDB current at the operating point, before the drive
+   * - cin_ff, gin_us
+     - input capacitance and conductance, from the fundamentals of the
+       input current and voltage by Fourier over the window, single-ended
+       from IN to ground
+   * - quiet_vpp_v
+     - CK's peak-to-peak swing in the quiet case's last 10 ns
+   * - vstress_v
+     - largest voltage between any two terminals of any MOS device of the
+       cell over every run
+   * - ms_per_point
+     - CPU time of all runs over their timepoints
+
+The bench exits with status 1 and names each failing case when CK misses
+either crossing in any cycle, when quiet_vpp_v reaches a tenth of VDDB (the
+buffer then oscillates by itself, which would pass the toggle check), or
+when a device sees more than 1.65 V. A missing or unreadable input exits
+with status 2 and a failed simulation with status 3.
+
+At slow, halving the step and doubling both the settling and the judged
+window moved ck_low_v by 0.1 mV, ck_high_v by 0.05 mV, idd_vddb_ua by 0.2 %
+and cin_ff by 0.04 %. The two DC levels gave the same figures to four
+digits in every case, since cap_cmim is linear.
+
+Results
+-------
+
+Each row is one run of ``python3 -m rosctank.bufferbench --corner NAME`` on
+the schematic that ``python3 -m rosctank.clockbuffer`` writes from this
+commit's design file. Every case toggles at every corner and crossing.
+
+.. list-table:: Clock buffer on the schematic, worst over 8 cases
+   :header-rows: 1
+
+   * - Corner
+     - ck_low_v (10 %)
+     - ck_high_v (90 %)
+     - idd_vddb_ua
+     - idd_quiescent_ua
+     - cin_ff
+     - gin_us
+     - quiet_vpp_v
+     - vstress_v
+   * - typ
+     - -0.009 (0.120)
+     - 1.217 (1.080)
+     - 803
+     - 869
+     - 14.3
+     - 213
+     - 5e-6
+     - 1.32
+   * - slow
+     - 0.029 (0.108)
+     - 1.063 (0.972)
+     - 627
+     - 584
+     - 12.9
+     - 179
+     - 2e-5
+     - 1.18
+   * - fast
+     - -0.013 (0.132)
+     - 1.333 (1.188)
+     - 1039
+     - 1270
+     - 15.7
+     - 239
+     - 2e-5
+     - 1.44
+   * - slow_cold
+     - -0.003 (0.108)
+     - 1.103 (0.972)
+     - 623
+     - 511
+     - 13.5
+     - 194
+     - 6e-5
+     - 1.27
+   * - fast_hot_low
+     - 0.003 (0.108)
+     - 1.077 (0.972)
+     - 821
+     - 908
+     - 14.1
+     - 201
+     - 6e-6
+     - 1.17
+   * - slow_mos_fast_passives
+     - 0.040 (0.108)
+     - 1.063 (0.972)
+     - 649
+     - 656
+     - 13.0
+     - 184
+     - 7e-6
+     - 1.19
+   * - fast_mos_slow_passives
+     - -0.018 (0.132)
+     - 1.338 (1.188)
+     - 972
+     - 1111
+     - 15.6
+     - 235
+     - 9e-5
+     - 1.47
+
+The worst crossings come from the cases at 0.15 V, at 5.6 GHz at every
+corner and crossing with ss devices. The smallest margin is 68 mV on the 10 %
+crossing at slow_mos_fast_passives. The figures are per side. The two
+buffers together load the tank with 6 to 8 fF of differential capacitance,
+and their input conductance of 179 to 239 uS on each side is a parallel
+resistance of 8.4 to 11 kOhm across the tank, which the hand equations
+charge against Rp. The runs took 0.22 to 0.36 ms of CPU for each timepoint.
+
+A run of ``signoff sim`` with a copy of ``signoff/dco.toml`` that adds the
+cell and the bench (``--schematic --corner typ``) printed the same figures at
+typ as the run of the table.
+
+Hand check
+----------
+
+The quiescent VDDB current at typ is the bias diode's current times one
+plus the stages' PMOS widths over the diode's, plus the four NMOS bias
+dividers. With Rb = 260 Ohm x 25 um / 0.512 um + 140 Ohm = 12.84 kOhm and
+Vsg = 0.74 V, the diode carries 35.8 uA, the stages 22 times that, 788 uA,
+and the dividers 4 x 0.63 V / 63.4 kOhm = 39.7 uA, which adds up to 864 uA.
+The bench gives 869 uA, 0.6 % more. ``tests/test_bufferbench.py`` holds the
+two within 10 % at typ, and ``tests/test_clockbuffer.py`` holds the rppd
+formula within 0.2 % of one .op of each rppd size in the cell.
+
+Added capacitance
+-----------------
+
+The schematic has no wiring, and cap_cmim's model has no bottom-plate
+capacitance. Probe runs added an ideal capacitor to VSS at each of the
+12 signal nodes (both gates of every stage, the three inner outputs and CK)
+at slow and 5.6 GHz with 0.15 V. With 1 fF at each node CK reached 0.071 and
+0.998 V at slow and 0.091 and 1.026 V at slow_mos_fast_passives, which still
+toggles. With 2 fF it reached 0.147 and 0.881 V at slow and missed. A chain
+of 3/6, 3/6, 4/8 and 5/10 um stages with coupling capacitors one size up
+toggled with 2 fF at each node (0.028 and 1.056 V at slow) for 800 uA of
+quiescent current at slow against 605 uA, both with the load inverter on
+the cell's supply. The layout must therefore keep
+each node's added capacitance near 1 fF, or take the wider chain.
+
+Options tried
+-------------
+
+The rows marked bench are runs of ``python3 -m rosctank.bufferbench --corner
+NAME --netlist tests/cases/clock_buffer/FILE``. The other rows are probe
+runs on the schematic with the same drive and load at 5.6 GHz and 0.15 V,
+settled for 30 periods and judged over 10, with the load on the cell's
+supply. Their currents include the load inverter.
+
+.. list-table:: Buffers that were tried and set aside
+   :header-rows: 1
+
+   * - Buffer
+     - Run
+     - Result
+   * - self-biased 2/4 inverter and a second 2/4 inverter
+       (``two_inverters.spice``, case D7)
+     - bench, slow and slow_cold
+     - CK between 0.451 and 0.654 V at slow and between 0.462 and 0.526 V at
+       slow_cold, no toggle
+   * - five DC-coupled 2/4 inverters, the first self-biased
+     - probe, slow and slow_cold
+     - the chain's DC gain pulled CK to a rail, no toggle
+   * - NMOS common source (4 um, 0.85 kOhm rppd load), then a self-biased
+       inverter and an inverter
+     - probe, slow_cold
+     - CK between 0.447 and 0.513 V, 309 uA
+   * - one split stage, then a self-biased inverter and an inverter
+     - probe, slow and slow_cold
+     - CK between 0.371 and 0.710 V at slow and 0.396 and 0.573 V at
+       slow_cold, while the same chain toggled at typ. Inverters at ss need
+       nearly rail-to-rail inputs at 5.6 GHz
+   * - three split stages with the NMOS gate tied to its output by one rppd,
+       then a 2/4 inverter
+     - probe, slow_cold
+     - the outputs sat at the NMOS gate-source drop, about 0.8 V, and CK
+       stayed between -0.076 and 0.361 V
+   * - five split stages biased by an rppd divider from output and VDDB,
+       no joint capacitor
+     - probe, slow and fast
+     - toggled at slow (0.079 and 1.026 V) for 776 uA at slow and 1425 uA at
+       fast. The divider's Miller resistance loads each gate. With 2 fF at
+       each node even six stages missed (0.201 and 0.935 V at 919 uA)
+   * - four split stages whose NMOS gates share one replica bias
+       (``replica_bias.spice``)
+     - bench, slow and slow_cold
+     - toggled (-0.009 and 1.088 V at slow, 598 uA), but quiet_vpp_v was
+       1.073 V at slow and 1.081 V at slow_cold. The shared bias closes a
+       loop, and in a probe CK kept toggling at about 470 MHz after the
+       drive had gone
+   * - the chosen chain with three stages (2/4, 2/4 and 3/6 um), a 20 um
+       bias resistor and no VBP filters
+     - probe, slow
+     - CK between 0.134 and 1.011 V, no toggle
+   * - the chosen chain without VBP filters, 600 fF on VBP
+       (``shared_vbp.spice``)
+     - bench, fast_mos_slow_passives
+     - toggled, but quiet_vpp_v was 0.109 V against a limit of 0.132 V. With
+       5 kOhm PMOS gate resistors a probe's ring grew from 0.68 V peak to
+       peak over 20 to 30 ns to 1.19 V over 50 to 57 ns
+
+What was not run
+----------------
+
+The cell has no layout, so nothing was extracted and every figure is on the
+schematic. The buffer was not run with the core, so the toggle check with
+the oscillator's own waveform (the osc bench's row) is not built. No
+mismatch sample was run, and the output's duty cycle, its jitter and the
+buffer's supply sensitivity were not measured. The bench is not yet an entry
+of ``signoff/dco.toml``.
