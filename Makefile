@@ -9,14 +9,14 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail gmid gmid-check core signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
 setup:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
-build: netlists layouts model tank gmid
+build: netlists layouts model tank gmid build/schematic/clock_buffer.spice
 
 POINTS := typ slow fast slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 GMID_TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach point,$(POINTS),build/gmid/$(device)_$(point).npz))
@@ -35,6 +35,17 @@ gmid-check: gmid
 # hand equations of the core at every corner and crossing
 core: gmid
 	$(PYTHON) -m rosctank.core hand
+
+# clock buffer: its schematic, and its bench at the corners and crossings (doc/clock_buffer.rst)
+build/schematic/clock_buffer.spice: design/clock_buffer.yaml templates/clock_buffer.spice.j2 rosctank/clockbuffer.py rosctank/netlist.py
+	$(PYTHON) -m rosctank.netlist clock_buffer --out build/schematic
+
+buffer: build/schematic/clock_buffer.spice
+	@failed=""; for corner in typ slow fast $(CROSSINGS); do \
+	    echo "clock_buffer $$corner"; \
+	    $(PYTHON) -m rosctank.bufferbench --corner $$corner || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
 
 # inductor2 model (rosctank/inductor.py)
 model: build/models/inductor2.spice

@@ -4,6 +4,8 @@ from pathlib import Path
 import jinja2
 
 from . import ROOT
+from .clockbuffer import BUFFER_FILE
+from .clockbuffer import write_schematic as write_clock_buffer
 from .design import UNITS_FILE, load_units
 from .errors import InputError
 from .tank import TANK_FILE, load_tank
@@ -55,14 +57,16 @@ def write_tank(out_dir: Path, design_file: Path = TANK_FILE) -> Path:
 
 def main(argv=None) -> None:
     parser = argparse.ArgumentParser(prog="python3 -m rosctank.netlist")
-    parser.add_argument("cell", nargs="?", choices=["units", "tank"], default="units",
-                        help="the three bank units (default) or the tank")
+    parser.add_argument("cell", nargs="?", choices=["units", "tank", "clock_buffer"], default="units",
+                        help="the three bank units (default), the tank or the clock buffer")
     parser.add_argument("--out", default=str(ROOT / "build" / "schematic"))
     parser.add_argument("--design", help=f"design file (default {UNITS_FILE.name} or {TANK_FILE.name} in design/)")
     args = parser.parse_args(argv)
     try:
         if args.cell == "tank":
             written = [write_tank(Path(args.out), Path(args.design or TANK_FILE))]
+        elif args.cell == "clock_buffer":
+            written = [write_clock_buffer(Path(args.out), Path(args.design or BUFFER_FILE))]
         else:
             written = write_cells(Path(args.out), Path(args.design or UNITS_FILE))
     except InputError as error:

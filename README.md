@@ -9,8 +9,10 @@ templates and draws every layout with klayout.db.
 
 The cells built so far are the bank units `msb_unit`, `lsb_unit` and
 `fine_unit` and the tank of two inductor2 spirals, `tank`, with the project's
-own inductor2 model. The rest of the core is not built yet, and every part
-that is missing has a row in `signoff/pending`.
+own inductor2 model, and the clock buffer `clock_buffer` as a schematic with
+its bench. The core's hand equations and the gm/ID tables that they read are
+in place. The rest of the core is not built yet, and every part that is
+missing has a row in `signoff/pending`.
 
 ## Commands
 
@@ -24,6 +26,7 @@ kind, and run from the repository's root.
 | `make units` | runs the unit characterisation benches at every corner on the extracted netlists |
 | `make rail` | prints the rail loop inductance of the tank and the frequency shift it implies |
 | `make gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner and crossing into the gm/ID tables `build/gmid/DEVICE_POINT.npz` (`make gmid-check` compares them with a direct .op) |
+| `make buffer` | runs the clock buffer's bench on its schematic at the three corners and the four crossings |
 | `make core` | prints the core's hand equations at every corner and crossing (balance point, tank, amplitude, stress, coverage) |
 
 `make lock` copies the locked specification into `signoff/`.
