@@ -23,9 +23,13 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        thresholds and a tail do not fit in 1.08 V.
      - high
      - NMOS cross pair with an NMOS tail, fed through two inductor2 spirals
-       whose joint is at VDD. The current is taken at the DC balance point,
-       and the tail keeps 50 mV over its Vdsat at slow and at slow and cold.
-     - Not built yet. Pending ``unbuilt:hand_equations``,
+       whose joint is the regulated centre tap (D5). The current is taken
+       at the DC balance point, and the tail keeps 50 mV over its Vdsat at
+       slow and at slow and cold.
+     - ``python3 -m rosctank.core hand`` works the balance point from the
+       gm/ID tables and holds the headroom at slow and slow_cold
+       (doc/core.rst), and ``tests/test_core_design.py`` runs it. The
+       simulated balance point is not built yet. Pending
        ``unbuilt:gm_cell`` and ``unbuilt:acceptance``.
    * - 2
      - The tuning budget left out the pair, so a 240 um pair added 650 fF
@@ -34,9 +38,11 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - The hand equations charge the pair, the banks' off states, the load
        and the inductor oxide to the tank, and coverage is an optimiser
        constraint.
-     - Not built yet. Pending ``unbuilt:hand_equations`` and
-       ``dco:spec:tune_high``. The unit benches measure the banks' off-state
-       capacitance per unit (units report).
+     - The core's hand equations charge the pair, the measured units, the
+       clock buffers, the spirals' oxide and the wiring, and hold the
+       coverage with L 5 % either side and twice the rail shift, which
+       placed the tank (doc/core.rst). The tune bench is not built yet.
+       Pending ``dco:spec:tune_high`` and ``unbuilt:bench_tune``.
    * - 3
      - With a unit step sigma of 2.8 to 4.5 %, the 127 to 128 step of the
        binary fine bank has a sigma of 0.44 to 0.7 LSB, so 30 samples all
@@ -128,10 +134,14 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        ``tests/cases/review/divider_load_direct.sp``, and the other two
        change its model, supply and amplitude.
      - high
-     - The divider load is a coupling capacitor into a self-biased
-       inverter, in the ports table and in every bench, and each bench
-       checks that its output toggles rail to rail at every corner.
-     - Not built yet. Pending ``unbuilt:divider_load``.
+     - A clock buffer on each side inside the block, on its own supply
+       VDDB, drives CKP and CKN, and every bench loads them with the
+       divider's first inverter and checks the rail-to-rail toggle.
+     - ``make buffer`` runs the buffer's bench at the three corners and
+       the four crossings in CI, with the divider's inverter on its
+       output (doc/clock_buffer.rst). The osc bench's toggle check is not
+       built yet. Pending ``unbuilt:divider_load`` and
+       ``unbuilt:clock_buffer_layout``.
    * - D2
      - At the balanced static point the tail noise is common mode, so the
        differential .noise that sizes the sources leaves out the mirror
