@@ -12,18 +12,9 @@ X{{ name | upper }} {{ a }} {{ b }} VSS rppd w={{ x.w_um | um }} l={{ x.l_um | u
 {{ mos("enable_p", "ENB", "EN", "VDD", "VDD", "pmos") }}
 {{ mos("enable_n", "ENB", "EN", "VSS", "VSS", "nmos") }}
 
-* reference: the IBIAS copy through a replica diode
-{{ mos("reference_sink", "PBIAS", "NBIAS", "VSS", "VSS", "nmos") }}
-{{ mos("reference_diode_p", "PBIAS", "PBIAS", "VDD", "VDD", "pmos") }}
-{{ mos("reference_source", "REPLICA", "PBIAS", "VDD", "VDD", "pmos") }}
+* reference: the replica diode under an rppd from SENSE, and the sense drop beside it
+{{ resistor("reference_resistor", "SENSE", "REPLICA") }}
 {{ mos("replica", "REPLICA", "REPLICA", "VSS", "VSS", "nmos") }}
-
-* soft start
-{{ resistor("start_resistor", "REPLICA", "REF") }}
-XSTART_CAP REF VSS cap_cmim w={{ devices.start_cap.w_um | um }} l={{ devices.start_cap.l_um | um }}
-{{ mos("start_clear", "REF", "ENB", "VSS", "VSS", "nmos") }}
-
-* sense: the rppd drop below the joint
 {{ resistor("sense_resistor", "SENSE", "SENSED") }}
 {{ mos("sense_sink", "SENSED", "NBIAS", "VSS", "VSS", "nmos") }}
 
@@ -32,7 +23,7 @@ XSTART_CAP REF VSS cap_cmim w={{ devices.start_cap.w_um | um }} l={{ devices.sta
 {{ mos("bias_clear", "NTAIL", "ENB", "VSS", "VSS", "nmos") }}
 {{ mos("tail", "COMMON", "NTAIL", "VSS", "VSS", "nmos") }}
 {{ mos("input_sense", "LOAD_SENSE", "SENSED", "COMMON", "VSS", "nmos") }}
-{{ mos("input_reference", "LOAD_REF", "REF", "COMMON", "VSS", "nmos") }}
+{{ mos("input_reference", "LOAD_REF", "REPLICA", "COMMON", "VSS", "nmos") }}
 {{ mos("load_sense", "LOAD_SENSE", "LOAD_SENSE", "VDD", "VDD", "pmos") }}
 {{ mos("load_reference", "LOAD_REF", "LOAD_REF", "VDD", "VDD", "pmos") }}
 {{ mos("output_source", "GATE", "LOAD_SENSE", "VDD", "VDD", "pmos") }}
@@ -40,6 +31,12 @@ XSTART_CAP REF VSS cap_cmim w={{ devices.start_cap.w_um | um }} l={{ devices.sta
 {{ mos("turn_diode", "TURN", "TURN", "VSS", "VSS", "nmos") }}
 {{ mos("output_sink", "GATE", "TURN", "VSS", "VSS", "nmos") }}
 {{ mos("gate_off", "GATE", "EN", "VDD", "VDD", "pmos") }}
+
+* start: while the joint is below an NMOS threshold, a small sink pulls the pass gate down
+{{ mos("start_detect", "START", "TAP", "VSS", "VSS", "nmos") }}
+{{ mos("start_load", "START", "VSS", "VDD", "VDD", "pmos") }}
+{{ mos("start_switch", "GATE", "START", "PULL", "VSS", "nmos") }}
+{{ mos("start_sink", "PULL", "NTAIL", "VSS", "VSS", "nmos") }}
 
 * pass device, compensation and decoupling
 {{ mos("pass", "TAP", "GATE", "VDD", "VDD", "pmos") }}
