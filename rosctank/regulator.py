@@ -20,14 +20,14 @@ CAPACITOR_KEYS = ("w_um", "l_um")
 
 DEVICES = {
     "enable_p": MOS_KEYS, "enable_n": MOS_KEYS,
-    "reference_resistor": RESISTOR_KEYS, "replica": MOS_KEYS,
+    "reference_sink": MOS_KEYS, "reference_diode_p": MOS_KEYS, "reference_source": MOS_KEYS,
+    "replica": MOS_KEYS,
     "sense_resistor": RESISTOR_KEYS, "sense_sink": MOS_KEYS,
     "bias_pass": MOS_KEYS, "bias_clear": MOS_KEYS, "tail": MOS_KEYS,
     "input_sense": MOS_KEYS, "input_reference": MOS_KEYS,
     "load_sense": MOS_KEYS, "load_reference": MOS_KEYS,
     "output_source": MOS_KEYS, "turn_source": MOS_KEYS, "turn_diode": MOS_KEYS, "output_sink": MOS_KEYS,
     "gate_off": MOS_KEYS,
-    "start_detect": MOS_KEYS, "start_load": MOS_KEYS, "start_switch": MOS_KEYS, "start_sink": MOS_KEYS,
     "pass": MOS_KEYS, "compensation": CAPACITOR_KEYS, "decoupling": CAPACITOR_KEYS + ("count",),
 }
 WHOLE_KEYS = ("ng", "bends", "count")

@@ -12,9 +12,13 @@ X{{ name | upper }} {{ a }} {{ b }} VSS rppd w={{ x.w_um | um }} l={{ x.l_um | u
 {{ mos("enable_p", "ENB", "EN", "VDD", "VDD", "pmos") }}
 {{ mos("enable_n", "ENB", "EN", "VSS", "VSS", "nmos") }}
 
-* reference: the replica diode under an rppd from SENSE, and the sense drop beside it
-{{ resistor("reference_resistor", "SENSE", "REPLICA") }}
+* reference: a copy of IBIAS through the replica diode
+{{ mos("reference_sink", "PBIAS", "NBIAS", "VSS", "VSS", "nmos") }}
+{{ mos("reference_diode_p", "PBIAS", "PBIAS", "VDD", "VDD", "pmos") }}
+{{ mos("reference_source", "REPLICA", "PBIAS", "VDD", "VDD", "pmos") }}
 {{ mos("replica", "REPLICA", "REPLICA", "VSS", "VSS", "nmos") }}
+
+* sense: the rppd drop below the joint
 {{ resistor("sense_resistor", "SENSE", "SENSED") }}
 {{ mos("sense_sink", "SENSED", "NBIAS", "VSS", "VSS", "nmos") }}
 
@@ -31,12 +35,6 @@ X{{ name | upper }} {{ a }} {{ b }} VSS rppd w={{ x.w_um | um }} l={{ x.l_um | u
 {{ mos("turn_diode", "TURN", "TURN", "VSS", "VSS", "nmos") }}
 {{ mos("output_sink", "GATE", "TURN", "VSS", "VSS", "nmos") }}
 {{ mos("gate_off", "GATE", "EN", "VDD", "VDD", "pmos") }}
-
-* start: while the joint is below an NMOS threshold, a small sink pulls the pass gate down
-{{ mos("start_detect", "START", "TAP", "VSS", "VSS", "nmos") }}
-{{ mos("start_load", "START", "VSS", "VDD", "VDD", "pmos") }}
-{{ mos("start_switch", "GATE", "START", "PULL", "VSS", "nmos") }}
-{{ mos("start_sink", "PULL", "NTAIL", "VSS", "VSS", "nmos") }}
 
 * pass device, compensation and decoupling
 {{ mos("pass", "TAP", "GATE", "VDD", "VDD", "pmos") }}
