@@ -11,10 +11,10 @@ import numpy as np
 
 from . import ROOT
 from .driven import phasor, read_wrdata, run_ngspice, subcircuit
-from .errors import InputError, RosctankError, SimulationError, exit_status
-from .regulator import CELL, DEVICES, PORTS, REGULATOR_FILE, load_regulator, override, rppd_ohm, write_schematic
+from .errors import InputError, RosctankError, exit_status
+from .regulator import CELL, PORTS, REGULATOR_FILE, load_regulator, override, rppd_ohm, write_schematic
 from .spec import load_spec, operating_point
-from .unitbench import KIT_MODELS, TEMPLATES, corner_header, own_spiceinit
+from .unitbench import CAP_AREA_SCALE, KIT_MODELS, TEMPLATES, corner_header, own_spiceinit
 
 OPTIONS = "reltol=1e-4"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -37,9 +37,11 @@ ENABLE_WINDOW_S = 200e-9
 ENABLE_STEP_S = 20e-12
 FINAL_WINDOW_S = 20e-9
 
+NOMINAL_LOAD_MA = 1.5
 DROPOUT_LOOP_GAIN_DB = 20.0
 PHASE_MARGIN_MIN_DEG = 45.0
 LOW_FREQUENCY_PHASE_DEG = 30.0
+RIPPLE_HAND_RATIO_LIMITS = (0.7, 1.2)
 
 
 def pairings() -> list:
@@ -51,8 +53,7 @@ def operating(name: str, spec_file: Path | None = None) -> dict:
     if match:
         process, res, tag = match.groups()
         return {"process": process, "res": res, "cap": res, "temp": TEMPERATURES[tag], "vdd": PAIRING_VDD}
-    spec = load_spec(spec_file) if spec_file else load_spec()
-    return operating_point(spec, name)
+    return operating_point(load_spec(spec_file) if spec_file else load_spec(), name)
 
 
 def header_text(name: str) -> str:
@@ -71,7 +72,7 @@ def header_text(name: str) -> str:
 
 
 def load_tag(load_ma: float) -> str:
-    return f"{load_ma:g}".replace(".", "p") + "ma"
+    return f"{load_ma:.1f}".replace(".", "p") + "ma"
 
 
 # figures from the runs
@@ -96,17 +97,37 @@ def worst(values: dict, pick) -> tuple:
     if not values:
         raise InputError("no value to pick the worst from")
     for key, value in values.items():
-        if not isinstance(value, (int, float)) or not math.isfinite(value):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
             raise InputError(f"the value at {key} is not a finite number: {value!r}")
     key = pick(values, key=values.get)
     return key, values[key]
 
 
-def loop_margin(frequency, real, imaginary) -> dict:
+def middlebrook(voltage_ratio, probe_current):
+    # The probe is a series source from TAP to SENSE and a current into SENSE. With the voltage
+    # injected, voltage_ratio is -v(TAP)/v(SENSE). With 1 A injected, probe_current is the part
+    # that flows on into the pass side, so 1 - probe_current flows into the sense side.
+    ratio = np.asarray(voltage_ratio, dtype=complex)
+    into_pass = np.asarray(probe_current, dtype=complex)
+    if ratio.shape != into_pass.shape:
+        raise InputError("the voltage and current injections have unequal lengths")
+    if not (np.all(np.isfinite(ratio)) and np.all(np.isfinite(into_pass))):
+        raise InputError("an injection holds a value that is not finite")
+    into_sense = 1.0 - into_pass
+    if np.any(into_sense == 0):
+        raise InputError("the current injection puts nothing into the sense side")
+    current_ratio = into_pass / into_sense
+    denominator = ratio + current_ratio + 2.0
+    if np.any(denominator == 0):
+        raise InputError("the two injections give no loop gain at some frequency")
+    return (ratio * current_ratio - 1.0) / denominator
+
+
+def loop_margin(frequency, gain) -> dict:
     frequency = np.asarray(frequency, dtype=float)
-    gain = np.asarray(real, dtype=float) + 1j * np.asarray(imaginary, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
     if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 3:
-        raise InputError("the loop gain needs at least three points of frequency, real and imaginary part")
+        raise InputError("the loop gain needs at least three points of frequency and gain")
     if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
         raise InputError("the loop gain holds a value that is not finite")
     if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
@@ -120,8 +141,8 @@ def loop_margin(frequency, real, imaginary) -> dict:
     if magnitude[0] <= 0:
         return result
     if abs(phase[0]) > LOW_FREQUENCY_PHASE_DEG:
-        raise InputError(f"the loop gain's phase is {phase[0]:.1f} deg at {frequency[0]:g} Hz, not near 0; "
-                         f"the feedback is not negative there or the sweep starts too high")
+        raise InputError(f"the loop gain's phase is {phase[0]:.1f} deg at {frequency[0]:g} Hz, not near 0, "
+                         f"so the feedback is not negative there")
     crossings = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
     if crossings.size == 0:
         raise InputError(f"the loop gain stays above 0 dB up to {frequency[-1]:g} Hz")
@@ -129,7 +150,7 @@ def loop_margin(frequency, real, imaginary) -> dict:
     for index in crossings:
         low, high = magnitude[index], magnitude[index + 1]
         share = low / (low - high)
-        log_f = np.log10(frequency[index]) + share * (np.log10(frequency[index + 1]) - np.log10(frequency[index]))
+        log_f = math.log10(frequency[index]) + share * math.log10(frequency[index + 1] / frequency[index])
         at = phase[index] + share * (phase[index + 1] - phase[index])
         margins.append((180.0 + at, 10 ** log_f))
     margin, crossing = min(margins)
@@ -152,9 +173,9 @@ def step_response(time, voltage, start: float, band_v: float, final_window: floa
         raise InputError(f"the step at {start:g} s leaves no final window of {final_window:g} s "
                          f"in a waveform from {time[0]:g} to {time[-1]:g} s")
 
-    tail = time >= time[-1] - final_window
-    final = float(np.mean(voltage[tail]))
-    if np.max(np.abs(voltage[tail] - final)) > band_v:
+    last = time >= time[-1] - final_window
+    final = float(np.mean(voltage[last]))
+    if np.max(np.abs(voltage[last] - final)) > band_v:
         raise InputError(f"the joint moves by more than {band_v * 1e3:g} mV in the last "
                          f"{final_window * 1e9:g} ns, so it has not settled in the window")
     after = time >= start
@@ -188,122 +209,29 @@ def noise_densities(log_text: str) -> dict:
     return found
 
 
-def hand_joint(replica_v: float, data: dict, res_corner: str, temperature: float) -> dict:
-    devices, basis = data["devices"], data["basis"]
-    ratio = devices["sense_sink"]["w_um"] / 2.0
-    current = basis["ibias_a"] * ratio
+def hand_joint(replica_v: float, design: dict, res_corner: str, temperature: float) -> dict:
+    devices, basis = design["devices"], design["basis"]
+    current = basis["ibias_a"] * devices["sense_sink"]["w_um"] / 2.0
     resistance = rppd_ohm(devices["sense_resistor"], basis, res_corner, temperature)
     return {"current_a": current, "resistance_ohm": resistance, "joint_v": replica_v + current * resistance}
 
 
-def problems_of(figures: dict, tolerance_mv: float) -> list:
-    found = []
-    if not abs(figures["hand_error_mv"]) <= tolerance_mv:
-        found.append(f"the joint is {figures['vtap_v']:.4g} V against {figures['vtap_hand_v']:.4g} V by hand, "
-                     f"{figures['hand_error_mv']:.3g} mV apart, more than {tolerance_mv:g} mV")
-    margin = figures.get("phase_margin_deg")
-    if margin is not None and not margin >= PHASE_MARGIN_MIN_DEG:
-        found.append(f"the loop's phase margin is {margin:.3g} deg, below {PHASE_MARGIN_MIN_DEG:g} deg")
-    return found
-
-
-# runs
-
-def render_deck(settings: dict) -> str:
-    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
-    return environment.get_template("bench_regulator.j2").render(**settings)
-
-
-def connections(netlist: Path, loop: bool) -> list:
-    ports = subcircuit(netlist, CELL)["ports"]
-    wiring = {"VDD": "VDD", "VSS": "0", "EN": "EN", "NBIAS": "NBIAS", "TAP": "TAP",
-              "SENSE": "SENSE" if loop else "TAP"}
-    if sorted(port.upper() for port in ports) != sorted(PORTS):
-        raise InputError(f"{CELL} in {netlist} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
-    return [wiring[port.upper()] for port in ports]
-
-
-def run_deck(analysis: str, load_ma: float, folder: Path, common: dict, extra: dict,
-             environment: dict | None) -> tuple:
-    tag = "sweep" if analysis == "dc" else load_tag(load_ma)
-    deck = folder / f"{analysis}_{tag}.spice"
-    data = folder / f"{analysis}_{tag}.dat"
-    log = folder / f"{analysis}_{tag}.log"
-    for stale in (data, log):
-        stale.unlink(missing_ok=True)
-    deck.write_text(render_deck({**common, "analysis": analysis, "load_tag": tag, "load": f"{load_ma * 1e-3:.6g}",
-                                 "data": data.name, **extra}))
-    run_ngspice(deck, log, environment)
-    return data, log
-
-
-def measure(header: Path, netlist: Path, folder: Path, res_corner: str, temperature: float,
-            design: dict, environment: dict | None = None) -> dict:
-    header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder)
-    if not header.is_file():
-        raise InputError(f"corner header {header} is missing")
-    folder.mkdir(parents=True, exist_ok=True)
+def hand_ripple(design: dict, cap_corner: str) -> float:
+    if cap_corner not in CAP_AREA_SCALE:
+        raise InputError(f"no cap_cmim scale is known for corner {cap_corner!r}")
+    plate = design["devices"]["decoupling"]
+    capacitance = (plate["count"] * plate["w_um"] * plate["l_um"] * design["basis"]["cmim_area_f_per_um2"]
+                   * CAP_AREA_SCALE[cap_corner])
     bench = design["bench"]
-    loads = bench["loads_ma"]
-    common = {"header": header, "netlist": netlist, "options": OPTIONS,
-              "ibias": f"{design['basis']['ibias_a']:.6g}", "knee": f"{bench['load_knee_v']:.6g}",
-              "connections": connections(netlist, loop=False)}
-
-    # DC over the loads
-    stop = max(loads) * 1e-3
-    data, _ = run_deck("dc", max(loads), folder, common,
-                       {"sweep_stop": f"{stop:.6g}", "sweep_step": f"{stop / SWEEP_POINTS:.6g}"}, environment)
-    sweep = read_wrdata(data, list(SWEEP_VECTORS))
-    points = at_loads(sweep, loads)
-
-    # loop gain, noise, ripple and the start from EN low at each load
-    loop = {}
-    noise = {}
-    ripple = {}
-    start = {}
-    period = 1.0 / bench["ripple_frequency_hz"]
-    ripple_step = period / RIPPLE_POINTS_PER_PERIOD
-    for load in loads:
-        data, _ = run_deck("loop", load, folder, {**common, "connections": connections(netlist, loop=True)},
-                           {"points_per_decade": LOOP_POINTS_PER_DECADE, "start_hz": f"{LOOP_START_HZ:g}",
-                            "stop_hz": f"{LOOP_STOP_HZ:g}"}, environment)
-        waves = read_wrdata(data, ["real", "imaginary"])
-        loop[load] = loop_margin(waves["time"], waves["real"], waves["imaginary"])
-
-        _, log = run_deck("noise", load, folder, common, {"noise_hz": f"{NOISE_HZ:g}"}, environment)
-        noise[load] = noise_densities(log.read_text(errors="replace"))
-
-        data, _ = run_deck("ripple", load, folder, common,
-                           {"ripple_peak": f"{bench['ripple_peak_ma'] * 1e-3:.6g}",
-                            "ripple_frequency": f"{bench['ripple_frequency_hz']:.6g}",
-                            "step": f"{ripple_step:.6g}", "stop": f"{period * RIPPLE_PERIODS:.6g}"}, environment)
-        waves = read_wrdata(data, ["tap"])
-        ripple[load] = abs(phasor(waves["time"], waves["tap"], bench["ripple_frequency_hz"],
-                                  RIPPLE_WINDOW_PERIODS))
-
-        data, _ = run_deck("enable", load, folder, common,
-                           {"enable_at": f"{ENABLE_AT_S:.6g}", "step": f"{ENABLE_STEP_S:.6g}",
-                            "stop": f"{ENABLE_AT_S + ENABLE_WINDOW_S:.6g}"}, environment)
-        waves = read_wrdata(data, ["tap", "en", "idd"])
-        start[load] = step_response(waves["time"], waves["tap"], ENABLE_AT_S, bench["settle_band_mv"] * 1e-3,
-                                    FINAL_WINDOW_S)
-        before = waves["time"] < ENABLE_AT_S
-        if not np.any(before):
-            raise InputError(f"the enable run at {load:g} mA holds no point before EN rises")
-        start[load]["idd_off_ua"] = 1e6 * float(np.mean(waves["idd"][before]))
-
-    return figures_of(design, points, loop, noise, ripple, start, res_corner, temperature)
+    return bench["ripple_peak_ma"] / (2 * math.pi * bench["ripple_frequency_hz"] * capacitance) * 1e-3
 
 
 def figures_of(design: dict, points: dict, loop: dict, noise: dict, ripple: dict, start: dict,
-               res_corner: str, temperature: float) -> dict:
+               corner: dict) -> dict:
     loads = sorted(points)
     heaviest = max(loads)
-    nominal = min(loads, key=lambda load: abs(load - 1.5))
-    figures = {}
-    for load in loads:
-        figures[f"vtap_{load_tag(load)}_v"] = points[load]["tap"]
+    nominal = min(loads, key=lambda load: abs(load - NOMINAL_LOAD_MA))
+    figures = {f"vtap_{load_tag(load)}_v": points[load]["tap"] for load in loads}
     figures["vtap_v"] = points[nominal]["tap"]
     figures["vtap_min_v"] = worst({load: points[load]["tap"] for load in loads}, min)[1]
     figures["vtap_max_v"] = worst({load: points[load]["tap"] for load in loads}, max)[1]
@@ -318,6 +246,7 @@ def figures_of(design: dict, points: dict, loop: dict, noise: dict, ripple: dict
         figures["phase_margin_deg"] = worst(closed, min)[1]
         figures["unity_gain_mhz"] = 1e-6 * worst({load: loop[load]["crossing_hz"] for load in closed}, max)[1]
     figures["ripple_mv"] = 1e3 * worst(ripple, max)[1]
+    figures["ripple_hand_mv"] = 1e3 * hand_ripple(design, corner["cap"])
     figures["overshoot_mv"] = worst({load: start[load]["overshoot_mv"] for load in loads}, max)[1]
     figures["settle_ns"] = worst({load: start[load]["settle_ns"] for load in loads}, max)[1]
     figures["noise_1mhz_nv"] = 1e9 * worst({load: noise[load]["total_density"] for load in loads}, max)[1]
@@ -325,10 +254,125 @@ def figures_of(design: dict, points: dict, loop: dict, noise: dict, ripple: dict
     figures["idd_reg_ua"] = 1e6 * worst({load: points[load]["idd"] - points[load]["iload"] for load in loads}, max)[1]
     figures["idd_off_ua"] = worst({load: start[load]["idd_off_ua"] for load in loads}, max)[1]
 
-    hand = hand_joint(points[nominal]["replica"], design, res_corner, temperature)
+    hand = hand_joint(points[nominal]["replica"], design, corner["res"], corner["temp"])
     figures["vtap_hand_v"] = hand["joint_v"]
     figures["hand_error_mv"] = 1e3 * (points[nominal]["tap"] - hand["joint_v"])
+    figures["hand_held"] = float(loop[nominal]["dc_gain_db"] >= DROPOUT_LOOP_GAIN_DB)
     return figures
+
+
+def problems_of(figures: dict, tolerance_mv: float) -> list:
+    found = []
+    if figures["hand_held"] and not abs(figures["hand_error_mv"]) <= tolerance_mv:
+        found.append(f"the joint is {figures['vtap_v']:.4g} V against {figures['vtap_hand_v']:.4g} V by hand, "
+                     f"{figures['hand_error_mv']:.3g} mV apart, more than {tolerance_mv:g} mV")
+    margin = figures.get("phase_margin_deg")
+    if margin is not None and not margin >= PHASE_MARGIN_MIN_DEG:
+        found.append(f"the loop's phase margin is {margin:.3g} deg, below {PHASE_MARGIN_MIN_DEG:g} deg")
+    low, high = RIPPLE_HAND_RATIO_LIMITS
+    ratio = figures["ripple_mv"] / figures["ripple_hand_mv"]
+    if not low <= ratio <= high:
+        found.append(f"the ripple is {figures['ripple_mv']:.3g} mV, {ratio:.3g} times the decoupling's "
+                     f"{figures['ripple_hand_mv']:.3g} mV by hand, outside {low} to {high}")
+    return found
+
+
+# runs
+
+def render_deck(settings: dict) -> str:
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return environment.get_template("bench_regulator.j2").render(**settings)
+
+
+def connections(ports: list, loop: bool) -> list:
+    if sorted(port.upper() for port in ports) != sorted(PORTS):
+        raise InputError(f"{CELL} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    wiring = {"VDD": "VDD", "VSS": "0", "EN": "EN", "NBIAS": "NBIAS", "TAP": "TAP",
+              "SENSE": "SENSE" if loop else "TAP"}
+    return [wiring[port.upper()] for port in ports]
+
+
+def run_deck(analysis: str, tag: str, folder: Path, settings: dict, environment: dict | None) -> tuple:
+    deck = folder / f"{analysis}_{tag}.spice"
+    data = folder / f"{analysis}_{tag}.dat"
+    log = folder / f"{analysis}_{tag}.log"
+    for stale in (data, log):
+        stale.unlink(missing_ok=True)
+    deck.write_text(render_deck({**settings, "analysis": analysis, "load_tag": tag, "data": data.name}))
+    run_ngspice(deck, log, environment)
+    return data, log
+
+
+def measure(header: Path, netlist: Path, folder: Path, corner: dict, design: dict,
+            environment: dict | None = None) -> dict:
+    header, netlist, folder = Path(header).resolve(), Path(netlist).resolve(), Path(folder)
+    if not header.is_file():
+        raise InputError(f"corner header {header} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    ports = subcircuit(netlist, CELL)["ports"]
+    bench = design["bench"]
+    loads = bench["loads_ma"]
+    common = {"header": header, "netlist": netlist, "options": OPTIONS,
+              "ibias": f"{design['basis']['ibias_a']:.6g}", "knee": f"{bench['load_knee_v']:.6g}",
+              "connections": connections(ports, loop=False)}
+
+    # DC over the loads
+    stop = max(loads) * 1e-3
+    data, _ = run_deck("dc", "sweep", folder, {**common, "load": f"{stop:.6g}", "sweep_stop": f"{stop:.6g}",
+                                               "sweep_step": f"{stop / SWEEP_POINTS:.6g}"}, environment)
+    points = at_loads(read_wrdata(data, list(SWEEP_VECTORS)), loads)
+
+    # loop gain, noise, ripple and the start from EN low at each load
+    loop, noise, ripple, start = {}, {}, {}, {}
+    frequency = bench["ripple_frequency_hz"]
+    period = 1.0 / frequency
+    for load in loads:
+        tag = load_tag(load)
+        settings = {**common, "load": f"{load * 1e-3:.6g}"}
+
+        data, _ = run_deck("loop", tag, folder, {**settings, "connections": connections(ports, loop=True),
+                                                 "points_per_decade": LOOP_POINTS_PER_DECADE,
+                                                 "start_hz": f"{LOOP_START_HZ:g}", "stop_hz": f"{LOOP_STOP_HZ:g}"},
+                           environment)
+        waves = read_wrdata(data, ["ratio_re", "ratio_im", "probe_re", "probe_im"])
+        gain = middlebrook(waves["ratio_re"] + 1j * waves["ratio_im"], waves["probe_re"] + 1j * waves["probe_im"])
+        loop[load] = loop_margin(waves["time"], gain)
+
+        _, log = run_deck("noise", tag, folder, {**settings, "noise_hz": f"{NOISE_HZ:g}"}, environment)
+        noise[load] = noise_densities(log.read_text(errors="replace"))
+
+        data, _ = run_deck("ripple", tag, folder,
+                           {**settings, "ripple_peak": f"{bench['ripple_peak_ma'] * 1e-3:.6g}",
+                            "ripple_frequency": f"{frequency:.6g}",
+                            "step": f"{period / RIPPLE_POINTS_PER_PERIOD:.6g}",
+                            "stop": f"{period * RIPPLE_PERIODS:.6g}"}, environment)
+        waves = read_wrdata(data, ["tap"])
+        ripple[load] = abs(phasor(waves["time"], waves["tap"], frequency, RIPPLE_WINDOW_PERIODS))
+
+        data, _ = run_deck("enable", tag, folder,
+                           {**settings, "enable_at": f"{ENABLE_AT_S:.6g}", "step": f"{ENABLE_STEP_S:.6g}",
+                            "stop": f"{ENABLE_AT_S + ENABLE_WINDOW_S:.6g}"}, environment)
+        waves = read_wrdata(data, ["tap", "en", "idd"])
+        start[load] = step_response(waves["time"], waves["tap"], ENABLE_AT_S, bench["settle_band_mv"] * 1e-3,
+                                    FINAL_WINDOW_S)
+        before = waves["time"] < ENABLE_AT_S
+        if not np.any(before):
+            raise InputError(f"the enable run at {load:g} mA holds no point before EN rises")
+        start[load]["idd_off_ua"] = 1e6 * float(np.mean(waves["idd"][before]))
+
+    return figures_of(design, points, loop, noise, ripple, start, corner)
+
+
+def signoff_corner() -> dict:
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RES", "SIGNOFF_CAP", "SIGNOFF_TEMP"):
+        if not os.environ.get(key):
+            raise InputError(f"signoff set SIGNOFF_DIR but not {key}")
+    try:
+        temperature = float(os.environ["SIGNOFF_TEMP"])
+    except ValueError:
+        raise InputError(f"SIGNOFF_TEMP is {os.environ['SIGNOFF_TEMP']!r}, not a temperature") from None
+    return {"res": os.environ["SIGNOFF_RES"], "cap": os.environ["SIGNOFF_CAP"], "temp": temperature}
 
 
 def main(argv=None) -> int:
@@ -347,20 +391,17 @@ def main(argv=None) -> int:
         environment = None
         # run under signoff
         if "SIGNOFF_DIR" in os.environ and args.corner is None:
-            for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_RES", "SIGNOFF_TEMP"):
-                if not os.environ.get(key):
-                    raise InputError(f"signoff set SIGNOFF_DIR but not {key}")
+            corner = signoff_corner()
             folder = Path(os.environ["SIGNOFF_DIR"])
             header = Path(os.environ["SIGNOFF_HEADER"])
             netlist = Path(args.netlist or os.environ["SIGNOFF_NETLIST"])
-            res_corner = os.environ["SIGNOFF_RES"]
-            temperature = float(os.environ["SIGNOFF_TEMP"])
             where = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED")}
         # own run at a corner, crossing or pairing
         else:
             if args.corner is None:
                 raise InputError("outside signoff, give --corner")
             point = operating(args.corner)
+            corner = {"res": point["res"], "cap": point["cap"], "temp": float(point["temp"])}
             folder = Path(args.dir or ROOT / "build" / CELL / args.corner)
             folder.mkdir(parents=True, exist_ok=True)
             header = folder / "header.spice"
@@ -368,15 +409,11 @@ def main(argv=None) -> int:
             own_spiceinit(folder)
             environment = {"SPICE_USERINIT_DIR": str(folder.resolve())}
             netlist = Path(args.netlist) if args.netlist else write_schematic(folder, Path(args.design), args.set)
-            res_corner = point["res"]
-            temperature = float(point["temp"])
             where = {"corner": args.corner, "seed": None}
 
-        figures = measure(header, netlist, folder, res_corner, temperature, design, environment)
+        figures = measure(header, netlist, folder, corner, design, environment)
     except RosctankError as error:
         return exit_status(error)
-    except ValueError as error:
-        return exit_status(InputError(str(error)))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
@@ -384,6 +421,9 @@ def main(argv=None) -> int:
     record = {"cell": CELL, "netlist": str(netlist), "settings": args.set, **where, "figures": figures,
               "problems": problems}
     (folder / "figures.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    if not figures["hand_held"]:
+        print(f"note: the loop gain at {NOMINAL_LOAD_MA:g} mA is below {DROPOUT_LOOP_GAIN_DB:g} dB (dropout), "
+              f"so the joint is not held to its hand value", file=sys.stderr)
     for problem in problems:
         print(f"error: {problem}", file=sys.stderr)
     return 1 if problems else 0

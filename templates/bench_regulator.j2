@@ -21,10 +21,9 @@ BLOAD LOAD 0 I = v(SET) * tanh(max(v(LOAD), 0) / {{ knee }})
 IRIPPLE TAP 0 dc 0 sin(0 {{ ripple_peak }} {{ ripple_frequency }} 0 0 0)
 {% endif %}
 {%- if analysis == "loop" %}
-* loop opened at SENSE: closed for DC, driven for AC
-LBREAK TAP SENSE 1
-CINJECT INJECT SENSE 1
-VINJECT INJECT 0 dc 0 ac 1
+* Middlebrook's probe between the pass side (TAP) and the sense side (SENSE)
+VPROBE SENSE TAP dc 0 ac 1
+IPROBE 0 SENSE dc 0 ac 0
 {% endif %}
 XDUT {{ connections | join(' ') }} tap_regulator
 
@@ -40,10 +39,15 @@ let iload = i(VLOAD)
 wrdata {{ data }} v(SET) v(TAP) v(xdut.replica) v(xdut.gate) idd iload v(VDD)
 {% elif analysis == "loop" -%}
 ac dec {{ points_per_decade }} {{ start_hz }} {{ stop_hz }}
-let gain = -v(TAP) / v(SENSE)
-let gain_re = real(gain)
-let gain_im = imag(gain)
-wrdata {{ data }} gain_re gain_im
+let ratio = -v(TAP) / v(SENSE)
+let ratio_re = real(ratio)
+let ratio_im = imag(ratio)
+alter VPROBE acmag = 0
+alter IPROBE acmag = 1
+ac dec {{ points_per_decade }} {{ start_hz }} {{ stop_hz }}
+let probe_re = real(i(VPROBE))
+let probe_im = imag(i(VPROBE))
+wrdata {{ data }} ac1.ratio_re ac1.ratio_im probe_re probe_im
 {% elif analysis == "noise" -%}
 noise v(TAP) VDD dec 1 {{ noise_hz }} {{ noise_hz }} 1
 echo "total_density = $&onoise_spectrum"

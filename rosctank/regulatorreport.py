@@ -1,0 +1,166 @@
+import argparse
+import json
+import math
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+from . import ROOT
+from .errors import InputError, RosctankError, exit_status
+from .regulator import CELL, REGULATOR_FILE, load_regulator
+from .regulatorbench import pairings
+
+CORNERS = ("typ", "slow", "fast")
+CROSSINGS = ("slow_cold", "fast_hot_low", "slow_mos_fast_passives", "fast_mos_slow_passives")
+RUNS = ROOT / "build" / CELL
+OUT = ROOT / "doc" / "tap_regulator_figures.rst"
+
+COLUMNS = (
+    ("vtap_v", "Joint at 1.5 mA (V)", 3),
+    ("vtap_min_v", "Least (V)", 3),
+    ("vtap_max_v", "Greatest (V)", 3),
+    ("dropout_v", "VDD less joint at 2 mA (V)", 3),
+    ("in_dropout", "Dropout", 0),
+    ("vgate_v", "Pass gate (V)", 3),
+    ("phase_margin_deg", "Phase margin (deg)", 1),
+    ("unity_gain_mhz", "Unity gain (MHz)", 1),
+    ("ripple_mv", "Ripple (mV)", 2),
+    ("overshoot_mv", "Overshoot (mV)", 1),
+    ("settle_ns", "Settling (ns)", 1),
+    ("noise_1mhz_nv", "Noise (nV/rtHz)", 1),
+    ("noise_bias_1mhz_nv", "From NBIAS (nV/rtHz)", 1),
+    ("idd_reg_ua", "Own current (uA)", 0),
+    ("hand_error_mv", "Joint less hand (mV)", 1),
+)
+
+
+def points() -> list:
+    return list(CORNERS) + list(CROSSINGS) + pairings()
+
+
+def run_point(name: str, folder: Path) -> dict:
+    command = [sys.executable, "-m", "rosctank.regulatorbench", "--corner", name, "--dir", str(folder / name)]
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    return {"name": name, "status": result.returncode, "stderr": result.stderr.strip()}
+
+
+def run_all(names: list, folder: Path, jobs: int) -> list:
+    if jobs < 1:
+        raise InputError(f"jobs must be at least 1, not {jobs}")
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda name: run_point(name, folder), names))
+
+
+def read_point(folder: Path, name: str) -> dict:
+    path = Path(folder) / name / "figures.json"
+    if not path.is_file():
+        raise InputError(f"no figures for {name}: {path} is missing")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise InputError(f"{path} does not parse: {error}") from None
+    figures = record.get("figures") if isinstance(record, dict) else None
+    if not isinstance(figures, dict):
+        raise InputError(f"{path} holds no figures")
+    if record.get("settings"):
+        raise InputError(f"{path} was run with changed sizes {record['settings']}, not the design file's")
+    return {"figures": figures, "problems": record.get("problems", [])}
+
+
+def judge_windows(windows: list, runs: dict) -> list:
+    if not isinstance(windows, list) or not windows:
+        raise InputError("the design file has no windows for the joint")
+    rows = []
+    for window in windows:
+        name = window.get("name")
+        figure = window.get("figure")
+        bounds = {key: window.get(key) for key in ("min", "max") if window.get(key) is not None}
+        if not name or not figure or len(bounds) != 1 or not window.get("points"):
+            raise InputError(f"window {window!r} needs a name, a figure, points and one of min or max")
+        kind, bound = next(iter(bounds.items()))
+        for point in window["points"]:
+            if point not in runs:
+                raise InputError(f"window {name} names {point}, which has no run")
+            value = runs[point]["figures"].get(figure)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise InputError(f"{point} has no figure {figure} for window {name}")
+            met = value >= bound if kind == "min" else value <= bound
+            margin = value - bound if kind == "min" else bound - value
+            rows.append({"window": name, "point": point, "figure": figure, "value": value,
+                         "bound": f"{'>=' if kind == 'min' else '<='} {bound:g}", "margin_mv": 1e3 * margin,
+                         "met": met})
+    return rows
+
+
+def number(value, digits: int) -> str:
+    if value is None:
+        return "--"
+    return f"{value:.{digits}f}"
+
+
+def table(title: str, header: list, rows: list) -> list:
+    lines = [f".. list-table:: {title}", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines.extend(f"     - {cell}" for cell in row[1:])
+    return lines + [""]
+
+
+def figure_rows(names: list, runs: dict, columns: tuple) -> list:
+    return [[name] + [number(runs[name]["figures"].get(key), digits) for key, _, digits in columns]
+            for name in names]
+
+
+def render(runs: dict, windows: list, command: str) -> str:
+    short = tuple(column for column in COLUMNS if column[0] in (
+        "vtap_v", "vtap_min_v", "vtap_max_v", "in_dropout", "phase_margin_deg", "overshoot_mv", "settle_ns",
+        "noise_1mhz_nv", "idd_reg_ua"))
+    lines = [f".. This file is generated by {command}. Edit the generator, not this file.", ""]
+    lines += table("Corners and crossings of the specification", ["Point"] + [title for _, title, _ in COLUMNS],
+                   figure_rows(list(CORNERS) + list(CROSSINGS), runs, COLUMNS))
+    lines += table("MOS and RES pairings at 1.2 V (CAP with RES)", ["Point"] + [title for _, title, _ in short],
+                   figure_rows(pairings(), runs, short))
+    lines += table("Windows of the joint", ["Window", "Point", "Figure", "Value (V)", "Bound (V)", "Margin (mV)",
+                                            "Met"],
+                   [[row["window"], row["point"], row["figure"], number(row["value"], 3), row["bound"],
+                     number(row["margin_mv"], 0), "yes" if row["met"] else "no"] for row in windows])
+    problems = [[name, problem] for name in runs for problem in runs[name]["problems"]]
+    if problems:
+        lines += table("Problems the bench reported", ["Point", "Problem"], problems)
+    return "\n".join(lines).rstrip() + "\n"
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m rosctank.regulatorreport")
+    parser.add_argument("--run", action="store_true", help="run the bench at every point first")
+    parser.add_argument("-j", "--jobs", type=int, default=1)
+    parser.add_argument("--runs", default=str(RUNS), help="folder of the runs, one folder a point")
+    parser.add_argument("--out", default=str(OUT))
+    args = parser.parse_args(argv)
+
+    try:
+        folder = Path(args.runs)
+        names = points()
+        if args.run:
+            failed = [result for result in run_all(names, folder, args.jobs) if result["status"] not in (0, 1)]
+            for result in failed:
+                print(f"error: {result['name']}: {result['stderr']}", file=sys.stderr)
+            if failed:
+                return 3
+        runs = {name: read_point(folder, name) for name in names}
+        windows = judge_windows(load_regulator(REGULATOR_FILE).get("windows"), runs)
+        command = "python3 -m rosctank.regulatorreport" + (f" --runs {args.runs}" if args.runs != str(RUNS) else "")
+        Path(args.out).write_text(render(runs, windows, command))
+    except RosctankError as error:
+        return exit_status(error)
+    missed = [row for row in windows if not row["met"]]
+    for row in missed:
+        print(f"window {row['window']} missed at {row['point']}: {row['figure']} = {row['value']:.4g} V, "
+              f"bound {row['bound']} V", file=sys.stderr)
+    print(args.out)
+    return 1 if missed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
