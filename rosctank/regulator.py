@@ -109,6 +109,19 @@ def override(data: dict, settings: list) -> dict:
     return data
 
 
+def trial_settings(path: Path) -> list:
+    data = read_table(path)
+    devices = data.get("devices")
+    if not isinstance(devices, dict) or not devices:
+        raise InputError(f"trial file {path} changes no device")
+    settings = []
+    for device, sizes in devices.items():
+        if not isinstance(sizes, dict) or not sizes:
+            raise InputError(f"trial file {path} gives no sizes for {device}")
+        settings.extend(f"{device}.{key}={value}" for key, value in sizes.items())
+    return settings
+
+
 def rppd_ohm(entry: dict, basis: dict, res_corner: str, temperature: float) -> float:
     if res_corner not in basis["rppd_sheet_ohm"]:
         raise InputError(f"no rppd sheet resistance for RES corner {res_corner!r}")
@@ -140,11 +153,13 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m rosctank.regulator")
     parser.add_argument("--out", default=str(ROOT / "build" / "schematic"))
     parser.add_argument("--design", default=str(REGULATOR_FILE))
+    parser.add_argument("--trial", help="YAML file of sizes that replace the design file's, for a trial")
     parser.add_argument("--set", action="append", default=[], metavar="DEVICE.KEY=VALUE",
                         help="change one size from the design file")
     args = parser.parse_args(argv)
     try:
-        path = write_schematic(Path(args.out), Path(args.design), args.set)
+        settings = (trial_settings(Path(args.trial)) if args.trial else []) + args.set
+        path = write_schematic(Path(args.out), Path(args.design), settings)
     except RosctankError as error:
         return exit_status(error)
     print(path)

@@ -12,7 +12,8 @@ import numpy as np
 from . import ROOT
 from .driven import phasor, read_wrdata, run_ngspice, subcircuit
 from .errors import InputError, RosctankError, exit_status
-from .regulator import CELL, PORTS, REGULATOR_FILE, load_regulator, override, rppd_ohm, write_schematic
+from .regulator import (CELL, PORTS, REGULATOR_FILE, load_regulator, override, rppd_ohm, trial_settings,
+                        write_schematic)
 from .spec import load_spec, operating_point
 from .unitbench import CAP_AREA_SCALE, KIT_MODELS, TEMPLATES, corner_header, own_spiceinit
 
@@ -382,12 +383,14 @@ def main(argv=None) -> int:
     parser.add_argument("--netlist", help="netlist holding the cell (default: written from the design file)")
     parser.add_argument("--dir", help="run folder (default: build/tap_regulator/CORNER)")
     parser.add_argument("--design", default=str(REGULATOR_FILE))
+    parser.add_argument("--trial", help="YAML file of sizes that replace the design file's, for a trial")
     parser.add_argument("--set", action="append", default=[], metavar="DEVICE.KEY=VALUE",
                         help="change one size from the design file, for a trial")
     args = parser.parse_args(argv)
 
     try:
-        design = override(load_regulator(Path(args.design)), args.set)
+        settings = (trial_settings(Path(args.trial)) if args.trial else []) + args.set
+        design = override(load_regulator(Path(args.design)), settings)
         environment = None
         # run under signoff
         if "SIGNOFF_DIR" in os.environ and args.corner is None:
@@ -408,7 +411,7 @@ def main(argv=None) -> int:
             header.write_text(header_text(args.corner))
             own_spiceinit(folder)
             environment = {"SPICE_USERINIT_DIR": str(folder.resolve())}
-            netlist = Path(args.netlist) if args.netlist else write_schematic(folder, Path(args.design), args.set)
+            netlist = Path(args.netlist) if args.netlist else write_schematic(folder, Path(args.design), settings)
             where = {"corner": args.corner, "seed": None}
 
         figures = measure(header, netlist, folder, corner, design, environment)
@@ -418,7 +421,7 @@ def main(argv=None) -> int:
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     problems = problems_of(figures, design["bench"]["hand_tolerance_mv"])
-    record = {"cell": CELL, "netlist": str(netlist), "settings": args.set, **where, "figures": figures,
+    record = {"cell": CELL, "netlist": str(netlist), "settings": settings, **where, "figures": figures,
               "problems": problems}
     (folder / "figures.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
     if not figures["hand_held"]:

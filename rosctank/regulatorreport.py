@@ -14,7 +14,24 @@ from .regulatorbench import pairings
 CORNERS = ("typ", "slow", "fast")
 CROSSINGS = ("slow_cold", "fast_hot_low", "slow_mos_fast_passives", "fast_mos_slow_passives")
 RUNS = ROOT / "build" / CELL
+TRIAL_RUNS = ROOT / "build" / f"{CELL}_trials"
+TRIAL_FILES = ROOT / "design" / "trials"
 OUT = ROOT / "doc" / "tap_regulator_figures.rst"
+
+WINDOW_POINTS = ("typ", "slow", "slow_cold", "fast", "ss_bcs_125", "ss_wcs_m40", "ff_wcs_m40")
+TRIALS = {
+    "exact_replica": WINDOW_POINTS,
+    "dense_replica": WINDOW_POINTS,
+    "narrow_reference_mirror": ("typ", "slow", "slow_cold"),
+    "pass_60": ("typ", "slow", "slow_cold"),
+    "pass_120": ("typ", "slow", "slow_cold"),
+    "compensation_0p6pf": ("typ", "fast"),
+    "compensation_0p94pf": ("typ", "fast"),
+    "quiet_amplifier": ("typ", "fast"),
+    "double_branches": ("typ",),
+}
+TRIAL_COLUMNS = ("vtap_v", "vtap_min_v", "vtap_max_v", "dropout_v", "vreplica_v", "phase_margin_deg",
+                 "overshoot_mv", "settle_ns", "noise_1mhz_nv", "idd_reg_ua")
 
 COLUMNS = (
     ("vtap_v", "Joint at 1.5 mA (V)", 3),
@@ -23,6 +40,7 @@ COLUMNS = (
     ("dropout_v", "VDD less joint at 2 mA (V)", 3),
     ("in_dropout", "Dropout", 0),
     ("vgate_v", "Pass gate (V)", 3),
+    ("vreplica_v", "Replica (V)", 3),
     ("phase_margin_deg", "Phase margin (deg)", 1),
     ("unity_gain_mhz", "Unity gain (MHz)", 1),
     ("ripple_mv", "Ripple (mV)", 2),
@@ -39,20 +57,23 @@ def points() -> list:
     return list(CORNERS) + list(CROSSINGS) + pairings()
 
 
-def run_point(name: str, folder: Path) -> dict:
+def run_point(name: str, folder: Path, trial: Path | None = None) -> dict:
     command = [sys.executable, "-m", "rosctank.regulatorbench", "--corner", name, "--dir", str(folder / name)]
+    if trial is not None:
+        command += ["--trial", str(trial)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return {"name": name, "status": result.returncode, "stderr": result.stderr.strip()}
+    return {"name": name if trial is None else f"{trial.stem} {name}", "status": result.returncode,
+            "stderr": result.stderr.strip()}
 
 
-def run_all(names: list, folder: Path, jobs: int) -> list:
-    if jobs < 1:
-        raise InputError(f"jobs must be at least 1, not {jobs}")
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        return list(pool.map(lambda name: run_point(name, folder), names))
+def run_all(jobs: list, workers: int) -> list:
+    if workers < 1:
+        raise InputError(f"jobs must be at least 1, not {workers}")
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run_point(*job), jobs))
 
 
-def read_point(folder: Path, name: str) -> dict:
+def read_point(folder: Path, name: str, trial: bool = False) -> dict:
     path = Path(folder) / name / "figures.json"
     if not path.is_file():
         raise InputError(f"no figures for {name}: {path} is missing")
@@ -63,8 +84,10 @@ def read_point(folder: Path, name: str) -> dict:
     figures = record.get("figures") if isinstance(record, dict) else None
     if not isinstance(figures, dict):
         raise InputError(f"{path} holds no figures")
-    if record.get("settings"):
+    if record.get("settings") and not trial:
         raise InputError(f"{path} was run with changed sizes {record['settings']}, not the design file's")
+    if trial and not record.get("settings"):
+        raise InputError(f"{path} is a trial run without changed sizes")
     return {"figures": figures, "problems": record.get("problems", [])}
 
 
@@ -112,7 +135,17 @@ def figure_rows(names: list, runs: dict, columns: tuple) -> list:
             for name in names]
 
 
-def render(runs: dict, windows: list, command: str) -> str:
+def trial_rows(runs: dict, trials: dict) -> list:
+    titles = {key: (title, digits) for key, title, digits in COLUMNS}
+    rows = []
+    for trial, points_of in trials.items():
+        for point in TRIALS[trial]:
+            for name, figures in (("design file", runs[point]["figures"]), (trial, points_of[point]["figures"])):
+                rows.append([name, point] + [number(figures.get(key), titles[key][1]) for key in TRIAL_COLUMNS])
+    return rows
+
+
+def render(runs: dict, windows: list, command: str, trials: dict | None = None) -> str:
     short = tuple(column for column in COLUMNS if column[0] in (
         "vtap_v", "vtap_min_v", "vtap_max_v", "in_dropout", "phase_margin_deg", "overshoot_mv", "settle_ns",
         "noise_1mhz_nv", "idd_reg_ua"))
@@ -125,6 +158,10 @@ def render(runs: dict, windows: list, command: str) -> str:
                                             "Met"],
                    [[row["window"], row["point"], row["figure"], number(row["value"], 3), row["bound"],
                      number(row["margin_mv"], 0), "yes" if row["met"] else "no"] for row in windows])
+    if trials:
+        titles = {key: title for key, title, _ in COLUMNS}
+        lines += table("Trials beside the design file at the same points",
+                       ["Sizes", "Point"] + [titles[key] for key in TRIAL_COLUMNS], trial_rows(runs, trials))
     problems = [[name, problem] for name in runs for problem in runs[name]["problems"]]
     if problems:
         lines += table("Problems the bench reported", ["Point", "Problem"], problems)
@@ -135,23 +172,36 @@ def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m rosctank.regulatorreport")
     parser.add_argument("--run", action="store_true", help="run the bench at every point first")
     parser.add_argument("-j", "--jobs", type=int, default=1)
+    parser.add_argument("--trials", action="store_true",
+                        help="add the trials of design/trials beside the design file at their points")
     parser.add_argument("--runs", default=str(RUNS), help="folder of the runs, one folder a point")
+    parser.add_argument("--trial-runs", default=str(TRIAL_RUNS), help="folder of the trial runs")
     parser.add_argument("--out", default=str(OUT))
     args = parser.parse_args(argv)
 
     try:
-        folder = Path(args.runs)
+        folder, trial_folder = Path(args.runs), Path(args.trial_runs)
         names = points()
         if args.run:
-            failed = [result for result in run_all(names, folder, args.jobs) if result["status"] not in (0, 1)]
+            jobs = [(name, folder) for name in names]
+            if args.trials:
+                jobs += [(point, trial_folder / trial, TRIAL_FILES / f"{trial}.yaml")
+                         for trial, trial_points in TRIALS.items() for point in trial_points]
+            failed = [result for result in run_all(jobs, args.jobs) if result["status"] not in (0, 1)]
             for result in failed:
                 print(f"error: {result['name']}: {result['stderr']}", file=sys.stderr)
             if failed:
                 return 3
         runs = {name: read_point(folder, name) for name in names}
+        trials = None
+        if args.trials:
+            trials = {trial: {point: read_point(trial_folder / trial, point, trial=True) for point in trial_points}
+                      for trial, trial_points in TRIALS.items()}
         windows = judge_windows(load_regulator(REGULATOR_FILE).get("windows"), runs)
-        command = "python3 -m rosctank.regulatorreport" + (f" --runs {args.runs}" if args.runs != str(RUNS) else "")
-        Path(args.out).write_text(render(runs, windows, command))
+        command = "python3 -m rosctank.regulatorreport" + (" --trials" if args.trials else "")
+        command += f" --runs {args.runs}" if args.runs != str(RUNS) else ""
+        command += f" --trial-runs {args.trial_runs}" if args.trials and args.trial_runs != str(TRIAL_RUNS) else ""
+        Path(args.out).write_text(render(runs, windows, command, trials))
     except RosctankError as error:
         return exit_status(error)
     missed = [row for row in windows if not row["met"]]

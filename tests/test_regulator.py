@@ -64,7 +64,7 @@ def test_decoupling_repeats_its_plate(tmp_path, design_copy):
 def test_a_setting_changes_one_size(tmp_path):
     text = regulator.write_schematic(tmp_path, settings=["replica.w_um=2", "sense_resistor.bends=1"]).read_text()
     assert "XREPLICA REPLICA REPLICA VSS VSS sg13_lv_nmos w=2u l=1u ng=1" in text
-    assert "XSENSE_RESISTOR SENSE SENSED VSS rppd w=0.5u l=8.8u b=1" in text
+    assert "XSENSE_RESISTOR SENSE SENSED VSS rppd w=0.5u l=8.25u b=1" in text
 
 
 @pytest.mark.parametrize("setting, message", [
@@ -141,3 +141,36 @@ def test_command_writes_the_cell(tmp_path, capsys):
     assert (tmp_path / "tap_regulator.spice").is_file()
     assert regulator.main(["--out", str(tmp_path), "--design", str(tmp_path / "none.yaml")]) == 2
     assert "missing" in capsys.readouterr().err
+
+
+def test_every_trial_file_applies():
+    trials = sorted((regulator.ROOT / "design" / "trials").glob("*.yaml"))
+    assert trials
+    for path in trials:
+        settings = regulator.trial_settings(path)
+        assert settings and all("=" in setting for setting in settings)
+        regulator.override(regulator.load_regulator(), settings)
+
+
+def test_trial_file_gives_settings(tmp_path):
+    path = tmp_path / "trial.yaml"
+    path.write_text("devices:\n  pass: {w_um: 60.0, ng: 15}\n")
+    assert regulator.trial_settings(path) == ["pass.w_um=60.0", "pass.ng=15"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("reason: nothing\n", "changes no device"),
+    ("devices: {}\n", "changes no device"),
+    ("devices:\n  pass: {}\n", "no sizes for pass"),
+    ("devices: [\n", "does not parse"),
+])
+def test_garbled_trial_file_fails(tmp_path, text, message):
+    path = tmp_path / "trial.yaml"
+    path.write_text(text)
+    with pytest.raises(InputError, match=message):
+        regulator.trial_settings(path)
+
+
+def test_missing_trial_file_fails(tmp_path):
+    with pytest.raises(InputError, match="missing"):
+        regulator.trial_settings(tmp_path / "none.yaml")

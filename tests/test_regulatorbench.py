@@ -271,8 +271,8 @@ def test_hand_joint_is_replica_plus_the_sense_drop():
     design = load_regulator()
     found = bench.hand_joint(0.7, design, "typ", 27.0)
     assert found["current_a"] == pytest.approx(50e-6)
-    assert found["resistance_ohm"] == pytest.approx(260 * 8.8 / 0.506 + 140)
-    assert found["joint_v"] == pytest.approx(0.7 + 50e-6 * (260 * 8.8 / 0.506 + 140))
+    assert found["resistance_ohm"] == pytest.approx(260 * 8.25 / 0.506 + 140)
+    assert found["joint_v"] == pytest.approx(0.7 + 50e-6 * (260 * 8.25 / 0.506 + 140))
 
 
 def test_hand_ripple_follows_the_cap_corner():

@@ -114,3 +114,27 @@ def test_report_with_a_missed_window_exits_non_zero(tmp_path, capsys):
 def test_report_without_runs_exits(tmp_path, capsys):
     assert report.main(["--runs", str(tmp_path), "--out", str(tmp_path / "figures.rst")]) == 2
     assert "no figures for typ" in capsys.readouterr().err
+
+
+def test_trial_run_must_carry_its_sizes(tmp_path):
+    write_run(tmp_path, "typ")
+    with pytest.raises(InputError, match="trial run without changed sizes"):
+        report.read_point(tmp_path, "typ", trial=True)
+    write_run(tmp_path, "slow", settings=["pass.w_um=60.0"])
+    assert report.read_point(tmp_path, "slow", trial=True)["figures"]["vtap_v"] == 0.95
+
+
+def test_every_trial_has_its_file_and_known_points():
+    names = set(report.points())
+    for trial, trial_points in report.TRIALS.items():
+        assert (report.TRIAL_FILES / f"{trial}.yaml").is_file()
+        assert set(trial_points) <= names
+
+
+def test_trial_rows_put_the_design_file_first():
+    runs = {"typ": {"figures": {"vtap_v": 0.95}, "problems": []}}
+    trials = {"pass_60": {point: {"figures": {"vtap_v": 0.94}, "problems": []} for point in ("typ", "slow", "slow_cold")}}
+    runs.update({point: {"figures": {"vtap_v": 0.96}, "problems": []} for point in ("slow", "slow_cold")})
+    rows = report.trial_rows(runs, trials)
+    assert [row[:3] for row in rows[:2]] == [["design file", "typ", "0.950"], ["pass_60", "typ", "0.940"]]
+    assert len(rows) == 6

@@ -1,0 +1,497 @@
+Centre-tap regulator
+====================
+
+``tap_regulator`` holds the joint of the tank's two inductor2 spirals (the
+centre tap, net TAP of the core) near 0.95 V, so that the tank's common mode
+does not follow VDD. It is the regulator of the architecture's First-cut
+budget and of the fourth round of the design review (cases D10 to D12). The
+sizes and the reason for each are in ``design/tap_regulator.yaml``, the
+schematic template is ``templates/tap_regulator.spice.j2``, and
+``python3 -m rosctank.regulator`` writes ``build/schematic/tap_regulator.spice``.
+
+The design
+----------
+
+A pass sg13_lv_pmos from VDD drives the joint. An error amplifier compares
+two nodes. One is the gate of a diode-connected NMOS, the replica, which a
+copy of IBIAS feeds from VDD. The other is the joint less the drop of an rppd
+that carries a second copy of IBIAS to VSS. The loop therefore holds the
+joint at the replica's gate voltage plus that drop. This is the stack of
+review case D10, an rppd drop on a replica of the tail's diode, with the
+drop moved from above the replica to below the joint. The replica's node is
+then about 0.24 V below the joint, which leaves the PMOS current source that
+feeds it 0.27 V at slow, where the joint itself comes within 0.1 V of the
+1.08 V supply.
+
+Both copies of IBIAS are NMOS devices with their gates on NBIAS, the
+gate and drain of the core's tail-mirror diode (2 by 0.5 um at 50 uA). One
+feeds the replica through a unit PMOS mirror, and the other sinks the sense
+current. The replica is the tail's device type at 1.5 by 1 um, three times
+the tail diode's current density. Its gate voltage follows the NMOS
+threshold over process, and at this density it rises with temperature, by
+99 mV from -40 C to 125 C at ss in the runs below (ss_typ_m40 and
+ss_typ_125). At the tail diode's own density the gate voltage stays flat
+over temperature, and the joint could not then sit high at slow and low at
+the slow and cold crossing (Options tried). The sense drop is 0.219 V by hand at typ, about a quarter of the
+joint, and it is the only part that spreads with the rppd corner.
+
+The amplifier is an NMOS pair with diode loads whose currents are mirrored
+to the pass gate at four times, directly from the sense side and through an
+NMOS mirror from the reference side. Its output swings to within about
+0.1 V of VSS, which is the floor that the pass device is sized with. A
+1.35 pF cap_cmim from the pass gate to the joint compensates the loop, with
+its dominant pole at the pass gate.
+
+EN switches the pass device and the amplifier, not the core's tail. With EN low a
+PMOS pulls the pass gate to VDD and the amplifier's tail gate is held at
+VSS, while the reference branch stays biased and NBIAS is left alone, so the
+core's tail filter stays charged. When EN rises the joint has been
+discharged by the tail and the amplifier is saturated. The amplifier's
+output current of 50 uA into the compensation capacitor then bounds the
+joint's rise to about 37 mV/ns, whatever the pass device could conduct,
+so the joint comes up over about 26 ns with at most 12 mV of overshoot. This slew limit
+is the clamp of review case D12. A ramped reference was tried first and
+rejected (Options tried).
+
+About 1.5 pF of cap_cmim decouples the joint, which leaves about 10 mV of
+ripple from the tank's common-mode current at twice f0.
+
+.. list-table:: Devices
+   :header-rows: 1
+
+   * - Function
+     - Devices
+     - Size
+     - Current at typ
+   * - copy of IBIAS for the replica
+     - ``reference_sink``
+     - 2 / 0.5 um
+     - 50 uA
+   * - PMOS mirror into the replica
+     - ``reference_diode_p``, ``reference_source``
+     - 64 / 2 um, 8 fingers
+     - 50 uA each
+   * - replica diode
+     - ``replica``
+     - 1.5 / 1 um
+     - 50 uA
+   * - sense drop
+     - ``sense_resistor`` (rppd), ``sense_sink``
+     - 0.5 by 8.25 um, 4.38 kOhm by hand; 2 / 0.5 um
+     - 50 uA
+   * - amplifier tail and its EN switches
+     - ``tail``, ``bias_pass``, ``bias_clear``
+     - 1 / 0.5 um
+     - 25 uA
+   * - input pair and diode loads
+     - ``input_sense``, ``input_reference``, ``load_sense``, ``load_reference``
+     - 4 / 0.5 um, 2 / 0.5 um
+     - 12.5 uA a side
+   * - output mirrors
+     - ``output_source``, ``turn_source``, ``turn_diode``, ``output_sink``
+     - 8 / 0.5, 2 / 0.5, 1 / 0.5, 4 / 0.5 um
+     - 50 uA at the gate
+   * - gate pull-up and ENB inverter
+     - ``gate_off``, ``enable_p``, ``enable_n``
+     - 1 / 0.13, 0.5 / 0.13, 0.3 / 0.13 um
+     -
+   * - pass device
+     - ``pass``
+     - 80 / 0.13 um, 20 fingers
+     - the load and 50 uA of sense current
+   * - compensation
+     - ``compensation`` (cap_cmim)
+     - 30 by 30 um, 1.35 pF
+     -
+   * - decoupling
+     - ``decoupling`` (cap_cmim)
+     - 31.6 by 31.6 um, 1.50 pF
+     -
+
+Every element is a kit device (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim)
+and none carries m=. The regulator draws 234 uA of its own at typ, 96 to
+109 uA of it with EN low.
+
+Ports
+-----
+
+.. list-table:: Ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - the core supply and ground
+   * - EN
+     - input
+     - high to regulate, low to turn the pass device off
+   * - NBIAS
+     - input
+     - gate and drain of the core's tail-mirror diode; only gates hang on it
+   * - TAP
+     - output
+     - the pass device's drain and the decoupling, wired to the spirals' joint
+   * - SENSE
+     - input
+     - the feedback input, wired to the spirals' joint beside TAP
+
+SENSE is a port of its own so that the bench can open the loop between the
+pass side and the sense side on any netlist, the extracted one included. In
+the core TAP and SENSE both land on the joint, SENSE at the joint itself.
+
+Target and windows
+------------------
+
+The target is 0.95 V at typ. The joint has one bound from below, the tail's
+headroom at ss and 125 C, and one from above, device stress at ss and
+-40 C. The architecture's probe kept 99 mV of tail headroom at slow with the
+joint at 0.98 V, so 50 mV needs at least 0.93 V there. Review case D11 gives
+1.532 V of stress at the slow and cold crossing with the joint at 0.98 V and
+1.621 V at 1.060 V, so 80 mV of margin under 1.65 V needs at most 1.014 V
+there. The replica puts the joint 1.047 to 1.088 V at ss and 125 C under
+1.2 V, about 0.1 V above typ, so that slow runs in dropout above 0.93 V,
+and only 12 mV above typ at the slow and cold crossing. At 0.95 V at typ
+that crossing keeps 50 mV from the stress bound. The architecture's probe
+showed the tail's headroom at the slow and cold crossing with the joint at
+0.98 V, and the joint there is now 0.96 V, so the osc bench must show the
+tail's headroom there again with the regulator in place.
+
+Review case D10 states its window for a reference of IBIAS through an rppd,
+as a typical reference of at least 1.009 V and at most 0.976 V. Read as
+bounds on the joint at the two extreme pairings, that is at least 1.0 V at
+ss, res_bcs and 125 C and at most 0.98 V at ff, res_wcs and -40 C, which is
+how this task states it. Read with D10's own spread of 0.892 and 1.122, it
+is at least 0.900 V and at most 1.095 V there. The windows below hold the
+tighter reading. Each window's points and bound are in the ``windows``
+entry of the design file.
+
+.. list-table:: Windows of the joint
+   :header-rows: 1
+
+   * - Window
+     - Points
+     - Bound
+     - Source
+   * - tail_slow
+     - ss at 125 C: slow, slow_mos_fast_passives and the three RES pairings
+     - least joint at least 0.93 V
+     - architecture, First-cut budget (99 mV of headroom at 0.98 V)
+   * - stress_slow_cold
+     - ss at -40 C: slow_cold and the three RES pairings
+     - greatest joint at most 1.014 V
+     - review D11, between its two stress figures
+   * - stress_fast
+     - ff at -40 C: fast, fast_mos_slow_passives and the three RES pairings
+     - greatest joint at most 1.07 V
+     - architecture, 1.48 V of stress at fast with the joint at 0.98 V
+   * - review_tail
+     - ss_bcs_125
+     - least joint at least 1.0 V
+     - review D10 as the task states it
+   * - review_stress
+     - ff_wcs_m40
+     - greatest joint at most 0.98 V
+     - review D10 as the task states it
+
+Bench
+-----
+
+``python3 -m rosctank.regulatorbench`` runs the regulator with the core's
+tail diode (2 by 0.5 um) fed by an ideal 50 uA source on NBIAS, and a load on
+TAP. The load sinks the tail's DC current through a tanh of the joint's
+voltage over 0.1 V, so that with EN low the tail discharges the joint to VSS
+and stops, as the core does. It runs at 1.2, 1.5 and 2.0 mA. For the ripple
+a sine of 1 mA peak at 9.8 GHz, twice the 4.9 GHz centre, is added as the
+tank's common-mode current. Each deck is written from
+``templates/bench_regulator.j2`` and run by ngspice with one thread. Under
+signoff the bench reads SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and the
+corner's RES, CAP and TEMP. Outside signoff ``--corner NAME`` runs it at a
+corner or crossing of spec.yaml or at a pairing ``MOS_RES_TEMP`` such as
+``ss_bcs_125`` or ``ff_wcs_m40``, in ``build/tap_regulator/NAME``. A pairing
+takes VDD 1.2 V and the CAP corner equal to the RES corner. ``--trial FILE``
+and ``--set DEVICE.KEY=VALUE`` change sizes for a trial. The bench exits 2 on
+a missing or garbled input, 3 on a failed ngspice run, and 1 when a limit
+below is missed.
+
+.. list-table:: Figures of the bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``vtap_1p2ma_v``, ``vtap_1p5ma_v``, ``vtap_2p0ma_v``, ``vtap_v``
+     - the joint's DC voltage at each load, ``vtap_v`` at 1.5 mA
+   * - ``vtap_min_v``, ``vtap_max_v``
+     - the least and greatest joint over the loads
+   * - ``dropout_v``
+     - VDD less the joint at 2.0 mA
+   * - ``in_dropout``
+     - 1 where the loop gain at DC at 2.0 mA is below 20 dB, where the
+       amplifier no longer holds the joint to its reference
+   * - ``vgate_v``, ``vreplica_v``
+     - the pass gate at 2.0 mA and the replica's gate at 1.5 mA
+   * - ``loop_gain_db``, ``phase_margin_deg``, ``unity_gain_mhz``
+     - the least loop gain at DC, the least phase margin and the highest
+       unity-gain frequency over the loads where the loop gain exceeds 0 dB
+   * - ``loop_open_loads``
+     - the number of loads at which the loop gain stays below 0 dB
+   * - ``ripple_mv``, ``ripple_hand_mv``
+     - peak of the joint's 9.8 GHz component, the worst over the loads, and
+       1 mA over the decoupling's reactance by hand
+   * - ``overshoot_mv``, ``settle_ns``
+     - after EN rises from the EN-low state, the joint's peak above its final
+       value and the time until it stays within 10 mV of it, the worst over
+       the loads
+   * - ``noise_1mhz_nv``, ``noise_bias_1mhz_nv``
+     - the output noise density at TAP at 1 MHz by ``.noise``, and the part
+       that comes from the tail diode on NBIAS, the worst over the loads
+   * - ``idd_reg_ua``, ``idd_off_ua``
+     - the regulator's own current (VDD current less the load's), the worst
+       over the loads, and the VDD current with EN low
+   * - ``vtap_hand_v``, ``hand_error_mv``, ``hand_held``
+     - the joint by hand at 1.5 mA and the joint less it; ``hand_held`` is 0
+       in dropout at 1.5 mA, where the hand value does not apply
+
+The loop gain is taken by Middlebrook's double injection. A voltage source
+between TAP and SENSE and a current source into SENSE inject in turn in two
+AC analyses, and ``rosctank.regulatorbench.middlebrook`` combines the voltage
+ratio and the current ratio into the loop gain T = (Tv Ti - 1)/(Tv + Ti + 2).
+The method includes the loading of the sense side on the pass side, which a
+voltage injection alone leaves out. The phase margin is 180 degrees plus the
+phase at each downward crossing of 0 dB, the least over the crossings. The
+test ``test_middlebrook_probe_against_the_toy_loop`` runs a deck of ideal
+elements whose loop gain is known in closed form (``tests/cases/regulator``)
+and finds it to within 1e-5, where the voltage injection alone reads twice
+the gain.
+
+The bench fails a run whose joint in regulation lies more than 40 mV from
+its hand value, whose phase margin is below 45 degrees, or whose ripple lies
+outside 0.7 to 1.2 times its hand value. The joint by hand is the replica's
+gate voltage from the run plus 50 uA times the sense resistor from the kit's
+sheet resistance, end resistance and width bias, with 170 ppm/K. A factor of
+2 in the sense current or resistance moves the joint by 110 mV or more.
+
+Results
+-------
+
+The results below were made by
+
+.. code-block:: text
+
+   python3 -m rosctank.regulatorreport --run --trials -j 2
+
+which runs the bench at the three corners, the four crossings and the
+thirty pairings, and the trials of ``design/trials`` at their points, and
+writes ``doc/tap_regulator_figures.rst``, whose tables follow. All windows
+are met and no run reported a problem.
+
+.. list-table:: Worst figures over the 37 points
+   :header-rows: 1
+
+   * - Figure
+     - Least
+     - Greatest
+   * - joint over the loads (V)
+     - 0.845 at ff_bcs_m40
+     - 1.092 at ss_wcs_125
+   * - phase margin (deg)
+     - 64.9 at fast
+     - 90.9 at ss_wcs_125
+   * - unity-gain frequency (MHz)
+     - 12.6 at ss_wcs_125
+     - 87.2 at fast
+   * - ripple (mV)
+     - 9.17 at slow
+     - 11.27 at fs_bcs_125
+   * - overshoot after EN (mV)
+     - 0.0 at fast_hot_low
+     - 12.1 at fast
+   * - settling after EN (ns)
+     - 20.9 at fast
+     - 58.9 at slow_cold
+   * - noise at 1 MHz (nV/rtHz)
+     - 19.7 at slow
+     - 100.3 at fast_hot_low
+   * - own current (uA)
+     - 217 at slow_cold
+     - 245 at ff_bcs_125
+   * - joint less its hand value in regulation (mV)
+     - 13.1 at slow_cold
+     - 33.0 at ff_wcs_125
+
+At slow (ss, 1.08 V, 125 C) the regulator is in dropout at every load. The
+joint is 1.019, 1.005 and 0.982 V at 1.2, 1.5 and 2.0 mA, VDD less the joint
+is 0.098 V at 2.0 mA, and the pass gate sits at 0.106 V, the amplifier's
+floor there. At the slow and cold crossing the loop still holds the joint at
+0.959 to 0.964 V with 20.1 dB of loop gain. slow_mos_fast_passives, ss_typ_125
+and ss_wcs_125 are in dropout as well. The loop gain stays below 0 dB at every
+load at slow and slow_mos_fast_passives, so those two have no phase margin.
+
+The settling after EN is 27 ns at typ and at most 59 ns, at the slow and cold
+crossing, where the pass gate must travel to within 0.19 V of VSS at the
+amplifier's slew rate. The oscillator's start-up row allows 100 ns in all.
+
+.. include:: tap_regulator_figures.rst
+
+Hand values and second methods
+------------------------------
+
+.. list-table:: Figures against a hand value or a second method at typ
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - Hand or second method
+     - Basis
+   * - joint at 1.5 mA
+     - 0.950 V
+     - 0.926 V
+     - replica at 0.707 V plus 50 uA times 4.38 kOhm. The 24 mV between them
+       is the amplifier's offset and the sense sink's drain near 0.72 V
+       against the diode's 0.56 V, and the bench holds it within 40 mV.
+   * - ripple at 9.8 GHz
+     - 10.20 mV
+     - 10.84 mV
+     - 1 mA over 1.50 pF at 9.8 GHz. The pass drain and the compensation
+       capacitor add capacitance at the joint.
+   * - settling after EN
+     - 27.0 ns
+     - 25.6 ns
+     - 0.95 V times 1.35 pF over the 50 uA slew current
+   * - phase margin, unity gain, loop gain
+     - 71.01 deg, 56.91 MHz, 40.77 dB
+     - 71.01 deg, 56.98 MHz, 40.80 dB
+     - the loop opened by 1 H and 1 F at SENSE with a voltage injection,
+       at commit 9715ba0 (``python3 -m rosctank.regulatorbench --corner typ``),
+       against Middlebrook's method on the same sizes (``--trial
+       design/trials/narrow_reference_mirror.yaml --set
+       sense_resistor.l_um=8.4``)
+
+Noise
+-----
+
+The joint's noise at 1 MHz is 78.3 nV/rtHz at typ, of which 48.2 nV/rtHz
+comes from the tail diode on NBIAS through the two copies of IBIAS, and
+61.8 nV/rtHz from the regulator itself. A breakdown by device of the same
+``.noise`` at typ (the bench's noise deck at 1.5 mA with ``print all``) puts
+the two copies of NBIAS first, at 25 nV/rtHz each, then the amplifier's
+short mirrors and the PMOS reference mirror at 16 to 18 nV/rtHz each,
+mostly flicker noise. Over the points it ranges from 19.7 nV/rtHz at slow, in dropout, to
+100.3 nV/rtHz at fast_hot_low. The noise reaches the phase noise through
+the frequency's sensitivity to the joint, 13 to 61 MHz/V in the
+architecture's probe, as L(1 MHz) = 20 log10(Kv vn / 1 MHz) - 3 dB.
+
+.. list-table:: The joint's noise in the phase noise at 1 MHz
+   :header-rows: 1
+
+   * - Noise
+     - at 13 MHz/V
+     - at 61 MHz/V
+   * - 78.3 nV/rtHz, typ
+     - -122.9 dBc/Hz
+     - -109.4 dBc/Hz
+   * - 61.8 nV/rtHz, typ without the tail diode's part
+     - -124.9 dBc/Hz
+     - -111.5 dBc/Hz
+   * - 100.3 nV/rtHz, fast_hot_low
+     - -120.7 dBc/Hz
+     - -107.3 dBc/Hz
+
+At the high end of Kv the joint's noise is larger than the rest of the
+phase-noise budget, whose probe figure is -114.3 dBc/Hz with the tail filter
+(review D9), and with it the total at typ would be near -108 dBc/Hz, inside
+row 3 and outside the stretch row. The pn bench
+must therefore measure df/dV of the joint and give the regulator its own
+source from ``noise_1mhz_nv``. Wiring NBIAS to the tail filter's output
+instead of the diode would take the tail diode's part out, since only gates
+hang on NBIAS. The two trials that lower the regulator's own noise cost more
+than they give (Options tried).
+
+Options tried
+-------------
+
+Each trial but the first two was run by the command of Results with its
+file in ``design/trials``. Its figures stand beside the design file's at the
+same points in the last table above. The first two were run at the commits
+named, with ``python3 -m rosctank.regulatorbench --corner NAME``.
+
+.. list-table:: Options tried
+   :header-rows: 1
+
+   * - Option
+     - Figures
+     - Outcome
+   * - reference ramped from EN by an rppd and cap_cmim (7.8 kOhm, 0.49 pF)
+       after the replica, with an amplifier of 1 um mirrors at two
+       (commit 918f402)
+     - settling 58.6 ns at typ, 99.2 ns at slow_cold and 119.6 ns at slow;
+       overshoot 5.7 mV at typ and 18.7 mV at fast; noise 72.6 nV/rtHz at typ
+     - rejected. The pair stays off until the ramp passes its threshold, and
+       the compensation capacitor's slew limit bounds the rise on its own.
+       The lower noise came from the longer mirrors, which the quiet
+       amplifier trial covers.
+   * - replica fed from SENSE through an rppd equal to the sense resistor,
+       with no PMOS mirror, and a start sink (commit 7e3a219)
+     - loop gain 30.2 dB and noise 113.6 nV/rtHz at typ; settling 149.9 ns
+       at typ and 109.9 ns at fast; at slow the joint had not settled in
+       200 ns
+     - rejected. The replica's branch divides the feedback, which raises
+       every input noise by about 1.7, and the start is slow.
+   * - ``exact_replica``: the replica at the tail diode's own density,
+       2 / 0.5 um, sense resistor 13.8 um
+     - greatest joint 1.008 V at slow_cold and 1.024 V at ss_wcs_m40; least
+       joint 0.969 V at ss_bcs_125; noise 86.2 nV/rtHz at typ
+     - rejected. Its gate voltage is flat over temperature, so the joint
+       misses the stress bound at ss_wcs_m40 and D10's 1.0 V at ss_bcs_125.
+   * - ``dense_replica``: 0.75 / 0.5 um, sense resistor 6.4 um
+     - greatest joint 0.986 V at slow_cold and 1.003 V at ss_wcs_m40; noise
+       124.2 nV/rtHz at ss_bcs_125 against 100.2
+     - met every window, 11 mV from the stress bound at ss_wcs_m40 against
+       35 mV for the design file. Rejected for that margin and the noise.
+   * - ``narrow_reference_mirror``: PMOS mirror at W/L = 8, 16 / 2 um
+     - replica 0.768 V at slow against 0.807 V; the joint within 2 mV of the
+       design file's at typ, slow and slow_cold; 6 uA less current at typ
+     - rejected. Its source and the copy of IBIAS under it lose their
+       saturation at 1.08 V, so the reference follows VDD. The joint hardly
+       moves only because slow is in dropout.
+   * - ``pass_60``, ``pass_120``: pass device of 60 or 120 um
+     - least joint at slow 0.950 and 1.014 V against 0.982 V; at slow_cold
+       and typ within 10 mV of the design file's
+     - 60 um keeps 20 mV over the tail's bound at slow, too little. 120 um
+       keeps 84 mV and changes the rest little. 80 um, which keeps 52 mV, was
+       kept for its smaller area and gate capacitance.
+   * - ``compensation_0p6pf``, ``compensation_0p94pf``
+     - phase margin 43.8 and 56.7 deg at fast; overshoot 69.2 and 33.4 mV at
+       fast; settling 13.7 and 16.7 ns at fast
+     - rejected. 0.6 pF fails the 45 degree limit, and both overshoot more.
+   * - ``quiet_amplifier``: four times the amplifier's gate area, 1.94 pF
+     - noise 71.3 nV/rtHz at typ against 78.3; phase margin 43.1 deg at
+       fast; overshoot 60.6 mV and settling 39.6 ns at fast
+     - rejected for the phase margin and the overshoot.
+   * - ``double_branches``: 100 uA in each copy of IBIAS
+     - noise 71.3 nV/rtHz at typ against 78.3; own current 388 uA against
+       234 uA
+     - rejected. 154 uA more brings the core's supply current near 1.9 mA
+       against its 2.0 mA row, for 7 nV/rtHz.
+
+Integration
+-----------
+
+In ``dco_core`` the regulator's VDD and VSS are the core's, EN is the core's
+EN, NBIAS is the tail-mirror diode's gate and drain (or the tail filter's
+output, see Noise), and TAP and SENSE both wire to the joint of the two
+spirals. The tank cell ``tank`` puts that joint on its VDD port, so the core
+wires the tank's VDD port to TAP. The osc bench prints the joint and the pass
+gate at every corner, and
+its stress figure covers the regulator's devices over the start from EN low.
+The pass gate is net GATE inside the regulator's instance.
+
+Not run
+-------
+
+The regulator has no layout, so every figure here is from the schematic.
+Mismatch was not run, so the amplifier's random offset and the spread of the
+copies of IBIAS are not in the joint's figures. The bench's load is a
+current sink and a sine, not the core. The tail's headroom and the stress
+with the regulator in place are for the osc bench.
