@@ -9,14 +9,14 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
 setup:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
-build: netlists layouts model tank gmid build/schematic/clock_buffer.spice
+build: netlists layouts model tank gmid build/schematic/clock_buffer.spice build/schematic/tap_regulator.spice
 
 POINTS := typ slow fast slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 GMID_TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach point,$(POINTS),build/gmid/$(device)_$(point).npz))
@@ -46,6 +46,23 @@ buffer: build/schematic/clock_buffer.spice
 	    $(PYTHON) -m rosctank.bufferbench --corner $$corner || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
+
+# centre-tap regulator: its schematic, and its bench at the corners and crossings (doc/tap_regulator.rst)
+build/schematic/tap_regulator.spice: design/tap_regulator.yaml templates/tap_regulator.spice.j2 rosctank/regulator.py
+	$(PYTHON) -m rosctank.regulator --out build/schematic
+
+regulator: build/schematic/tap_regulator.spice
+	@failed=""; for corner in typ slow fast $(CROSSINGS); do \
+	    echo "tap_regulator $$corner"; \
+	    $(PYTHON) -m rosctank.regulatorbench --corner $$corner || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
+	$(PYTHON) -m rosctank.core joints --out build/joint_figures.yaml
+	diff -u design/joint_figures.yaml build/joint_figures.yaml
+
+# long form, run outside CI for doc/tap_regulator.rst
+regulator-report: build/schematic/tap_regulator.spice
+	$(PYTHON) -m rosctank.regulatorreport --run --trials -j 2
 
 # inductor2 model (rosctank/inductor.py)
 model: build/models/inductor2.spice
@@ -88,6 +105,8 @@ signoff: build
 # No row of the specification names the unit figures, so signoff run leaves these benches out.
 units: build
 	signoff sim signoff/dco.toml msb_unit lsb_unit fine_unit -j 2
+	$(PYTHON) -m rosctank.core units "build/signoff/dco.sim.msb_unit+lsb_unit+fine_unit/spec" --out build/unit_figures.yaml
+	diff -u design/unit_figures.yaml build/unit_figures.yaml
 
 # long forms, run outside CI for doc/units_report.rst
 crossings: build

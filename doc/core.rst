@@ -3,12 +3,20 @@ Core hand equations
 
 The DCO core is an NMOS cross pair on an NMOS tail, with a tank of two
 inductor2 spirals in series between OUTP and OUTN. The spirals' joint sits
-on the centre tap, which a regulator holds near 1.0 V. The hand equations of
-``rosctank.core`` size this core before it is simulated. They read the
-sizes of ``design/dco_core.yaml``, the tank of ``design/tank.yaml``, the
-measured unit figures of ``design/unit_figures.yaml`` and the gm/ID tables
-of ``build/gmid``, and they are worked at every corner and crossing of
-``spec.yaml``.
+on the centre tap, which the regulator ``tap_regulator`` holds near 0.95 V.
+The hand equations of ``rosctank.core`` size this core before it is
+simulated. They read the sizes of ``design/dco_core.yaml``, the tank of
+``design/tank.yaml``, the measured unit figures of
+``design/unit_figures.yaml``, the regulator's joint of
+``design/joint_figures.yaml`` and the gm/ID tables of ``build/gmid``, and
+they are worked at every corner and crossing of ``spec.yaml``.
+
+The two generated design files are written from bench runs.
+``python3 -m rosctank.core units RUNS`` collects the extracted unit figures
+at typ, slow and fast, keyed by the cap_cmim corner.
+``python3 -m rosctank.core joints`` collects the joint's DC voltage at each
+of the regulator bench's tail loads (1.2, 1.5 and 2.0 mA) from
+``build/tap_regulator``, which ``make regulator`` fills.
 
 Equations
 ---------
@@ -16,8 +24,10 @@ Equations
 Balance point
 ~~~~~~~~~~~~~
 
-IBIAS flows into the tail's diode, whose gate voltage is found from the
-table with VDS equal to VGS. The tail is a whole number of copies of that
+The joint is the regulator's at the core's own current, interpolated
+between the bench's loads, so the balance point and the joint are found
+together. IBIAS flows into the tail's diode, whose gate voltage is found
+from the table with VDS equal to VGS. The tail is a whole number of copies of that
 diode. At the balance point the pair's current equals the tail's. The pair's
 gate and drain sit at the joint less half the current through one spiral's
 DC resistance, and the tail node is found by bisection so that two pair
@@ -54,7 +64,8 @@ exceeds 1. The differential peak amplitude of a current-limited pair is
 (2 / pi) I Rp, and the swing is twice that peak. The largest device voltage
 is the greatest of the joint plus half the peak (a pair drain or an on fine
 unit's gate against the grounded bulk), the peak itself (a pair device's
-gate against its drain) and VDD. L(1 MHz) is Leeson's expression with the
+gate against its drain) and VDD. It takes the joint's greatest voltage over
+the regulator's loads. L(1 MHz) is Leeson's expression with the
 noise factor of the design file and the signal power A^2 / (2 Rp).
 
 Margins
@@ -103,10 +114,13 @@ Placing the tank
 ``python3 -m rosctank.core window`` works the coverage margin at typ, slow
 and fast for a range of inner diameters of the spiral, with the design
 file's width, space and turns, and prints the worst margin less twice the
-rail shift. With the pair, tail and banks of the design file and a 10 um
-track, the margin is positive for d from 104 to 110 um (1.758 to 1.875 nH
-for the pair) and greatest at 107 um, 84 MHz above twice the rail shift.
-``design/tank.yaml`` takes 107 um.
+rail shift. The tank was placed with the joint at 1.0 V and a placeholder
+for the clock buffers, when the window ran from 104 to 110 um and was
+widest at 107 um, 84 MHz above twice the rail shift, and
+``design/tank.yaml`` took 107 um. With the buffers' and the regulator's
+measured figures the window runs from 104 to 108 um (1.758 to 1.836 nH for
+the pair) and is widest at 106 um (61 MHz). At 107 um it keeps 48 MHz above
+twice the rail shift.
 
 Options tried
 -------------
@@ -114,6 +128,8 @@ Options tried
 Before the track width and the pair were chosen, a scan with the same
 equations (on the gm/ID tables of typ, slow, fast and slow_cold) took the
 best diameter of each option and worked the margins at slow and slow_cold.
+It held the joint at 1.0 V and charged each buffer with 10 fF and 5 uS, the
+placeholders of that time.
 Start-up and swing are those of the all-on code with the inductor's Q 20 %
 low. The scan's script was a one-off and is not kept in the repository.
 
@@ -200,10 +216,16 @@ copies keeps the swing at slow above 0.66 Vpp, the most coverage margin
 after the 48 um pair, whose tail headroom at slow falls under 50 mV, and
 the current under 2.0 mA at every corner.
 
-No option reached the start-up margin of 2 at slow. The all-on code at slow
-has an Rp of 302 Ohm with the Q derated. The spirals take two thirds of its
-loss, the on-state loss of the MSB and LSB banks (0.75 mS) and the pair's
-gds (0.32 mS) the rest, and gm is 9.5 mS. The miss is listed in
+No option reached the start-up margin of 2 at slow. With the measured
+buffers and joint, the all-on code at slow has an Rp of 291 Ohm with the Q
+derated and a start-up margin of 1.37. The spirals take two thirds of its
+loss, and the on-state loss of the MSB and LSB banks (0.75 mS), the pair's
+gds (0.32 mS) and the buffers (0.12 mS) the rest, and gm is 9.4 mS.
+
+The tail keeps 54 mV over its Vdsat at slow, where the regulator runs in
+dropout and the joint sags to 0.99 V at the core's 1.81 mA, and 87 mV at
+slow_cold. At the slow_mos_fast_passives crossing it keeps 45 mV, which the
+plan does not bound. The miss is listed in
 ``signoff/pending`` as ``miss:core_startup_slow``, and
 ``tests/test_core_design.py`` holds every other margin.
 

@@ -2,8 +2,9 @@ Design review
 =============
 
 The findings below come from the review of the plan of the DCO core that
-preceded design work, and a second reading of the plan added the cases D1
-to D4. Each row gives the failing case,
+preceded design work. A second reading of the plan added the cases D1 to
+D4, a third, after the bank units were measured, D5 to D9, and a fourth, of
+the regulated centre tap, D10 to D12. Each row gives the failing case,
 its severity, the fix or the reason for none, and the test or run that covers
 it. Where the part is not built yet, the row names the pending entry that
 keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
@@ -166,3 +167,92 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - The dithered integer code is held to 3 to 251, the PLL moves the LSB
        code beyond it, and fine_cover is computed over that range.
      - Not built yet. Pending ``unbuilt:dither_code_range``.
+   * - D5
+     - With the joint at VDD, no fixed tail current met both swing at slow
+       with every unit on and stress at fast with every unit off. A probe
+       at 2 x 0.9 nH gave 0.71 Vpp at slow but 1.83 V on a tank node at
+       fast for 1.3 mA, and 0.89 mA met stress but did not start at slow.
+     - high
+     - The joint is a centre tap that ``tap_regulator`` holds at 0.95 V at
+       typ, following the NMOS threshold, and the tail current is fixed.
+       The calibrated tail code stays the fallback and is not built.
+     - ``make regulator`` runs the regulator's bench at the corners and
+       crossings in CI (doc/tap_regulator.rst). With its joint the core's
+       hand equations give 0.673 Vpp at slow with every unit on and the Q
+       20 % low, and at most 1.35 V across a device at any corner or
+       crossing (doc/core.rst). The osc bench is not built yet. Pending
+       ``unbuilt:regulator_in_core`` and ``unbuilt:bench_osc``.
+   * - D6
+     - With EN gating the tail mirror, the tail low-pass starts discharged
+       and the tail reaches 90 % of its current after at least 0.7 us.
+     - high
+     - The diode and the filter stay biased while EN is low. EN switches
+       the regulator's pass device and amplifier, and NBIAS is left alone.
+     - The regulator's bench starts from EN low with the joint discharged
+       and settles in 20.9 to 58.9 ns at the corners and crossings. The
+       tail filter and the osc bench from the EN-low state are not built
+       yet. Pending ``unbuilt:gm_cell`` and ``unbuilt:bench_osc``.
+   * - D7
+     - A self-biased inverter and a second inverter gave at best 0.30 to
+       0.81 V at the output from 0.15 V a side at 4.3 GHz at ss, 125 C and
+       1.08 V, against 0.11 and 0.97 V for the crossings.
+     - high
+     - The clock buffer is a chain of four split-gate inverters, each gate
+       with its own cap_cmim and bias, so both devices of a stage conduct
+       at ss and 1.08 V.
+     - ``make buffer`` toggles it from 0.15 V a side at 4.3 and 5.6 GHz at
+       the three corners and the four crossings in CI, with 68 mV of margin
+       at worst (doc/clock_buffer.rst). It stops toggling at slow and
+       5.6 GHz with 2 fF of wiring on each node, so its layout is the open
+       risk. Pending ``unbuilt:clock_buffer_layout``.
+   * - D8
+     - A transient of tens of ns holds no 1 MHz flicker, and the tail's
+       1/f noise alone would leave the pn figure about 4.7 dB low.
+     - medium
+     - pn.l1m_dbc adds the flicker terms of the tail and the pair to the
+       transient's white figure. The tail's length is 0.5 um for its
+       flicker noise.
+     - The tail length is in ``design/dco_core.yaml``. The pn bench is not
+       built yet. Pending ``unbuilt:bench_pn`` and
+       ``unbuilt:pn_tail_pushing``.
+   * - D9
+     - The budget's -113 dBc/Hz came from an amplitude that the stress
+       limit forbids.
+     - low
+     - The budget is worked again at the amplitude of the chosen means.
+     - The core's hand equations give -115.4 dBc/Hz by Leeson at typ with
+       every unit on, at the regulated joint and a noise factor of 2
+       (doc/core.rst). The pn bench is not built yet. Pending
+       ``dco:spec:pn_1mhz``.
+   * - D10
+     - IBIAS through an rppd spreads by 26 % over the resistor corners and
+       temperature, more than the joint's window, and at 0.98 V the joint
+       fell to 0.900 V at ss, res_bcs and 125 C.
+     - high
+     - The reference is an rppd drop on a replica of the tail's device, so
+       the joint follows the NMOS threshold and only the drop, a quarter of
+       the joint, spreads with the rppd.
+     - ``make regulator-report``, run outside CI, put the joint at 0.845 to
+       1.092 V over the corners, the crossings and every pairing of the
+       MOS and RES corners at -40 C and 125 C, inside the windows that the
+       report derives (doc/tap_regulator.rst).
+   * - D11
+     - At slow the target lies near VDD, so the regulator runs in dropout,
+       and slow and cold is as severe as fast for stress.
+     - medium
+     - The pass device is sized for dropout with the amplifier's output
+       floor, and the bench prints the joint and the pass gate.
+     - At slow the joint is 0.982 to 1.019 V over the loads with 0.098 V
+       of dropout at 2 mA (``make regulator``). The hand equations keep the
+       tail 54 mV over its Vdsat at slow and put the largest device voltage
+       at slow_cold at 1.35 V (doc/core.rst).
+   * - D12
+     - With the joint discharged and the amplifier saturated when EN
+       rises, the pass device could bring the joint to VDD in about 0.1 ns.
+     - medium
+     - The compensation capacitor and the amplifier's output current bound
+       the joint's rise to about 37 mV/ns.
+     - The regulator's bench measures at most 12.1 mV of overshoot after EN
+       at the corners and crossings. The osc bench's stress over the whole
+       transient from EN low is not built yet. Pending
+       ``unbuilt:bench_osc``.
