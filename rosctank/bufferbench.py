@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -10,10 +9,10 @@ import numpy as np
 
 from . import ROOT
 from .clockbuffer import BUFFER_FILE, CELL, load_design
-from .driven import (SAMPLES_PER_PERIOD, largest_stress, phasor, read_rusage, read_wrdata, run_ngspice,
-                     subcircuit)
+from .driven import (SAMPLES_PER_PERIOD, checked_waveform, largest_stress, phasor, read_rusage, read_wrdata,
+                     run_ngspice, subcircuit, window_start)
 from .errors import InputError, RosctankError, exit_status
-from .unitbench import corner_header, own_spiceinit, probes
+from .unitbench import probes, run_setup
 
 TEMPLATES = ROOT / "templates"
 OPTIONS = "reltol=1e-4"
@@ -30,23 +29,9 @@ BENCH_VECTORS = ["v(ck)", "v(vddb)", "v(in)", "idd", "iin"]
 
 
 def cycle_extremes(time, signal, frequency: float, periods: int) -> tuple[np.ndarray, np.ndarray]:
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.ndim != 1 or time.shape != signal.shape or time.size < 2:
-        raise InputError("time and signal must be vectors of one length, at least two points long")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise InputError("the waveform holds a value that is not finite")
-    if np.any(np.diff(time) < 0):
-        raise InputError("the waveform's time does not increase")
-    if not (frequency > 0 and periods >= 1):
-        raise InputError(f"no window of {periods} periods at {frequency} Hz")
-
+    time, signal = checked_waveform(time, signal)
+    start = window_start(time, frequency, periods)
     period = 1.0 / frequency
-    stop = time[-1]
-    start = stop - periods * period
-    if start < time[0] - 1e-6 * period:
-        raise InputError(f"the waveform is {stop - time[0]:.4g} s long, "
-                         f"shorter than {periods} periods of {period:.4g} s")
     lows, highs = [], []
     for cycle in range(periods):
         begin = start + cycle * period
@@ -296,28 +281,9 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        # run under signoff
-        environment = None
-        if "SIGNOFF_DIR" in os.environ and args.corner is None:
-            for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
-                if not os.environ.get(key):
-                    raise InputError(f"signoff set SIGNOFF_DIR but not {key}")
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(args.netlist or os.environ["SIGNOFF_NETLIST"])
-            where = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED")}
-        # own run at a corner of spec.yaml
-        else:
-            if args.corner is None:
-                raise InputError("outside signoff, give --corner")
-            folder = Path(args.dir or ROOT / "build" / "clock_buffer" / args.corner)
-            folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "header.spice"
-            header.write_text(corner_header(args.corner))
-            own_spiceinit(folder)
-            environment = {"SPICE_USERINIT_DIR": str(folder.resolve())}
-            netlist = Path(args.netlist or ROOT / "build" / "schematic" / f"{CELL}.spice")
-            where = {"corner": args.corner, "seed": None}
+        run = run_setup(args.corner, args.dir, ROOT / "build" / "clock_buffer" / str(args.corner))
+        folder, header, environment, where = run["folder"], run["header"], run["environment"], run["where"]
+        netlist = Path(args.netlist or run["netlist"] or ROOT / "build" / "schematic" / f"{CELL}.spice")
 
         result = measure(header, netlist, folder, Path(args.design), environment)
     except RosctankError as error:

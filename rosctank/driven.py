@@ -28,7 +28,7 @@ RUSAGE_FIELDS = {
 }
 
 
-def phasor(time, signal, frequency: float, periods: int) -> complex:
+def checked_waveform(time, signal) -> tuple[np.ndarray, np.ndarray]:
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.ndim != 1 or time.shape != signal.shape:
@@ -39,15 +39,25 @@ def phasor(time, signal, frequency: float, periods: int) -> complex:
         raise InputError("the waveform holds a value that is not finite")
     if np.any(np.diff(time) < 0):
         raise InputError("the waveform's time does not increase")
-    if frequency <= 0 or periods < 1:
-        raise InputError(f"no window of {periods} periods at {frequency} Hz")
+    return time, signal
 
+
+def window_start(time: np.ndarray, frequency: float, periods: int) -> float:
+    """Start of the last whole periods of a waveform."""
+    if not (frequency > 0 and periods >= 1):
+        raise InputError(f"no window of {periods} periods at {frequency} Hz")
     period = 1.0 / frequency
-    stop = time[-1]
-    start = stop - periods * period
+    start = time[-1] - periods * period
     if start < time[0] - 1e-6 * period:
-        raise InputError(f"the waveform is {stop - time[0]:.4g} s long, "
+        raise InputError(f"the waveform is {time[-1] - time[0]:.4g} s long, "
                          f"shorter than {periods} periods of {period:.4g} s")
+    return start
+
+
+def phasor(time, signal, frequency: float, periods: int) -> complex:
+    time, signal = checked_waveform(time, signal)
+    start = window_start(time, frequency, periods)
+    period = 1.0 / frequency
     inside = np.count_nonzero(time >= start)
     if inside < MIN_POINTS_PER_PERIOD * periods:
         raise InputError(f"only {inside} points in {periods} periods, "

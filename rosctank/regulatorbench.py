@@ -15,7 +15,7 @@ from .errors import InputError, RosctankError, exit_status
 from .regulator import (CELL, PORTS, REGULATOR_FILE, load_regulator, override, rppd_ohm, trial_settings,
                         write_schematic)
 from .spec import load_spec, operating_point
-from .unitbench import CAP_AREA_SCALE, KIT_MODELS, TEMPLATES, corner_header, own_spiceinit
+from .unitbench import CAP_AREA_SCALE, KIT_MODELS, TEMPLATES, corner_header, run_setup
 
 OPTIONS = "reltol=1e-4"
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
@@ -391,28 +391,15 @@ def main(argv=None) -> int:
     try:
         settings = (trial_settings(Path(args.trial)) if args.trial else []) + args.set
         design = override(load_regulator(Path(args.design)), settings)
-        environment = None
-        # run under signoff
-        if "SIGNOFF_DIR" in os.environ and args.corner is None:
+        run = run_setup(args.corner, args.dir, ROOT / "build" / CELL / str(args.corner), header_text=header_text)
+        folder, header, environment, where = run["folder"], run["header"], run["environment"], run["where"]
+        if run["netlist"] is not None:
             corner = signoff_corner()
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(args.netlist or os.environ["SIGNOFF_NETLIST"])
-            where = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED")}
-        # own run at a corner, crossing or pairing
+            netlist = Path(args.netlist or run["netlist"])
         else:
-            if args.corner is None:
-                raise InputError("outside signoff, give --corner")
             point = operating(args.corner)
             corner = {"res": point["res"], "cap": point["cap"], "temp": float(point["temp"])}
-            folder = Path(args.dir or ROOT / "build" / CELL / args.corner)
-            folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "header.spice"
-            header.write_text(header_text(args.corner))
-            own_spiceinit(folder)
-            environment = {"SPICE_USERINIT_DIR": str(folder.resolve())}
             netlist = Path(args.netlist) if args.netlist else write_schematic(folder, Path(args.design), settings)
-            where = {"corner": args.corner, "seed": None}
 
         figures = measure(header, netlist, folder, corner, design, environment)
     except RosctankError as error:

@@ -119,6 +119,30 @@ def own_spiceinit(folder: Path) -> None:
     (folder / ".spiceinit").write_text(text + "\nset num_threads=1\nset norefvalue\n")
 
 
+def run_setup(corner: str | None, folder: str | None, default_folder: Path, needs=(),
+              header_text=corner_header) -> dict:
+    """Run folder, corner header, ngspice environment and the record's corner and seed of a
+    command bench, under signoff (SIGNOFF_DIR set and no --corner) or at a corner of its own."""
+    if "SIGNOFF_DIR" in os.environ and corner is None:
+        for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", *needs):
+            if not os.environ.get(key):
+                raise InputError(f"signoff set SIGNOFF_DIR but not {key}")
+        return {"folder": Path(os.environ["SIGNOFF_DIR"]), "header": Path(os.environ["SIGNOFF_HEADER"]),
+                "netlist": Path(os.environ["SIGNOFF_NETLIST"]), "environment": None,
+                "where": {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED")}}
+
+    if corner is None:
+        raise InputError("outside signoff, give --corner")
+    folder = Path(folder or default_folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(header_text(corner))
+    own_spiceinit(folder)
+    return {"folder": folder, "header": header, "netlist": None,
+            "environment": {"SPICE_USERINIT_DIR": str(folder.resolve())},
+            "where": {"corner": corner, "seed": None}}
+
+
 def connections(ports: list, cell: str, state_controls: dict) -> list:
     wired = []
     for port in ports:
@@ -298,30 +322,14 @@ def main(argv=None) -> int:
     args = parser.parse_args(argv)
 
     try:
-        # run under signoff
-        environment = None
-        if "SIGNOFF_DIR" in os.environ and args.corner is None:
-            for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CAP"):
-                if not os.environ.get(key):
-                    raise InputError(f"signoff set SIGNOFF_DIR but not {key}")
-            folder = Path(os.environ["SIGNOFF_DIR"])
-            header = Path(os.environ["SIGNOFF_HEADER"])
-            netlist = Path(args.netlist or os.environ["SIGNOFF_NETLIST"])
+        run = run_setup(args.corner, args.dir, ROOT / "build" / "units" / args.cell / str(args.corner),
+                        needs=("SIGNOFF_CAP",))
+        folder, header, environment, where = run["folder"], run["header"], run["environment"], run["where"]
+        netlist = Path(args.netlist or run["netlist"] or ROOT / "build" / "schematic" / f"{args.cell}.spice")
+        if run["netlist"] is not None:
             cap_corner = os.environ["SIGNOFF_CAP"]
-            where = {"corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED")}
-        # own run at a corner of spec.yaml
         else:
-            if args.corner is None:
-                raise InputError("outside signoff, give --corner")
-            folder = Path(args.dir or ROOT / "build" / "units" / args.cell / args.corner)
-            folder.mkdir(parents=True, exist_ok=True)
-            header = folder / "header.spice"
-            header.write_text(corner_header(args.corner))
-            own_spiceinit(folder)
-            environment = {"SPICE_USERINIT_DIR": str(folder.resolve())}
-            netlist = Path(args.netlist or ROOT / "build" / "schematic" / f"{args.cell}.spice")
             cap_corner = operating_point(load_spec(), args.corner)["cap"]
-            where = {"corner": args.corner, "seed": None}
 
         result = measure(args.cell, header, netlist, folder, cap_corner, Path(args.design),
                          environment)
