@@ -53,8 +53,8 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        the out-of-reach procedure if three recorded attempts confirm the
        analysis.
      - The 30-sample fine_unit Monte Carlo of the units report is the
-       first recorded attempt. It found a unit sigma of 3.72 % on the
-       extracted netlist, 0.59 LSB on the 127 to 128 step. Pending
+       first recorded attempt. It found a unit sigma of 3.74 % on the
+       extracted netlist, 0.60 LSB on the 127 to 128 step. Pending
        ``dco:spec:fine_step_min``, ``dco:spec:fine_step_max`` and
        ``unbuilt:bench_fine``.
    * - 4

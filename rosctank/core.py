@@ -1,7 +1,5 @@
 import argparse
-import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -11,6 +9,7 @@ from . import ROOT
 from .design import read_table
 from .equations import amplitude, leeson, resonance_frequency, startup_margin
 from .errors import InputError, RosctankError, exit_status
+from .joint import JOINT_FIGURES_FILE, joint_at, joint_voltage, joints_from_runs, load_joints
 from .inductor import figures as spiral_figures
 from .inductor import load_design, spiral
 from .railinductance import frequency_shift
@@ -20,7 +19,6 @@ from .unitreport import read_runs
 
 CORE_FILE = ROOT / "design" / "dco_core.yaml"
 UNIT_FIGURES_FILE = ROOT / "design" / "unit_figures.yaml"
-JOINT_FIGURES_FILE = ROOT / "design" / "joint_figures.yaml"
 DEVICE = "sg13_lv_nmos"
 
 STRESS_LIMIT_V = 1.65
@@ -120,53 +118,6 @@ def write_unit_figures(folder: Path, out: Path) -> Path:
                                               for corner, entry in figures.items()}, sort_keys=False)
     out.write_text(text)
     return out
-
-
-def load_joints(path: Path = JOINT_FIGURES_FILE) -> dict:
-    data = read_table(path)
-    joints = {}
-    for point, entry in data.items():
-        loads, volts = (entry.get(key) if isinstance(entry, dict) else None for key in ("loads_ma", "joint_v"))
-        if not isinstance(loads, list) or not isinstance(volts, list) or len(loads) != len(volts) or len(loads) < 2:
-            raise InputError(f"{path}: the joint at {point} needs lists loads_ma and joint_v of one length, "
-                             "two entries or more")
-        loads = [number({"load": value}, "load", f"{point}.loads_ma") for value in loads]
-        volts = [number({"joint": value}, "joint", f"{point}.joint_v") for value in volts]
-        if any(second <= first for first, second in zip(loads, loads[1:])):
-            raise InputError(f"{path}: the loads at {point} do not rise, {loads}")
-        joints[point] = {"loads": [load * 1e-3 for load in loads], "volts": volts}
-    return joints
-
-
-def joint_voltage(joint: dict, current: float) -> float:
-    loads, volts = joint["loads"], joint["volts"]
-    if not loads[0] <= current <= loads[-1]:
-        raise InputError(f"a core current of {current * 1e3:.4g} mA lies outside the regulator's loads of "
-                         f"{loads[0] * 1e3:g} to {loads[-1] * 1e3:g} mA")
-    for (first, low), (second, high) in zip(zip(loads, volts), zip(loads[1:], volts[1:])):
-        if current <= second:
-            return low + (high - low) * (current - first) / (second - first)
-    return volts[-1]
-
-
-def joints_from_runs(folder: Path, points: list) -> dict:
-    joints = {}
-    tag = re.compile(r"vtap_(\d+)p(\d+)ma_v")
-    for point in points:
-        path = Path(folder) / point / "figures.json"
-        if not path.is_file():
-            raise InputError(f"{path} is missing; run python3 -m rosctank.regulatorbench --corner {point}")
-        try:
-            figures = json.loads(path.read_text())["figures"]
-            found = {float(f"{match[1]}.{match[2]}"): float(value) for name, value in figures.items()
-                     if (match := tag.fullmatch(name))}
-        except (json.JSONDecodeError, KeyError, TypeError, ValueError, AttributeError) as error:
-            raise InputError(f"{path} does not hold the regulator's figures: {error}") from None
-        if len(found) < 2:
-            raise InputError(f"{path} holds the joint at fewer than two loads")
-        loads = sorted(found)
-        joints[point] = {"loads_ma": loads, "joint_v": [round(found[load], 6) for load in loads]}
-    return joints
 
 
 def write_joint_figures(folder: Path, out: Path) -> Path:
@@ -439,12 +390,6 @@ def points_of(spec: dict, names: list | None) -> list:
     if unknown:
         raise InputError(f"{', '.join(unknown)} is neither a corner nor a crossing of spec.yaml")
     return names
-
-
-def joint_at(joints: dict, name: str, path: Path) -> tuple:
-    if name not in joints:
-        raise InputError(f"{path} gives no joint voltage at {name}; run python3 -m rosctank.core joints")
-    return joints[name]
 
 
 def results_of(names, core_file: Path, units_file: Path, tank_file: Path, tables: Path | None,

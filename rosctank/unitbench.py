@@ -12,6 +12,7 @@ from .design import UNITS_FILE, load_units
 from .driven import (differential_admittance, largest_stress, read_rusage, read_wrdata,
                      run_ngspice, subcircuit)
 from .errors import InputError, RosctankError, exit_status
+from .joint import JOINT_FIGURES_FILE, joint_at, joint_voltage, load_joints
 from .spec import SPEC_FILE, load_spec, operating_point
 
 TEMPLATES = ROOT / "templates"
@@ -54,17 +55,18 @@ def positive(entry: dict, key: str, where: str) -> float:
     return number
 
 
-def drive_settings(units: dict) -> dict:
+def drive_settings(units: dict, point: str, joints_file: Path = JOINT_FIGURES_FILE) -> dict:
     drive = units.get("drive")
     basis = units.get("basis")
     if not isinstance(drive, dict) or not isinstance(basis, dict):
         raise InputError("the design file has no drive or basis entry")
     frequency = positive(basis, "frequency_hz", "basis")
     inductance = positive(basis, "inductance_h", "basis")
+    load = positive(drive, "joint_load_ma", "drive") * 1e-3
     return {
         "frequency": frequency,
         "tank_capacitance": 1.0 / ((2 * math.pi * frequency) ** 2 * inductance),
-        "common_mode": positive(drive, "common_mode_v", "drive"),
+        "common_mode": joint_voltage(joint_at(load_joints(joints_file), point, joints_file), load),
         "amplitude": positive(drive, "amplitude_v", "drive"),
         "off_bias_fraction_of_vdd": positive(drive, "off_bias_fraction_of_vdd", "drive"),
     }
@@ -284,7 +286,7 @@ def problems_of(cell: str, figures: dict, bounds: dict) -> list:
     return found
 
 
-def measure(cell: str, header: Path, netlist: Path, folder: Path, cap_corner: str,
+def measure(cell: str, header: Path, netlist: Path, folder: Path, cap_corner: str, point: str,
             design_file: Path = UNITS_FILE, environment: dict | None = None) -> dict:
     if cell not in CELLS:
         raise InputError(f"no unit bench for {cell}; the cells are {', '.join(CELLS)}")
@@ -292,7 +294,7 @@ def measure(cell: str, header: Path, netlist: Path, folder: Path, cap_corner: st
     if not header.is_file():
         raise InputError(f"corner header {header} is missing")
     units = load_units(design_file)
-    drive = drive_settings(units)
+    drive = drive_settings(units, point)
     layout = subcircuit(netlist, cell)
     folder.mkdir(parents=True, exist_ok=True)
 
@@ -331,7 +333,7 @@ def main(argv=None) -> int:
         else:
             cap_corner = operating_point(load_spec(), args.corner)["cap"]
 
-        result = measure(args.cell, header, netlist, folder, cap_corner, Path(args.design),
+        result = measure(args.cell, header, netlist, folder, cap_corner, where["corner"], Path(args.design),
                          environment)
     except RosctankError as error:
         return exit_status(error)

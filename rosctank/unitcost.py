@@ -123,7 +123,7 @@ def run_array(name: str, counts: dict, netlists: dict, drive: dict, folder: Path
 def measure(netlists: dict, corner: str, folder: Path, options: str = OPTIONS) -> dict:
     cells = {cell: census(netlists[cell], cell) for cell in CELLS}
     counts = unit_counts(cells)
-    drive = drive_settings(load_units())
+    drive = drive_settings(load_units(), corner)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(corner_header(corner))
     own_spiceinit(folder)

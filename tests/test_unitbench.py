@@ -277,6 +277,17 @@ def test_fine_unit_stress_at_fast_matches_the_hand_value(short_runs, schematics,
                                "--netlist", str(schematics["fine_unit"]))
     assert code == 0, err
     printed = dict(line.split(" = ") for line in out.splitlines())
-    drive = load_units()["drive"]
-    assert float(printed["vstress_on_v"]) == pytest.approx(drive["common_mode_v"] + drive["amplitude_v"], abs=0.01)
-    assert float(printed["vstress_off_v"]) == pytest.approx(max(1.32, drive["common_mode_v"] + drive["amplitude_v"]), abs=0.01)
+    drive = unitbench.drive_settings(load_units(), "fast")
+    peak = drive["common_mode"] + drive["amplitude"]
+    assert float(printed["vstress_on_v"]) == pytest.approx(peak, abs=0.01)
+    assert float(printed["vstress_off_v"]) == pytest.approx(max(1.32, peak), abs=0.01)
+
+
+def test_drive_follows_the_joint_of_the_point(tmp_path):
+    # the joint runs from 0.96 V at 1.5 mA to 0.94 V at 2.0 mA, so 1.8 mA gives 0.948 V
+    joints = tmp_path / "joint_figures.yaml"
+    joints.write_text("fast:\n  loads_ma: [1.5, 2.0]\n  joint_v: [0.96, 0.94]\n")
+    drive = unitbench.drive_settings(load_units(), "fast", joints)
+    assert drive["common_mode"] == pytest.approx(0.948)
+    with pytest.raises(InputError, match="gives no joint voltage at typ"):
+        unitbench.drive_settings(load_units(), "typ", joints)
