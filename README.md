@@ -44,18 +44,20 @@ was seen.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, builds,
 runs the sign-off whole, runs the unit benches and prints `signoff/pending`.
-It prints the time of each part. A fresh clone of main (0b3faf2) under a
+It prints the time of each part. A fresh clone of main (5e228e2) under a
 CPU affinity of two cores, with an empty HOME and CI=true, gave these times
 on a machine whose Python packages were already installed.
 
 | part | time (s) |
 |---|---|
 | apt and pip install | 7 |
-| pytest (361 tests) | 49 |
-| build | 11 |
-| `signoff run signoff/dco.toml` | 29 |
-| unit benches (`make units`) | 8 |
-| whole run | 104 |
+| gm/ID tables and pytest (616 tests) | 85 |
+| build | 10 |
+| `signoff run signoff/dco.toml` | 30 |
+| unit benches (`make units`) | 9 |
+| clock buffer bench (`make buffer`) | 105 |
+| regulator bench (`make regulator`) | 75 |
+| whole run | 321 |
 
 ## Sign-off
 
