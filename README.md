@@ -43,7 +43,8 @@ was seen.
 ## CI
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, builds,
-runs the sign-off whole, runs the unit benches and prints `signoff/pending`.
+runs the sign-off whole, runs the unit, clock buffer and regulator benches
+and prints `signoff/pending`.
 It prints the time of each part. A fresh clone of main (5e228e2) under a
 CPU affinity of two cores, with an empty HOME and CI=true, gave these times
 on a machine whose Python packages were already installed.
