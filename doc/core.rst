@@ -80,7 +80,7 @@ missed.
    * - Figure
      - Margin
      - Where
-   * - core current
+   * - core current from VDD, the tail's and the regulator's own
      - at most the specification's 2.0 mA
      - every point
    * - tail headroom
@@ -119,7 +119,7 @@ for the clock buffers, when the window ran from 104 to 110 um and was
 widest at 107 um, 84 MHz above twice the rail shift, and
 ``design/tank.yaml`` took 107 um. With the buffers' and the regulator's
 measured figures the window runs from 104 to 108 um (1.758 to 1.836 nH for
-the pair) and is widest at 106 um (61 MHz). At 107 um it keeps 48 MHz above
+the pair) and is widest at 106 um (59 MHz). At 107 um it keeps 50 MHz above
 twice the rail shift.
 
 Options tried
@@ -214,20 +214,28 @@ track raises the model's Q, and the model holds no substrate loss, so the
 chosen 10 um track stops short of the widest tried. The 64 um pair with 38
 copies keeps the swing at slow above 0.66 Vpp, the most coverage margin
 after the 48 um pair, whose tail headroom at slow falls under 50 mV, and
-the current under 2.0 mA at every corner.
+the tail current under 2.0 mA at every corner.
+
+Once the regulator's own current of 0.22 to 0.24 mA was charged to the
+core's current, 38 copies drew 2.05 mA from VDD at typ. The tail therefore
+went to 35 copies, which keeps every corner and crossing under 2.0 mA,
+1.99 mA at worst at fast_hot_low. That leaves 0.625 Vpp at slow with every
+unit on and the Q derated, above the specification's 0.6 Vpp but under the
+plan's 0.66 Vpp.
 
 No option reached the start-up margin of 2 at slow. With the measured
-buffers and joint, the all-on code at slow has an Rp of 291 Ohm with the Q
-derated and a start-up margin of 1.37. The spirals take two thirds of its
-loss, and the on-state loss of the MSB and LSB banks (0.75 mS), the pair's
-gds (0.32 mS) and the buffers (0.12 mS) the rest, and gm is 9.4 mS.
+buffers and joint and 35 copies, the all-on code at slow has an Rp of
+292 Ohm with the Q derated and a start-up margin of 1.31. The spirals take
+two thirds of its loss, and the on-state loss of the MSB and LSB banks
+(0.75 mS), the pair's gds (0.30 mS) and the buffers (0.12 mS) the rest, and
+gm is 9.0 mS.
 
-The tail keeps 54 mV over its Vdsat at slow, where the regulator runs in
-dropout and the joint sags to 0.99 V at the core's 1.81 mA, and 87 mV at
-slow_cold. At the slow_mos_fast_passives crossing it keeps 45 mV, which the
-plan does not bound. The miss is listed in
-``signoff/pending`` as ``miss:core_startup_slow``, and
-``tests/test_core_design.py`` holds every other margin.
+Both misses are listed in ``signoff/pending``, as
+``miss:core_swing_slow`` and ``miss:core_startup_slow``, and
+``tests/test_core_design.py`` holds every other margin. The tail keeps
+67 mV over its Vdsat at slow, where the regulator runs in dropout and the
+joint sags to 1.00 V at the tail's 1.68 mA, 94 mV at slow_cold, and 59 mV
+at the slow_mos_fast_passives crossing.
 
 Figures
 -------

@@ -178,9 +178,10 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        The calibrated tail code stays the fallback and is not built.
      - ``make regulator`` runs the regulator's bench at the corners and
        crossings in CI (doc/tap_regulator.rst). With its joint the core's
-       hand equations give 0.673 Vpp at slow with every unit on and the Q
-       20 % low, and at most 1.35 V across a device at any corner or
-       crossing (doc/core.rst). The osc bench is not built yet. Pending
+       hand equations give 0.625 Vpp at slow with every unit on and the Q
+       20 % low, under the 10 % margin (``miss:core_swing_slow``), and at
+       most 1.33 V across a device at any corner or crossing
+       (doc/core.rst). The osc bench is not built yet. Pending
        ``unbuilt:regulator_in_core`` and ``unbuilt:bench_osc``.
    * - D6
      - With EN gating the tail mirror, the tail low-pass starts discharged
@@ -220,7 +221,7 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        limit forbids.
      - low
      - The budget is worked again at the amplitude of the chosen means.
-     - The core's hand equations give -115.4 dBc/Hz by Leeson at typ with
+     - The core's hand equations give -114.8 dBc/Hz by Leeson at typ with
        every unit on, at the regulated joint and a noise factor of 2
        (doc/core.rst). The pn bench is not built yet. Pending
        ``dco:spec:pn_1mhz``.
@@ -244,8 +245,8 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        floor, and the bench prints the joint and the pass gate.
      - At slow the joint is 0.982 to 1.019 V over the loads with 0.098 V
        of dropout at 2 mA (``make regulator``). The hand equations keep the
-       tail 54 mV over its Vdsat at slow and put the largest device voltage
-       at slow_cold at 1.35 V (doc/core.rst).
+       tail 67 mV over its Vdsat at slow and put the largest device voltage
+       at slow_cold at 1.33 V (doc/core.rst).
    * - D12
      - With the joint discharged and the amplifier saturated when EN
        rises, the pass device could bring the joint to VDD in about 0.1 ns.

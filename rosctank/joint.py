@@ -27,7 +27,8 @@ def load_joints(path: Path = JOINT_FIGURES_FILE) -> dict:
         volts = [number(value, f"{point}.joint_v") for value in volts]
         if any(second <= first for first, second in zip(loads, loads[1:])):
             raise InputError(f"{path}: the loads at {point} do not rise, {loads}")
-        joints[point] = {"loads": [load * 1e-3 for load in loads], "volts": volts}
+        own = number(entry.get("own_current_ua"), f"{point}.own_current_ua")
+        joints[point] = {"loads": [load * 1e-3 for load in loads], "volts": volts, "own_current": own * 1e-6}
     return joints
 
 
@@ -58,7 +59,8 @@ def joints_from_runs(folder: Path, points: list) -> dict:
         if len(found) < 2:
             raise InputError(f"{path} holds the joint at fewer than two loads")
         loads = sorted(found)
-        joints[point] = {"loads_ma": loads, "joint_v": [round(found[load], 6) for load in loads]}
+        joints[point] = {"loads_ma": loads, "joint_v": [round(found[load], 6) for load in loads],
+                         "own_current_ua": round(number(figures.get("idd_reg_ua"), f"{path}: idd_reg_ua"), 3)}
     return joints
 
 

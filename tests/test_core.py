@@ -107,10 +107,12 @@ def test_oscillator_by_hand(design):
 
 
 def result(current=1.5e-3, headroom=0.1, on=None, off=None, low=100e6, high=100e6, shift=20e6):
+    # the tail's current and the regulator's own come to the supply current checked here
     codes = {}
     for code, given in (("all_on", on or {}), ("all_off", off or {})):
         codes[code] = {"swing_vpp": 0.9, "swing_derated_vpp": 0.8, "startup_derated": 3.0, "stress": 1.4, **given}
-    return {"point": {"current": current, "tail_headroom": headroom}, "codes": codes,
+    return {"point": {"current": current - 0.2e-3, "supply_current": current, "tail_headroom": headroom},
+            "codes": codes,
             "low_margin": low, "high_margin": high, "rail_shift": shift}
 
 
@@ -121,7 +123,7 @@ def test_margins_held():
 def test_current_just_past_the_limit():
     assert core.problems_of("typ", result(current=2.0e-3)) == []
     found = core.problems_of("typ", result(current=2.0001e-3))
-    assert len(found) == 1 and "core current 2 mA" in found[0]
+    assert len(found) == 1 and "core current 2 mA, the tail's and the regulator's" in found[0]
 
 
 def test_headroom_judged_at_slow_only():
@@ -165,7 +167,7 @@ def test_coverage_needs_twice_the_rail_shift(low, high, side):
     assert len(found) == 1 and f"{side} coverage margin 39.99 MHz" in found[0]
 
 
-JOINT = {"loads": [1.0e-3, 2.5e-3], "volts": [1.02, 0.98]}
+JOINT = {"loads": [1.0e-3, 2.5e-3], "volts": [1.02, 0.98], "own_current": 0.2e-3}
 
 
 def test_evaluate_runs_every_code(design, units):
@@ -258,4 +260,5 @@ def test_joint_follows_the_core_current(design, units):
     found = core.evaluate(design, units, SquareLaw(), {"vdd": 1.2, "temp": 27}, geometry, 4.9e9, JOINT)
     point = found["point"]
     assert point["joint"] == pytest.approx(core.joint_voltage(JOINT, point["current"]), abs=1e-5)
+    assert point["supply_current"] == pytest.approx(point["current"] + 0.2e-3)
     assert found["codes"]["all_off"]["stress"] >= 1.02 + found["codes"]["all_off"]["peak"] / 2 - 1e-12

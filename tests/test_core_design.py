@@ -1,8 +1,8 @@
 from rosctank import ROOT, core
 
-# The plan's start-up margin of 2 at slow with the Q derated is missed, and the miss is listed in
-# signoff/pending as miss:core_startup_slow. Every other margin of the hand equations holds.
-LISTED = {"slow: start-up margin": "miss:core_startup_slow"}
+# The plan's start-up margin of 2 and swing margin of 10 % at slow with the Q derated are missed,
+# and each miss is listed in signoff/pending. Every other margin of the hand equations holds.
+LISTED = {"slow: start-up margin": "miss:core_startup_slow", "slow: swing": "miss:core_swing_slow"}
 
 
 def test_hand_equations_hold_every_margin_but_the_listed_miss():

@@ -6,7 +6,7 @@ import yaml
 from rosctank import joint
 from rosctank.errors import InputError
 
-JOINT = {"loads": [1.0e-3, 2.5e-3], "volts": [1.02, 0.98]}
+JOINT = {"loads": [1.0e-3, 2.5e-3], "volts": [1.02, 0.98], "own_current": 0.2e-3}
 
 
 def test_joint_voltage_by_hand():
@@ -24,9 +24,13 @@ def write_regulator_run(folder, point, figures):
 
 
 def test_joints_from_runs(tmp_path):
-    write_regulator_run(tmp_path, "typ", {"vtap_2p0ma_v": 0.94, "vtap_1p2ma_v": 0.96, "vtap_v": 0.95})
+    write_regulator_run(tmp_path, "typ", {"vtap_2p0ma_v": 0.94, "vtap_1p2ma_v": 0.96, "vtap_v": 0.95,
+                                          "idd_reg_ua": 230.0})
     found = joint.joints_from_runs(tmp_path, ["typ"])
-    assert found == {"typ": {"loads_ma": [1.2, 2.0], "joint_v": [0.96, 0.94]}}
+    assert found == {"typ": {"loads_ma": [1.2, 2.0], "joint_v": [0.96, 0.94], "own_current_ua": 230.0}}
+    write_regulator_run(tmp_path, "slow_cold", {"vtap_2p0ma_v": 0.94, "vtap_1p2ma_v": 0.96})
+    with pytest.raises(InputError, match="idd_reg_ua is not a positive number"):
+        joint.joints_from_runs(tmp_path, ["slow_cold"])
     with pytest.raises(InputError, match="slow/figures.json is missing"):
         joint.joints_from_runs(tmp_path, ["slow"])
     write_regulator_run(tmp_path, "fast", {"vtap_2p0ma_v": 0.94})
@@ -47,7 +51,7 @@ def test_joints_from_runs(tmp_path):
 ])
 def test_garbled_joint_figures_fail(tmp_path, entry, message):
     path = tmp_path / "joint_figures.yaml"
-    path.write_text(yaml.safe_dump({"typ": entry}))
+    path.write_text(yaml.safe_dump({"typ": {"own_current_ua": 230.0, **entry}}))
     with pytest.raises(InputError, match=message):
         joint.load_joints(path)
 
@@ -55,3 +59,10 @@ def test_garbled_joint_figures_fail(tmp_path, entry, message):
 def test_point_without_a_joint_fails():
     with pytest.raises(InputError, match="gives no joint voltage at slow_cold"):
         joint.joint_at({"typ": JOINT}, "slow_cold")
+
+
+def test_joint_figures_without_the_regulator_current_fail(tmp_path):
+    path = tmp_path / "joint_figures.yaml"
+    path.write_text(yaml.safe_dump({"typ": {"loads_ma": [1.2, 2.0], "joint_v": [0.95, 0.94]}}))
+    with pytest.raises(InputError, match="typ.own_current_ua is not a positive number"):
+        joint.load_joints(path)

@@ -286,7 +286,7 @@ def test_fine_unit_stress_at_fast_matches_the_hand_value(short_runs, schematics,
 def test_drive_follows_the_joint_of_the_point(tmp_path):
     # the joint runs from 0.96 V at 1.5 mA to 0.94 V at 2.0 mA, so 1.8 mA gives 0.948 V
     joints = tmp_path / "joint_figures.yaml"
-    joints.write_text("fast:\n  loads_ma: [1.5, 2.0]\n  joint_v: [0.96, 0.94]\n")
+    joints.write_text("fast:\n  loads_ma: [1.5, 2.0]\n  joint_v: [0.96, 0.94]\n  own_current_ua: 240\n")
     drive = unitbench.drive_settings(load_units(), "fast", joints)
     assert drive["common_mode"] == pytest.approx(0.948)
     with pytest.raises(InputError, match="gives no joint voltage at typ"):
