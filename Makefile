@@ -16,7 +16,8 @@ all: setup signoff units
 setup:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
-build: netlists layouts model tank gmid build/schematic/clock_buffer.spice build/schematic/tap_regulator.spice
+build: netlists layouts model tank gmid build/schematic/clock_buffer.spice build/schematic/tap_regulator.spice \
+	build/schematic/dco_core.spice
 
 POINTS := typ slow fast slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 GMID_TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach point,$(POINTS),build/gmid/$(device)_$(point).npz))
@@ -46,6 +47,10 @@ buffer: build/schematic/clock_buffer.spice
 	    $(PYTHON) -m rosctank.bufferbench --corner $$corner || failed="$$failed $$corner"; \
 	done; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
+
+# core schematic, its cells' schematics written by their own targets
+build/schematic/dco_core.spice: design/dco_core.yaml templates/dco_core.spice.j2 rosctank/dcocore.py rosctank/core.py
+	$(PYTHON) -m rosctank.netlist dco_core --out build/schematic
 
 # centre-tap regulator: its schematic, and its bench at the corners and crossings (doc/tap_regulator.rst)
 build/schematic/tap_regulator.spice: design/tap_regulator.yaml templates/tap_regulator.spice.j2 rosctank/regulator.py

@@ -5,7 +5,9 @@ import jinja2
 
 from . import ROOT
 from .clockbuffer import BUFFER_FILE
+from .core import CORE_FILE
 from .clockbuffer import write_schematic as write_clock_buffer
+from .dcocore import write_schematic as write_core
 from .design import UNITS_FILE, load_units
 from .errors import InputError
 from .tank import TANK_FILE, load_tank
@@ -57,8 +59,8 @@ def write_tank(out_dir: Path, design_file: Path = TANK_FILE) -> Path:
 
 def main(argv=None) -> None:
     parser = argparse.ArgumentParser(prog="python3 -m rosctank.netlist")
-    parser.add_argument("cell", nargs="?", choices=["units", "tank", "clock_buffer"], default="units",
-                        help="the three bank units (default), the tank or the clock buffer")
+    parser.add_argument("cell", nargs="?", choices=["units", "tank", "clock_buffer", "dco_core"], default="units",
+                        help="the three bank units (default), the tank, the clock buffer or the core")
     parser.add_argument("--out", default=str(ROOT / "build" / "schematic"))
     parser.add_argument("--design", help=f"design file (default {UNITS_FILE.name} or {TANK_FILE.name} in design/)")
     args = parser.parse_args(argv)
@@ -67,6 +69,8 @@ def main(argv=None) -> None:
             written = [write_tank(Path(args.out), Path(args.design or TANK_FILE))]
         elif args.cell == "clock_buffer":
             written = [write_clock_buffer(Path(args.out), Path(args.design or BUFFER_FILE))]
+        elif args.cell == "dco_core":
+            written = [write_core(Path(args.out), Path(args.design or CORE_FILE))]
         else:
             written = write_cells(Path(args.out), Path(args.design or UNITS_FILE))
     except InputError as error:

@@ -11,7 +11,9 @@ The cells built so far are the bank units `msb_unit`, `lsb_unit` and
 `fine_unit` and the tank of two inductor2 spirals, `tank`, with the project's
 own inductor2 model, and the clock buffer `clock_buffer` and the centre-tap
 regulator `tap_regulator`, each as a schematic with its bench. The core's
-hand equations and the gm/ID tables that they read are in place. The rest of the core is not built yet, and every part that is
+hand equations and the gm/ID tables that they read are in place, and a
+first schematic of the whole core, `dco_core`, is written from its template
+but is not run by any bench yet. The rest of the core is not built yet, and every part that is
 missing has a row in `signoff/pending`.
 
 ## Commands
