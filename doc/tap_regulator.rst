@@ -20,38 +20,54 @@ joint at the replica's gate voltage plus that drop. This is the stack of
 review case D10, an rppd drop on a replica of the tail's diode, with the
 drop moved from above the replica to below the joint. The replica's node is
 then about 0.24 V below the joint, which leaves the PMOS current source that
-feeds it 0.27 V at slow, where the joint itself comes within 0.1 V of the
+feeds it 0.26 V at slow, where the joint itself comes within 0.1 V of the
 1.08 V supply.
 
-Both copies of IBIAS are NMOS devices with their gates on NBIAS, the
-gate and drain of the core's tail-mirror diode (2 by 0.5 um at 50 uA). One
-feeds the replica through a unit PMOS mirror, and the other sinks the sense
-current. The replica is the tail's device type at 1.5 by 1 um, three times
-the tail diode's current density. Its gate voltage follows the NMOS
-threshold over process, and at this density it rises with temperature, by
-99 mV from -40 C to 125 C at ss in the runs below (ss_typ_m40 and
-ss_typ_125). At the tail diode's own density the gate voltage stays flat
-over temperature, and the joint could not then sit high at slow and low at
-the slow and cold crossing (Options tried). The sense drop is 0.219 V by hand at typ, about a quarter of the
-joint, and it is the only part that spreads with the rppd corner.
+Both copies of IBIAS are NMOS stacks with their gates on NBIAS, the gate
+and drain of the core's tail-mirror diode (2 by 0.5 um at 50 uA). Each
+stack is four 4 by 0.5 um devices in series, which has half the diode's
+W/L and so carries half of IBIAS, 25 uA by hand and 26 uA in the runs. A
+single half-width copy would carry the same current with a sixteenth of the
+gate area, and the flicker noise power that the copies put on the joint
+falls as their gate area grows. One stack feeds the replica
+through a unit PMOS mirror, and the other sinks the sense current. The
+replica is two 1.5 by 1 um devices of the tail's type in series, the W/L of
+a 0.75 by 1 um device, so that it runs at three times the tail diode's
+current density. Its gate voltage follows the NMOS threshold over process,
+and at this density it rises with temperature, by 99 mV from -40 C to
+125 C at ss in the runs below (ss_typ_m40 and ss_typ_125). At the tail
+diode's own density the gate voltage stays flat over temperature, and the
+joint could not then sit high at slow and low at the slow and cold crossing
+(Options tried). The sense drop is 0.224 V by hand at typ, about a quarter
+of the joint, and it is the only part that spreads with the rppd corner.
 
-The amplifier is an NMOS pair with diode loads whose currents are mirrored
-to the pass gate at four times, directly from the sense side and through an
-NMOS mirror from the reference side. Its output swings to within about
-0.1 V of VSS, which is the floor that the pass device is sized with. A
-1.35 pF cap_cmim from the pass gate to the joint compensates the loop, with
-its dominant pole at the pass gate.
+The amplifier is an NMOS pair with diode loads, on a 20 uA tail, whose
+currents are mirrored to the pass gate at unit ratio, directly from the
+sense side and through an NMOS mirror from the reference side. Its output
+swings to within about 0.1 V of VSS, which is the floor that the pass
+device is sized with. A 0.23 pF cap_cmim from the pass gate to the joint
+compensates the loop, with its dominant pole at the pass gate. The output
+mirrors stay at unit ratio and the PMOS mirrors at 0.5 um, because the mirror
+poles at these currents leave no room for more gate capacitance (Options
+tried). The NMOS output mirror alone is 1 um long. With 0.20 pF that cost
+3.5 degrees of phase margin at fast and saved 1.8 nV/rtHz of noise at typ
+(trials short_output_mirrors and compensation_0p20pf), and the 0.23 pF
+capacitor gives the phase margin back.
 
 EN switches the pass device and the amplifier, not the core's tail. With EN low a
 PMOS pulls the pass gate to VDD and the amplifier's tail gate is held at
 VSS, while the reference branch stays biased and NBIAS is left alone, so the
 core's tail filter stays charged. When EN rises the joint has been
 discharged by the tail and the amplifier is saturated. The amplifier's
-output current of 50 uA into the compensation capacitor then bounds the
-joint's rise to about 37 mV/ns, whatever the pass device could conduct,
-so the joint comes up over about 26 ns with at most 12 mV of overshoot. This slew limit
-is the clamp of review case D12. A ramped reference was tried first and
-rejected (Options tried).
+output current of 10 uA into the compensation capacitor then bounds the
+joint's rise to about 43 mV/ns, whatever the pass device could conduct.
+This slew limit is the clamp of review case D12. It was 37 mV/ns (50 uA over
+1.35 pF) before the regulator's current was lowered. The joint comes up
+over about 30 ns at typ with at most 12 mV of overshoot. At the slow and
+cold crossing the pass gate must first fall about 0.6 V before the pass
+device conducts, and the pass device's own gate capacitance slows that
+fall, which is the longer part of the 72 ns there. A ramped
+reference was tried first and rejected (Options tried).
 
 About 1.5 pF of cap_cmim decouples the joint, which leaves about 10 mV of
 ripple from the tank's common-mode current at twice f0.
@@ -65,32 +81,32 @@ ripple from the tank's common-mode current at twice f0.
      - Current at typ
    * - copy of IBIAS for the replica
      - ``reference_sink``
-     - 2 / 0.5 um
-     - 50 uA
+     - four of 4 / 0.5 um in series
+     - 26 uA
    * - PMOS mirror into the replica
      - ``reference_diode_p``, ``reference_source``
-     - 64 / 2 um, 8 fingers
-     - 50 uA each
+     - 64 / 4 um, 8 fingers
+     - 26 uA each
    * - replica diode
      - ``replica``
-     - 1.5 / 1 um
-     - 50 uA
+     - two of 1.5 / 1 um in series
+     - 26 uA
    * - sense drop
      - ``sense_resistor`` (rppd), ``sense_sink``
-     - 0.5 by 8.25 um, 4.38 kOhm by hand; 2 / 0.5 um
-     - 50 uA
+     - 0.5 by 17.14 um, 8.95 kOhm by hand; four of 4 / 0.5 um in series
+     - 26 uA
    * - amplifier tail and its EN switches
      - ``tail``, ``bias_pass``, ``bias_clear``
-     - 1 / 0.5 um
-     - 25 uA
+     - 0.8 / 0.5 um
+     - 20 uA
    * - input pair and diode loads
      - ``input_sense``, ``input_reference``, ``load_sense``, ``load_reference``
      - 4 / 0.5 um, 2 / 0.5 um
-     - 12.5 uA a side
+     - 10 uA a side
    * - output mirrors
      - ``output_source``, ``turn_source``, ``turn_diode``, ``output_sink``
-     - 8 / 0.5, 2 / 0.5, 1 / 0.5, 4 / 0.5 um
-     - 50 uA at the gate
+     - 2 / 0.5, 2 / 0.5, 2 / 1, 2 / 1 um
+     - 10 uA at the gate
    * - gate pull-up and ENB inverter
      - ``gate_off``, ``enable_p``, ``enable_n``
      - 1 / 0.13, 0.5 / 0.13, 0.3 / 0.13 um
@@ -98,10 +114,10 @@ ripple from the tank's common-mode current at twice f0.
    * - pass device
      - ``pass``
      - 80 / 0.13 um, 20 fingers
-     - the load and 50 uA of sense current
+     - the load and 26 uA of sense current
    * - compensation
      - ``compensation`` (cap_cmim)
-     - 30 by 30 um, 1.35 pF
+     - 12.5 by 12.5 um, 0.23 pF
      -
    * - decoupling
      - ``decoupling`` (cap_cmim)
@@ -109,8 +125,11 @@ ripple from the tank's common-mode current at twice f0.
      -
 
 Every element is a kit device (sg13_lv_nmos, sg13_lv_pmos, rppd, cap_cmim)
-and none carries m=. The regulator draws 234 uA of its own at typ, 96 to
-109 uA of it with EN low.
+and none carries m=. A stack is written as that many devices in series, named
+by their place from the top (``XSENSE_SINK0`` to ``XSENSE_SINK3``), with the
+``stack`` entry of the design file. The regulator draws 114 uA of its own
+at typ and 110 to 118 uA over the 37 points, 51 to 54 uA of it
+with EN low. It drew 217 to 245 uA before (Options tried).
 
 Ports
 -----
@@ -150,13 +169,13 @@ headroom at ss and 125 C, and one from above, device stress at ss and
 joint at 0.98 V, so 50 mV needs at least 0.93 V there. Review case D11 gives
 1.532 V of stress at the slow and cold crossing with the joint at 0.98 V and
 1.621 V at 1.060 V, so 80 mV of margin under 1.65 V needs at most 1.014 V
-there. The replica puts the joint 1.047 to 1.088 V at ss and 125 C under
+there. The replica puts the joint 1.048 to 1.092 V at ss and 125 C under
 1.2 V, about 0.1 V above typ, so that slow runs in dropout above 0.93 V,
-and only 12 mV above typ at the slow and cold crossing. At 0.95 V at typ
-that crossing keeps 50 mV from the stress bound. The architecture's probe
+and only 30 mV above typ at the slow and cold crossing. At 0.95 V at typ
+that crossing keeps 33 mV from the stress bound. The architecture's probe
 showed the tail's headroom at the slow and cold crossing with the joint at
-0.98 V, and the joint there is now 0.96 V, so the osc bench must show the
-tail's headroom there again with the regulator in place.
+0.98 V, and the joint there is now 0.98 V as well, but the osc bench must
+show the tail's headroom there again with the regulator in place.
 
 Review case D10 states its window for a reference of IBIAS through an rppd,
 as a typical reference of at least 1.009 V and at most 0.976 V. Read as
@@ -268,9 +287,12 @@ the gain.
 The bench fails a run whose joint in regulation lies more than 40 mV from
 its hand value, whose phase margin is below 45 degrees, or whose ripple lies
 outside 0.7 to 1.2 times its hand value. The joint by hand is the replica's
-gate voltage from the run plus 50 uA times the sense resistor from the kit's
-sheet resistance, end resistance and width bias, with 170 ppm/K. A factor of
-2 in the sense current or resistance moves the joint by 110 mV or more.
+gate voltage from the run plus the sense current times the sense resistor
+from the kit's sheet resistance, end resistance and width bias, with
+170 ppm/K. The sense current by hand is IBIAS scaled by the sense stack,
+its device width over the diode's 2 um and over the number in series,
+25 uA. A factor of 2 in the sense current or resistance moves the joint by
+110 mV or more.
 
 Results
 -------
@@ -284,7 +306,7 @@ The results below were made by
 which runs the bench at the three corners, the four crossings and the
 thirty pairings, and the trials of ``design/trials`` at their points, and
 writes ``doc/tap_regulator_figures.rst``, whose tables follow. All windows
-are met and no run reported a problem.
+are met and no run of the design file reported a problem.
 
 .. list-table:: Worst figures over the 37 points
    :header-rows: 1
@@ -293,44 +315,52 @@ are met and no run reported a problem.
      - Least
      - Greatest
    * - joint over the loads (V)
-     - 0.845 at ff_bcs_m40
-     - 1.092 at ss_wcs_125
+     - 0.843 at ff_bcs_m40
+     - 1.094 at ss_wcs_125
    * - phase margin (deg)
-     - 64.9 at fast
-     - 90.9 at ss_wcs_125
+     - 62.9 at fast
+     - 88.9 at ss_wcs_125
    * - unity-gain frequency (MHz)
-     - 12.6 at ss_wcs_125
-     - 87.2 at fast
+     - 14.4 at ss_wcs_125
+     - 95.1 at fast
    * - ripple (mV)
-     - 9.17 at slow
-     - 11.27 at fs_bcs_125
+     - 9.22 at slow
+     - 11.40 at ff_bcs_125
    * - overshoot after EN (mV)
-     - 0.0 at fast_hot_low
-     - 12.1 at fast
+     - 0.0 at slow
+     - 11.6 at fast
    * - settling after EN (ns)
-     - 20.9 at fast
-     - 58.9 at slow_cold
+     - 22.9 at fast
+     - 71.7 at slow_cold
    * - noise at 1 MHz (nV/rtHz)
-     - 19.7 at slow
-     - 100.3 at fast_hot_low
+     - 16.9 at slow
+     - 96.6 at fs_wcs_125
    * - own current (uA)
-     - 217 at slow_cold
-     - 245 at ff_bcs_125
+     - 110 at slow_cold
+     - 118 at ff_wcs_125
+   * - own current with EN low (uA)
+     - 51 at slow_mos_fast_passives
+     - 54 at fast
    * - joint less its hand value in regulation (mV)
-     - 13.1 at slow_cold
-     - 33.0 at ff_wcs_125
+     - 9.9 at slow_cold
+     - 19.8 at fast_mos_slow_passives
 
 At slow (ss, 1.08 V, 125 C) the regulator is in dropout at every load. The
-joint is 1.019, 1.005 and 0.982 V at 1.2, 1.5 and 2.0 mA, VDD less the joint
-is 0.098 V at 2.0 mA, and the pass gate sits at 0.106 V, the amplifier's
-floor there. At the slow and cold crossing the loop still holds the joint at
-0.959 to 0.964 V with 20.1 dB of loop gain. slow_mos_fast_passives, ss_typ_125
-and ss_wcs_125 are in dropout as well. The loop gain stays below 0 dB at every
-load at slow and slow_mos_fast_passives, so those two have no phase margin.
+joint is 1.023, 1.010 and 0.988 V at 1.2, 1.5 and 2.0 mA, VDD less the joint
+is 0.092 V at 2.0 mA, and the pass gate sits at 0.083 V, the amplifier's
+floor there. The loop gain stays below 0 dB at every load at slow and
+slow_mos_fast_passives, so those two have no phase margin. At the slow and
+cold crossing the loop still holds the joint at 0.978 to 0.983 V, with
+17.1 dB of loop gain at 2.0 mA, under the bench's 20 dB, so the bench counts
+that crossing as in dropout, as it does ss_wcs_125 at 15.9 dB. Both keep a
+phase margin above 85 degrees.
 
-The settling after EN is 27 ns at typ and at most 59 ns, at the slow and cold
-crossing, where the pass gate must travel to within 0.19 V of VSS at the
-amplifier's slew rate. The oscillator's start-up row allows 100 ns in all.
+The settling after EN is 30 ns at typ and at most 55 ns at every point but
+the slow and cold crossing, where it is 72 ns. There the pass gate must
+fall from VDD to 0.15 V at the amplifier's slew rate into its own gate
+capacitance and the compensation capacitor, and the joint does not start to
+rise until about 25 ns after EN. The oscillator's start-up row allows
+100 ns in all.
 
 .. include:: tap_regulator_figures.rst
 
@@ -345,20 +375,28 @@ Hand values and second methods
      - Hand or second method
      - Basis
    * - joint at 1.5 mA
-     - 0.950 V
-     - 0.926 V
-     - replica at 0.707 V plus 50 uA times 4.38 kOhm. The 24 mV between them
-       is the amplifier's offset and the sense sink's drain near 0.72 V
-       against the diode's 0.56 V, and the bench holds it within 40 mV.
+     - 0.951 V
+     - 0.938 V
+     - replica at 0.714 V plus 25 uA times 8.95 kOhm. The stacks carry
+       26.2 uA in the run (half the 52.5 uA that the reference branch draws
+       with EN low), 5 % over the hand value, which accounts for 11 mV of the
+       14 mV between them. The bench holds it within 40 mV.
    * - ripple at 9.8 GHz
-     - 10.20 mV
+     - 10.31 mV
      - 10.84 mV
      - 1 mA over 1.50 pF at 9.8 GHz. The pass drain and the compensation
        capacitor add capacitance at the joint.
    * - settling after EN
-     - 27.0 ns
-     - 25.6 ns
-     - 0.95 V times 1.35 pF over the 50 uA slew current
+     - 30.1 ns
+     - 22 ns
+     - 0.95 V at the slew limit of 10 uA over 0.23 pF. The difference is the
+       pass gate's fall from VDD before the pass device conducts.
+   * - own current
+     - 114 uA
+     - 111 uA
+     - 2 times 25 uA in the reference branch, 25 uA of sense current, and
+       20, 10 and 10 uA in the amplifier's tail, output and turn branches.
+       The stacks' extra 5 % is the difference.
    * - phase margin, unity gain, loop gain
      - 71.01 deg, 56.91 MHz, 40.77 dB
      - 71.01 deg, 56.98 MHz, 40.80 dB
@@ -366,21 +404,28 @@ Hand values and second methods
        at commit 9715ba0 (``python3 -m rosctank.regulatorbench --corner typ``),
        against Middlebrook's method on the same sizes (``--trial
        design/trials/narrow_reference_mirror.yaml --set
-       sense_resistor.l_um=8.4``)
+       sense_resistor.l_um=8.4`` at that commit). This checks the method on
+       the earlier sizes, not the present ones.
 
 Noise
 -----
 
-The joint's noise at 1 MHz is 78.3 nV/rtHz at typ, of which 48.2 nV/rtHz
+The joint's noise at 1 MHz is 78.3 nV/rtHz at typ, of which 50.5 nV/rtHz
 comes from the tail diode on NBIAS through the two copies of IBIAS, and
-61.8 nV/rtHz from the regulator itself. A breakdown by device of the same
+59.7 nV/rtHz from the regulator itself. A breakdown by device of the same
 ``.noise`` at typ (the bench's noise deck at 1.5 mA with ``print all``) puts
-the two copies of NBIAS first, at 25 nV/rtHz each, then the amplifier's
-short mirrors and the PMOS reference mirror at 16 to 18 nV/rtHz each,
-mostly flicker noise. Over the points it ranges from 19.7 nV/rtHz at slow, in dropout, to
-100.3 nV/rtHz at fast_hot_low. The noise reaches the phase noise through
-the frequency's sensitivity to the joint, 13 to 61 MHz/V in the
-architecture's probe, as L(1 MHz) = 20 log10(Kv vn / 1 MHz) - 3 dB.
+the PMOS reference mirror first, at 21 nV/rtHz for each device, mostly its
+channel's thermal noise, then the amplifier's PMOS mirrors at 16 to
+19 nV/rtHz each, mostly flicker noise, the input pair at 14 nV/rtHz each and
+the sense resistor at 12 nV/rtHz. The NMOS output mirror and the replica's
+devices give 10 to 12 nV/rtHz each. Each copy of IBIAS gives 16 nV/rtHz,
+7 to 9 nV/rtHz from each device of its stack. Before the current was
+lowered the same breakdown put the two copies first, single 2 by 0.5 um
+devices at 50 uA, at 25 nV/rtHz each. Over the points the noise ranges
+from 16.9 nV/rtHz at slow, in dropout, to 96.6 nV/rtHz at fs_wcs_125. The
+noise reaches the phase noise through the frequency's sensitivity to the
+joint, 13 to 61 MHz/V in the architecture's probe, as
+L(1 MHz) = 20 log10(Kv vn / 1 MHz) - 3 dB.
 
 .. list-table:: The joint's noise in the phase noise at 1 MHz
    :header-rows: 1
@@ -389,14 +434,14 @@ architecture's probe, as L(1 MHz) = 20 log10(Kv vn / 1 MHz) - 3 dB.
      - at 13 MHz/V
      - at 61 MHz/V
    * - 78.3 nV/rtHz, typ
-     - -122.9 dBc/Hz
+     - -122.8 dBc/Hz
      - -109.4 dBc/Hz
-   * - 61.8 nV/rtHz, typ without the tail diode's part
-     - -124.9 dBc/Hz
-     - -111.5 dBc/Hz
-   * - 100.3 nV/rtHz, fast_hot_low
-     - -120.7 dBc/Hz
-     - -107.3 dBc/Hz
+   * - 59.7 nV/rtHz, typ without the tail diode's part
+     - -125.2 dBc/Hz
+     - -111.8 dBc/Hz
+   * - 96.6 nV/rtHz, fs_wcs_125
+     - -121.0 dBc/Hz
+     - -107.6 dBc/Hz
 
 At the high end of Kv the joint's noise is larger than the rest of the
 phase-noise budget, whose probe figure is -114.3 dBc/Hz with the tail filter
@@ -405,18 +450,77 @@ row 3 and outside the stretch row. The pn bench
 must therefore measure df/dV of the joint and give the regulator its own
 source from ``noise_1mhz_nv``. Wiring NBIAS to the tail filter's output
 instead of the diode would take the tail diode's part out, since only gates
-hang on NBIAS. The two trials that lower the regulator's own noise cost more
-than they give (Options tried).
+hang on NBIAS. The trials that lower the regulator's own noise further cost
+phase margin or current (Options tried).
 
 Options tried
 -------------
 
-Each trial but the first two was run by the command of Results with its
-file in ``design/trials``. Its figures stand beside the design file's at the
-same points in the last table above. The first two were run at the commits
-named, with ``python3 -m rosctank.regulatorbench --corner NAME``.
+The options for the lower current come first. Each was run by the command
+of Results with its file in ``design/trials``, and its figures stand beside
+the design file's at the same points in the last table above. Their own
+current is 100 to 116 uA, against 110 to 118 uA for the design file.
 
-.. list-table:: Options tried
+.. list-table:: Options tried for the lower current
+   :header-rows: 1
+
+   * - Option
+     - Figures
+     - Outcome
+   * - ``halved_copies``: every branch at half its current by half-width
+       devices, single copies of IBIAS, the amplifier's mirrors at four on a
+       12.5 uA tail, 0.51 pF
+     - noise 100.9 nV/rtHz at typ against 78.3; settling 50.5 ns at typ;
+       own current 100 uA at typ; phase margin 78.1 deg at fast
+     - rejected for the noise. Every source of noise in the reference and
+       the amplifier rose by about 1.4, and the copies of IBIAS led.
+   * - ``two_stacked_sinks``: copies of IBIAS as two 2 / 0.5 um in series,
+       a single 0.75 / 1 um replica
+     - noise 84.8 nV/rtHz at typ and 103.0 at fs_wcs_125, against 78.3 and
+       96.6; own current 110 uA at typ against 114
+     - rejected for the noise, 4 uA of current against 6.5 nV/rtHz.
+   * - ``long_replica``: a single 1.5 / 2 um replica, sense resistor 20.1 um
+     - replica 0.687 V at typ against 0.714; joint 0.963 V at typ and
+       0.992 V at slow_cold; noise 81.8 nV/rtHz at typ
+     - rejected. Its gate voltage sits 27 mV below the stack's, and the
+       longer sense resistor brings more of the noise from NBIAS.
+   * - ``short_output_mirrors``: turn_diode and output_sink at 0.5 um,
+       0.20 pF
+     - noise 80.1 nV/rtHz at typ; overshoot 15.4 mV and phase margin
+       62.8 deg at fast; settling 64.7 ns at slow_cold against 71.7
+     - rejected. It settles 7 ns sooner at the slow and cold crossing but
+       is 1.8 nV/rtHz noisier at typ and overshoots more.
+   * - ``compensation_0p20pf``, ``compensation_0p27pf``
+     - phase margin 59.3 and 65.8 deg at fast; overshoot 19.6 and 6.3 mV at
+       fast; settling 64.1 and 79.0 ns at slow_cold
+     - rejected. 0.20 pF has less than 60 degrees at fast, and 0.27 pF
+       settles later still.
+   * - ``ratio_2_output``: 15 uA tail, inputs 8 / 0.5 um, output mirrors at
+       two, 0.40 pF
+     - phase margin 57.6 deg at typ and 44.9 deg at fast; overshoot 47.5 mV
+       at fast; noise 74.3 nV/rtHz at typ
+     - rejected for the phase margin. The larger output devices pull the
+       mirror poles down.
+   * - ``tail_10ua_ratio_4``: 10 uA tail, inputs 8 / 0.5 um, output
+       mirrors at four, 0.54 pF
+     - phase margin 45.2 deg at typ and 30.4 deg at fast; overshoot
+       79.0 mV at fast; noise 75.2 nV/rtHz at typ
+     - rejected for the phase margin.
+   * - ``long_mirrors``: the PMOS mirrors also at 1 um and twice the width
+     - phase margin 57.5 deg at typ and 46.1 deg at fast; overshoot 56.9 mV
+       at fast; noise 74.3 nV/rtHz at typ
+     - rejected for the phase margin.
+
+The options below were tried on the earlier design, with 50 uA in each
+copy of IBIAS, a 1.35 pF compensation capacitor and mirrors at four, and
+their figures are against that design's (typ noise 78.3 nV/rtHz, own
+current 217 to 245 uA). The first two were run at the commits named, with
+``python3 -m rosctank.regulatorbench --corner NAME``, and the others by the
+command of Results, whose generated table at commit 10d535f holds them.
+Their trial files were removed with the change of sizes, since they change
+the earlier design's sizes.
+
+.. list-table:: Options tried on the earlier design
    :header-rows: 1
 
    * - Option

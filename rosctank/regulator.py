@@ -15,14 +15,15 @@ CELL = "tap_regulator"
 PORTS = ("VDD", "VSS", "EN", "NBIAS", "TAP", "SENSE")
 
 MOS_KEYS = ("w_um", "l_um", "ng")
+STACKED_KEYS = MOS_KEYS + ("stack",)
 RESISTOR_KEYS = ("w_um", "l_um", "bends")
 CAPACITOR_KEYS = ("w_um", "l_um")
 
 DEVICES = {
     "enable_p": MOS_KEYS, "enable_n": MOS_KEYS,
-    "reference_sink": MOS_KEYS, "reference_diode_p": MOS_KEYS, "reference_source": MOS_KEYS,
-    "replica": MOS_KEYS,
-    "sense_resistor": RESISTOR_KEYS, "sense_sink": MOS_KEYS,
+    "reference_sink": STACKED_KEYS, "reference_diode_p": MOS_KEYS, "reference_source": MOS_KEYS,
+    "replica": STACKED_KEYS,
+    "sense_resistor": RESISTOR_KEYS, "sense_sink": STACKED_KEYS,
     "bias_pass": MOS_KEYS, "bias_clear": MOS_KEYS, "tail": MOS_KEYS,
     "input_sense": MOS_KEYS, "input_reference": MOS_KEYS,
     "load_sense": MOS_KEYS, "load_reference": MOS_KEYS,
@@ -30,7 +31,7 @@ DEVICES = {
     "gate_off": MOS_KEYS,
     "pass": MOS_KEYS, "compensation": CAPACITOR_KEYS, "decoupling": CAPACITOR_KEYS + ("count",),
 }
-WHOLE_KEYS = ("ng", "bends", "count")
+WHOLE_KEYS = ("ng", "bends", "count", "stack")
 
 BASIS_KEYS = ("ibias_a", "rppd_head_ohm_um", "rppd_width_bias_um", "rppd_tc_per_k", "cmim_area_f_per_um2")
 RES_CORNERS = ("typ", "bcs", "wcs")

@@ -212,7 +212,8 @@ def noise_densities(log_text: str) -> dict:
 
 def hand_joint(replica_v: float, design: dict, res_corner: str, temperature: float) -> dict:
     devices, basis = design["devices"], design["basis"]
-    current = basis["ibias_a"] * devices["sense_sink"]["w_um"] / 2.0
+    sink = devices["sense_sink"]
+    current = basis["ibias_a"] * sink["w_um"] / 2.0 / sink["stack"]
     resistance = rppd_ohm(devices["sense_resistor"], basis, res_corner, temperature)
     return {"current_a": current, "resistance_ohm": resistance, "joint_v": replica_v + current * resistance}
 

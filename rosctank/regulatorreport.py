@@ -18,17 +18,16 @@ TRIAL_RUNS = ROOT / "build" / f"{CELL}_trials"
 TRIAL_FILES = ROOT / "design" / "trials"
 OUT = ROOT / "doc" / "tap_regulator_figures.rst"
 
-WINDOW_POINTS = ("typ", "slow", "slow_cold", "fast", "ss_bcs_125", "ss_wcs_m40", "ff_wcs_m40")
 TRIALS = {
-    "exact_replica": WINDOW_POINTS,
-    "dense_replica": WINDOW_POINTS,
-    "narrow_reference_mirror": ("typ", "slow", "slow_cold"),
-    "pass_60": ("typ", "slow", "slow_cold"),
-    "pass_120": ("typ", "slow", "slow_cold"),
-    "compensation_0p6pf": ("typ", "fast"),
-    "compensation_0p94pf": ("typ", "fast"),
-    "quiet_amplifier": ("typ", "fast"),
-    "double_branches": ("typ",),
+    "halved_copies": ("typ", "fast"),
+    "two_stacked_sinks": ("typ", "fast", "slow_cold", "ss_wcs_m40", "fs_wcs_125"),
+    "long_replica": ("typ", "slow_cold", "ss_bcs_125"),
+    "compensation_0p20pf": ("typ", "fast", "slow_cold"),
+    "compensation_0p27pf": ("typ", "fast", "slow_cold"),
+    "ratio_2_output": ("typ", "fast"),
+    "tail_10ua_ratio_4": ("typ", "fast"),
+    "long_mirrors": ("typ", "fast"),
+    "short_output_mirrors": ("typ", "fast", "slow_cold", "fs_wcs_125"),
 }
 TRIAL_COLUMNS = ("vtap_v", "vtap_min_v", "vtap_max_v", "dropout_v", "vreplica_v", "phase_margin_deg",
                  "overshoot_mv", "settle_ns", "noise_1mhz_nv", "idd_reg_ua")

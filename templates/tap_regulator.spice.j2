@@ -2,6 +2,16 @@
 {%- set x = devices[name] -%}
 X{{ name | upper }} {{ d }} {{ g }} {{ s }} {{ b }} sg13_lv_{{ kind }} w={{ x.w_um | um }} l={{ x.l_um | um }} ng={{ x.ng }}
 {%- endmacro -%}
+{%- macro stacked(name, d, g, s, b) -%}
+{%- set x = devices[name] -%}
+{%- for index in range(x.stack) -%}
+{%- set top = d if index == 0 else name | upper ~ "_" ~ index -%}
+{%- set bottom = s if index == x.stack - 1 else name | upper ~ "_" ~ (index + 1) -%}
+{%- if not loop.first %}
+{% endif -%}
+X{{ name | upper }}{{ index if x.stack > 1 else "" }} {{ top }} {{ g }} {{ bottom }} {{ b }} sg13_lv_nmos w={{ x.w_um | um }} l={{ x.l_um | um }} ng={{ x.ng }}
+{%- endfor -%}
+{%- endmacro -%}
 {%- macro resistor(name, a, b) -%}
 {%- set x = devices[name] -%}
 X{{ name | upper }} {{ a }} {{ b }} VSS rppd w={{ x.w_um | um }} l={{ x.l_um | um }} b={{ x.bends }}
@@ -13,14 +23,14 @@ X{{ name | upper }} {{ a }} {{ b }} VSS rppd w={{ x.w_um | um }} l={{ x.l_um | u
 {{ mos("enable_n", "ENB", "EN", "VSS", "VSS", "nmos") }}
 
 * reference: a copy of IBIAS through the replica diode
-{{ mos("reference_sink", "PBIAS", "NBIAS", "VSS", "VSS", "nmos") }}
+{{ stacked("reference_sink", "PBIAS", "NBIAS", "VSS", "VSS") }}
 {{ mos("reference_diode_p", "PBIAS", "PBIAS", "VDD", "VDD", "pmos") }}
 {{ mos("reference_source", "REPLICA", "PBIAS", "VDD", "VDD", "pmos") }}
-{{ mos("replica", "REPLICA", "REPLICA", "VSS", "VSS", "nmos") }}
+{{ stacked("replica", "REPLICA", "REPLICA", "VSS", "VSS") }}
 
 * sense: the rppd drop below the joint
 {{ resistor("sense_resistor", "SENSE", "SENSED") }}
-{{ mos("sense_sink", "SENSED", "NBIAS", "VSS", "VSS", "nmos") }}
+{{ stacked("sense_sink", "SENSED", "NBIAS", "VSS", "VSS") }}
 
 * error amplifier
 {{ mos("bias_pass", "NBIAS", "EN", "NTAIL", "VSS", "nmos") }}

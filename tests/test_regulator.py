@@ -35,7 +35,9 @@ def test_ports_of_the_cell(tmp_path):
 def test_every_element_is_a_kit_device_without_multiplier(tmp_path):
     text = regulator.write_schematic(tmp_path).read_text()
     found = devices(text)
-    assert len(found) == len(regulator.DEVICES)
+    data = regulator.load_regulator()
+    stacked = sum(entry.get("stack", 1) - 1 for entry in data["devices"].values())
+    assert len(found) == len(regulator.DEVICES) + stacked
     for tokens in found:
         assert tokens[0].startswith("X"), tokens
         assert any(model in tokens for model in KIT_MODELS), tokens
@@ -63,8 +65,26 @@ def test_decoupling_repeats_its_plate(tmp_path, design_copy):
 
 def test_a_setting_changes_one_size(tmp_path):
     text = regulator.write_schematic(tmp_path, settings=["replica.w_um=2", "sense_resistor.bends=1"]).read_text()
-    assert "XREPLICA REPLICA REPLICA VSS VSS sg13_lv_nmos w=2u l=1u ng=1" in text
-    assert "XSENSE_RESISTOR SENSE SENSED VSS rppd w=0.5u l=8.25u b=1" in text
+    assert "XREPLICA0 REPLICA REPLICA REPLICA_1 VSS sg13_lv_nmos w=2u l=1u ng=1" in text
+    assert "XSENSE_RESISTOR SENSE SENSED VSS rppd w=0.5u l=17.14u b=1" in text
+
+
+def test_stack_puts_its_devices_in_series(tmp_path):
+    text = regulator.write_schematic(tmp_path, settings=["sense_sink.stack=3", "replica.stack=2"]).read_text()
+    lines = [line for line in text.splitlines() if line.startswith(("XSENSE_SINK", "XREPLICA"))]
+    assert lines == [
+        "XREPLICA0 REPLICA REPLICA REPLICA_1 VSS sg13_lv_nmos w=1.5u l=1u ng=1",
+        "XREPLICA1 REPLICA_1 REPLICA VSS VSS sg13_lv_nmos w=1.5u l=1u ng=1",
+        "XSENSE_SINK0 SENSED NBIAS SENSE_SINK_1 VSS sg13_lv_nmos w=4u l=0.5u ng=1",
+        "XSENSE_SINK1 SENSE_SINK_1 NBIAS SENSE_SINK_2 VSS sg13_lv_nmos w=4u l=0.5u ng=1",
+        "XSENSE_SINK2 SENSE_SINK_2 NBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1",
+    ]
+
+
+def test_single_device_keeps_its_name(tmp_path):
+    text = regulator.write_schematic(tmp_path, settings=["reference_sink.stack=1"]).read_text()
+    assert "XREFERENCE_SINK PBIAS NBIAS VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1" in text.splitlines()
+    assert "REFERENCE_SINK_1" not in text
 
 
 @pytest.mark.parametrize("setting, message", [
@@ -74,6 +94,9 @@ def test_a_setting_changes_one_size(tmp_path):
     ("replica.bends=1", "is not a size"),
     ("replica.w_um=-2", "must be positive"),
     ("replica.ng=1.5", "whole number"),
+    ("sense_sink.stack=0", "must be positive"),
+    ("sense_sink.stack=1.5", "whole number"),
+    ("pass.stack=2", "is not a size"),
 ])
 def test_garbled_setting_fails(setting, message):
     data = regulator.load_regulator()
@@ -99,6 +122,7 @@ def test_garbled_design_fails(tmp_path, design_copy):
     (lambda data: data["devices"]["pass"].update(w_um="80 um"), "not a number"),
     (lambda data: data["devices"]["pass"].update(ng=2.5), "whole number"),
     (lambda data: data["devices"]["pass"].pop("l_um"), "pass.l_um .* not a number"),
+    (lambda data: data["devices"]["sense_sink"].pop("stack"), "sense_sink.stack .* not a number"),
     (lambda data: data["devices"]["sense_resistor"].update(bends=-1), "must be zero or positive"),
     (lambda data: data["devices"]["decoupling"].update(count=True), "not a number"),
     (lambda data: data["basis"]["rppd_sheet_ohm"].pop("wcs"), "rppd_sheet_ohm.wcs"),

@@ -270,9 +270,16 @@ def test_bias_noise_above_the_total_fails():
 def test_hand_joint_is_replica_plus_the_sense_drop():
     design = load_regulator()
     found = bench.hand_joint(0.7, design, "typ", 27.0)
-    assert found["current_a"] == pytest.approx(50e-6)
-    assert found["resistance_ohm"] == pytest.approx(260 * 8.25 / 0.506 + 140)
-    assert found["joint_v"] == pytest.approx(0.7 + 50e-6 * (260 * 8.25 / 0.506 + 140))
+    assert found["current_a"] == pytest.approx(25e-6)
+    assert found["resistance_ohm"] == pytest.approx(260 * 17.14 / 0.506 + 140)
+    assert found["joint_v"] == pytest.approx(0.7 + 25e-6 * (260 * 17.14 / 0.506 + 140))
+
+
+@pytest.mark.parametrize("width, stack, current", [(2.0, 1, 50e-6), (2.0, 2, 25e-6), (4.0, 4, 25e-6), (4.0, 2, 50e-6)])
+def test_hand_sense_current_scales_the_diode_by_width_over_stack(width, stack, current):
+    design = load_regulator()
+    design["devices"]["sense_sink"].update(w_um=width, stack=stack)
+    assert bench.hand_joint(0.7, design, "typ", 27.0)["current_a"] == pytest.approx(current)
 
 
 def test_hand_ripple_follows_the_cap_corner():

@@ -133,9 +133,9 @@ def test_every_trial_has_its_file_and_known_points():
 
 def test_trial_rows_put_the_design_file_first():
     runs = {"typ": {"figures": {"vtap_v": 0.95}, "problems": []}}
-    points = ("typ", "slow", "slow_cold")
-    trials = {"pass_60": {point: {"figures": {"vtap_v": 0.94}, "problems": []} for point in points}}
-    runs.update({point: {"figures": {"vtap_v": 0.96}, "problems": []} for point in ("slow", "slow_cold")})
+    points = ("typ", "fast", "slow_cold")
+    trials = {"compensation_0p27pf": {point: {"figures": {"vtap_v": 0.94}, "problems": []} for point in points}}
+    runs.update({point: {"figures": {"vtap_v": 0.96}, "problems": []} for point in ("fast", "slow_cold")})
     rows = report.trial_rows(runs, trials)
-    assert [row[:3] for row in rows[:2]] == [["design file", "typ", "0.950"], ["pass_60", "typ", "0.940"]]
+    assert [row[:3] for row in rows[:2]] == [["design file", "typ", "0.950"], ["compensation_0p27pf", "typ", "0.940"]]
     assert len(rows) == 6
