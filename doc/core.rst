@@ -216,10 +216,12 @@ copies keeps the swing at slow above 0.66 Vpp, the most coverage margin
 after the 48 um pair, whose tail headroom at slow falls under 50 mV, and
 the tail current under 2.0 mA at every corner.
 
-Once the regulator's own current of 0.22 to 0.24 mA was charged to the
-core's current, 38 copies drew 2.05 mA from VDD at typ. The tail therefore
-went to 35 copies, which keeps every corner and crossing under 2.0 mA,
-1.99 mA at worst at fast_hot_low. That leaves 0.625 Vpp at slow with every
+Once the regulator's own current, then 0.22 to 0.24 mA, was charged to the
+core's current, 38 copies drew 2.05 mA from VDD at typ by hand. The tail
+therefore went to 35 copies. The regulator has since been cut to 0.11 mA
+of its own, and with it the core draws 1.79 mA at typ and 1.87 mA at worst
+at fast_hot_low. The tail stays at 35 copies to leave room for its average
+current to rise in oscillation. That leaves 0.626 Vpp at slow with every
 unit on and the Q derated, above the specification's 0.6 Vpp but under the
 plan's 0.66 Vpp.
 
@@ -233,8 +235,8 @@ gm is 9.0 mS.
 Both misses are listed in ``signoff/pending``, as
 ``miss:core_swing_slow`` and ``miss:core_startup_slow``, and
 ``tests/test_core_design.py`` holds every other margin. The tail keeps
-67 mV over its Vdsat at slow, where the regulator runs in dropout and the
-joint sags to 1.00 V at the tail's 1.68 mA, 94 mV at slow_cold, and 59 mV
+72 mV over its Vdsat at slow, where the regulator runs in dropout and the
+joint sags to 1.00 V at the tail's 1.68 mA, 112 mV at slow_cold, and 63 mV
 at the slow_mos_fast_passives crossing.
 
 Figures

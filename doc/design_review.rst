@@ -178,9 +178,9 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        The calibrated tail code stays the fallback and is not built.
      - ``make regulator`` runs the regulator's bench at the corners and
        crossings in CI (doc/tap_regulator.rst). With its joint the core's
-       hand equations give 0.625 Vpp at slow with every unit on and the Q
+       hand equations give 0.626 Vpp at slow with every unit on and the Q
        20 % low, under the 10 % margin (``miss:core_swing_slow``), and at
-       most 1.33 V across a device at any corner or crossing
+       most 1.35 V across a device at any corner or crossing
        (doc/core.rst). The osc bench is not built yet. Pending
        ``unbuilt:regulator_in_core`` and ``unbuilt:bench_osc``.
    * - D6
@@ -190,7 +190,7 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - The diode and the filter stay biased while EN is low. EN switches
        the regulator's pass device and amplifier, and NBIAS is left alone.
      - The regulator's bench starts from EN low with the joint discharged
-       and settles in 20.9 to 58.9 ns at the corners and crossings. The
+       and settles in 22.9 to 71.7 ns at the corners and crossings. The
        tail filter and the osc bench from the EN-low state are not built
        yet. Pending ``unbuilt:gm_cell`` and ``unbuilt:bench_osc``.
    * - D7
@@ -233,8 +233,8 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - The reference is an rppd drop on a replica of the tail's device, so
        the joint follows the NMOS threshold and only the drop, a quarter of
        the joint, spreads with the rppd.
-     - ``make regulator-report``, run outside CI, put the joint at 0.845 to
-       1.092 V over the corners, the crossings and every pairing of the
+     - ``make regulator-report``, run outside CI, put the joint at 0.843 to
+       1.094 V over the corners, the crossings and every pairing of the
        MOS and RES corners at -40 C and 125 C, inside the windows that the
        report derives (doc/tap_regulator.rst).
    * - D11
@@ -243,17 +243,17 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - medium
      - The pass device is sized for dropout with the amplifier's output
        floor, and the bench prints the joint and the pass gate.
-     - At slow the joint is 0.982 to 1.019 V over the loads with 0.098 V
+     - At slow the joint is 0.988 to 1.023 V over the loads with 0.092 V
        of dropout at 2 mA (``make regulator``). The hand equations keep the
-       tail 67 mV over its Vdsat at slow and put the largest device voltage
-       at slow_cold at 1.33 V (doc/core.rst).
+       tail 72 mV over its Vdsat at slow and put the largest device voltage
+       at slow_cold at 1.35 V (doc/core.rst).
    * - D12
      - With the joint discharged and the amplifier saturated when EN
        rises, the pass device could bring the joint to VDD in about 0.1 ns.
      - medium
      - The compensation capacitor and the amplifier's output current bound
-       the joint's rise to about 37 mV/ns.
-     - The regulator's bench measures at most 12.1 mV of overshoot after EN
+       the joint's rise to about 43 mV/ns.
+     - The regulator's bench measures at most 11.6 mV of overshoot after EN
        at the corners and crossings. The osc bench's stress over the whole
        transient from EN low is not built yet. Pending
        ``unbuilt:bench_osc``.
