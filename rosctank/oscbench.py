@@ -1,0 +1,538 @@
+import argparse
+import json
+import math
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import jinja2
+import numpy as np
+
+from . import ROOT
+from .bufferbench import cycle_extremes, toggle_check
+from .dcocore import CELL, PORTS, SUBCELLS
+from .driven import MOS_MODELS, checked_waveform, largest_stress, read_rusage, read_wrdata, run_ngspice
+from .errors import InputError, RosctankError, exit_status
+from .flatten import GROUND, flatten, read_subcircuits, vector_names
+from .spec import load_spec
+from .unitbench import TEMPLATES, run_setup
+
+OPTIONS = "reltol=1e-4"
+INDUCTOR_MODEL = ROOT / "models" / "inductor2.spice"
+SCHEMATICS = ROOT / "build" / "schematic"
+
+IBIAS_A = 50e-6
+ENABLE_AT_S = 2e-9
+EDGE_S = 100e-12
+# The schematic at slow with every unit on reached 90 % 34 ns after EN, behind the regulator's
+# soft start, so the window starts 40 ns after EN.
+STARTUP_S = 40e-9
+WINDOW_S = 40e-9
+PRINT_STEP_S = 5e-12
+MAX_STEP_S = 10e-12
+# the probe's noise level, until the pn bench sizes the tank's sources
+NOISE_STEP_S = 10e-12
+NOISE_SIGMA_A = 1e-6
+LOAD = {"nmos_w_um": 2, "pmos_w_um": 4, "l_um": 0.13}
+NODES_PER_FILE = 50
+
+CODES = ("all_on", "all_off")
+MSB_BITS, LSB_BITS, FINE_BITS = 5, 5, 8
+
+SETTLED_FRACTION = 0.9
+SETTLE_DRIFT_LIMIT = 0.05
+MIN_HALF_CYCLES = 16
+# fifty times the start-up noise, whose half-cycle peaks were 0.2 mV in the slow probe
+MIN_ENVELOPE_V = 0.01
+MIN_CROSSINGS = 4
+FILTER_OFFSET_LIMIT_MV = 5.0
+TOGGLE_LIMIT = 1
+
+BENCH_NAMES = ["outp", "outn", "ckp", "ckn", "vddb", "en", "idd", "iddb"]
+BENCH_VECTORS = ["v(OUTP)", "v(OUTN)", "v(CKP)", "v(CKN)", "v(VDDB)", "v(EN)", "idd", "iddb"]
+TAP_NODE = "xdut.tap"
+GATE_NODE = "xdut.xregulator.gate"
+FILTER_NODES = ("xdut.tail_gate", "ibias")
+
+# The worst of each figure over codes, and over corners in a table. The highest joint sets the
+# stress and the lowest pass gate the dropout.
+PICKS = {
+    "idd_ma": max,
+    "iddb_ma": max,
+    "swing_vpp": min,
+    "t90_ns": max,
+    "vstress_v": max,
+    "toggle": min,
+    "vtap_v": max,
+    "vgate_v": min,
+}
+
+
+def worst_of(results: dict) -> dict:
+    if not results:
+        raise InputError("no code or corner to take the worst of")
+    for name, figures in results.items():
+        for key in PICKS:
+            value = figures.get(key)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or math.isnan(value):
+                raise InputError(f"{name} has no number for {key}: {value!r}")
+    return {key: pick(figures[key] for figures in results.values()) for key, pick in PICKS.items()}
+
+
+# waveforms
+
+def window_average(time, signal, start: float) -> float:
+    time, signal = checked_waveform(time, signal)
+    inside = time >= start
+    if np.count_nonzero(inside) < 2 or time[-1] <= start:
+        raise InputError(f"the window from {start:g} s holds fewer than two points")
+    span = time[inside][-1] - time[inside][0]
+    if span <= 0:
+        raise InputError(f"the window from {start:g} s has no length")
+    return float(np.trapezoid(signal[inside], time[inside]) / span)
+
+
+def half_cycle_peaks(time, signal) -> tuple:
+    """The largest magnitude of each whole half cycle between two sign changes, and its time."""
+    time, signal = checked_waveform(time, signal)
+    changes = np.flatnonzero(np.signbit(signal[:-1]) != np.signbit(signal[1:])) + 1
+    if changes.size < 2:
+        return np.array([]), np.array([])
+    magnitude = np.abs(signal)
+    times, peaks = [], []
+    for begin, end in zip(changes[:-1], changes[1:]):
+        index = begin + int(np.argmax(magnitude[begin:end]))
+        times.append(time[index])
+        peaks.append(magnitude[index])
+    return np.array(times), np.array(peaks)
+
+
+def envelope_figures(time, differential, enable_at: float, window_start: float) -> dict:
+    """Swing over the window, the settled envelope and t90 from EN rising."""
+    time, differential = checked_waveform(time, differential)
+    if not time[0] <= enable_at < window_start < time[-1]:
+        raise InputError(f"EN at {enable_at:g} s and the window from {window_start:g} s do not lie "
+                         f"inside the run from {time[0]:g} to {time[-1]:g} s")
+    inside = time >= window_start
+    swing = float(differential[inside].max() - differential[inside].min())
+    times, peaks = half_cycle_peaks(time, differential)
+    late = times >= window_start
+    if np.count_nonzero(late) < MIN_HALF_CYCLES or np.mean(peaks[late]) < MIN_ENVELOPE_V:
+        return {"swing_vpp": swing, "t90_ns": math.inf, "envelope_v": 0.0, "drift": math.inf,
+                "oscillates": False}
+
+    settled = float(np.mean(peaks[late]))
+    quarter = (time[-1] - window_start) / 4
+    first = peaks[late & (times < window_start + quarter)]
+    last = peaks[times >= time[-1] - quarter]
+    drift = float((np.mean(last) - np.mean(first)) / settled) if first.size and last.size else math.inf
+
+    target = SETTLED_FRACTION * settled
+    after = np.flatnonzero((times >= enable_at) & (peaks >= target))
+    if after.size == 0:
+        return {"swing_vpp": swing, "t90_ns": math.inf, "envelope_v": settled, "drift": drift,
+                "oscillates": True}
+    index = after[0]
+    crossing = times[index]
+    if index > 0 and times[index - 1] >= enable_at:
+        low_time, low_peak = times[index - 1], peaks[index - 1]
+        share = (target - low_peak) / (peaks[index] - low_peak)
+        crossing = low_time + share * (times[index] - low_time)
+    return {"swing_vpp": swing, "t90_ns": 1e9 * (crossing - enable_at), "envelope_v": settled,
+            "drift": drift, "oscillates": True}
+
+
+def frequency_of(time, signal, start: float) -> float:
+    time, signal = checked_waveform(time, signal)
+    index = np.flatnonzero((signal[:-1] < 0) & (signal[1:] >= 0) & (time[:-1] >= start))
+    if index.size < MIN_CROSSINGS:
+        raise InputError(f"the window from {start:g} s holds {index.size} rising crossings, "
+                         f"fewer than {MIN_CROSSINGS}")
+    share = -signal[index] / (signal[index + 1] - signal[index])
+    crossings = time[index] + share * (time[index + 1] - time[index])
+    return float((crossings.size - 1) / (crossings[-1] - crossings[0]))
+
+
+def toggle_of(time, clocks: dict, vddb: float, frequency: float, window_s: float) -> dict:
+    periods = int(math.floor(window_s * frequency)) - 1
+    if periods < 1:
+        raise InputError(f"a window of {window_s:g} s holds no whole period at {frequency:g} Hz")
+    found = {}
+    for name, signal in clocks.items():
+        lows, highs = cycle_extremes(time, signal, frequency, periods)
+        found[name] = toggle_check(lows, highs, vddb)
+    return {"toggle": int(all(check["toggle"] for check in found.values())),
+            "missed": {name: check["missed"] for name, check in found.items()},
+            "low_v": max(check["low"] for check in found.values()),
+            "high_v": min(check["high"] for check in found.values())}
+
+
+def stress_of(voltages: dict, devices: list) -> dict:
+    per_device = largest_stress(voltages, devices)
+    if not per_device:
+        raise InputError("no device to take the stress of")
+    name = max(per_device, key=per_device.get)
+    return {"vstress_v": per_device[name], "device": name}
+
+
+# decks
+
+def code_levels(code: str) -> list:
+    if code not in CODES:
+        raise InputError(f"no code {code!r}; the codes are {', '.join(CODES)}")
+    bank = "{vdd}" if code == "all_on" else "0"
+    fine = "0" if code == "all_on" else "{vdd}"
+    return ([(f"MSB{k}", bank) for k in range(MSB_BITS)] + [(f"LSB{k}", bank) for k in range(LSB_BITS)]
+            + [(f"FINE{k}", fine) for k in range(FINE_BITS)])
+
+
+def noise_line(sigma: float = NOISE_SIGMA_A, step: float = NOISE_STEP_S) -> str:
+    # trrandom, not trnoise: ngspice repeats trrandom under rndseed but not trnoise
+    return f"INOISE OUTP OUTN dc 0 trrandom(2 {step:g} 0 {sigma:g} 0)"
+
+
+def seed_line(seed: int) -> str:
+    # set rndseed in .control does not repeat trrandom, the option read with the circuit does
+    return f".options seed={seed}"
+
+
+def seed_of(signoff: bool, spec_file: Path | None = None) -> int:
+    if signoff:
+        text = os.environ.get("SIGNOFF_SEED")
+        if not text:
+            raise InputError("signoff set SIGNOFF_DIR but not SIGNOFF_SEED")
+    else:
+        text = str((load_spec(spec_file) if spec_file else load_spec())["seeds"]["signoff"])
+    try:
+        seed = int(text)
+    except ValueError:
+        raise InputError(f"the seed {text!r} is not a whole number") from None
+    if seed < 0:
+        raise InputError(f"the seed {seed} is negative")
+    return seed
+
+
+def connections(ports: list) -> list:
+    if [port.upper() for port in ports] != list(PORTS):
+        raise InputError(f"{CELL} has ports {' '.join(ports)}, not {' '.join(PORTS)}")
+    return [GROUND if port.upper() == "VSS" else port.upper() for port in ports]
+
+
+def render_deck(settings: dict) -> str:
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
+                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
+    return environment.get_template("bench_osc.j2").render(**settings)
+
+
+def chunks(node_vectors: dict, code: str) -> list:
+    keys = list(node_vectors)
+    return [{"file": f"{code}_nodes{index // NODES_PER_FILE}.dat", "keys": keys[index:index + NODES_PER_FILE],
+             "vectors": [node_vectors[key] for key in keys[index:index + NODES_PER_FILE]]}
+            for index in range(0, len(keys), NODES_PER_FILE)]
+
+
+def read_nodes(folder: Path, parts: list, time) -> dict:
+    voltages = {}
+    for part in parts:
+        waves = read_wrdata(folder / part["file"], part["keys"])
+        if waves["time"].shape != time.shape or not np.array_equal(waves["time"], time):
+            raise InputError(f"{part['file']} holds other timepoints than the bench's own data file")
+        voltages.update({key: waves[key] for key in part["keys"]})
+    voltages[GROUND] = np.zeros_like(time)
+    return voltages
+
+
+def stop_time() -> float:
+    return ENABLE_AT_S + STARTUP_S + WINDOW_S
+
+
+def run_code(code: str, header: Path, netlists: list, folder: Path, design: dict, seed: int,
+             environment: dict | None) -> dict:
+    parts = chunks(design["node_vectors"], code)
+    deck = folder / f"{code}.spice"
+    data = folder / f"{code}.dat"
+    log = folder / f"{code}.log"
+    deck.write_text(render_deck({
+        "code": code,
+        "header": header,
+        "netlists": netlists,
+        "ibias": f"{IBIAS_A:g}",
+        "enable_at": f"{ENABLE_AT_S:g}",
+        "edge": f"{EDGE_S:g}",
+        "code_levels": code_levels(code),
+        "noise_line": noise_line(),
+        "seed_line": seed_line(seed),
+        "connections": design["connections"],
+        "load": LOAD,
+        "options": OPTIONS,
+        "step": f"{PRINT_STEP_S:g}",
+        "stop": f"{stop_time():g}",
+        "max_step": f"{MAX_STEP_S:g}",
+        "data": data.name,
+        "vectors": BENCH_VECTORS,
+        "node_chunks": parts,
+    }))
+    for stale in [data, log] + [folder / part["file"] for part in parts]:
+        stale.unlink(missing_ok=True)
+
+    run_ngspice(deck, log, environment)
+    waves = read_wrdata(data, BENCH_NAMES)
+    voltages = read_nodes(folder, parts, waves["time"])
+    usage = read_rusage(log)
+    return code_figures(waves, voltages, design["devices"], usage)
+
+
+def code_figures(waves: dict, voltages: dict, devices: list, usage: dict) -> dict:
+    time = waves["time"]
+    window_start = time[-1] - WINDOW_S
+    enable_at = ENABLE_AT_S + EDGE_S / 2
+    for node in (TAP_NODE, GATE_NODE, *FILTER_NODES):
+        if node not in voltages:
+            raise InputError(f"the run saved no voltage of {node}")
+
+    differential = waves["outp"] - waves["outn"]
+    envelope = envelope_figures(time, differential, enable_at, window_start)
+    figures = {
+        "idd_ma": 1e3 * window_average(time, waves["idd"], window_start),
+        "iddb_ma": 1e3 * window_average(time, waves["iddb"], window_start),
+        "swing_vpp": envelope["swing_vpp"],
+        "t90_ns": envelope["t90_ns"],
+        "vtap_v": window_average(time, voltages[TAP_NODE], window_start),
+        "vgate_v": window_average(time, voltages[GATE_NODE], window_start),
+        "filter_mv": 1e3 * abs(float(voltages[FILTER_NODES[0]][0] - voltages[FILTER_NODES[1]][0])),
+        "envelope_drift": envelope["drift"],
+        "timepoints": usage["timepoints"],
+        "cpu_s": usage["cpu_s"],
+    }
+    if not np.all(waves["en"][time < ENABLE_AT_S] < 0.1 * waves["vddb"][0]):
+        raise InputError("EN is not low before it rises")
+    stress = stress_of(voltages, devices)
+    figures["vstress_v"] = stress["vstress_v"]
+
+    vddb = window_average(time, waves["vddb"], window_start)
+    if envelope["oscillates"]:
+        frequency = frequency_of(time, differential, window_start)
+        figures["f0_ghz"] = 1e-9 * frequency
+        toggle = toggle_of(time, {"ckp": waves["ckp"], "ckn": waves["ckn"]}, vddb, frequency, WINDOW_S)
+        figures["toggle"] = toggle["toggle"]
+        missed = toggle["missed"]
+    else:
+        figures["f0_ghz"] = 0.0
+        figures["toggle"] = 0
+        missed = {"ckp": "no oscillation", "ckn": "no oscillation"}
+    return {"figures": figures, "stress_device": stress["device"], "missed": missed,
+            "oscillates": envelope["oscillates"]}
+
+
+# limits
+
+def limits_of(spec: dict) -> dict:
+    limits = {}
+    for name, row in spec["rows"].items():
+        bench, _, figure = row["figure"].partition(".")
+        if bench != "osc" or row.get("stretch"):
+            continue
+        if figure not in PICKS:
+            raise InputError(f"row {name} names osc.{figure}, which the osc bench does not give")
+        limits[figure] = {"row": name, "min": row.get("min"), "max": row.get("max")}
+    limits["toggle"] = {"row": "clock toggle (own)", "min": TOGGLE_LIMIT, "max": None}
+    return limits
+
+
+def problems_of(worst: dict, limits: dict) -> list:
+    found = []
+    for figure, limit in limits.items():
+        if figure not in worst:
+            raise InputError(f"no figure {figure} to judge against row {limit['row']}")
+        value = worst[figure]
+        if limit["min"] is not None and not value >= limit["min"]:
+            found.append(f"{figure} is {value:.4g}, below {limit['min']:g} (row {limit['row']})")
+        if limit["max"] is not None and not value <= limit["max"]:
+            found.append(f"{figure} is {value:.4g}, above {limit['max']:g} (row {limit['row']})")
+    return found
+
+
+def run_problems(results: dict) -> list:
+    found = []
+    for code, result in results.items():
+        figures = result["figures"]
+        if not result["oscillates"]:
+            found.append(f"{code}: the tank does not oscillate in the window")
+            continue
+        if not abs(figures["envelope_drift"]) <= SETTLE_DRIFT_LIMIT:
+            found.append(f"{code}: the envelope moves by {100 * figures['envelope_drift']:.3g} % over the "
+                         f"window, more than {100 * SETTLE_DRIFT_LIMIT:g} %, so swing and t90 are not settled")
+        if not figures["toggle"]:
+            found.append(f"{code}: CKP or CKN misses 10 % or 90 % of VDDB in cycles {result['missed']}")
+        if not figures["filter_mv"] <= FILTER_OFFSET_LIMIT_MV:
+            found.append(f"{code}: with EN low the tail filter sits {figures['filter_mv']:.3g} mV from the "
+                         f"diode, more than {FILTER_OFFSET_LIMIT_MV:g} mV, so it is not charged")
+    return found
+
+
+# runs
+
+def netlist_files(signoff_netlist: Path | None, given: str | None) -> list:
+    if given:
+        return [Path(given).resolve()]
+    if signoff_netlist is not None:
+        return [Path(signoff_netlist).resolve()]
+    return [(SCHEMATICS / f"{cell}.spice").resolve() for cell in SUBCELLS] + [
+        (SCHEMATICS / f"{CELL}.spice").resolve()]
+
+
+def holds_inductor_model(paths: list) -> bool:
+    # signoff's [spice] include may already bring the model in, and a second copy would redefine it
+    for path in paths:
+        text = Path(path).read_text(errors="replace").lower()
+        if INDUCTOR_MODEL.name in text or ".subckt inductor2" in text:
+            return True
+    return False
+
+
+def core_design(netlists: list) -> dict:
+    subcircuits = read_subcircuits(list(netlists))
+    if CELL not in subcircuits:
+        raise InputError(f"no subcircuit {CELL} in {', '.join(str(path) for path in netlists)}")
+    wiring = connections(subcircuits[CELL]["ports"])
+    devices = [device for device in flatten(subcircuits, CELL, wiring) if device["model"] in MOS_MODELS]
+    return {"connections": wiring, "devices": devices, "node_vectors": vector_names(devices, MOS_MODELS)}
+
+
+def measure(header: Path, netlists: list, folder: Path, seed: int, environment: dict | None = None,
+            codes: tuple = CODES, spec_file: Path | None = None, jobs: int = 1) -> dict:
+    header, folder = Path(header).resolve(), Path(folder)
+    if not header.is_file():
+        raise InputError(f"corner header {header} is missing")
+    folder.mkdir(parents=True, exist_ok=True)
+    design = core_design(netlists)
+    includes = list(netlists)
+    if not INDUCTOR_MODEL.is_file():
+        raise InputError(f"the inductor model {INDUCTOR_MODEL} is missing")
+    if not holds_inductor_model([header, *netlists]):
+        includes = [INDUCTOR_MODEL.resolve()] + includes
+
+    # each code is its own ngspice run on one thread, with files of its own in the folder
+    if jobs < 1:
+        raise InputError(f"--jobs must be at least 1, not {jobs}")
+    with ThreadPoolExecutor(max_workers=min(jobs, len(codes))) as pool:
+        runs = {code: pool.submit(run_code, code, header, includes, folder, design, seed, environment)
+                for code in codes}
+        results = {code: run.result() for code, run in runs.items()}
+    worst = worst_of({code: results[code]["figures"] for code in codes})
+    limits = limits_of(load_spec(spec_file) if spec_file else load_spec())
+    problems = run_problems(results) + problems_of(worst, limits)
+    return {"results": results, "worst": worst, "problems": problems,
+            "devices": len(design["devices"]), "nodes": len(design["node_vectors"])}
+
+
+def figure_lines(measured: dict) -> list:
+    lines = []
+    for code, result in measured["results"].items():
+        lines += [(f"{code}_{name}", value) for name, value in result["figures"].items()]
+    lines += list(measured["worst"].items())
+    results = measured["results"].values()
+    lines += [("timepoints", sum(result["figures"]["timepoints"] for result in results)),
+              ("cpu_s", sum(result["figures"]["cpu_s"] for result in results))]
+    return lines
+
+
+# table over corners
+
+def corner_table(names: list, runs: Path) -> dict:
+    corners = {}
+    for name in names:
+        path = Path(runs) / name / "figures.json"
+        if not path.is_file():
+            raise InputError(f"no osc run at {name}: {path} is missing")
+        try:
+            record = json.loads(path.read_text())
+            corners[name] = record["worst"]
+            corners[name]["codes"] = record["codes"]
+        except (json.JSONDecodeError, KeyError, TypeError) as error:
+            raise InputError(f"{path} does not hold an osc record: {error}") from None
+    return {"corners": corners, "worst": worst_of(corners)}
+
+
+def hand_comparison(corners: dict) -> list:
+    from .core import CORE_FILE, TANK_FILE, UNIT_FIGURES_FILE, results_of
+
+    hand = results_of(list(corners), CORE_FILE, UNIT_FIGURES_FILE, TANK_FILE, None)
+    rows = []
+    for name, record in corners.items():
+        for code in CODES:
+            measured = record["codes"][code]
+            expected = hand[name]["codes"][code]
+            pairs = (("f0_ghz", measured["f0_ghz"], expected["f0"] * 1e-9, 0.03),
+                     ("idd_ma", measured["idd_ma"], hand[name]["point"]["supply_current"] * 1e3, 0.10),
+                     ("swing_vpp", measured["swing_vpp"], expected["swing_vpp"], 0.15))
+            for figure, simulated, by_hand, tolerance in pairs:
+                error = simulated / by_hand - 1
+                rows.append((name, code, figure, simulated, by_hand, error, abs(error) <= tolerance))
+    return rows
+
+
+def main(argv=None) -> int:
+    arguments = list(sys.argv[1:] if argv is None else argv)
+    if arguments[:1] == ["table"]:
+        return table_main(arguments[1:])
+
+    parser = argparse.ArgumentParser(prog="python3 -m rosctank.oscbench")
+    parser.add_argument("--corner", help="run outside signoff at this corner or crossing of spec.yaml")
+    parser.add_argument("--netlist", help="netlist holding dco_core and its cells (default: the schematics)")
+    parser.add_argument("--dir", help="run folder (default: build/osc/CORNER)")
+    parser.add_argument("--code", choices=CODES, action="append",
+                        help="run this code only, for a trial (default: both)")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="codes run at once, one ngspice each")
+    args = parser.parse_args(arguments)
+
+    try:
+        run = run_setup(args.corner, args.dir, ROOT / "build" / "osc" / str(args.corner))
+        folder, header, environment, where = run["folder"], run["header"], run["environment"], run["where"]
+        netlists = netlist_files(run["netlist"], args.netlist)
+        seed = seed_of(run["netlist"] is not None)
+        measured = measure(header, netlists, folder, seed, environment, tuple(args.code or CODES),
+                           jobs=args.jobs)
+    except RosctankError as error:
+        return exit_status(error)
+
+    for name, value in figure_lines(measured):
+        print(f"{name} = {value:.6g}")
+    record = {"cell": CELL, "netlists": [str(path) for path in netlists], **where, "seed": seed,
+              "worst": measured["worst"],
+              "codes": {code: result["figures"] for code, result in measured["results"].items()},
+              "stress_device": {code: result["stress_device"] for code, result in measured["results"].items()},
+              "missed": {code: result["missed"] for code, result in measured["results"].items()},
+              "devices": measured["devices"], "nodes": measured["nodes"], "problems": measured["problems"]}
+    (folder / "figures.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
+    for problem in measured["problems"]:
+        print(f"error: {problem}", file=sys.stderr)
+    return 1 if measured["problems"] else 0
+
+
+def table_main(argv) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m rosctank.oscbench table")
+    parser.add_argument("corners", nargs="+")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "osc"))
+    parser.add_argument("--hand", action="store_true", help="also compare f0, idd and swing with rosctank.core")
+    args = parser.parse_args(argv)
+    try:
+        table = corner_table(args.corners, Path(args.runs))
+        rows = hand_comparison(table["corners"]) if args.hand else []
+    except RosctankError as error:
+        return exit_status(error)
+
+    names = list(PICKS)
+    print("corner " + " ".join(names))
+    for name, figures in table["corners"].items():
+        print(name + " " + " ".join(f"{figures[key]:.4g}" for key in names))
+    print("worst " + " ".join(f"{table['worst'][key]:.4g}" for key in names))
+    for name, code, figure, simulated, by_hand, error, held in rows:
+        print(f"{name} {code} {figure} sim {simulated:.4g} hand {by_hand:.4g} "
+              f"{100 * error:+.1f} % {'within' if held else 'OUTSIDE'}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
