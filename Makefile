@@ -9,7 +9,7 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -64,6 +64,15 @@ regulator: build/schematic/tap_regulator.spice
 	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
 	$(PYTHON) -m rosctank.core joints --out build/joint_figures.yaml
 	diff -u design/joint_figures.yaml build/joint_figures.yaml
+
+# osc bench of dco_core on the schematic at typ, slow and fast, run outside CI (doc/osc_bench.rst)
+osc: build
+	@failed=""; for corner in typ slow fast; do \
+	    echo "dco_core $$corner"; \
+	    $(PYTHON) -m rosctank.oscbench --corner $$corner -j 2 || failed="$$failed $$corner"; \
+	done; \
+	$(PYTHON) -m rosctank.oscbench table typ slow fast --hand; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
 
 # long form, run outside CI for doc/tap_regulator.rst
 regulator-report: build/schematic/tap_regulator.spice
