@@ -92,8 +92,10 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - Start-up uses trrandom seeded from SIGNOFF_SEED. The pn figures keep
        trnoise, with a window long enough that ten repeats spread by less
        than a third of each tolerance.
-     - Not built yet. Pending ``unbuilt:bench_osc`` and
-       ``unbuilt:pn_repeat_spread``.
+     - The osc bench's start-up noise is trrandom under ``.options seed``
+       from SIGNOFF_SEED, and a repeat of one run with the same seed wrote
+       equal data files byte for byte (doc/osc_bench.rst). The pn bench is
+       not built yet. Pending ``unbuilt:pn_repeat_spread``.
    * - 8
      - Halving the cross pair's width leaves the current-limited swing and a
        start-up margin above 2, so neither row may fail.
@@ -140,9 +142,10 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        divider's first inverter and checks the rail-to-rail toggle.
      - ``make buffer`` runs the buffer's bench at the three corners and
        the four crossings in CI, with the divider's inverter on its
-       output (doc/clock_buffer.rst). The osc bench's toggle check is not
-       built yet. Pending ``unbuilt:divider_load`` and
-       ``unbuilt:clock_buffer_layout``.
+       output (doc/clock_buffer.rst). The osc bench checks the toggle of
+       CKP and CKN in the whole core at typ, slow and fast at both end codes
+       (``make osc``, outside CI, doc/osc_bench.rst). Pending
+       ``unbuilt:divider_load`` and ``unbuilt:clock_buffer_layout``.
    * - D2
      - At the balanced static point the tail noise is common mode, so the
        differential .noise that sizes the sources leaves out the mirror
@@ -159,7 +162,10 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - high
      - The osc bench runs the all-on, mid and all-off codes at every corner
        and prints the worst value of each figure.
-     - Not built yet. Pending ``unbuilt:osc_end_codes``.
+     - The osc bench runs the all-on and all-off codes and prints the worst
+       of each figure, and its reducer has a test that the planted fault
+       ``reducer_max_swing`` breaks. The mid code and a run in CI are not
+       done. Pending ``unbuilt:osc_end_codes``.
    * - D4
      - The MASH output of -3 to +4 added to a fine code of 253 gives 257,
        which wraps to 1 and jumps about 38 MHz for one dither clock.
@@ -181,8 +187,10 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        hand equations give 0.626 Vpp at slow with every unit on and the Q
        20 % low, under the 10 % margin (``miss:core_swing_slow``), and at
        most 1.35 V across a device at any corner or crossing
-       (doc/core.rst). The osc bench is not built yet. Pending
-       ``unbuilt:regulator_in_core`` and ``unbuilt:bench_osc``.
+       (doc/core.rst). On the dco_core schematic the osc bench gives
+       1.017 Vpp at slow and at most 1.567 V across a device, at fast
+       (doc/osc_bench.rst). Pending ``unbuilt:regulator_in_core`` and
+       ``dco:spec:swing``.
    * - D6
      - With EN gating the tail mirror, the tail low-pass starts discharged
        and the tail reaches 90 % of its current after at least 0.7 us.
@@ -190,9 +198,11 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - The diode and the filter stay biased while EN is low. EN switches
        the regulator's pass device and amplifier, and NBIAS is left alone.
      - The regulator's bench starts from EN low with the joint discharged
-       and settles in 22.9 to 71.7 ns at the corners and crossings. The
-       tail filter and the osc bench from the EN-low state are not built
-       yet. Pending ``unbuilt:gm_cell`` and ``unbuilt:bench_osc``.
+       and settles in 22.9 to 71.7 ns at the corners and crossings. The osc
+       bench starts the dco_core schematic from its EN-low operating point,
+       where the tail filter sits within 0.1 mV of the diode, and gives t90
+       of 35.7 ns at worst (doc/osc_bench.rst). Pending ``unbuilt:gm_cell``
+       and ``dco:spec:startup``.
    * - D7
      - A self-biased inverter and a second inverter gave at best 0.30 to
        0.81 V at the output from 0.15 V a side at 4.3 GHz at ss, 125 C and
@@ -254,6 +264,6 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - The compensation capacitor and the amplifier's output current bound
        the joint's rise to about 43 mV/ns.
      - The regulator's bench measures at most 11.6 mV of overshoot after EN
-       at the corners and crossings. The osc bench's stress over the whole
-       transient from EN low is not built yet. Pending
-       ``unbuilt:bench_osc``.
+       at the corners and crossings. The osc bench's stress figure covers
+       the whole transient from EN low and gives 1.567 V at worst on the
+       schematic (doc/osc_bench.rst). Pending ``dco:spec:device_stress``.

@@ -156,13 +156,16 @@ The bench was run on the schematic at the three corners with
 
 .. code-block:: sh
 
-   python3 -m rosctank.oscbench --corner typ
-   python3 -m rosctank.oscbench --corner slow
+   python3 -m rosctank.oscbench --corner typ -j 2
+   python3 -m rosctank.oscbench --corner slow -j 2
    python3 -m rosctank.oscbench --corner fast -j 2
    python3 -m rosctank.oscbench table typ slow fast --hand
 
-and the seed 1 of ``spec.yaml``. Each run exits with 1, because the VDD
-current is above 2.0 mA at every corner. Every other figure meets its limit.
+and the seed 1 of ``spec.yaml``, with the regulator at its present own
+current of about 0.11 mA. Every run exits with 0, and every figure meets its
+limit. A first set of runs with the regulator's earlier 0.23 mA of own
+current gave 2.034 to 2.045 mA from VDD, above the limit at every corner,
+which is why that current was halved.
 
 .. list-table:: Figures per code on the schematic
    :header-rows: 1
@@ -180,72 +183,72 @@ current is above 2.0 mA at every corner. Every other figure meets its limit.
      - f0_ghz
    * - typ
      - all-on
-     - 2.045
+     - 1.928
      - 1.435
-     - 1.545
-     - 23.9
-     - 1.358
+     - 1.549
+     - 26.4
+     - 1.334
      - 1
-     - 0.949
-     - 0.491
+     - 0.951
+     - 0.492
      - 4.798
    * - typ
      - all-off
-     - 2.038
-     - 1.890
-     - 1.958
-     - 20.7
+     - 1.920
+     - 1.889
+     - 1.960
+     - 23.3
      - 1.500
      - 1
-     - 0.949
-     - 0.491
+     - 0.951
+     - 0.493
      - 7.210
    * - slow
      - all-on
-     - 1.987
-     - 1.112
-     - 1.015
-     - 34.2
-     - 1.239
+     - 1.882
+     - 1.110
+     - 1.017
+     - 35.7
+     - 1.245
      - 1
-     - 0.987
-     - 0.140
+     - 0.991
+     - 0.125
      - 4.639
    * - slow
      - all-off
-     - 2.005
-     - 1.412
-     - 1.836
-     - 27.9
-     - 1.457
+     - 1.899
+     - 1.410
+     - 1.839
+     - 29.9
+     - 1.463
      - 1
-     - 0.987
-     - 0.138
+     - 0.991
+     - 0.123
      - 7.255
    * - fast
      - all-on
-     - 2.034
+     - 1.904
      - 1.777
-     - 1.956
-     - 18.6
-     - 1.550
+     - 1.952
+     - 20.5
+     - 1.471
      - 1
-     - 0.856
-     - 0.687
+     - 0.850
+     - 0.690
      - 4.936
    * - fast
      - all-off
-     - 2.033
+     - 1.903
      - 2.314
-     - 2.002
-     - 16.5
-     - 1.583
+     - 1.998
+     - 18.5
+     - 1.567
      - 1
-     - 0.856
-     - 0.687
-     - 7.150
+     - 0.850
+     - 0.690
+     - 7.151
 
-.. list-table:: Worst over codes and corners
+.. list-table:: Worst over both codes, against the specification's limits
    :header-rows: 1
 
    * - Figure
@@ -255,28 +258,28 @@ current is above 2.0 mA at every corner. Every other figure meets its limit.
      - Worst
      - Limit
    * - idd_ma
-     - 2.045
-     - 2.005
-     - 2.034
-     - 2.045
-     - at most 2.0, missed
+     - 1.928
+     - 1.899
+     - 1.904
+     - 1.928
+     - at most 2.0
    * - swing_vpp
-     - 1.545
-     - 1.015
-     - 1.956
-     - 1.015
+     - 1.549
+     - 1.017
+     - 1.952
+     - 1.017
      - at least 0.6
    * - t90_ns
-     - 23.9
-     - 34.2
-     - 18.6
-     - 34.2
+     - 26.4
+     - 35.7
+     - 20.5
+     - 35.7
      - at most 100
    * - vstress_v
      - 1.500
-     - 1.457
-     - 1.583
-     - 1.583
+     - 1.463
+     - 1.567
+     - 1.567
      - at most 1.65
    * - toggle
      - 1
@@ -285,18 +288,18 @@ current is above 2.0 mA at every corner. Every other figure meets its limit.
      - 1
      - 1
 
-The largest device voltage is set at fast by the NMOS of the last stage of
-the CKN buffer (``xdut.xbuffer_n.xmn3``) at both codes, and at typ by an
-MSB switch (``xdut.xmsb4_0.xsw``) at the all-off code. At fast it lies
-67 mV below the limit, inside the plan's 80 mV design margin. At slow the
-regulator is in dropout, with the pass gate at 0.14 V and the joint at
-0.987 V. With EN low the tail filter sat within 0.1 mV of the diode at
-every corner. The envelope moved by less than 1.5 % over the window in
+The largest device voltage is set at fast by an NMOS of the CKP buffer
+(``xdut.xbuffer_p.xmn3`` at the all-off code), 83 mV below the limit and
+just outside the plan's 80 mV design margin, at typ by an MSB switch
+(``xdut.xmsb4_0.xsw``) at the all-off code, and at slow by the cross pair.
+At slow the regulator is in dropout, with the pass gate at 0.12 V and the
+joint at 0.991 V. With EN low the tail filter sat within 0.1 mV of the diode
+at every corner. The envelope moved by less than 2 % over the window in
 every run.
 
-The reference probe deck of the same schematic at typ with every unit on
-gave 1.54 Vpp and 2.05 mA over its last 10 ns of 60 ns, against 1.545 Vpp
-and 2.045 mA here. A repeat of the typ all-on run with the same seed
+The probe deck that the bench grew from gave 1.54 Vpp and 2.05 mA at typ
+with every unit on and the earlier regulator, and the bench's first run
+there gave 1.545 Vpp and 2.045 mA. A repeat of that run with the same seed
 (``python3 -m rosctank.oscbench --corner typ --code all_on --dir
 build/osc/typ_repeat``) wrote data files equal byte for byte to the first
 run's, so every figure but the CPU time repeated.
@@ -318,32 +321,32 @@ figures beside those of ``python3 -m rosctank.core hand typ slow fast``.
    * - typ
      - all-on
      - +12.5
-     - +7.2
-     - +58.5
+     - +7.8
+     - +58.7
    * - typ
      - all-off
      - +33.2
-     - +6.9
-     - +51.2
+     - +7.4
+     - +51.3
    * - slow
      - all-on
      - +11.7
-     - +4.6
+     - +5.0
      - +41.6
    * - slow
      - all-off
      - +34.7
-     - +5.5
-     - +60.8
+     - +5.9
+     - +60.9
    * - fast
      - all-on
      - +12.4
-     - +8.0
+     - +8.6
      - +58.7
    * - fast
      - all-off
      - +31.5
-     - +7.9
+     - +8.5
      - +40.5
 
 The current lies within the plan's 10 % everywhere. f0 misses the 3 %
@@ -378,37 +381,37 @@ Cost
      - ms a point
    * - typ
      - all-on
-     - 39242
-     - 438
-     - 11.2
+     - 39103
+     - 447
+     - 11.4
    * - typ
      - all-off
-     - 45589
-     - 601
-     - 13.2
+     - 45333
+     - 539
+     - 11.9
    * - slow
      - all-on
-     - 36749
-     - 398
-     - 10.8
+     - 36762
+     - 400
+     - 10.9
    * - slow
      - all-off
-     - 43253
-     - 520
+     - 43073
+     - 478
+     - 11.1
+   * - fast
+     - all-on
+     - 42611
+     - 513
      - 12.0
    * - fast
-     - all-on
-     - 42866
-     - 558
-     - 13.0
-   * - fast
      - all-off
-     - 46782
-     - 649
-     - 13.9
+     - 46493
+     - 556
+     - 12.0
 
-The three corners take 3,160 s of ngspice CPU, about 26 minutes on one
-core and 13 minutes on two, against the plan's 10 minutes for the osc and
+The three corners take 2,932 s of ngspice CPU, about 49 minutes on one
+core and 24 minutes on two, against the plan's 10 minutes for the osc and
 tune benches together. The saved node voltages come to 130 MB of text for
 each transient, and reading them and taking the stress of the 656 devices
 took about 4 s. The whole run, from the deck to ``figures.json``, added
