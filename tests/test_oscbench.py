@@ -330,7 +330,9 @@ def test_the_core_flattens_to_every_device_of_its_cells(tmp_path):
     assert sum(name.endswith(".xsw") for name in names) == 64
     assert sum(name.startswith("xdut.xfine") and name.endswith((".xmp", ".xmn")) for name in names) == 512
     assert sum(name.startswith("xdut.xbuffer_") for name in names) == 2 * 9
-    assert sum(name.startswith("xdut.xregulator.") for name in names) == 20
+    regulator_devices = [line for line in (tmp_path / "tap_regulator.spice").read_text().splitlines()
+                         if line.startswith("X") and any(word.startswith("sg13_lv_") for word in line.split())]
+    assert sum(name.startswith("xdut.xregulator.") for name in names) == len(regulator_devices) > 0
     assert {"xdut.xpair_p", "xdut.xpair_n", "xdut.xtail", "xdut.xdiode", "xdut.xmsb_drive4_p"} <= set(names)
     switch = next(device for device in design["devices"] if device["name"] == "xdut.xmsb4_15.xsw")
     assert switch["terminals"] == ["xdut.xmsb4_15.plate_p", "msb4", "xdut.xmsb4_15.plate_n", "0"]
