@@ -48,20 +48,24 @@ was seen.
 CI runs `.ci/run`, which installs what it uses, runs `make test`, builds,
 runs the sign-off whole, runs the unit, clock buffer and regulator benches
 and prints `signoff/pending`.
-It prints the time of each part. A fresh clone of main (5e228e2) under a
+It prints the time of each part. A fresh clone of main (d316d73) under a
 CPU affinity of two cores, with an empty HOME and CI=true, gave these times
 on a machine whose Python packages were already installed.
 
 | part | time (s) |
 |---|---|
-| apt and pip install | 7 |
-| gm/ID tables and pytest (616 tests) | 85 |
-| build | 10 |
-| `signoff run signoff/dco.toml` | 30 |
-| unit benches (`make units`) | 9 |
-| clock buffer bench (`make buffer`) | 105 |
-| regulator bench (`make regulator`) | 75 |
-| whole run | 321 |
+| apt and pip install | 10 |
+| gm/ID tables and pytest (682 tests) | 100 |
+| build | 16 |
+| `signoff run signoff/dco.toml` | 36 |
+| unit benches (`make units`) | 10 |
+| clock buffer bench (`make buffer`) | 116 |
+| regulator bench (`make regulator`) | 122 |
+| whole run | 410 |
+
+The osc bench is not in CI. Its three corners take about 2,900 s of CPU,
+more than the plan's CI share, and signoff can judge its rows only once
+the core has a layout.
 
 ## Sign-off
 
