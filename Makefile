@@ -20,6 +20,13 @@ build: netlists layouts model tank gmid build/schematic/clock_buffer.spice build
 	build/schematic/dco_core.spice
 
 POINTS := typ slow fast slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
+
+# a cell's command bench at the corners and crossings, failing once all have run
+at_points = @failed=""; for corner in typ slow fast $(CROSSINGS); do \
+	    echo "$(1) $$corner"; \
+	    $(PYTHON) -m $(2) --corner $$corner || failed="$$failed $$corner"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
 GMID_TABLES := $(foreach device,sg13_lv_nmos sg13_lv_pmos,$(foreach point,$(POINTS),build/gmid/$(device)_$(point).npz))
 KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
 KIT_MOS := $(addprefix $(KIT_NGSPICE)/models/,cornerMOSlv.lib sg13g2_moslv_mod.lib sg13g2_moslv_parm.lib) $(KIT_NGSPICE)/osdi/psp103.osdi
@@ -42,11 +49,7 @@ build/schematic/clock_buffer.spice: design/clock_buffer.yaml templates/clock_buf
 	$(PYTHON) -m rosctank.netlist clock_buffer --out build/schematic
 
 buffer: build/schematic/clock_buffer.spice
-	@failed=""; for corner in typ slow fast $(CROSSINGS); do \
-	    echo "clock_buffer $$corner"; \
-	    $(PYTHON) -m rosctank.bufferbench --corner $$corner || failed="$$failed $$corner"; \
-	done; \
-	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
+	$(call at_points,clock_buffer,rosctank.bufferbench)
 
 # core schematic, its cells' schematics written by their own targets
 build/schematic/dco_core.spice: design/dco_core.yaml templates/dco_core.spice.j2 rosctank/dcocore.py rosctank/core.py
@@ -57,11 +60,7 @@ build/schematic/tap_regulator.spice: design/tap_regulator.yaml templates/tap_reg
 	$(PYTHON) -m rosctank.regulator --out build/schematic
 
 regulator: build/schematic/tap_regulator.spice
-	@failed=""; for corner in typ slow fast $(CROSSINGS); do \
-	    echo "tap_regulator $$corner"; \
-	    $(PYTHON) -m rosctank.regulatorbench --corner $$corner || failed="$$failed $$corner"; \
-	done; \
-	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
+	$(call at_points,tap_regulator,rosctank.regulatorbench)
 	$(PYTHON) -m rosctank.core joints --out build/joint_figures.yaml
 	diff -u design/joint_figures.yaml build/joint_figures.yaml
 

@@ -9,7 +9,7 @@ import numpy as np
 
 from . import ROOT
 from .clockbuffer import BUFFER_FILE, CELL, load_design
-from .driven import (SAMPLES_PER_PERIOD, checked_waveform, largest_stress, phasor, read_rusage, read_wrdata,
+from .driven import (SAMPLES_PER_PERIOD, cell_stress, checked_waveform, phasor, read_rusage, read_wrdata,
                      run_ngspice, subcircuit, window_start)
 from .errors import InputError, RosctankError, exit_status
 from .unitbench import probes, run_setup
@@ -158,16 +158,7 @@ def simulate(case: str, drive: dict, points_per_period: int, stop: float, header
     waves = read_wrdata(data, BENCH_NAMES + extra)
     usage = read_rusage(log)
 
-    # stress of every device
-    voltages = {key: waves[key] for key in node_vectors}
-    zero = waves["time"] * 0.0
-    for port in layout["ports"]:
-        if port.upper() == "VSS":
-            voltages[port.lower()] = zero
-    voltages["0"] = zero
-    devices = [{"name": device["name"], "terminals": [node.lower() for node in device["terminals"]]}
-               for device in layout["devices"]]
-    return {"waves": waves, "usage": usage, "stress": largest_stress(voltages, devices)}
+    return {"waves": waves, "usage": usage, "stress": cell_stress(waves, node_vectors, layout)}
 
 
 def driven_case(case: str, drive: dict, header: Path, netlist: Path, folder: Path, design: dict,

@@ -129,6 +129,19 @@ def subcircuit(netlist: Path, name: str) -> dict:
     return {"ports": ports, "devices": devices}
 
 
+def cell_stress(waves: dict, node_vectors: dict, layout: dict) -> dict:
+    """Largest voltage across each device of a cell whose VSS ports and node 0 are ground."""
+    voltages = {key: waves[key] for key in node_vectors}
+    zero = waves["time"] * 0.0
+    for port in layout["ports"]:
+        if port.upper() == "VSS":
+            voltages[port.lower()] = zero
+    voltages["0"] = zero
+    devices = [{"name": device["name"], "terminals": [node.lower() for node in device["terminals"]]}
+               for device in layout["devices"]]
+    return largest_stress(voltages, devices)
+
+
 def largest_stress(voltages: dict, devices: list) -> dict:
     stress = {}
     for device in devices:

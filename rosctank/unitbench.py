@@ -9,7 +9,7 @@ import jinja2
 
 from . import ROOT
 from .design import UNITS_FILE, load_units
-from .driven import (differential_admittance, largest_stress, read_rusage, read_wrdata,
+from .driven import (cell_stress, differential_admittance, read_rusage, read_wrdata,
                      run_ngspice, subcircuit)
 from .errors import InputError, RosctankError, exit_status
 from .joint import JOINT_FIGURES_FILE, joint_at, joint_voltage, load_joints
@@ -220,16 +220,7 @@ def run_state(cell: str, state: str, header: Path, netlist: Path, folder: Path,
                                          waves["ip"], waves["in"],
                                          drive["frequency"], WINDOW_PERIODS)
 
-    # stress of every device
-    voltages = {key: waves[key] for key in node_vectors}
-    zero = waves["time"] * 0.0
-    for port in layout["ports"]:
-        if port.upper() == "VSS":
-            voltages[port.lower()] = zero
-    voltages["0"] = zero
-    devices = [{"name": device["name"], "terminals": [node.lower() for node in device["terminals"]]}
-               for device in layout["devices"]]
-    stress = largest_stress(voltages, devices)
+    stress = cell_stress(waves, node_vectors, layout)
     return {"admittance": admittance, "stress": stress, "usage": usage}
 
 

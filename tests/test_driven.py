@@ -185,3 +185,14 @@ def test_failed_ngspice_run(tmp_path):
     deck.write_text("broken deck\nVP P 0 dc 1\nX1 P 0 no_such_cell\n.control\ntran 1p 10p\n.endc\n.end\n")
     with pytest.raises(SimulationError, match="ngspice failed"):
         run_ngspice(deck, tmp_path / "broken.log", {"SPICE_USERINIT_DIR": str(tmp_path)})
+
+
+def test_cell_stress_grounds_the_vss_ports():
+    from rosctank.driven import cell_stress
+
+    time = np.array([0.0, 1.0, 2.0])
+    waves = {"time": time, "g": np.array([0.2, 1.3, 0.4]), "d": np.array([0.5, 0.1, 0.9])}
+    layout = {"ports": ["G", "VSS"], "devices": [{"name": "M1", "terminals": ["G", "D", "VSS", "VSS"]}]}
+    stress = cell_stress(waves, {"g": "v(g)", "d": "v(xdut.d)"}, layout)
+    # gate to the grounded source and bulk reaches 1.3 V, gate to drain 1.2 V
+    assert stress["M1"] == pytest.approx(1.3)
