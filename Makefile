@@ -9,7 +9,7 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -64,13 +64,19 @@ regulator: build/schematic/tap_regulator.spice
 	$(PYTHON) -m rosctank.core joints --out build/joint_figures.yaml
 	diff -u design/joint_figures.yaml build/joint_figures.yaml
 
-# osc bench of dco_core on the schematic at typ, slow and fast, run outside CI (doc/osc_bench.rst)
+# osc bench of dco_core on the schematic at the corners and crossings, and its long form's mid
+# code at the corners, outside CI (doc/osc_bench.rst). signoff run takes the corners in CI.
 osc: build
+	$(call at_points,dco_core,rosctank.oscbench -j 2)
+	$(PYTHON) -m rosctank.oscbench table typ slow fast $(CROSSINGS) --hand
+
+osc-mid: build
 	@failed=""; for corner in typ slow fast; do \
-	    echo "dco_core $$corner"; \
-	    $(PYTHON) -m rosctank.oscbench --corner $$corner -j 2 || failed="$$failed $$corner"; \
+	    echo "dco_core mid $$corner"; \
+	    $(PYTHON) -m rosctank.oscbench --corner $$corner --code mid --dir build/osc_mid/$$corner \
+	        || failed="$$failed $$corner"; \
 	done; \
-	$(PYTHON) -m rosctank.oscbench table typ slow fast --hand; \
+	$(PYTHON) -m rosctank.oscbench table typ slow fast --mid build/osc_mid; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
 
 # long form, run outside CI for doc/tap_regulator.rst

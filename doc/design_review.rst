@@ -143,9 +143,12 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - ``make buffer`` runs the buffer's bench at the three corners and
        the four crossings in CI, with the divider's inverter on its
        output (doc/clock_buffer.rst). The osc bench checks the toggle of
-       CKP and CKN in the whole core at typ, slow and fast at both end codes
-       (``make osc``, outside CI, doc/osc_bench.rst). Pending
-       ``unbuilt:divider_load`` and ``unbuilt:clock_buffer_layout``.
+       CKP and CKN in the whole core at both end codes, as the project's
+       row clock_toggle, which signoff judges on the dco_core schematic at
+       typ, slow and fast in CI and which ``make osc`` runs at the four
+       crossings. Both clocks toggle in every cycle at every point
+       (doc/osc_bench.rst). Pending ``dco:spec:clock_toggle``, as the core
+       has no layout yet, and ``unbuilt:clock_buffer_layout``.
    * - D2
      - At the balanced static point the tail noise is common mode, so the
        differential .noise that sizes the sources leaves out the mirror
@@ -164,8 +167,12 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        and prints the worst value of each figure.
      - The osc bench runs the all-on and all-off codes and prints the worst
        of each figure, and its reducer has a test that the planted fault
-       ``reducer_max_swing`` breaks. The mid code and a run in CI are not
-       done. Pending ``unbuilt:osc_end_codes``.
+       ``reducer_max_swing`` breaks. signoff runs it on the dco_core
+       schematic at the three corners in CI. The long form's mid code ran
+       at the three corners with ``make osc-mid``. Its swing at slow,
+       t90 and stress lie between those of the end codes, but its VDD
+       current lies up to 3 uA above both and its swing at fast 23 mV
+       under both (doc/osc_bench.rst), far from either row.
    * - D4
      - The MASH output of -3 to +4 added to a fine code of 253 gives 257,
        which wraps to 1 and jumps about 38 MHz for one dither clock.
@@ -188,9 +195,10 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        20 % low, under the 10 % margin (``miss:core_swing_slow``), and at
        most 1.35 V across a device at any corner or crossing
        (doc/core.rst). On the dco_core schematic the osc bench gives
-       1.017 Vpp at slow and at most 1.567 V across a device, at fast
-       (doc/osc_bench.rst). Pending ``unbuilt:regulator_in_core`` and
-       ``dco:spec:swing``.
+       1.019 Vpp at slow, and at most 1.514 V across a device at the
+       corners and 1.636 V at the crossings, set by a clock buffer during
+       start-up (doc/osc_bench.rst). Pending ``unbuilt:regulator_in_core``,
+       ``miss:buffer_startup_stress`` and ``dco:spec:swing``.
    * - D6
      - With EN gating the tail mirror, the tail low-pass starts discharged
        and the tail reaches 90 % of its current after at least 0.7 us.
@@ -200,9 +208,11 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - The regulator's bench starts from EN low with the joint discharged
        and settles in 22.9 to 71.7 ns at the corners and crossings. The osc
        bench starts the dco_core schematic from its EN-low operating point,
-       where the tail filter sits within 0.1 mV of the diode, and gives t90
-       of 35.7 ns at worst (doc/osc_bench.rst). Pending ``unbuilt:gm_cell``
-       and ``dco:spec:startup``.
+       where the tail filter sits within 0.1 mV of the diode, and fails the
+       run when the filter is not charged. signoff runs it at the three corners in
+       CI, where t90 is 35.7 ns at worst, and at slow and cold it is
+       54.8 ns (doc/osc_bench.rst). Pending ``unbuilt:gm_cell`` and
+       ``dco:spec:startup``.
    * - D7
      - A self-biased inverter and a second inverter gave at best 0.30 to
        0.81 V at the output from 0.15 V a side at 4.3 GHz at ss, 125 C and

@@ -6,13 +6,17 @@ measures current, swing, start-up, device stress and the clock outputs at
 the two end codes. It is a Python command bench,
 ``python3 -m rosctank.oscbench``, that writes its decks from
 ``templates/bench_osc.j2``, runs each with ngspice on one thread and reads
-the waveforms back with ``wrdata``. Under signoff it takes the corner header,
-the netlist and the seed from ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST`` and
-``SIGNOFF_SEED``, and works in ``SIGNOFF_DIR``. With ``--corner NAME`` it
+the waveforms back with ``wrdata``. signoff runs it as the ``[[bench]]``
+named osc of ``signoff/dco.toml``, with the corner header, the netlist and
+the seed in ``SIGNOFF_HEADER``, ``SIGNOFF_NETLIST`` and ``SIGNOFF_SEED``,
+and its folder in ``SIGNOFF_DIR``. ``dco_core`` has no layout yet, so
+signoff holds the rows to the schematic. With ``--corner NAME`` the bench
 runs at a corner or crossing of ``spec.yaml`` in ``build/osc/NAME``, on the
 schematics of ``build/schematic`` and the inductor model
 ``models/inductor2.spice``, with the seed ``seeds.signoff`` of
-``spec.yaml``.
+``spec.yaml`` or the one given by ``--seed``. signoff leaves
+``SIGNOFF_SEED`` empty in a run without mismatch samples, and the bench
+then takes the seed of ``spec.yaml`` too.
 
 The deck
 --------
@@ -33,7 +37,7 @@ The deck
      - the code, each bit a DC source at VSS or at the supply
    * - start-up noise
      - trrandom Gaussian current from OUTP to OUTN, 1 uA rms, a new value
-       every 10 ps
+       every 100 ps
    * - CKP, CKN loads
      - the divider's first inverter on each clock (sg13_lv, Wn = 2 um,
        Wp = 4 um, L = 0.13 um), on a supply at VDDB's voltage of its own, so
@@ -59,16 +63,35 @@ Codes and run length
 Each code is one transient. The all-on code sets every MSB and LSB bit high
 and FINE to 0, and the all-off code sets every MSB and LSB bit low and FINE
 to 255. Swing and start-up are worst at the all-on code and stress at the
-all-off code (design review, second round, case D3).
+all-off code (design review, second round, case D3). The long form adds the
+mid code, MSB 16, LSB 16 and FINE 128, with ``--code mid``.
 
-A run is 82 ns long, with a 10 ps maximum step and a 5 ps print step. EN
-rises at 2 ns, the start-up allowance is 40 ns after EN, and the window is
-the last 40 ns. The allowance comes from a probe of the schematic at slow
-with every unit on, where the regulator's soft start held the joint low
-for about 25 ns and the envelope reached 90 % at 34 ns after EN. The bench
-reports an error when the envelope still moves by more than 5 % between the
-first and the last quarter of the window, so a slower start is seen and not
-averaged into the swing.
+The short form that signoff runs is 52 ns long, with a 10 ps maximum step,
+a 5 ps print step and reltol of 1e-3. EN rises at 2 ns, the start-up
+allowance is 40 ns after EN, and the window is the last 10 ns, about 46
+cycles at the lowest frequency. The allowance comes from a probe of the
+schematic at slow with every unit on, where the regulator's soft start held
+the joint low for about 25 ns and the envelope reached 90 % at 34 ns after
+EN.
+
+A run whose envelope has not settled, because the tank does not oscillate
+in the window or its envelope moves by more than 5 % between the window's
+first and last quarter, is run once more with the start-up allowance set to
+the startup row's limit of 100 ns, 112 ns in all. When that run has not
+settled either, t90 is printed as the time from EN to the end of the run, a
+lower bound that fails the row, with ``t90_bound`` set to 1.
+
+The short form was cut from the plan's 40 ns window, 82 ns in all, to meet
+the plan's CI share. Runs of the full 82 ns at typ with every unit on set
+the choices. reltol of 1e-4 with a new noise value every 10 ps took 39,103
+timepoints, and reltol of 1e-3 alone 36,376. A noise step of 100 ps alone
+took 18,482, since every new value is a breakpoint. With both, the 10 ps
+maximum step set the step and the run took 10,666 timepoints. Against the
+first run the last moved the swing by +0.7 %, t90 by -0.4 ns, the current
+by -0.03 % and the largest device voltage by -4 mV. The 10 ns window then took
+6,766 timepoints at slow, where the swing was 1.0194 Vpp against 1.0288 Vpp
+with the 40 ns window. The joint still rises there, so the shorter window
+reads the swing low, not high.
 
 Devices probed
 ~~~~~~~~~~~~~~
@@ -131,9 +154,13 @@ and as the worst over both codes under its own name.
      - smallest
      - none
 
+The toggle figure is judged by the row clock_toggle of
+``signoff/dco.toml``, which the project adds to the specification's rows.
 The per-code figures add ``f0_ghz`` (from the rising zero crossings of the
 differential voltage in the window), ``filter_mv``, ``envelope_drift``,
-``timepoints`` and ``cpu_s``. ``figures.json`` in the run folder also names
+``t90_bound``, ``rerun``, ``run_ns``, ``timepoints`` and ``cpu_s``. The
+toggle check asks for 8 points in each cycle of the window, which the
+10 ps maximum step gives up to 12 GHz. ``figures.json`` in the run folder also names
 the device that sets the stress. The reducer that takes the worst over
 codes also takes the worst over corners in
 ``python3 -m rosctank.oscbench table``. Its test is the target of the
@@ -144,33 +171,34 @@ not oscillating. The start-up noise alone gave half-cycle peaks of about
 0.2 mV in the slow probe. Its t90 is then
 infinite and its toggle 0.
 
-The bench exits with 1 when a figure misses its limit, the envelope has not
-settled, a clock misses a cycle or the filter is not charged. A failed
-ngspice run exits with 3, and a missing or garbled file, vector or setting
-with 2.
+Under signoff the bench exits with 0 once its runs have given every figure,
+and prints a missed limit, an unsettled envelope or a missed clock cycle as
+a note, since signoff judges the figures and a non-zero exit would void the
+run. Outside signoff it exits with 1 on any of these. It exits with 1 in
+both when the tail filter is not charged at the first timepoint, with 3
+when an ngspice run fails, and with 2 on a missing or garbled file, vector
+or setting.
 
 Results
 -------
 
-The bench was run on the schematic at the three corners with
+Corners
+~~~~~~~
+
+signoff ran the bench on the schematic at typ, slow and fast with
 
 .. code-block:: sh
 
-   python3 -m rosctank.oscbench --corner typ -j 2
-   python3 -m rosctank.oscbench --corner slow -j 2
-   python3 -m rosctank.oscbench --corner fast -j 2
-   python3 -m rosctank.oscbench table typ slow fast --hand
+   taskset -c 0,1 signoff sim signoff/dco.toml osc --schematic -j 2
 
-and the seed 1 of ``spec.yaml``, with the regulator at its present own
-current of about 0.11 mA. Every run exits with 0, and every figure meets its
-limit. A first set of runs with the regulator's earlier 0.23 mA of own
-current gave 2.034 to 2.045 mA from VDD, above the limit at every corner,
-which is why that current was halved.
+and the seed 1 of ``spec.yaml``. Every figure meets its row at every corner
+(core_current, swing, startup, device_stress and clock_toggle, each met on
+the schematic). No run needed the longer rerun.
 
-.. list-table:: Figures per code on the schematic
+.. list-table:: Figures per code on the schematic, signoff sim
    :header-rows: 1
 
-   * - Corner
+   * - Point
      - Code
      - idd_ma
      - iddb_ma
@@ -183,70 +211,70 @@ which is why that current was halved.
      - f0_ghz
    * - typ
      - all-on
-     - 1.928
-     - 1.435
-     - 1.549
-     - 26.4
-     - 1.334
+     - 1.929
+     - 1.431
+     - 1.560
+     - 26.1
+     - 1.330
+     - 1
+     - 0.952
+     - 0.492
+     - 4.770
+   * - typ
+     - all-off
+     - 1.923
+     - 1.883
+     - 1.967
+     - 23.2
+     - 1.501
      - 1
      - 0.951
      - 0.492
-     - 4.798
-   * - typ
-     - all-off
-     - 1.920
-     - 1.889
-     - 1.960
-     - 23.3
-     - 1.500
-     - 1
-     - 0.951
-     - 0.493
-     - 7.210
+     - 7.121
    * - slow
      - all-on
-     - 1.882
-     - 1.110
-     - 1.017
+     - 1.890
+     - 1.092
+     - 1.019
      - 35.7
-     - 1.245
+     - 1.231
      - 1
-     - 0.991
-     - 0.125
-     - 4.639
+     - 0.977
+     - 0.183
+     - 4.614
    * - slow
      - all-off
-     - 1.899
-     - 1.410
-     - 1.839
-     - 29.9
-     - 1.463
+     - 1.901
+     - 1.392
+     - 1.850
+     - 29.7
+     - 1.456
      - 1
-     - 0.991
-     - 0.123
-     - 7.255
+     - 0.976
+     - 0.181
+     - 7.158
    * - fast
      - all-on
-     - 1.904
-     - 1.777
-     - 1.952
+     - 1.906
+     - 1.787
+     - 1.968
      - 20.5
-     - 1.471
+     - 1.472
      - 1
      - 0.850
-     - 0.690
-     - 4.936
+     - 0.689
+     - 4.905
    * - fast
      - all-off
-     - 1.903
-     - 2.314
-     - 1.998
+     - 1.906
+     - 2.318
+     - 2.001
      - 18.5
-     - 1.567
+     - 1.514
      - 1
      - 0.850
-     - 0.690
-     - 7.151
+     - 0.689
+     - 7.065
 
 .. list-table:: Worst over both codes, against the specification's limits
    :header-rows: 1
@@ -258,28 +286,28 @@ which is why that current was halved.
      - Worst
      - Limit
    * - idd_ma
-     - 1.928
-     - 1.899
-     - 1.904
-     - 1.928
+     - 1.929
+     - 1.901
+     - 1.906
+     - 1.929
      - at most 2.0
    * - swing_vpp
-     - 1.549
-     - 1.017
-     - 1.952
-     - 1.017
+     - 1.560
+     - 1.019
+     - 1.968
+     - 1.019
      - at least 0.6
    * - t90_ns
-     - 26.4
+     - 26.1
      - 35.7
      - 20.5
      - 35.7
      - at most 100
    * - vstress_v
-     - 1.500
-     - 1.463
-     - 1.567
-     - 1.567
+     - 1.501
+     - 1.456
+     - 1.514
+     - 1.514
      - at most 1.65
    * - toggle
      - 1
@@ -288,27 +316,238 @@ which is why that current was halved.
      - 1
      - 1
 
-The largest device voltage is set at fast by an NMOS of the CKP buffer
-(``xdut.xbuffer_p.xmn3`` at the all-off code), 83 mV below the limit and
-just outside the plan's 80 mV design margin, at typ by an MSB switch
-(``xdut.xmsb4_0.xsw``) at the all-off code, and at slow by the cross pair.
-At slow the regulator is in dropout, with the pass gate at 0.12 V and the
-joint at 0.991 V. With EN low the tail filter sat within 0.1 mV of the diode
-at every corner. The envelope moved by less than 2 % over the window in
-every run.
+The largest device voltage is set at typ by an MSB switch
+(``xdut.xmsb4_0.xsw``) at the all-off code, at slow by the cross pair, and
+at fast by the last NMOS of the CKP buffer (``xdut.xbuffer_p.xmn3``) at the
+all-off code. At slow the regulator is in dropout, with the pass gate at
+0.18 V and the joint at 0.977 V. With EN low the tail filter sat within
+0.1 mV of the diode at every corner. The envelope moved by less than 2.3 %
+over the window in every run.
 
-The probe deck that the bench grew from gave 1.54 Vpp and 2.05 mA at typ
-with every unit on and the earlier regulator, and the bench's first run
-there gave 1.545 Vpp and 2.045 mA. A repeat of that run with the same seed
-(``python3 -m rosctank.oscbench --corner typ --code all_on --dir
-build/osc/typ_repeat``) wrote data files equal byte for byte to the first
-run's, so every figure but the CPU time repeated.
+Crossings
+~~~~~~~~~
+
+The short form ran once at each crossing of ``spec.yaml``, as ``make osc``
+runs it, with ``python3 -m rosctank.oscbench --corner NAME -j 2``. Every
+figure meets its row. At slow and cold the regulator's soft start is
+slower, neither code settled within 52 ns, and both reran to 112 ns, with
+t90 of 50.6 and 54.8 ns.
+
+.. list-table:: Figures per code on the schematic at the crossings
+   :header-rows: 1
+
+   * - Point
+     - Code
+     - idd_ma
+     - iddb_ma
+     - swing_vpp
+     - t90_ns
+     - vstress_v
+     - toggle
+     - vtap_v
+     - vgate_v
+     - f0_ghz
+   * - slow_cold
+     - all-on
+     - 1.872
+     - 1.107
+     - 1.581
+     - 54.8
+     - 1.363
+     - 1
+     - 0.980
+     - 0.182
+     - 4.621
+   * - slow_cold
+     - all-off
+     - 1.868
+     - 1.495
+     - 2.173
+     - 50.6
+     - 1.536
+     - 1
+     - 0.980
+     - 0.182
+     - 7.120
+   * - fast_hot_low
+     - all-on
+     - 1.983
+     - 1.469
+     - 1.310
+     - 21.4
+     - 1.259
+     - 1
+     - 0.941
+     - 0.430
+     - 4.940
+   * - fast_hot_low
+     - all-off
+     - 1.974
+     - 1.811
+     - 1.738
+     - 18.5
+     - 1.384
+     - 1
+     - 0.941
+     - 0.431
+     - 7.083
+   * - slow_mos_fast_passives
+     - all-on
+     - 1.905
+     - 1.214
+     - 1.261
+     - 30.1
+     - 1.273
+     - 1
+     - 0.974
+     - 0.190
+     - 4.992
+   * - slow_mos_fast_passives
+     - all-off
+     - 1.910
+     - 1.466
+     - 1.827
+     - 25.9
+     - 1.439
+     - 1
+     - 0.974
+     - 0.190
+     - 7.248
+   * - fast_mos_slow_passives
+     - all-on
+     - 1.930
+     - 1.640
+     - 1.744
+     - 23.9
+     - 1.636
+     - 1
+     - 0.895
+     - 0.684
+     - 4.566
+   * - fast_mos_slow_passives
+     - all-off
+     - 1.916
+     - 2.232
+     - 2.067
+     - 21.7
+     - 1.607
+     - 1
+     - 0.895
+     - 0.685
+     - 6.977
+
+At fast and hot at 1.08 V the VDD current comes to 1.983 mA, 17 uA under
+the limit. At the fast MOS and slow passives crossing the largest device
+voltage is 1.636 V, 14 mV under the limit, on the last NMOS of the CKP
+buffer.
+
+Start-up stress
+~~~~~~~~~~~~~~~
+
+Where a clock buffer sets the stress, it does so during start-up. The gate
+of the buffer's last NMOS (``gn3``) is kicked up to about 1.6 V while its
+drain, CKP or CKN, is low, around 18 to 21 ns after EN, and the steady
+oscillation later gives under 1.0 V across that device. The peak follows
+the start-up waveform, and with it the noise sequence. The earlier long
+form, with a new noise value every 10 ps, read 1.567 V at fast with every
+unit off, against 1.514 V in the short form. Four more seeds were run at
+the two points that the buffer sets, with
+
+.. code-block:: sh
+
+   python3 -m rosctank.oscbench --corner fast --code all_off --seed N
+   python3 -m rosctank.oscbench --corner fast_mos_slow_passives --code all_on --seed N
+
+.. list-table:: Largest device voltage (V) against the start-up noise seed
+   :header-rows: 1
+
+   * - Seed
+     - fast, all-off
+     - fast MOS, slow passives, all-on
+   * - 1
+     - 1.514
+     - 1.636
+   * - 2
+     - 1.570
+     - 1.634
+   * - 3
+     - 1.556
+     - 1.645
+   * - 4
+     - 1.546
+     - 1.566
+   * - 5
+     - 1.561
+     - 1.617
+
+Every run is under the limit, but the plan's design margin of 80 mV is
+missed at fast with seed 2 and at the crossing with every seed but 4. This
+is listed as ``miss:buffer_startup_stress``.
+``python3 -m rosctank.oscbench margins`` checks the margins of swing at
+slow and of stress at every point over run folders, and its record of these
+runs is ``tests/cases/osc_margins.yaml``, which the tests hold to the listed
+miss.
+
+Mid code
+~~~~~~~~
+
+The long form's mid code ran at the three corners with ``make osc-mid``,
+which sets each figure against the span of the end codes from
+``make osc``. Swing, t90, stress, f0 and the VDDB current lie between the
+end codes at every corner. The VDD current does not, by a little. At the
+mid code it is 1.930, 1.901 and 1.909 mA at typ, slow and fast, against
+1.923 to 1.929, 1.890 to 1.901 and 1.906 mA at the end codes, up to 3 uA
+above both. At fast the swing of 1.945 Vpp lies 23 mV under both end codes'
+1.968 and 2.001 Vpp. Both stay far from their rows, but the end codes are
+not an exact bound on them, so the worst over the two end codes can read
+the current up to 0.2 % low.
+
+Faults
+~~~~~~
+
+Three faults of ``signoff/dco.toml`` patch the core's design file and
+rebuild the schematic, and signoff runs the row named by each on the
+patched copy at the three corners.
+
+.. list-table:: Faults of the osc bench's rows, on the schematic
+   :header-rows: 1
+
+   * - Fault
+     - Change
+     - Row
+     - Figures (typ, slow, fast)
+     - Caught
+   * - pair_halved_swing
+     - cross pair 32 um in 8 fingers
+     - swing
+     - 1.526, 0.941, 2.001 Vpp
+     - no
+   * - pair_halved_startup
+     - cross pair 32 um in 8 fingers
+     - startup
+     - 28.0, 42.5, 21.7 ns
+     - no
+   * - tail_widened
+     - tail of 42 copies of the diode
+     - core_current
+     - TAIL_FIGURES
+     - TAIL_CAUGHT
+
+With half the pair the core still starts at every corner. At slow with
+every unit on the short run had not settled and the bench ran it again to
+112 ns. The halved pair runs at a higher current density, so its gm falls
+by less than half. The two pair faults are listed as
+``dco:faults:pair_halved_swing`` and ``dco:faults:pair_halved_startup``
+with these figures, and the design is not weakened to catch them.
 
 Against the hand equations
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``python3 -m rosctank.oscbench table typ slow fast --hand`` sets the bench's
-figures beside those of ``python3 -m rosctank.core hand typ slow fast``.
+figures beside those of ``python3 -m rosctank.core hand typ slow fast``. The
+comparison below was made with the earlier long form (82 ns, a 40 ns
+window, reltol of 1e-4 and a noise step of 10 ps), whose figures lie within
+1 % of the short form's in swing and current and 0.6 % in f0.
 
 .. list-table:: Simulation against the hand equations, in per cent of the hand value
    :header-rows: 1
@@ -371,7 +610,7 @@ stress figure, and the stress rows rest on this bench.
 Cost
 ----
 
-.. list-table:: Timepoints and CPU time of each transient (82 ns)
+.. list-table:: Timepoints and CPU time of each transient of the short form under signoff sim
    :header-rows: 1
 
    * - Corner
@@ -381,48 +620,52 @@ Cost
      - ms a point
    * - typ
      - all-on
-     - 39103
-     - 447
-     - 11.4
+     - 6766
+     - 199
+     - 29.4
    * - typ
      - all-off
-     - 45333
-     - 539
-     - 11.9
+     - 7465
+     - 221
+     - 29.7
    * - slow
      - all-on
-     - 36762
-     - 400
-     - 10.9
+     - 6766
+     - 184
+     - 27.1
    * - slow
      - all-off
-     - 43073
-     - 478
-     - 11.1
+     - 6844
+     - 194
+     - 28.3
    * - fast
      - all-on
-     - 42611
-     - 513
-     - 12.0
+     - 6827
+     - 113
+     - 16.5
    * - fast
      - all-off
-     - 46493
-     - 556
-     - 12.0
+     - 7657
+     - 125
+     - 16.3
 
-The three corners take 2,932 s of ngspice CPU, about 49 minutes on one
-core and 24 minutes on two, against the plan's 10 minutes for the osc and
-tune benches together. The saved node voltages come to 130 MB of text for
-each transient, and reading them and taking the stress of the 656 devices
-took about 4 s. The whole run, from the deck to ``figures.json``, added
-about 17 s to the transients at slow.
+These runs shared two cores four ways, two corners at once under
+``-j 2`` of signoff and both codes at once in each, and their CPU seconds
+read 15 to 30 ms a point. The same transients run alone took 11 to 16 ms a
+point, 83 s at slow with every unit on and 111 s at fast with every unit
+off. ``signoff sim`` took 5 minutes 34 seconds of wall time for the three
+corners, against the plan's 10 minutes for the osc and tune benches
+together. A code that reruns to 112 ns, as at slow and cold, takes 3.2 times
+the timepoints of the short run alone, the two runs together.
+
+The earlier long form took 36,762 to 46,493 timepoints and 400 to 556 s of
+CPU a transient, 2,932 s for the three corners. The saved node voltages of
+a short run come to about 29 MB of text for each transient, and reading
+them and taking the stress of the 656 devices takes a few seconds.
 
 What was not run
 ----------------
 
-The bench ran on the schematic only. ``dco_core`` has no layout and no
-extraction, so signoff cannot run it as a ``[[bench]]`` yet, and the
-netlist that signoff would pass in ``SIGNOFF_NETLIST`` for the core was not
-seen. The crossings of ``spec.yaml`` and the long form with the mid code
-were not run. The start-up noise is the probe's level, not one sized by the
-pn bench.
+The bench ran on the schematic only, since ``dco_core`` has no layout or
+extraction yet. The start-up noise is the probe's level, not one sized by
+the pn bench. The stress spread over seeds was run at two points only.

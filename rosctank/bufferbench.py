@@ -28,7 +28,8 @@ BENCH_NAMES = ["ck", "vddb", "vin", "idd", "iin"]
 BENCH_VECTORS = ["v(ck)", "v(vddb)", "v(in)", "idd", "iin"]
 
 
-def cycle_extremes(time, signal, frequency: float, periods: int) -> tuple[np.ndarray, np.ndarray]:
+def cycle_extremes(time, signal, frequency: float, periods: int,
+                   min_points: int = MIN_POINTS_PER_CYCLE) -> tuple[np.ndarray, np.ndarray]:
     time, signal = checked_waveform(time, signal)
     start = window_start(time, frequency, periods)
     period = 1.0 / frequency
@@ -38,9 +39,8 @@ def cycle_extremes(time, signal, frequency: float, periods: int) -> tuple[np.nda
         end = begin + period
         inside = (time >= begin) & ((time < end) if cycle < periods - 1 else (time <= end))
         count = int(np.count_nonzero(inside))
-        if count < MIN_POINTS_PER_CYCLE:
-            raise InputError(f"cycle {cycle} of the window holds {count} points, "
-                             f"fewer than {MIN_POINTS_PER_CYCLE}")
+        if count < min_points:
+            raise InputError(f"cycle {cycle} of the window holds {count} points, fewer than {min_points}")
         lows.append(float(signal[inside].min()))
         highs.append(float(signal[inside].max()))
     return np.array(lows), np.array(highs)

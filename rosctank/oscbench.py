@@ -18,7 +18,9 @@ from .flatten import GROUND, flatten, read_subcircuits, vector_names
 from .spec import load_spec
 from .unitbench import TEMPLATES, run_setup
 
-OPTIONS = "reltol=1e-4"
+# Against reltol 1e-4, 1e-3 moved swing, current and t90 by under 0.5 % in a probe at typ and
+# let the 10 ps maximum step set the timepoints.
+OPTIONS = "reltol=1e-3"
 INDUCTOR_MODEL = ROOT / "models" / "inductor2.spice"
 SCHEMATICS = ROOT / "build" / "schematic"
 
@@ -26,18 +28,22 @@ IBIAS_A = 50e-6
 ENABLE_AT_S = 2e-9
 EDGE_S = 100e-12
 # The schematic at slow with every unit on reached 90 % 34 ns after EN, behind the regulator's
-# soft start, so the window starts 40 ns after EN.
+# soft start, so the window starts 40 ns after EN. A run whose envelope has not settled by then
+# is run again until the startup row's limit has passed.
 STARTUP_S = 40e-9
-WINDOW_S = 40e-9
+WINDOW_S = 10e-9
 PRINT_STEP_S = 5e-12
 MAX_STEP_S = 10e-12
-# the probe's noise level, until the pn bench sizes the tank's sources
-NOISE_STEP_S = 10e-12
+# the probe's noise level, until the pn bench sizes the tank's sources. Every new value is a
+# breakpoint, and a step of 10 ps doubled the timepoints of a run.
+NOISE_STEP_S = 100e-12
 NOISE_SIGMA_A = 1e-6
 LOAD = {"nmos_w_um": 2, "pmos_w_um": 4, "l_um": 0.13}
 NODES_PER_FILE = 50
 
 CODES = ("all_on", "all_off")
+# the long form's mid code, MSB 16, LSB 16 and FINE 128
+MID_CODE = "mid"
 MSB_BITS, LSB_BITS, FINE_BITS = 5, 5, 8
 
 SETTLED_FRACTION = 0.9
@@ -46,6 +52,9 @@ MIN_HALF_CYCLES = 16
 # fifty times the start-up noise, whose half-cycle peaks were 0.2 mV in the slow probe
 MIN_ENVELOPE_V = 0.01
 MIN_CROSSINGS = 4
+# At the 10 ps maximum step a 7 GHz cycle holds 14 points, and each rail of a clock still holds
+# several, so the toggle check asks for 8 points a cycle where the buffer bench asks for 16.
+MIN_POINTS_PER_CYCLE = 8
 FILTER_OFFSET_LIMIT_MV = 5.0
 TOGGLE_LIMIT = 1
 
@@ -160,7 +169,7 @@ def toggle_of(time, clocks: dict, vddb: float, frequency: float, window_s: float
         raise InputError(f"a window of {window_s:g} s holds no whole period at {frequency:g} Hz")
     found = {}
     for name, signal in clocks.items():
-        lows, highs = cycle_extremes(time, signal, frequency, periods)
+        lows, highs = cycle_extremes(time, signal, frequency, periods, MIN_POINTS_PER_CYCLE)
         found[name] = toggle_check(lows, highs, vddb)
     return {"toggle": int(all(check["toggle"] for check in found.values())),
             "missed": {name: check["missed"] for name, check in found.items()},
@@ -179,8 +188,12 @@ def stress_of(voltages: dict, devices: list) -> dict:
 # decks
 
 def code_levels(code: str) -> list:
+    if code == MID_CODE:
+        return ([(f"MSB{k}", "{vdd}" if k == MSB_BITS - 1 else "0") for k in range(MSB_BITS)]
+                + [(f"LSB{k}", "{vdd}" if k == LSB_BITS - 1 else "0") for k in range(LSB_BITS)]
+                + [(f"FINE{k}", "{vdd}" if k == FINE_BITS - 1 else "0") for k in range(FINE_BITS)])
     if code not in CODES:
-        raise InputError(f"no code {code!r}; the codes are {', '.join(CODES)}")
+        raise InputError(f"no code {code!r}; the codes are {', '.join(CODES + (MID_CODE,))}")
     bank = "{vdd}" if code == "all_on" else "0"
     fine = "0" if code == "all_on" else "{vdd}"
     return ([(f"MSB{k}", bank) for k in range(MSB_BITS)] + [(f"LSB{k}", bank) for k in range(LSB_BITS)]
@@ -198,11 +211,13 @@ def seed_line(seed: int) -> str:
 
 
 def seed_of(signoff: bool, spec_file: Path | None = None) -> int:
+    text = None
     if signoff:
         text = os.environ.get("SIGNOFF_SEED")
-        if not text:
+        if text is None:
             raise InputError("signoff set SIGNOFF_DIR but not SIGNOFF_SEED")
-    else:
+    # signoff leaves the seed empty in a run without mismatch samples
+    if not text:
         text = str((load_spec(spec_file) if spec_file else load_spec())["seeds"]["signoff"])
     try:
         seed = int(text)
@@ -243,16 +258,17 @@ def read_nodes(folder: Path, parts: list, time) -> dict:
     return voltages
 
 
-def stop_time() -> float:
-    return ENABLE_AT_S + STARTUP_S + WINDOW_S
+def stop_time(startup: float = STARTUP_S) -> float:
+    return ENABLE_AT_S + startup + WINDOW_S
 
 
 def run_code(code: str, header: Path, netlists: list, folder: Path, design: dict, seed: int,
-             environment: dict | None) -> dict:
-    parts = chunks(design["node_vectors"], code)
-    deck = folder / f"{code}.spice"
-    data = folder / f"{code}.dat"
-    log = folder / f"{code}.log"
+             environment: dict | None, startup: float = STARTUP_S) -> dict:
+    name = code if startup == STARTUP_S else f"{code}_long"
+    parts = chunks(design["node_vectors"], name)
+    deck = folder / f"{name}.spice"
+    data = folder / f"{name}.dat"
+    log = folder / f"{name}.log"
     deck.write_text(render_deck({
         "code": code,
         "header": header,
@@ -267,7 +283,7 @@ def run_code(code: str, header: Path, netlists: list, folder: Path, design: dict
         "load": LOAD,
         "options": OPTIONS,
         "step": f"{PRINT_STEP_S:g}",
-        "stop": f"{stop_time():g}",
+        "stop": f"{stop_time(startup):g}",
         "max_step": f"{MAX_STEP_S:g}",
         "data": data.name,
         "vectors": BENCH_VECTORS,
@@ -293,11 +309,15 @@ def code_figures(waves: dict, voltages: dict, devices: list, usage: dict) -> dic
 
     differential = waves["outp"] - waves["outn"]
     envelope = envelope_figures(time, differential, enable_at, window_start)
+    settled = envelope["oscillates"] and abs(envelope["drift"]) <= SETTLE_DRIFT_LIMIT
     figures = {
         "idd_ma": 1e3 * window_average(time, waves["idd"], window_start),
         "iddb_ma": 1e3 * window_average(time, waves["iddb"], window_start),
         "swing_vpp": envelope["swing_vpp"],
-        "t90_ns": envelope["t90_ns"],
+        # an envelope that has not settled by the end of the run gives t90 as a lower bound
+        "t90_ns": envelope["t90_ns"] if settled else 1e9 * (time[-1] - enable_at),
+        "t90_bound": 0 if settled else 1,
+        "run_ns": 1e9 * time[-1],
         "vtap_v": window_average(time, voltages[TAP_NODE], window_start),
         "vgate_v": window_average(time, voltages[GATE_NODE], window_start),
         "filter_mv": 1e3 * abs(float(voltages[FILTER_NODES[0]][0] - voltages[FILTER_NODES[1]][0])),
@@ -322,7 +342,86 @@ def code_figures(waves: dict, voltages: dict, devices: list, usage: dict) -> dic
         figures["toggle"] = 0
         missed = {"ckp": "no oscillation", "ckn": "no oscillation"}
     return {"figures": figures, "stress_device": stress["device"], "missed": missed,
-            "oscillates": envelope["oscillates"]}
+            "oscillates": envelope["oscillates"], "settled": settled}
+
+
+# The plan's design margins: 80 mV under the stress limit everywhere, and 10 % over the swing
+# limit at slow.
+STRESS_MARGIN_V = 0.08
+SWING_MARGIN = 0.10
+SWING_MARGIN_POINTS = ("slow",)
+
+
+def margin_problems(name: str, corner: str, worst: dict, limits: dict) -> list:
+    found = []
+    stress, swing = worst.get("vstress_v"), worst.get("swing_vpp")
+    for figure, value in (("vstress_v", stress), ("swing_vpp", swing)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise InputError(f"{name} has no finite {figure}: {value!r}")
+    ceiling = limits["vstress_v"]["max"] - STRESS_MARGIN_V
+    if not stress <= ceiling + 1e-9:
+        found.append(f"{name}: stress {stress:.4g} V is within {STRESS_MARGIN_V * 1e3:g} mV of "
+                     f"{limits['vstress_v']['max']:g} V")
+    floor = limits["swing_vpp"]["min"] * (1 + SWING_MARGIN)
+    if corner in SWING_MARGIN_POINTS and not swing >= floor - 1e-9:
+        found.append(f"{name}: swing {swing:.4g} Vpp is under {floor:.3g} Vpp")
+    return found
+
+
+def records_problems(records: dict, limits: dict) -> list:
+    problems = []
+    for name, record in records.items():
+        codes = record.get("codes") if isinstance(record, dict) else None
+        if not codes or not isinstance(codes, dict):
+            raise InputError(f"{name} holds no code")
+        values = {"vstress_v": [], "swing_vpp": []}
+        for code, figures in codes.items():
+            for figure, found in values.items():
+                value = figures.get(figure) if isinstance(figures, dict) else None
+                if value is None:
+                    raise InputError(f"{name} lacks {figure} at {code}")
+                if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                    raise InputError(f"{name} has no finite {figure} at {code}: {value!r}")
+                found.append(float(value))
+        worst = {"vstress_v": max(values["vstress_v"]), "swing_vpp": min(values["swing_vpp"])}
+        problems += margin_problems(name, record.get("corner"), worst, limits)
+    return problems
+
+
+def run_record(folder: Path) -> dict:
+    path = Path(folder) / "figures.json"
+    if not path.is_file():
+        raise InputError(f"no osc run in {folder}: {path} is missing")
+    try:
+        record = json.loads(path.read_text())
+        entry = {"corner": record["corner"], "seed": record["seed"],
+                 "codes": {code: {key: record["codes"][code][key] for key in ("vstress_v", "swing_vpp", "t90_ns",
+                                                                            "idd_ma")}
+                           for code in record["codes"]},
+                 "stress_device": record["stress_device"]}
+    except (json.JSONDecodeError, KeyError, TypeError) as error:
+        raise InputError(f"{path} does not hold an osc record: {error}") from None
+    return entry
+
+
+def margins_main(argv) -> int:
+    parser = argparse.ArgumentParser(prog="python3 -m rosctank.oscbench margins")
+    parser.add_argument("runs", nargs="+", help="run folders holding figures.json")
+    parser.add_argument("--out", help="write the runs' figures to this YAML file")
+    args = parser.parse_args(argv)
+    try:
+        records = {Path(folder).name: run_record(Path(folder)) for folder in args.runs}
+        problems = records_problems(records, limits_of(load_spec()))
+    except RosctankError as error:
+        return exit_status(error)
+    if args.out:
+        import yaml
+        header = (f"# Generated by python3 -m rosctank.oscbench margins {' '.join(args.runs)} --out {args.out}.\n"
+                  "# The worst figures of each osc run, for the design-margin case. Do not edit; rerun.\n")
+        Path(args.out).write_text(header + yaml.safe_dump(records, sort_keys=True))
+    for problem in problems:
+        print(problem)
+    return 1 if problems else 0
 
 
 # limits
@@ -358,13 +457,21 @@ def run_problems(results: dict) -> list:
     for code, result in results.items():
         figures = result["figures"]
         if not result["oscillates"]:
-            found.append(f"{code}: the tank does not oscillate in the window")
-            continue
-        if not abs(figures["envelope_drift"]) <= SETTLE_DRIFT_LIMIT:
+            found.append(f"{code}: the tank does not oscillate by the end of the {figures['run_ns']:.4g} ns run")
+        elif not abs(figures["envelope_drift"]) <= SETTLE_DRIFT_LIMIT:
             found.append(f"{code}: the envelope moves by {100 * figures['envelope_drift']:.3g} % over the "
-                         f"window, more than {100 * SETTLE_DRIFT_LIMIT:g} %, so swing and t90 are not settled")
-        if not figures["toggle"]:
+                         f"window, more than {100 * SETTLE_DRIFT_LIMIT:g} %, so it has not settled by the end of "
+                         f"the {figures['run_ns']:.4g} ns run")
+        elif not figures["toggle"]:
             found.append(f"{code}: CKP or CKN misses 10 % or 90 % of VDDB in cycles {result['missed']}")
+    return found
+
+
+def setup_problems(results: dict) -> list:
+    """Faults of the run itself, which leave no figure to judge."""
+    found = []
+    for code, result in results.items():
+        figures = result["figures"]
         if not figures["filter_mv"] <= FILTER_OFFSET_LIMIT_MV:
             found.append(f"{code}: with EN low the tail filter sits {figures['filter_mv']:.3g} mV from the "
                          f"diode, more than {FILTER_OFFSET_LIMIT_MV:g} mV, so it is not charged")
@@ -400,6 +507,28 @@ def core_design(netlists: list) -> dict:
     return {"connections": wiring, "devices": devices, "node_vectors": vector_names(devices, MOS_MODELS)}
 
 
+def longest_startup(limits: dict) -> float:
+    limit = limits.get("t90_ns", {}).get("max")
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not 1e-9 * limit > STARTUP_S:
+        raise InputError(f"the startup row gives no t90_ns limit beyond the bench's start-up allowance of "
+                         f"{STARTUP_S * 1e9:g} ns: {limit!r}")
+    return 1e-9 * limit
+
+
+def run_until_settled(code: str, header: Path, netlists: list, folder: Path, design: dict, seed: int,
+                      environment: dict | None, longest: float) -> dict:
+    """The short run, and when its envelope has not settled, one run whose window follows the
+    startup row's limit."""
+    short = run_code(code, header, netlists, folder, design, seed, environment)
+    if short["settled"]:
+        return short
+    long = run_code(code, header, netlists, folder, design, seed, environment, startup=longest)
+    for key in ("timepoints", "cpu_s"):
+        long["figures"][key] += short["figures"][key]
+    long["figures"]["rerun"] = 1
+    return long
+
+
 def measure(header: Path, netlists: list, folder: Path, seed: int, environment: dict | None = None,
             codes: tuple = CODES, spec_file: Path | None = None, jobs: int = 1) -> dict:
     header, folder = Path(header).resolve(), Path(folder)
@@ -413,17 +542,22 @@ def measure(header: Path, netlists: list, folder: Path, seed: int, environment: 
     if not holds_inductor_model([header, *netlists]):
         includes = [INDUCTOR_MODEL.resolve()] + includes
 
+    limits = limits_of(load_spec(spec_file) if spec_file else load_spec())
+    longest = longest_startup(limits)
+
     # each code is its own ngspice run on one thread, with files of its own in the folder
     if jobs < 1:
         raise InputError(f"--jobs must be at least 1, not {jobs}")
     with ThreadPoolExecutor(max_workers=min(jobs, len(codes))) as pool:
-        runs = {code: pool.submit(run_code, code, header, includes, folder, design, seed, environment)
+        runs = {code: pool.submit(run_until_settled, code, header, includes, folder, design, seed, environment,
+                                  longest)
                 for code in codes}
         results = {code: run.result() for code, run in runs.items()}
+    for result in results.values():
+        result["figures"].setdefault("rerun", 0)
     worst = worst_of({code: results[code]["figures"] for code in codes})
-    limits = limits_of(load_spec(spec_file) if spec_file else load_spec())
-    problems = run_problems(results) + problems_of(worst, limits)
-    return {"results": results, "worst": worst, "problems": problems,
+    return {"results": results, "worst": worst, "problems": run_problems(results) + problems_of(worst, limits),
+            "setup_problems": setup_problems(results),
             "devices": len(design["devices"]), "nodes": len(design["node_vectors"])}
 
 
@@ -455,6 +589,24 @@ def corner_table(names: list, runs: Path) -> dict:
     return {"corners": corners, "worst": worst_of(corners)}
 
 
+BETWEEN_FIGURES = ("idd_ma", "iddb_ma", "swing_vpp", "t90_ns", "vstress_v", "f0_ghz")
+
+
+def mid_between(ends: dict, mid: dict) -> list:
+    """Each figure of the mid code against the span of the two end codes' figures."""
+    rows = []
+    for figure in BETWEEN_FIGURES:
+        values = []
+        for name, figures in (*ends.items(), (MID_CODE, mid)):
+            value = figures.get(figure) if isinstance(figures, dict) else None
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise InputError(f"{name} has no finite {figure}: {value!r}")
+            values.append(float(value))
+        low, high = min(values[:-1]), max(values[:-1])
+        rows.append((figure, low, high, values[-1], low <= values[-1] <= high))
+    return rows
+
+
 def hand_comparison(corners: dict) -> list:
     from .core import CORE_FILE, TANK_FILE, UNIT_FIGURES_FILE, results_of
 
@@ -477,21 +629,28 @@ def main(argv=None) -> int:
     arguments = list(sys.argv[1:] if argv is None else argv)
     if arguments[:1] == ["table"]:
         return table_main(arguments[1:])
+    if arguments[:1] == ["margins"]:
+        return margins_main(arguments[1:])
 
     parser = argparse.ArgumentParser(prog="python3 -m rosctank.oscbench")
     parser.add_argument("--corner", help="run outside signoff at this corner or crossing of spec.yaml")
     parser.add_argument("--netlist", help="netlist holding dco_core and its cells (default: the schematics)")
     parser.add_argument("--dir", help="run folder (default: build/osc/CORNER)")
-    parser.add_argument("--code", choices=CODES, action="append",
-                        help="run this code only, for a trial (default: both)")
+    parser.add_argument("--code", choices=CODES + (MID_CODE,), action="append",
+                        help="run this code (default: both end codes; mid is the long form's)")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="codes run at once, one ngspice each")
+    parser.add_argument("--seed", type=int, help="start-up noise seed outside signoff (default: spec.yaml's)")
     args = parser.parse_args(arguments)
 
     try:
         run = run_setup(args.corner, args.dir, ROOT / "build" / "osc" / str(args.corner))
         folder, header, environment, where = run["folder"], run["header"], run["environment"], run["where"]
         netlists = netlist_files(run["netlist"], args.netlist)
-        seed = seed_of(run["netlist"] is not None)
+        if args.seed is not None and run["netlist"] is not None:
+            raise InputError("--seed is for runs outside signoff, which sets SIGNOFF_SEED")
+        if args.seed is not None and args.seed < 0:
+            raise InputError(f"the seed {args.seed} is negative")
+        seed = args.seed if args.seed is not None else seed_of(run["netlist"] is not None)
         measured = measure(header, netlists, folder, seed, environment, tuple(args.code or CODES),
                            jobs=args.jobs)
     except RosctankError as error:
@@ -504,11 +663,23 @@ def main(argv=None) -> int:
               "codes": {code: result["figures"] for code, result in measured["results"].items()},
               "stress_device": {code: result["stress_device"] for code, result in measured["results"].items()},
               "missed": {code: result["missed"] for code, result in measured["results"].items()},
-              "devices": measured["devices"], "nodes": measured["nodes"], "problems": measured["problems"]}
+              "devices": measured["devices"], "nodes": measured["nodes"], "problems": measured["problems"],
+              "setup_problems": measured["setup_problems"]}
     (folder / "figures.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
-    for problem in measured["problems"]:
+
+    # Under signoff a missed limit is signoff's to judge, and a non-zero exit would void the run.
+    under_signoff = run["netlist"] is not None and args.netlist is None
+    for problem in measured["setup_problems"]:
         print(f"error: {problem}", file=sys.stderr)
-    return 1 if measured["problems"] else 0
+    for problem in measured["problems"]:
+        print(f"{'note' if under_signoff else 'error'}: {problem}", file=sys.stderr)
+    return exit_code(measured, under_signoff)
+
+
+def exit_code(measured: dict, under_signoff: bool) -> int:
+    if measured["setup_problems"]:
+        return 1
+    return 0 if under_signoff or not measured["problems"] else 1
 
 
 def table_main(argv) -> int:
@@ -516,10 +687,19 @@ def table_main(argv) -> int:
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--runs", default=str(ROOT / "build" / "osc"))
     parser.add_argument("--hand", action="store_true", help="also compare f0, idd and swing with rosctank.core")
+    parser.add_argument("--mid", help="folder of the mid code's runs, set against the end codes")
     args = parser.parse_args(argv)
     try:
         table = corner_table(args.corners, Path(args.runs))
         rows = hand_comparison(table["corners"]) if args.hand else []
+        between = {}
+        if args.mid:
+            mids = corner_table(args.corners, Path(args.mid))["corners"]
+            for name in args.corners:
+                if MID_CODE not in mids[name]["codes"]:
+                    raise InputError(f"the run at {name} in {args.mid} holds no mid code")
+                ends = {code: table["corners"][name]["codes"].get(code) for code in CODES}
+                between[name] = mid_between(ends, mids[name]["codes"][MID_CODE])
     except RosctankError as error:
         return exit_status(error)
 
@@ -531,6 +711,9 @@ def table_main(argv) -> int:
     for name, code, figure, simulated, by_hand, error, held in rows:
         print(f"{name} {code} {figure} sim {simulated:.4g} hand {by_hand:.4g} "
               f"{100 * error:+.1f} % {'within' if held else 'OUTSIDE'}")
+    for name, found in between.items():
+        for figure, low, high, value, inside in found:
+            print(f"{name} mid {figure} {value:.4g} ends {low:.4g} to {high:.4g} {'between' if inside else 'OUTSIDE'}")
     return 0
 
 

@@ -173,6 +173,17 @@ def test_toggle_of_two_clocks_in_every_cycle():
     assert found["toggle"] == 1 and found["missed"] == {"ckp": [], "ckn": []}
 
 
+@pytest.mark.parametrize("points, enough", [(9, True), (7, False)])
+def test_a_clock_cycle_needs_eight_points(points, enough):
+    time, _ = oscillation(lambda time: time, stop=20e-9, points=points)
+    clocks = {"ckp": clock(time), "ckn": VDDB - clock(time)}
+    if enough:
+        assert oscbench.toggle_of(time, clocks, VDDB, FREQUENCY, 10e-9)["toggle"] == 1
+    else:
+        with pytest.raises(InputError, match="fewer than 8"):
+            oscbench.toggle_of(time, clocks, VDDB, FREQUENCY, 10e-9)
+
+
 def test_a_clock_missing_one_cycle_fails_the_toggle():
     time, _ = oscillation(lambda time: time, stop=20e-9)
     broken = clock(time)
@@ -204,8 +215,11 @@ def test_codes_set_every_bank_bit():
     assert all(on[f"MSB{k}"] == on[f"LSB{k}"] == "{vdd}" for k in range(5))
     assert all(off[f"MSB{k}"] == off[f"LSB{k}"] == "0" for k in range(5))
     assert all(on[f"FINE{k}"] == "0" and off[f"FINE{k}"] == "{vdd}" for k in range(8))
+    mid = dict(oscbench.code_levels("mid"))
+    assert set(mid) == set(on)
+    assert [name for name, level in mid.items() if level == "{vdd}"] == ["MSB4", "LSB4", "FINE7"]
     with pytest.raises(InputError, match="no code"):
-        oscbench.code_levels("mid")
+        oscbench.code_levels("half")
 
 
 def test_the_deck_holds_the_bench_as_planned():
@@ -223,7 +237,7 @@ def test_the_deck_holds_the_bench_as_planned():
     assert lines[0] == "dco_core osc at all_on"
     assert "IBIAS IBIAS_SUPPLY IBIAS dc 5e-05" in lines and "VIBIAS IBIAS_SUPPLY 0 dc {vdd}" in lines
     assert "VEN EN 0 dc 0 pulse(0 {vdd} 2e-09 1e-10 1e-10 1 2)" in lines
-    assert "INOISE OUTP OUTN dc 0 trrandom(2 1e-11 0 1e-06 0)" in lines
+    assert "INOISE OUTP OUTN dc 0 trrandom(2 1e-10 0 1e-06 0)" in lines
     assert ".options seed=7" in lines and "tran 5e-12 7.2e-08 0 1e-11" in lines
     assert sum(line.startswith(("VMSB", "VLSB", "VFINE")) for line in lines) == 18
     xdut = [line for line in lines if line.startswith("XDUT")]
@@ -245,6 +259,8 @@ def test_seed_from_signoff_or_from_the_specification(monkeypatch):
     monkeypatch.setenv("SIGNOFF_SEED", "eleven")
     with pytest.raises(InputError, match="not a whole number"):
         oscbench.seed_of(True)
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert oscbench.seed_of(True) == load_spec()["seeds"]["signoff"]
     monkeypatch.delenv("SIGNOFF_SEED")
     with pytest.raises(InputError, match="not SIGNOFF_SEED"):
         oscbench.seed_of(True)
@@ -299,11 +315,89 @@ def test_a_failed_run_and_a_missing_or_garbled_file_fail(tmp_path):
         oscbench.read_nodes(tmp_path, [{"file": "other.dat", "keys": ["a"]}], np.array([0, 1e-12, 2e-12]))
 
 
+def synthetic_run(envelope, stop):
+    time, wave = oscillation(envelope, stop=stop)
+    waves = {"time": time, "outp": 0.95 + wave / 2, "outn": 0.95 - wave / 2, "idd": 1.9e-3 + 0 * time,
+             "iddb": 1e-3 + 0 * time, "en": np.where(time < oscbench.ENABLE_AT_S, 0.0, VDDB),
+             "vddb": VDDB + 0 * time, "ckp": VDDB * (wave > 0), "ckn": VDDB * (wave < 0)}
+    voltages = {oscbench.TAP_NODE: 0.95 + 0 * time, oscbench.GATE_NODE: 0.4 + 0 * time,
+                oscbench.FILTER_NODES[0]: 0.6 + 0 * time, oscbench.FILTER_NODES[1]: 0.6 + 0 * time,
+                "0": 0 * time, "outp": waves["outp"], "outn": waves["outn"]}
+    devices = [{"name": "xdut.xpair_p", "terminals": ["outp", "outn", "0", "0"]}]
+    return oscbench.code_figures(waves, voltages, devices, {"timepoints": 10, "cpu_s": 1.0})
+
+
+def test_a_settled_run_gives_its_t90_and_an_unsettled_one_a_lower_bound():
+    stop = oscbench.stop_time()
+    settled = synthetic_run(ramp(20e-9, enable_at=oscbench.ENABLE_AT_S + oscbench.EDGE_S / 2), stop)
+    assert settled["settled"] and settled["figures"]["t90_bound"] == 0
+    assert settled["figures"]["t90_ns"] == pytest.approx(20.0, abs=0.05)
+    assert settled["figures"]["toggle"] == 1 and settled["figures"]["vstress_v"] == pytest.approx(1.15, abs=1e-3)
+
+    growing = synthetic_run(ramp(60e-9), stop)
+    enable_at = oscbench.ENABLE_AT_S + oscbench.EDGE_S / 2
+    assert growing["oscillates"] and not growing["settled"] and growing["figures"]["t90_bound"] == 1
+    assert growing["figures"]["t90_ns"] == pytest.approx(1e9 * (stop - enable_at), abs=0.01)
+    quiet = synthetic_run(lambda time: 1e-4 + 0 * time, stop)
+    assert not quiet["oscillates"] and quiet["figures"]["t90_bound"] == 1 and quiet["figures"]["toggle"] == 0
+    assert [problem.split(":")[0] for problem in oscbench.run_problems({"all_on": growing, "all_off": quiet})] \
+        == ["all_on", "all_off"]
+
+
+@pytest.mark.parametrize("settles", [True, False])
+def test_a_short_run_that_has_not_settled_runs_once_more_to_the_startup_limit(monkeypatch, settles):
+    calls = []
+
+    def fake_run(code, header, netlists, folder, design, seed, environment, startup=oscbench.STARTUP_S):
+        calls.append(startup)
+        return {"settled": settles or startup > oscbench.STARTUP_S,
+                "figures": {"timepoints": 100 if startup == oscbench.STARTUP_S else 300, "cpu_s": 1.0}}
+
+    monkeypatch.setattr(oscbench, "run_code", fake_run)
+    result = oscbench.run_until_settled("all_on", None, [], None, {}, 1, None, 100e-9)
+    if settles:
+        assert calls == [oscbench.STARTUP_S] and result["figures"]["timepoints"] == 100
+    else:
+        assert calls == [oscbench.STARTUP_S, 100e-9]
+        assert result["figures"]["timepoints"] == 400 and result["figures"]["rerun"] == 1
+
+
+def test_the_rerun_follows_the_startup_row():
+    assert oscbench.longest_startup(oscbench.limits_of(load_spec())) == pytest.approx(100e-9)
+    for limit in (None, 30, "100"):
+        with pytest.raises(InputError, match="no t90_ns limit"):
+            oscbench.longest_startup({"t90_ns": {"max": limit}})
+
+
+@pytest.mark.parametrize("problems, setup, under_signoff, code", [
+    ([], [], False, 0), ([], [], True, 0),
+    (["swing_vpp is 0.5"], [], False, 1), (["swing_vpp is 0.5"], [], True, 0),
+    ([], ["filter"], False, 1), ([], ["filter"], True, 1),
+])
+def test_a_missed_limit_is_left_to_signoff_and_a_broken_run_fails(problems, setup, under_signoff, code):
+    assert oscbench.exit_code({"problems": problems, "setup_problems": setup}, under_signoff) == code
+
+
 def test_a_missing_vector_fails():
     time, wave = oscillation(lambda time: 0.3 + 0 * time, stop=80e-9)
     waves = {"time": time, "outp": wave / 2, "outn": -wave / 2}
     with pytest.raises(InputError, match="saved no voltage of xdut.tap"):
         oscbench.code_figures(waves, {"0": 0 * time}, [], {"timepoints": 1, "cpu_s": 1})
+
+
+@pytest.mark.parametrize("order", [("all_on", "all_off"), ("all_off", "all_on")])
+def test_the_mid_code_lies_between_the_end_codes_in_either_order(order):
+    high = {"idd_ma": 1.9, "iddb_ma": 2.0, "swing_vpp": 1.9, "t90_ns": 30.0, "vstress_v": 1.5, "f0_ghz": 7.0}
+    low = {"idd_ma": 1.8, "iddb_ma": 1.0, "swing_vpp": 1.0, "t90_ns": 20.0, "vstress_v": 1.2, "f0_ghz": 4.8}
+    ends = dict(zip(order, (high, low)))
+    inside = {key: (high[key] + low[key]) / 2 for key in high}
+    assert all(row[4] for row in oscbench.mid_between(ends, inside))
+    outside = oscbench.mid_between(ends, {**inside, "swing_vpp": 0.999, "t90_ns": 30.01})
+    assert [row[0] for row in outside if not row[4]] == ["swing_vpp", "t90_ns"]
+    with pytest.raises(InputError, match="no finite f0_ghz"):
+        oscbench.mid_between(ends, {**inside, "f0_ghz": math.inf})
+    with pytest.raises(InputError, match="no finite idd_ma"):
+        oscbench.mid_between({"all_on": high, "all_off": None}, inside)
 
 
 def test_a_missing_corner_run_fails(tmp_path):
@@ -339,3 +433,60 @@ def test_the_core_flattens_to_every_device_of_its_cells(tmp_path):
     for node in (oscbench.TAP_NODE, oscbench.GATE_NODE, *oscbench.FILTER_NODES, "outp", "outn", "vddb"):
         assert node in design["node_vectors"]
     assert "0" not in design["node_vectors"]
+
+
+# design margins
+
+MARGIN_CASE = ROOT / "tests" / "cases" / "osc_margins.yaml"
+# the clock buffer's last gate at start-up, at fast and on the fast MOS and slow passives crossing
+# (doc/osc_bench.rst)
+LISTED_MARGINS = {"fast": "miss:buffer_startup_stress", "fast_mos_slow_passives": "miss:buffer_startup_stress"}
+
+
+def record(stress, swing, corner="slow"):
+    return {"corner": corner, "codes": {"all_on": {"vstress_v": 1.2, "swing_vpp": swing},
+                                        "all_off": {"vstress_v": stress, "swing_vpp": 1.9}}}
+
+
+@pytest.mark.parametrize("stress, swing, corner, failing", [
+    (1.57, 0.66, "slow", 0), (1.5701, 0.66, "slow", 1), (1.57, 0.6599, "slow", 1),
+    (1.57, 0.6599, "typ", 0), (1.58, 0.65, "slow", 2),
+])
+def test_the_design_margins_just_past_their_bounds(stress, swing, corner, failing):
+    found = oscbench.records_problems({"run": record(stress, swing, corner)}, oscbench.limits_of(load_spec()))
+    assert len(found) == failing
+
+
+@pytest.mark.parametrize("order", [(1.2, 1.6), (1.6, 1.2)])
+def test_the_margin_takes_the_worst_code_in_either_order(order):
+    entry = {"corner": "typ", "codes": {"all_on": {"vstress_v": order[0], "swing_vpp": 1.0},
+                                        "all_off": {"vstress_v": order[1], "swing_vpp": 1.0}}}
+    assert len(oscbench.records_problems({"run": entry}, oscbench.limits_of(load_spec()))) == 1
+
+
+def test_a_garbled_margin_record_fails(tmp_path):
+    limits = oscbench.limits_of(load_spec())
+    with pytest.raises(InputError, match="holds no code"):
+        oscbench.records_problems({"run": {"corner": "typ", "codes": {}}}, limits)
+    with pytest.raises(InputError, match="lacks vstress_v"):
+        oscbench.records_problems({"run": {"corner": "typ", "codes": {"all_on": {"swing_vpp": 1.0}}}}, limits)
+    with pytest.raises(InputError, match="no finite vstress_v"):
+        oscbench.records_problems({"run": record(math.nan, 1.0)}, limits)
+    with pytest.raises(InputError, match="is missing"):
+        oscbench.run_record(tmp_path)
+
+
+def test_recorded_runs_hold_every_margin_but_the_listed_miss():
+    import yaml
+
+    records = yaml.safe_load(MARGIN_CASE.read_text())
+    assert {"typ", "slow", "fast", "slow_cold", "fast_hot_low", "slow_mos_fast_passives",
+            "fast_mos_slow_passives"} <= {entry["corner"] for entry in records.values()}
+    limits = oscbench.limits_of(load_spec())
+    failing = {entry["corner"] for name, entry in records.items()
+               if oscbench.records_problems({name: entry}, limits)}
+    assert failing <= set(LISTED_MARGINS)
+    pending = (ROOT / "signoff" / "pending").read_text()
+    for corner, row in LISTED_MARGINS.items():
+        assert corner in failing, f"{row} no longer fails at {corner}; remove it"
+        assert row in pending

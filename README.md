@@ -12,9 +12,10 @@ The cells built so far are the bank units `msb_unit`, `lsb_unit` and
 own inductor2 model, and the clock buffer `clock_buffer` and the centre-tap
 regulator `tap_regulator`, each as a schematic with its bench. The core's
 hand equations and the gm/ID tables that they read are in place, and a
-first schematic of the whole core, `dco_core`, is written from its template
-and run by the osc bench outside CI. The rest of the core is not built yet, and every part that is
-missing has a row in `signoff/pending`.
+first schematic of the whole core, `dco_core`, is written from its template.
+signoff runs the osc bench on that schematic at the three corners, since the
+core has no layout yet. The rest of the core is not built yet, and every
+part that is missing has a row in `signoff/pending`.
 
 ## Commands
 
@@ -31,7 +32,8 @@ kind, and run from the repository's root.
 | `make buffer` | runs the clock buffer's bench on its schematic at the three corners and the four crossings |
 | `make regulator` | runs the regulator's bench on its schematic at the three corners and the four crossings, and holds `design/joint_figures.yaml` equal to the joints it measured |
 | `make regulator-report` | runs the regulator's bench at the corners, the crossings, every MOS and RES pairing at -40 C and 125 C and the trials of `design/trials/`, and writes `doc/tap_regulator_figures.rst` |
-| `make osc` | runs the osc bench on the dco_core schematic at typ, slow and fast, outside CI (about 25 minutes on two cores), and compares it with the hand equations |
+| `make osc` | runs the osc bench on the dco_core schematic at the three corners and the four crossings, outside CI, and compares it with the hand equations |
+| `make osc-mid` | runs the osc bench's long form, the mid code, at the three corners and sets it against the end codes of `make osc` |
 | `make core` | prints the core's hand equations at every corner and crossing (balance point, tank, amplitude, stress, coverage) |
 
 `make lock` copies the locked specification into `signoff/`.
