@@ -39,10 +39,17 @@ headroom is its VDS less that figure.
 Tank
 ~~~~
 
-The differential capacitance of the pair is (Cgg + Cdd) / 2 + Cgd per
-device. Cgs, Cgb and Cdb hang from each node to ground and count half
-across OUTP and OUTN, and each device's Cgd bridges the two nodes. The
-tables' capacitances include the overlaps and the drain junction.
+Each tank node holds the drain of one pair device and the gate of the
+other, and the two swing in antiphase. The differential capacitance of the
+pair is therefore (Cgg + Cdd + Cgd + Cdg) / 2 of one device. Cdg, the
+drain charge's response to the gate, is not taken equal to Cgd, because in
+saturation the intrinsic Cgd almost vanishes while the intrinsic Cdg does
+not (0.15 and 7.8 fF for the pair's device at typ). The tables'
+capacitances include the overlaps and the drain junction, and the tables
+are swept on the pair's own device (64 um in 16 fingers), whose fringe and
+shared drains a single narrow finger overstates (doc/gmid.rst). An AC drive
+of the pair alone at VGS = VDS = 0.55 V and 5 GHz
+(``tests/cases/core/pair_ac.spice``) gives 88.8 fF, and the equation 88.0 fF.
 
 The banks add the measured capacitance and conductance of each unit in the
 state that the code sets, with the dummies off. The all-on code has every
@@ -53,20 +60,63 @@ node to ground and count half. The wiring is a stated differential figure.
 The spirals' series resistance is the model's at the design frequency and
 the corner's temperature, and the inductor's parallel resistance at f0 is
 ((w L)^2 + R^2) / R. The tank's Rp adds the banks' conductance, half the
-pair's gds and half of each buffer's input conductance.
+pair's gds and half of each buffer's input conductance. An on MSB, LSB or
+fine unit loses through the series resistance of its switch or channel, so
+its conductance, measured at the unit benches' 4.9 GHz, is scaled by the
+square of f0 over 4.9 GHz. An off unit's loss is that of its blocking
+resistors and is taken as measured. On the schematic the driven method put
+the MSB bank's loss within 2 % of this rule at both end codes.
 
 Oscillator
 ~~~~~~~~~~
 
 f0 is 1/(2 pi sqrt(L C)) for the two spirals in series. The start-up margin
-is gm Rp / 2 for one pair device's gm, and the oscillator starts when it
-exceeds 1. The differential peak amplitude of a current-limited pair is
-(2 / pi) I Rp, and the swing is twice that peak. The largest device voltage
-is the greatest of the joint plus half the peak (a pair drain or an on fine
-unit's gate against the grounded bulk), the peak itself (a pair device's
-gate against its drain) and VDD. It takes the joint's greatest voltage over
-the regulator's loads. L(1 MHz) is Leeson's expression with the
-noise factor of the design file and the signal power A^2 / (2 Rp).
+is gm Rp / 2 for one pair device's gm at the balance point, and the
+oscillator starts when it exceeds 1.
+
+The amplitude comes from the pair's large-signal response. The drains are
+driven by a differential sine of peak A about the balance point's drain
+voltage. At each of 32 phases of a quarter cycle the tail node is found
+from the tables, by bisection, where the two pair devices together carry
+the tail's current at its own VDS, with the device whose gate is high in
+saturation or triode as its drain dictates. The fundamental of
+(I_on - I_off) / 2 over the cycle is the pair's differential current at A.
+The peak A is where that current equals A / Rp, with Rp here without the
+pair's gds, since the tail holds the pair's total current once it
+switches. The swing is twice A. A fully switched pair with a fixed tail
+current gives back (2 / pi) I Rp. The response holds two effects that the
+first cut's (2 / pi) I Rp left out. The tail's current rises in the swing,
+by 1 to 5 % over the points, because the tail node follows the high gate
+and the tail's VDS grows. At the smallest swings, at slow with every unit
+on, the pair does not switch fully, and the peak lies 5 to 7 % under
+(2 / pi) I Rp of the risen current. Leaving the pair's gds out of Rp raises
+it by 13 to 27 %, which is most of the change from the first cut. The
+tables hold the devices with their bulk on their source, while the pair's
+source sits 0.3 to 0.5 V above VSS, so the pair's threshold is taken about
+35 mV low (``.op`` of the schematic at typ).
+
+The largest device voltage is the greatest of the joint plus half the peak
+(a pair drain or an on fine unit's gate against the grounded bulk), the
+peak itself (a pair device's gate against its drain) and VDD. It takes the
+joint's greatest voltage over the regulator's loads. L(1 MHz) is Leeson's
+expression with the noise factor of the design file and the signal power
+A^2 / (2 Rp), with Rp without the pair's gds. A tank whose start-up margin
+does not reach 1 has no swing, and its L(1 MHz) is printed as infinite.
+
+Schematic basis
+~~~~~~~~~~~~~~~
+
+The design basis charges the tank with the extracted units and 30 fF of
+wiring. The osc and load benches run the schematic, so their comparison
+with the hand equations takes the schematic's unit figures and no wiring.
+``signoff sim signoff/dco.toml msb_unit lsb_unit fine_unit --schematic``
+runs the unit benches on the schematic units, ``python3 -m rosctank.core
+units RUNS --out build/unit_figures_schematic.yaml`` collects them, and
+``python3 -m rosctank.core hand --units build/unit_figures_schematic.yaml
+--wiring-ff 0`` works the equations on that basis. ``results_of`` takes the
+same two settings. doc/osc_bench.rst (Against the hand equations) gives the
+comparison, which holds f0 within 2.3 %, the balance point's current within
+1.7 %, the start-up margin within 7.3 % and the swing within 13.4 %.
 
 Margins
 -------
@@ -119,14 +169,27 @@ for the clock buffers, when the window ran from 104 to 110 um and was
 widest at 107 um, 84 MHz above twice the rail shift, and
 ``design/tank.yaml`` took 107 um. With the buffers' and the regulator's
 measured figures the window runs from 104 to 108 um (1.758 to 1.836 nH for
-the pair) and is widest at 106 um (59 MHz). At 107 um it keeps 50 MHz above
+the pair) and is widest at 106 um (59 MHz). At 107 um it kept 50 MHz above
 twice the rail shift.
+
+Those windows were worked with the first cut's pair capacitance. With the
+pair's capacitance corrected (Tank above), the tank holds about 31 fF less
+and the window moves to larger spirals. ``python3 -m rosctank.core window
+--from-um 92 --to-um 116 --step-um 2`` puts it between 108 and 116 um
+(1.836 to 1.992 nH for the pair), widest at 112 um with 98 MHz above twice
+the rail shift, and 107 um now lacks 15 MHz. Over all seven points
+(``--points`` with the four crossings) the window runs from 110 to 113 um,
+widest at 112 um (48 MHz), and 107 um lacks 46 MHz. The low side fails,
+where every unit is on and L is 5 % low, at fast and at the fast_hot_low
+and slow_mos_fast_passives crossings. The tank stays at 107 um in this
+commit, and the miss is listed (Misses below).
 
 Options tried
 -------------
 
-Before the track width and the pair were chosen, a scan with the same
-equations (on the gm/ID tables of typ, slow, fast and slow_cold) took the
+Before the track width and the pair were chosen, a scan with the first
+cut's equations (the single-finger tables and (2 / pi) I Rp with the pair's
+gds in Rp) (on the gm/ID tables of typ, slow, fast and slow_cold) took the
 best diameter of each option and worked the margins at slow and slow_cold.
 It held the joint at 1.0 V and charged each buffer with 10 fF and 5 uS, the
 placeholders of that time.
@@ -219,24 +282,67 @@ the tail current under 2.0 mA at every corner.
 Once the regulator's own current, then 0.22 to 0.24 mA, was charged to the
 core's current, 38 copies drew 2.05 mA from VDD at typ by hand. The tail
 therefore went to 35 copies. The regulator has since been cut to 0.11 mA
-of its own, and with it the core draws 1.79 mA at typ and 1.87 mA at worst
+of its own, and with it the core draws 1.78 mA at typ and 1.86 mA at worst
 at fast_hot_low. The tail stays at 35 copies to leave room for its average
-current to rise in oscillation. That leaves 0.626 Vpp at slow with every
-unit on and the Q derated, above the specification's 0.6 Vpp but under the
-plan's 0.66 Vpp.
+current to rise in oscillation, which the large-signal response now puts
+at 1 to 5 %.
 
-No option reached the start-up margin of 2 at slow. With the measured
-buffers and joint and 35 copies, the all-on code at slow has an Rp of
-292 Ohm with the Q derated and a start-up margin of 1.31. The spirals take
-two thirds of its loss, and the on-state loss of the MSB and LSB banks
-(0.75 mS), the pair's gds (0.30 mS) and the buffers (0.12 mS) the rest, and
-gm is 9.0 mS.
+Misses
+------
 
-Both misses are listed in ``signoff/pending``, as
-``miss:core_swing_slow`` and ``miss:core_startup_slow``, and
-``tests/test_core_design.py`` holds every other margin. The tail keeps
-72 mV over its Vdsat at slow, where the regulator runs in dropout and the
-joint sags to 1.00 V at the tail's 1.68 mA, 112 mV at slow_cold, and 63 mV
+The design was sized with the first cut's equations, and this commit
+corrects the equations without resizing it. The corrected equations move
+its margins as follows.
+
+.. list-table:: Margins of the design by the first cut's and the corrected equations
+   :header-rows: 1
+
+   * - Margin
+     - First cut
+     - Corrected
+     - Plan
+   * - start-up at slow, every unit on, Q 20 % low
+     - 1.31
+     - 1.42
+     - at least 2
+   * - swing at slow, every unit on, Q 20 % low
+     - 0.626 Vpp
+     - 0.674 Vpp
+     - at least 0.66 Vpp
+   * - largest device voltage at fast
+     - 1.32 V
+     - 1.32 V
+     - at most 1.57 V
+   * - low coverage margin at fast, less twice the rail shift
+     - 85 MHz
+     - -15 MHz
+     - at least 0
+   * - low coverage margin at fast_hot_low, less twice the rail shift
+     - 75 MHz
+     - -31 MHz
+     - at least 0
+   * - low coverage margin at slow_mos_fast_passives, less twice the rail shift
+     - 64 MHz
+     - -46 MHz
+     - at least 0
+
+No option reached the start-up margin of 2 at slow. With 35 copies the
+all-on code at slow has an Rp of 318 Ohm with the Q derated and a start-up
+margin of 1.42. The spirals take two thirds of its loss (2.14 mS), and the
+on-state loss of the banks at f0 (0.56 mS), the pair's gds (0.30 mS) and
+the buffers and off units (0.13 mS) the rest, and gm is 8.9 mS. The swing
+there, 0.674 Vpp, now meets the plan's 0.66 Vpp, so ``miss:core_swing_slow``
+no longer applies. The stress by hand is set by VDD at fast on both
+codes. The osc bench measured 1.567 V there on an NMOS of the CKP buffer,
+which the hand equations do not hold (doc/osc_bench.rst).
+
+The corrected pair capacitance raises f0 of the all-on code by 2 %, and
+the low side of the band then lacks twice the rail shift at fast and at two
+crossings (Placing the tank). ``tests/test_core_design.py`` lists the
+start-up miss as ``miss:core_startup_slow`` and the coverage miss as
+``miss:core_coverage_low``, and holds every other margin. The tail keeps
+67 mV over its Vdsat at slow, where the regulator runs in dropout and the
+joint sags to 1.00 V at the tail's 1.68 mA, 106 mV at slow_cold, and 58 mV
 at the slow_mos_fast_passives crossing.
 
 Figures

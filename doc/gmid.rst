@@ -23,7 +23,7 @@ lines of the specification. The deck is ``templates/gmid.spice.j2``.
    * - Devices
      - sg13_lv_nmos, sg13_lv_pmos
    * - Width
-     - 5 um in one finger (ng = 1), divided out of every stored value
+     - 64 um in 16 fingers (ng = 16), the cross pair's own device, divided out of every stored value
    * - Lengths
      - 0.13, 0.15, 0.2, 0.3, 0.5, 1.0 and 2.0 um
    * - VGS
@@ -36,6 +36,18 @@ lines of the specification. The deck is ``templates/gmid.spice.j2``.
 The NMOS has its source and bulk at ground. The PMOS has its source and bulk
 at 1.32 V, and its gate and drain sources are placed so that they give VSG
 and VSD directly. Every PMOS value is stored and returned as a magnitude.
+
+The device is the cross pair's, because its capacitance per micrometre
+depends on the fingers. The kit fixes the outer overlap fringe per device and
+lets neighbouring fingers share a drain, so a single 5 um finger holds
+1.60 fF/um of gate capacitance and 0.94 fF/um at the drain where the pair's
+64 um in 16 fingers holds 1.22 and 0.60 fF/um (typ, L = 0.13 um,
+VGS = VDS = 0.58 V, one ``.op`` of each). The tables of the first cut, on
+the single finger, put the pair's differential capacitance 31 fF above the
+schematic's (doc/core.rst). The drain current per micrometre of a 4 um
+finger is 5 % below that of a 5 um finger at L = 0.13 um and 3 % below at
+L = 0.5 um, and the tail and the diode that mirrors it both read the same
+table.
 
 The quantities are the operating-point outputs of the PSP 103 instance inside
 the kit's subcircuit, read as ``@n.xm.nsg13_lv_nmos[gm]`` and so on. The
@@ -65,6 +77,9 @@ model reports its capacitances without the overlaps, so the table adds them.
    * - Gate to drain
      - ``cgd_f_per_um``
      - cgd + cgdol
+   * - Drain to gate
+     - ``cdg_f_per_um``
+     - cdg + cgdol, the drain charge's response to the gate, which in saturation is many times cgd
    * - Drain capacitance
      - ``cdd_f_per_um``
      - cdd + cgdol + cjd, with the drain junction of one finger
@@ -74,11 +89,11 @@ model reports its capacitances without the overlaps, so the table adds them.
 
 The gate capacitance is the one an AC drive of the gate sees. The AC deck
 ``tests/cases/gmid/gate_ac.spice``, run beside a typ corner header,
-gives 10.966 fF for the NMOS and 10.100 fF for the PMOS of 5 um at
-L = 0.2 um, VGS = 0.59 V and VDS = 0.63 V. ``at_vgs`` of the typ tables gives
-10.966 fF and 10.096 fF there. ``tests/test_gmid.py`` repeats this comparison
-on a small table of its own, and also holds the peak gm/ID of weak inversion
-at typ between 1/(1.6 UT) and 1/UT.
+gives 116.20 fF for the NMOS and 117.16 fF for the PMOS of 64 um in 16
+fingers at L = 0.2 um, VGS = 0.59 V and VDS = 0.63 V. ``at_vgs`` of the typ
+tables gives 116.20 fF and 117.09 fF there. ``tests/test_gmid.py`` repeats
+this comparison on a small table of its own within 2 %, and also holds the
+peak gm/ID of weak inversion at typ between 1/(1.6 UT) and 1/UT.
 
 Files
 -----
@@ -101,7 +116,7 @@ table of each device and corner is ``build/gmid/DEVICE_CORNER.npz``.
    * - ``vgs``, ``vds``
      - (133,), (67,)
      - the voltage axes, magnitudes for the PMOS
-   * - ``id``, ``gm``, ``gds``, ``cgg``, ``cgs``, ``cgd``, ``cdd``, ``vth``
+   * - ``id``, ``gm``, ``gds``, ``cgg``, ``cgs``, ``cgd``, ``cdg``, ``cdd``, ``vth``
      - (7, 133, 67)
      - the quantities above, per micrometre
    * - ``record``
@@ -134,12 +149,17 @@ VSD.
      - gm/ID along VGS at the drain voltage
    * - ``Table.at_current(l_um, id_a_per_um, vds)``
      - the current density along VGS at the drain voltage
+   * - ``Table.currents(l_um, vgs, vds)``
+     - arrays of gate and drain voltage, the drain current only
 
 Values between grid points come from a bicubic spline through the grid of
 the given length. The length must be one of the swept lengths. A voltage
 outside 0 to 1.32 V, a gm/ID or a current outside the table's range at that
 drain voltage, or a length not swept raises InputError. Nothing is
-extrapolated.
+extrapolated. ``currents`` serves the core's large-signal equations, which
+sweep a pair device through cut-off and triode. It reads a voltage below
+zero at zero and one above the top at the top, and its caller checks that
+the point it keeps lies inside the grid.
 
 In weak inversion gm/ID rises slightly with VGS to a peak at about 0.2 V and
 falls from there. ``at_gm_id`` searches only from the peak upward, so each
@@ -172,18 +192,17 @@ input and 3 on a failed run.
    * - fast
      - 0.053
    * - slow_cold
-     - 0.75
+     - 0.055
    * - fast_hot_low
-     - 0.085
+     - 0.087
    * - slow_mos_fast_passives
      - 0.060
    * - fast_mos_slow_passives
      - 0.053
 
-The table gives the run of ``python3 -m rosctank.gmid check`` on the tables
-of all seven points. The largest deviation is the drain current of the
-slow_cold PMOS at a seeded point of L = 0.13 um and VSG = 0.18 V, 3.7 pA/um,
-deep in weak inversion.
+The table gives the run of ``python3 -m rosctank.gmid check --jobs 2`` on
+the tables of all seven points, swept on the 64 um device. The largest
+deviation is the NMOS drain current at the first point at fast_hot_low.
 
 Cost
 ----
@@ -191,6 +210,9 @@ Cost
 ``taskset -c 2,3 python3 -m rosctank.gmid sweep`` ran the 56 jobs of the
 first four points in 12.4 s of wall time on two cores (13.5 s with
 ``--jobs 2``), and all seven points, 98 jobs, took 23.5 s with ``--jobs 2``
-on two cores. Each NMOS table takes 3.1 MB and each PMOS table 3.5 MB.
+on two cores, on the 5 um device of the first cut. On the 64 um device with
+the drain-to-gate capacitance added, ``taskset -c 4,5 python3 -m
+rosctank.gmid sweep --jobs 2`` took 26 s for the 98 jobs. Each NMOS table
+takes 3.5 MB and each PMOS table 3.9 MB.
 The sweep keeps the deck and log of every run and drops ngspice's data
 file once the values are read. The check took 7 s.

@@ -3,11 +3,13 @@ import math
 import sys
 from pathlib import Path
 
+import numpy as np
 import yaml
+from scipy.optimize import brentq
 
 from . import ROOT
-from .design import read_table
-from .equations import amplitude, leeson, resonance_frequency, startup_margin
+from .design import UNITS_FILE, load_units, read_table
+from .equations import leeson, resonance_frequency, startup_margin
 from .errors import InputError, RosctankError, exit_status
 from .joint import JOINT_FIGURES_FILE, joint_at, joint_voltage, joints_from_runs, load_joints
 from .inductor import figures as spiral_figures
@@ -41,6 +43,11 @@ UNIT_FIGURES = tuple(f"{unit}_{state}_{kind}" for unit in UNIT_NAMES for state i
                      for kind in ("ff", "us"))
 CAP_CORNERS = ("typ", "wcs", "bcs")
 BISECTIONS = 60
+# points over a quarter cycle of the large-signal response, and the least peak it is solved from
+PHASES = 32
+SMALLEST_PEAK_V = 1e-3
+# the top of the gm/ID tables' voltage axes
+TABLE_TOP_V = 1.32
 JOINT_ITERATIONS = 20
 
 
@@ -153,6 +160,14 @@ def diode_voltage(table, width_um: float, length_um: float, current: float) -> f
     return solve(excess, 0.05, 1.3, f"diode voltage for {current:.4g} A")
 
 
+def pair_capacitance(device: dict, width_um: float) -> float:
+    """Differential capacitance of the cross pair. Each node holds one device's drain and the other's
+    gate, which swing in antiphase, so it carries (Cgg + Cdd + Cgd + Cdg) / 2 of one device across P and N.
+    In saturation the intrinsic Cgd almost vanishes while Cdg does not, so the two are not taken equal."""
+    return width_um * (device["cgg_f_per_um"] + device["cdd_f_per_um"] + device["cgd_f_per_um"]
+                       + device["cdg_f_per_um"]) / 2
+
+
 def balance_point(table, core: dict, joint: float, spiral_rdc: float) -> dict:
     """DC point where the pair's current equals the tail's, with the pair's gate and drain at
     the joint less half the current through one spiral's DC resistance."""
@@ -188,8 +203,7 @@ def balance_point(table, core: dict, joint: float, spiral_rdc: float) -> dict:
         "gm": width * device["gm_s_per_um"],
         "gds": width * device["gds_s_per_um"],
         "gm_id": device["gm_id"],
-        # bridging Cgd of both devices plus half of what each node holds to ground
-        "pair_capacitance": width * ((device["cgg_f_per_um"] + device["cdd_f_per_um"]) / 2 + device["cgd_f_per_um"]),
+        "pair_capacitance": pair_capacitance(device, width),
     }
 
 
@@ -211,35 +225,107 @@ def tank_load(core: dict, units: dict, point: dict, code: str, port_capacitance:
     counts = bank_counts(core, code)
     banks_c = sum(counts[unit][state] * units[f"{unit}_{state}_ff"] for unit in UNIT_NAMES for state in ("on", "off"))
     banks_g = sum(counts[unit][state] * units[f"{unit}_{state}_us"] for unit in UNIT_NAMES for state in ("on", "off"))
+    on_g = sum(counts[unit]["on"] * units[f"{unit}_on_us"] for unit in UNIT_NAMES)
 
     # a buffer or a spiral port on one node to ground counts half across P and N
     capacitance = (point["pair_capacitance"] + banks_c * 1e-15 + core["buffer"]["input_ff"] * 0.5e-15
                    + port_capacitance / 2 + core["wiring"]["differential_ff"] * 1e-15)
-    conductance = banks_g * 1e-6 + point["gds"] / 2 + core["buffer"]["input_us"] * 0.5e-6
-    return {"capacitance": capacitance, "banks_capacitance": banks_c * 1e-15, "conductance": conductance}
+    return {"capacitance": capacitance, "banks_capacitance": banks_c * 1e-15,
+            "off_conductance": (banks_g - on_g) * 1e-6 + core["buffer"]["input_us"] * 0.5e-6,
+            "on_conductance": on_g * 1e-6, "pair_conductance": point["gds"] / 2}
+
+
+def pair_response(table, core: dict, point: dict, peak: float) -> dict:
+    """The pair and the tail driven by a differential sine of PEAK about the balance point's drains,
+    taken quasi-statically from the tables. At each phase the tail node settles where the two pair
+    devices carry the tail's current at its own VDS. Returns the fundamental of the differential
+    current, (I_on - I_off) / 2, and the tail's average current."""
+    pair, tail = core["pair"], core["tail"]
+    phase = (np.arange(PHASES) + 0.5) * math.pi / (2 * PHASES)
+    swing = peak / 2 * np.sin(phase)
+    high, low = point["drain"] + swing, point["drain"] - swing
+    gate = np.full(PHASES, point["gate"])
+    tail_width = tail["copies"] * tail["diode_w_um"]
+
+    def currents(source):
+        on = pair["w_um"] * table.currents(pair["l_um"], high - source, low - source)
+        off = pair["w_um"] * table.currents(pair["l_um"], low - source, high - source)
+        return on, off, tail_width * table.currents(tail["diode_l_um"], gate, source)
+
+    # the pair carries more than the tail with its source at VSS and nothing with it at the high gate
+    bottom, top = np.zeros(PHASES), high.copy()
+    for _ in range(BISECTIONS):
+        middle = (bottom + top) / 2
+        on, off, tail_current = currents(middle)
+        above = on + off > tail_current
+        bottom = np.where(above, middle, bottom)
+        top = np.where(above, top, middle)
+    source = (bottom + top) / 2
+    on, off, tail_current = currents(source)
+
+    # over a quarter cycle, the sine coefficient of a waveform with quarter-wave symmetry
+    return {"fundamental": float(2 / PHASES * np.sum((on - off) / 2 * np.sin(phase))),
+            "average": float(np.mean(tail_current)),
+            "greatest_vgs": float(np.max(high - source))}
+
+
+def large_signal_peak(response, conductance: float, drain: float, top: float = TABLE_TOP_V) -> float:
+    """Differential peak at which the pair's fundamental current balances the tank's loss, 0 when the
+    pair's small-signal gain does not reach it."""
+    def excess(peak):
+        return response(peak)["fundamental"] - peak * conductance
+
+    least = SMALLEST_PEAK_V
+    # the low drain stays above VSS
+    greatest = 2 * drain * (1 - 1e-6)
+    if not greatest > least:
+        raise InputError(f"the drains at {drain:.4g} V leave no room for a swing above VSS")
+    if excess(least) <= 0:
+        return 0.0
+    if excess(greatest) > 0:
+        raise InputError(f"the pair still gains at a differential peak of {greatest:.4g} V, "
+                         f"where the low drain reaches VSS")
+    peak = brentq(excess, least, greatest, xtol=1e-6)
+
+    # trial peaks beyond the solution may read the tables at their top, the solution must not
+    if response(peak)["greatest_vgs"] > top:
+        raise InputError(f"at a differential peak of {peak:.4g} V a pair device's VGS reaches "
+                         f"{response(peak)['greatest_vgs']:.4g} V, above the tables' {top:g} V")
+    return peak
 
 
 def oscillator(point: dict, load: dict, inductance: float, series_resistance: float, vdd: float,
-               joint: float) -> dict:
+               joint: float, response, unit_frequency: float) -> dict:
+    """f0 from the tank's capacitance, Rp at f0, the start-up margin at the balance point and the
+    amplitude of the pair's large-signal current.
+
+    The on-state units lose through their switch's series resistance, so their conductance, measured
+    at the unit benches' frequency, rises with the square of f0. The pair's gds loads the tank only at
+    the balance point: once the pair switches, the tail sets its current and the large-signal
+    response holds what is left of gds."""
     frequency = resonance_frequency(inductance, load["capacitance"])
     reactance = 2 * math.pi * frequency * inductance
-    inductor_rp = (reactance ** 2 + series_resistance ** 2) / series_resistance
-    rp = 1.0 / (1.0 / inductor_rp + load["conductance"])
-    peak = amplitude(point["current"], rp)
+    inductor_g = series_resistance / (reactance ** 2 + series_resistance ** 2)
+    tank_g = inductor_g + load["off_conductance"] + load["on_conductance"] * (frequency / unit_frequency) ** 2
+    rp = 1.0 / (tank_g + load["pair_conductance"])
+    rp_large = 1.0 / tank_g
+    peak = large_signal_peak(response, tank_g, point["drain"])
     return {
         "f0": frequency,
         "rp": rp,
+        "rp_large": rp_large,
         "q": rp / reactance,
         "startup": startup_margin(point["gm"], rp),
         "peak": peak,
         "swing_vpp": 2 * peak,
+        "tail_average": response(peak)["average"] if peak > 0 else point["current"],
         # pair drain and on fine gates to the grounded bulk, pair gate to drain, supply
         "stress": max(joint + peak / 2, peak, vdd),
     }
 
 
 def evaluate(core: dict, units: dict, table, corner: dict, geometry, design_frequency: float,
-             joint: dict) -> dict:
+             joint: dict, unit_frequency: float) -> dict:
     """The joint is the regulator's at the core's own current. The stress takes the joint's greatest
     voltage over the regulator's loads."""
     high = max(joint["volts"])
@@ -261,14 +347,23 @@ def evaluate(core: dict, units: dict, table, corner: dict, geometry, design_freq
     point["supply_current"] = point["current"] + joint["own_current"]
     port = model["c_port_ff"] * 1e-15
 
+    responses = {}
+
+    def response(peak):
+        if peak not in responses:
+            responses[peak] = pair_response(table, core, point, peak)
+        return responses[peak]
+
     codes = {}
     for code in CODES:
         load = tank_load(core, units, point, code, port)
-        nominal = oscillator(point, load, inductance, series, corner["vdd"], high)
-        derated = oscillator(point, load, inductance, series / Q_DERATING, corner["vdd"], high)
-        short = oscillator(point, load, inductance * (1 - INDUCTANCE_SPREAD), series, corner["vdd"], high)
-        long = oscillator(point, load, inductance * (1 + INDUCTANCE_SPREAD), series, corner["vdd"], high)
-        power = nominal["peak"] ** 2 / (2 * nominal["rp"])
+        settings = (corner["vdd"], high, response, unit_frequency)
+        nominal = oscillator(point, load, inductance, series, *settings)
+        derated = oscillator(point, load, inductance, series / Q_DERATING, *settings)
+        short = oscillator(point, load, inductance * (1 - INDUCTANCE_SPREAD), series, *settings)
+        long = oscillator(point, load, inductance * (1 + INDUCTANCE_SPREAD), series, *settings)
+        # a tank that does not start has no swing, and its phase noise no meaning
+        power = nominal["peak"] ** 2 / (2 * nominal["rp_large"])
         codes[code] = {
             **nominal,
             "capacitance": load["capacitance"],
@@ -276,7 +371,8 @@ def evaluate(core: dict, units: dict, table, corner: dict, geometry, design_freq
             "swing_derated_vpp": derated["swing_vpp"],
             "f0_short": short["f0"],
             "f0_long": long["f0"],
-            "pn_dbc": leeson(OFFSET_HZ, nominal["f0"], nominal["q"], power, core["noise_factor"], temperature),
+            "pn_dbc": leeson(OFFSET_HZ, nominal["f0"], nominal["q"], power, core["noise_factor"], temperature)
+            if power > 0 else math.inf,
         }
 
     rail = core["wiring"]["rail_loop_ph"] * 1e-12
@@ -344,6 +440,8 @@ def figure_lines(name: str, result: dict) -> list:
             (f"{name}.{code}.q", figures["q"]),
             (f"{name}.{code}.startup", figures["startup"]),
             (f"{name}.{code}.startup_derated", figures["startup_derated"]),
+            (f"{name}.{code}.rp_large_ohm", figures["rp_large"]),
+            (f"{name}.{code}.tail_average_ma", figures["tail_average"] * 1e3),
             (f"{name}.{code}.swing_vpp", figures["swing_vpp"]),
             (f"{name}.{code}.swing_derated_vpp", figures["swing_derated_vpp"]),
             (f"{name}.{code}.vstress_v", figures["stress"]),
@@ -397,21 +495,39 @@ def points_of(spec: dict, names: list | None) -> list:
     return names
 
 
+def unit_frequency(path: Path = UNITS_FILE) -> float:
+    basis = load_units(path).get("basis")
+    return number(basis, "frequency_hz", f"{path} basis")
+
+
+def core_of(core_file: Path, wiring_ff: float | None = None) -> dict:
+    """The design file's core, with its wiring replaced by WIRING_FF when given. The schematic basis
+    has no wiring, so its comparison with a simulation of the schematic sets it to zero."""
+    core = load_core(core_file)
+    if wiring_ff is not None:
+        if isinstance(wiring_ff, bool) or not isinstance(wiring_ff, (int, float)) or not math.isfinite(wiring_ff) \
+                or wiring_ff < 0:
+            raise InputError(f"the wiring must be a capacitance of zero or more, not {wiring_ff!r} fF")
+        core["wiring"]["differential_ff"] = float(wiring_ff)
+    return core
+
+
 def results_of(names, core_file: Path, units_file: Path, tank_file: Path, tables: Path | None,
-               joints_file: Path = JOINT_FIGURES_FILE) -> dict:
+               joints_file: Path = JOINT_FIGURES_FILE, wiring_ff: float | None = None) -> dict:
     from .gmid import load_table
 
     spec = load_spec()
-    core = load_core(core_file)
+    core = core_of(core_file, wiring_ff)
     design = load_design(tank_file)
     joints = load_joints(joints_file)
+    frequency = unit_frequency()
     results = {}
     for name in points_of(spec, names):
         corner = operating_point(spec, name)
         units = load_unit_figures(units_file)[corner["cap"]]
         table = load_table(DEVICE, name, tables) if tables else load_table(DEVICE, name)
         results[name] = evaluate(core, units, table, corner, design["spiral"], design["frequency"],
-                                 joint_at(joints, name, joints_file))
+                                 joint_at(joints, name, joints_file), frequency)
     return results
 
 
@@ -433,6 +549,7 @@ def window(names, core_file: Path, units_file: Path, tank_file: Path, tables: Pa
     core = load_core(core_file)
     design = load_design(tank_file)
     joints = load_joints(joints_file)
+    frequency = unit_frequency()
     base = design["spiral"]
     found = []
     for diameter in diameters:
@@ -443,7 +560,7 @@ def window(names, core_file: Path, units_file: Path, tank_file: Path, tables: Pa
             units = load_unit_figures(units_file)[corner["cap"]]
             table = load_table(DEVICE, name, tables) if tables else load_table(DEVICE, name)
             result = evaluate(core, units, table, corner, geometry, design["frequency"],
-                              joint_at(joints, name, joints_file))
+                              joint_at(joints, name, joints_file), frequency)
             needed = RAIL_MARGIN * result["rail_shift"]
             worst = min(worst, result["low_margin"] - needed, result["high_margin"] - needed)
         found.append((diameter, 2 * spiral_figures(geometry, design["frequency"], 27)["l_nh"], worst))
@@ -456,6 +573,8 @@ def main(argv=None) -> int:
     hand = commands.add_parser("hand", help="balance point, tank, amplitude and stress at corners and crossings")
     hand.add_argument("points", nargs="*", help="corners or crossings of spec.yaml (default: all)")
     hand.add_argument("--rst", help="also write the figures as a reStructuredText table to this file")
+    hand.add_argument("--wiring-ff", type=float,
+                      help="differential wiring capacitance in place of the design file's (0 for the schematic)")
     scan = commands.add_parser("window", help="coverage margin against the spiral's inner diameter")
     scan.add_argument("--from-um", type=float, default=80.0)
     scan.add_argument("--to-um", type=float, default=130.0)
@@ -495,7 +614,7 @@ def main(argv=None) -> int:
                 print(f"d_um = {diameter:g}  l_tank_nh = {inductance:.4g}  worst_margin_mhz = {worst * 1e-6:.4g}")
             return 0
         results = results_of(args.points, Path(args.core), Path(args.units), Path(args.tank), tables,
-                             Path(args.joints))
+                             Path(args.joints), args.wiring_ff)
         figures = [line for name, result in results.items() for line in figure_lines(name, result)]
         problems = [problem for name, result in results.items() for problem in problems_of(name, result)]
         if args.rst:

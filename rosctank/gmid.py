@@ -26,7 +26,7 @@ CORNERS = ("typ", "slow", "fast", "slow_cold", "fast_hot_low", "slow_mos_fast_pa
 FOLDER = ROOT / "build" / "gmid"
 COMMAND = "make gmid"
 MADE_BY = "python3 -m rosctank.gmid sweep"
-FORMAT = 1
+FORMAT = 2
 
 KIT_FILES = (
     KIT_MODELS / "cornerMOSlv.lib",
@@ -37,8 +37,8 @@ KIT_FILES = (
 )
 
 # operating-point outputs of the kit's PSP 103 instance
-OUTPUTS = ("gm", "gds", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth")
-QUANTITIES = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdd", "vth")
+OUTPUTS = ("gm", "gds", "cgg", "cgs", "cgd", "cdg", "cdd", "cgsol", "cgdol", "cjd", "vth")
+QUANTITIES = ("id", "gm", "gds", "cgg", "cgs", "cgd", "cdg", "cdd", "vth")
 KEYS = {
     "id": "id_a_per_um",
     "gm": "gm_s_per_um",
@@ -46,6 +46,7 @@ KEYS = {
     "cgg": "cgg_f_per_um",
     "cgs": "cgs_f_per_um",
     "cgd": "cgd_f_per_um",
+    "cdg": "cdg_f_per_um",
     "cdd": "cdd_f_per_um",
     "vth": "vth",
 }
@@ -66,8 +67,10 @@ class Sweep:
     vgs_points: int = 133
     vds_points: int = 67
     lengths_um: tuple = (0.13, 0.15, 0.2, 0.3, 0.5, 1.0, 2.0)
-    width_um: float = 5.0
-    fingers: int = 1
+    # The cross pair's own device. The overlap fringe is fixed per device and the drain junction is
+    # shared between fingers, so a single narrow finger overstates the pair's capacitance per um.
+    width_um: float = 64.0
+    fingers: int = 16
 
     def vgs(self) -> np.ndarray:
         return np.linspace(0.0, self.top_v, self.vgs_points)
@@ -159,6 +162,7 @@ def per_um(raw: dict, width_um: float) -> dict:
         "cgg": (raw["cgg"] + raw["cgsol"] + raw["cgdol"]) / width_um,
         "cgs": (raw["cgs"] + raw["cgsol"]) / width_um,
         "cgd": (raw["cgd"] + raw["cgdol"]) / width_um,
+        "cdg": (raw["cdg"] + raw["cgdol"]) / width_um,
         "cdd": (raw["cdd"] + raw["cgdol"] + raw["cjd"]) / width_um,
         "vth": raw["vth"],
     }
@@ -400,6 +404,18 @@ class Table:
     def at_vgs(self, l_um, vgs, vds) -> dict:
         index = self.index_of(l_um)
         return self.point(index, self.inside(vgs, "vgs"), self.inside(vds, "vds"))
+
+    def currents(self, l_um, vgs, vds) -> np.ndarray:
+        """Drain current per um at arrays of gate and drain voltage, for the large-signal equations.
+        Each voltage is read inside the grid: below zero the device carries (almost) nothing, and
+        above the top the caller must judge whether the point matters."""
+        index = self.index_of(l_um)
+        vgs, vds = np.broadcast_arrays(np.asarray(vgs, dtype=float), np.asarray(vds, dtype=float))
+        if not (np.all(np.isfinite(vgs)) and np.all(np.isfinite(vds))):
+            raise InputError(f"a {self.names['vgs']} or {self.names['vds']} that is not finite was looked up")
+        gate = np.clip(vgs, self.vgs[0], self.vgs[-1])
+        drain = np.clip(vds, self.vds[0], self.vds[-1])
+        return np.maximum(self.spline(index, "id").ev(gate, drain), 0.0)
 
     def at_gm_id(self, l_um, gm_id, vds) -> dict:
         index = self.index_of(l_um)

@@ -2,6 +2,7 @@ import json
 import math
 import shutil
 
+import numpy as np
 import pytest
 import yaml
 
@@ -11,10 +12,22 @@ from rosctank.inductor import spiral
 
 # a long-channel square law, k' = 200 uA/V2 per um, Vth = 0.4 V, lambda = 0.1 /V
 GAIN, THRESHOLD, MODULATION = 200e-6, 0.4, 0.1
-CGG, CGD, CDD = 1.2e-15, 0.3e-15, 0.6e-15
+CGG, CGD, CDG, CDD = 1.2e-15, 0.3e-15, 0.4e-15, 0.6e-15
+UNIT_FREQUENCY = 4.9e9
+
+
+def square_law(vgs, vds):
+    overdrive = np.maximum(np.asarray(vgs, dtype=float) - THRESHOLD, 0.0)
+    vds = np.maximum(np.asarray(vds, dtype=float), 0.0)
+    saturated = 0.5 * GAIN * overdrive ** 2
+    triode = GAIN * (overdrive - vds / 2) * vds
+    return np.where(vds >= overdrive, saturated, triode) * (1 + MODULATION * vds)
 
 
 class SquareLaw:
+    def currents(self, length_um, vgs, vds):
+        return np.maximum(square_law(vgs, vds), 1e-15)
+
     def at_vgs(self, length_um, vgs, vds):
         overdrive = vgs - THRESHOLD
         if overdrive <= 0:
@@ -28,7 +41,8 @@ class SquareLaw:
             gm = GAIN * vds
             gds = GAIN * (overdrive - vds)
         return {"id_a_per_um": current, "gm_s_per_um": gm, "gds_s_per_um": gds, "gm_id": gm / current,
-                "cgg_f_per_um": CGG, "cgd_f_per_um": CGD, "cdd_f_per_um": CDD, "vgs": vgs, "vds": vds}
+                "cgg_f_per_um": CGG, "cgd_f_per_um": CGD, "cdg_f_per_um": CDG, "cdd_f_per_um": CDD,
+                "vgs": vgs, "vds": vds}
 
 
 @pytest.fixture
@@ -65,7 +79,8 @@ def test_balance_point_holds_one_current(design):
     assert point["current"] < point["mirror_ratio_current"]
     mirror = table.at_vgs(0.5, point["gate"], point["source"])
     assert point["tail_headroom"] == pytest.approx(point["source"] - 2 * mirror["id_a_per_um"] / mirror["gm_s_per_um"])
-    assert point["pair_capacitance"] == pytest.approx(design["pair"]["w_um"] * ((CGG + CDD) / 2 + CGD))
+    # each node holds one device's drain and the other's gate, in antiphase
+    assert point["pair_capacitance"] == pytest.approx(design["pair"]["w_um"] * (CGG + CDD + CGD + CDG) / 2)
 
 
 def test_balance_point_without_solution(design):
@@ -89,21 +104,75 @@ def test_tank_load_by_hand(design, units):
     banks = 31 * 15.0 + 6.0 + 31 * 1.4 + 1.0 + 256 * 0.33
     assert load["banks_capacitance"] == pytest.approx(banks * 1e-15)
     assert load["capacitance"] == pytest.approx((130 + banks + 10.0 / 2 + 7 / 2 + 30.0) * 1e-15)
-    assert load["conductance"] == pytest.approx((31 + 1 + 31 + 1 + 256) * 1e-6 + 1e-3 + 2.5e-6)
+    assert load["on_conductance"] == pytest.approx((31 + 31) * 1e-6)
+    assert load["off_conductance"] == pytest.approx((1 + 1 + 256) * 1e-6 + 2.5e-6)
+    assert load["pair_conductance"] == pytest.approx(1e-3)
+
+
+def switching(current):
+    # an ideal current-switching pair: a square wave of +-I/2 whatever the peak
+    return lambda peak: {"fundamental": 2 / math.pi * current, "average": current, "greatest_vgs": 0.5}
 
 
 def test_oscillator_by_hand(design):
-    point = {"current": 1.5e-3, "gm": 20e-3}
-    load = {"capacitance": 600e-15, "conductance": 0.5e-3}
-    found = core.oscillator(point, load, 1.8e-9, 4.0, 1.2, 1.0)
+    point = {"current": 1.5e-3, "gm": 20e-3, "drain": 0.95}
+    load = {"capacitance": 600e-15, "off_conductance": 0.3e-3, "on_conductance": 0.2e-3,
+            "pair_conductance": 0.25e-3}
+    found = core.oscillator(point, load, 1.8e-9, 4.0, 1.2, 1.0, switching(1.5e-3), UNIT_FREQUENCY)
     frequency = 1 / (2 * math.pi * math.sqrt(1.8e-9 * 600e-15))
     reactance = 2 * math.pi * frequency * 1.8e-9
-    rp = 1 / ((4.0 / (reactance ** 2 + 16.0)) + 0.5e-3)
+    tank = 4.0 / (reactance ** 2 + 16.0) + 0.3e-3 + 0.2e-3 * (frequency / UNIT_FREQUENCY) ** 2
     assert found["f0"] == pytest.approx(frequency)
-    assert found["rp"] == pytest.approx(rp)
-    assert found["startup"] == pytest.approx(20e-3 * rp / 2)
-    assert found["swing_vpp"] == pytest.approx(4 / math.pi * 1.5e-3 * rp)
+    assert found["rp_large"] == pytest.approx(1 / tank)
+    assert found["rp"] == pytest.approx(1 / (tank + 0.25e-3))
+    assert found["startup"] == pytest.approx(20e-3 * found["rp"] / 2)
+    # with full switching the peak is 2/pi I Rp, Rp without the pair's gds
+    assert found["swing_vpp"] == pytest.approx(4 / math.pi * 1.5e-3 / tank, rel=1e-5)
     assert found["stress"] == pytest.approx(max(1.0 + found["peak"] / 2, 1.2))
+
+
+def test_on_state_loss_rises_with_f0(design):
+    point = {"current": 1.5e-3, "gm": 20e-3, "drain": 0.95}
+    base = {"capacitance": 600e-15, "off_conductance": 0.3e-3, "pair_conductance": 0.25e-3}
+    low = core.oscillator(point, {**base, "on_conductance": 0.2e-3}, 1.8e-9, 4.0, 1.2, 1.0, switching(1.5e-3),
+                          UNIT_FREQUENCY)
+    high = core.oscillator(point, {**base, "on_conductance": 0.2e-3}, 1.8e-9, 4.0, 1.2, 1.0, switching(1.5e-3),
+                           UNIT_FREQUENCY / 2)
+    # four times the on-state loss at half the unit frequency
+    assert 1 / high["rp_large"] - 1 / low["rp_large"] == pytest.approx(
+        0.6e-3 * (low["f0"] / UNIT_FREQUENCY) ** 2, rel=1e-9)
+
+
+def test_pair_response_switches_fully_at_large_peaks(design):
+    point = core.balance_point(SquareLaw(), design, 1.0, 1.4)
+    small = core.pair_response(SquareLaw(), design, point, 1e-3)
+    # small signal: a differential v gives (gm - gds) v / 2, the drains moving with the gates
+    assert small["fundamental"] / 1e-3 == pytest.approx((point["gm"] - point["gds"]) / 2, rel=0.002)
+    assert small["average"] == pytest.approx(point["current"], rel=1e-3)
+    large = core.pair_response(SquareLaw(), design, point, 1.2)
+    # one device takes the whole tail, which rises with its own VDS as the source follows the high gate
+    assert large["average"] > point["current"]
+    assert large["fundamental"] == pytest.approx(2 / math.pi * large["average"], rel=0.05)
+
+
+def test_large_signal_peak_without_start_or_limit():
+    assert core.large_signal_peak(lambda peak: {"fundamental": 0.4e-3 * peak, "greatest_vgs": 0.5},
+                                  0.5e-3, 0.95) == 0.0
+    with pytest.raises(InputError, match="still gains at a differential peak"):
+        core.large_signal_peak(lambda peak: {"fundamental": 1e-3 * peak, "greatest_vgs": 0.5}, 0.5e-3, 0.95)
+    with pytest.raises(InputError, match="VGS reaches 0.5 V, above the tables' 0.4 V"):
+        core.large_signal_peak(switching(1.5e-3), 2e-3, 0.95, top=0.4)
+    with pytest.raises(InputError, match="no room for a swing"):
+        core.large_signal_peak(switching(1.5e-3), 2e-3, 0.0)
+
+
+@pytest.mark.parametrize("wiring, message", [(-1.0, "zero or more"), (math.nan, "zero or more"),
+                                             (True, "zero or more")])
+def test_wiring_override(wiring, message):
+    assert core.core_of(core.CORE_FILE)["wiring"]["differential_ff"] == 30.0
+    assert core.core_of(core.CORE_FILE, 0.0)["wiring"]["differential_ff"] == 0.0
+    with pytest.raises(InputError, match=message):
+        core.core_of(core.CORE_FILE, wiring)
 
 
 def result(current=1.5e-3, headroom=0.1, on=None, off=None, low=100e6, high=100e6, shift=20e6):
@@ -173,7 +242,7 @@ JOINT = {"loads": [1.0e-3, 2.5e-3], "volts": [1.02, 0.98], "own_current": 0.2e-3
 def test_evaluate_runs_every_code(design, units):
     geometry = spiral(6.0, 2.1, 100.0, 2)
     corner = {"vdd": 1.2, "temp": 27}
-    found = core.evaluate(design, units, SquareLaw(), corner, geometry, 4.9e9, JOINT)
+    found = core.evaluate(design, units, SquareLaw(), corner, geometry, 4.9e9, JOINT, UNIT_FREQUENCY)
     on, off = found["codes"]["all_on"], found["codes"]["all_off"]
     assert on["f0"] < off["f0"]
     assert on["f0_short"] > on["f0"] > on["f0_long"]
@@ -243,7 +312,7 @@ def test_unknown_point_fails():
 
 def test_report_table_takes_the_worse_code(design, units):
     geometry = spiral(10.0, 2.1, 107.0, 2)
-    found = core.evaluate(design, units, SquareLaw(), {"vdd": 1.2, "temp": 27}, geometry, 4.9e9, JOINT)
+    found = core.evaluate(design, units, SquareLaw(), {"vdd": 1.2, "temp": 27}, geometry, 4.9e9, JOINT, UNIT_FREQUENCY)
     text = core.report_table({"typ": found}, "python3 -m rosctank.core hand --rst out.rst")
     assert text.startswith(".. This file is generated by python3 -m rosctank.core hand --rst out.rst.")
     cells = [line.strip(" *-") for line in text.splitlines() if line.startswith("     - ") or line.startswith("   * - ")]
@@ -257,8 +326,24 @@ def test_report_table_takes_the_worse_code(design, units):
 
 def test_joint_follows_the_core_current(design, units):
     geometry = spiral(6.0, 2.1, 100.0, 2)
-    found = core.evaluate(design, units, SquareLaw(), {"vdd": 1.2, "temp": 27}, geometry, 4.9e9, JOINT)
+    found = core.evaluate(design, units, SquareLaw(), {"vdd": 1.2, "temp": 27}, geometry, 4.9e9, JOINT, UNIT_FREQUENCY)
     point = found["point"]
     assert point["joint"] == pytest.approx(core.joint_voltage(JOINT, point["current"]), abs=1e-5)
     assert point["supply_current"] == pytest.approx(point["current"] + 0.2e-3)
     assert found["codes"]["all_off"]["stress"] >= 1.02 + found["codes"]["all_off"]["peak"] / 2 - 1e-12
+
+
+def test_pair_capacitance_against_an_ac_drive(tmp_path):
+    from rosctank.driven import run_ngspice
+    from rosctank.gmid import load_table, read_columns
+    from rosctank.unitbench import corner_header, own_spiceinit
+
+    shutil.copy(core.ROOT / "tests" / "cases" / "core" / "pair_ac.spice", tmp_path)
+    (tmp_path / "header.spice").write_text(corner_header("typ"))
+    own_spiceinit(tmp_path)
+    run_ngspice(tmp_path / "pair_ac.spice", tmp_path / "pair_ac.log", {"SPICE_USERINIT_DIR": str(tmp_path)})
+    measured = read_columns(tmp_path / "pair_ac.dat", ["c_ff", "g_ms"], 1)
+    device = load_table(core.DEVICE, "typ").at_vgs(0.13, 0.55, 0.55)
+    assert core.pair_capacitance(device, 64.0) * 1e15 == pytest.approx(measured["c_ff"][0], rel=0.02, abs=0)
+    gain = 64.0 * (device["gds_s_per_um"] - device["gm_s_per_um"]) / 2
+    assert gain * 1e3 == pytest.approx(measured["g_ms"][0], rel=0.02, abs=0)

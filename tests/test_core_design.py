@@ -1,8 +1,12 @@
 from rosctank import ROOT, core
 
-# The plan's start-up margin of 2 and swing margin of 10 % at slow with the Q derated are missed,
-# and each miss is listed in signoff/pending. Every other margin of the hand equations holds.
-LISTED = {"slow: start-up margin": "miss:core_startup_slow", "slow: swing": "miss:core_swing_slow"}
+# The plan's start-up margin of 2 at slow with the Q derated is missed, and the coverage at the low end
+# of the band lacks twice the rail shift at fast and two crossings since the pair's capacitance was
+# corrected. Each miss is listed in signoff/pending. Every other margin of the hand equations holds.
+LISTED = {"slow: start-up margin": "miss:core_startup_slow",
+          "fast: low coverage": "miss:core_coverage_low",
+          "fast_hot_low: low coverage": "miss:core_coverage_low",
+          "slow_mos_fast_passives: low coverage": "miss:core_coverage_low"}
 
 
 def test_hand_equations_hold_every_margin_but_the_listed_miss():

@@ -17,7 +17,7 @@ CASES = Path(__file__).parent / "cases" / "gmid"
 # one length on a coarse grid: 20 mV in VGS, 60 mV in VDS
 SMALL = Sweep(vgs_points=67, vds_points=23, lengths_um=(0.2,))
 LENGTH = 0.2
-WIDTH = 5.0
+WIDTH = 64.0
 POINT = (0.59, 0.63)
 THERMAL_VOLTAGE = 1.380649e-23 * 300.15 / 1.602176634e-19
 
@@ -50,7 +50,7 @@ def test_gate_capacitance_equals_an_ac_drive_of_the_gate(tables, tmp_path):
     measured = read_columns(tmp_path / "gate_ac.dat", ["nmos", "pmos"], 1)
     for device, name in (("sg13_lv_nmos", "nmos"), ("sg13_lv_pmos", "pmos")):
         looked = table(tables, device).at_vgs(LENGTH, *POINT)
-        assert looked["cgg_f_per_um"] * WIDTH == pytest.approx(measured[name][0], rel=0.02)
+        assert looked["cgg_f_per_um"] * WIDTH == pytest.approx(measured[name][0], rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("device", ["sg13_lv_nmos", "sg13_lv_pmos"])
@@ -309,3 +309,19 @@ def test_failed_sweep_exits_3(tmp_path, monkeypatch, capsys):
     assert main(["sweep", "--jobs", "2", "--out", str(tmp_path)]) == 3
     assert "unknown subckt" in capsys.readouterr().err
     assert not list(tmp_path.glob("*.npz"))
+
+
+def test_currents_of_arrays(tables):
+    found = table(tables, "sg13_lv_nmos")
+    gates, drains = np.array([0.45, 0.6, 0.9]), np.array([0.3, 0.05, 0.7])
+    looked = found.currents(LENGTH, gates, drains)
+    for gate, drain, value in zip(gates, drains, looked):
+        assert value == pytest.approx(found.at_vgs(LENGTH, gate, drain)["id_a_per_um"], rel=1e-9)
+    # a reversed or turned-off device reads at zero, a gate above the grid at its top
+    assert found.currents(LENGTH, [0.9], [-0.2])[0] == pytest.approx(0.0, abs=1e-12)
+    assert found.currents(LENGTH, [-0.3], [0.6])[0] == pytest.approx(found.at_vgs(LENGTH, 0.0, 0.6)["id_a_per_um"])
+    assert found.currents(LENGTH, [1.5], [0.6])[0] == pytest.approx(found.at_vgs(LENGTH, 1.32, 0.6)["id_a_per_um"])
+    with pytest.raises(InputError, match="not finite"):
+        found.currents(LENGTH, [np.nan], [0.6])
+    with pytest.raises(InputError, match="was not swept"):
+        found.currents(0.3, [0.6], [0.6])
