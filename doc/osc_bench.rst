@@ -307,66 +307,363 @@ run's, so every figure but the CPU time repeated.
 Against the hand equations
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python3 -m rosctank.oscbench table typ slow fast --hand`` sets the bench's
-figures beside those of ``python3 -m rosctank.core hand typ slow fast``.
+The plan holds the hand equations to ngspice within 3 % on f0, 10 % on the
+balance point's current and on the start-up margin, and 15 % on the swing.
+``python3 -m rosctank.oscbench table typ slow fast --hand`` makes the
+comparison at both end codes and exits with 1 when a figure misses its
+tolerance.
 
-.. list-table:: Simulation against the hand equations, in per cent of the hand value
+The bench runs the schematic, so the comparison puts the hand equations on
+the schematic's basis. The unit figures are those of the schematic units,
+and the wiring is zero. The design basis of ``design/unit_figures.yaml``
+(extracted units) and 30 fF of wiring stays in force for the margins of
+doc/core.rst.
+
+.. code-block:: sh
+
+   signoff sim signoff/dco.toml msb_unit lsb_unit fine_unit --schematic -j 2 --out build/signoff/units_schematic
+   python3 -m rosctank.core units build/signoff/units_schematic/spec --out build/unit_figures_schematic.yaml
+   python3 -m rosctank.loadbench --corner typ -j 2
+   python3 -m rosctank.loadbench --corner slow -j 2
+   python3 -m rosctank.loadbench --corner fast -j 2
+   python3 -m rosctank.oscbench table typ slow fast --hand
+
+The same hand figures are printed by ``python3 -m rosctank.core hand typ
+slow fast --units build/unit_figures_schematic.yaml --wiring-ff 0``. The
+comparison reads f0 and the swing from the osc runs, and the balance point
+and the start-up margin from the load bench.
+
+Load bench
+^^^^^^^^^^
+
+``python3 -m rosctank.loadbench --corner NAME`` works in
+``build/load/NAME`` from the osc run of ``build/osc/NAME``, with decks from
+``templates/bench_balance.j2`` and ``templates/bench_load.j2``. It does two
+things at each end code.
+
+With EN high, a ``.op`` of the schematic gives the balance point: the VDD
+current without IBIAS and VDDB, the tail's current, VDS and Vdsat, and gm
+and gds of both pair devices (``@n.xdut.xpair_p.nsg13_lv_nmos[gm]`` and so
+on). An ``.ac`` sweep from 3 to 9 GHz with one ampere between OUTN and OUTP
+then gives the tank's differential impedance. Where its admittance turns
+from inductive to capacitive, nearest the osc run's f0, its conductance G
+holds the pair's -gm/2. The measured start-up margin is
+(gm/2) / (G + gm/2), the counterpart of gm Rp / 2.
+
+With EN low, OUTP and OUTN are driven in antiphase at the osc run's f0,
+half its peak-to-peak swing as the differential peak, and its joint voltage
+as the common mode. The fundamental of the differential current gives the
+capacitance and conductance by the driven method, over 4 periods after 10,
+at 400 points a period. The core is run whole and in parts, each a copy of
+``dco_core`` with only that part's instances, so that the spirals' current
+never swamps the rest.
+
+.. list-table:: Parts of the load bench
+   :header-rows: 1
+
+   * - Part
+     - Instances
+   * - pair
+     - the cross pair, the tail, the diode and the tail filter
+   * - msb, lsb
+     - the bank's units, its inverters and the half rail
+   * - fine
+     - the fine units and their inverters
+   * - buffers
+     - both clock buffers, with the divider's inverters on CKP and CKN
+   * - spirals
+     - the tank cell
+   * - regulator
+     - the tank cell and the regulator, less the spirals alone
+
+The spirals' series branch, 1/(2 (R + j w L)) of the model at the corner's
+temperature, is taken out of every run that holds the spirals, which leaves
+their port oxide. The parts summed equal the whole within 0.002 fF and
+0.06 uS at every corner and code. The spirals' current starts with a DC
+offset that decays with L/R, about 0.7 ns, so 14 periods leave 10 to
+75 uS of false conductance in the spirals' and the whole core's rows. Their
+capacitance is 7.0 fF against the model's 6.93 fF.
+
+A run of the three corners took 149 to 186 s of wall time on two cores
+(281 to 331 s of CPU).
+
+The missing capacitance
+^^^^^^^^^^^^^^^^^^^^^^^
+
+.. list-table:: Differential capacitance by part in fF, driven at the oscillation, against the hand equations on the schematic's basis
    :header-rows: 1
 
    * - Corner
      - Code
-     - f0
-     - idd
-     - swing
+     - Pair
+     - Pair by hand, first cut
+     - Pair by hand
+     - Banks
+     - Banks by hand
+     - Buffers
+     - Buffers by hand
+     - Ports
+     - Ports by hand
+     - Total
+     - Total by hand, first cut
+     - Total by hand
    * - typ
      - all-on
-     - +12.5
-     - +7.8
-     - +58.7
+     - 75.4
+     - 118.9
+     - 87.7
+     - 512.0
+     - 512.0
+     - 6.8
+     - 7.8
+     - 7.0
+     - 6.9
+     - 601.3
+     - 645.8
+     - 614.6
    * - typ
      - all-off
-     - +33.2
-     - +7.4
-     - +51.3
+     - 85.8
+     - 118.9
+     - 87.7
+     - 173.7
+     - 175.2
+     - 6.2
+     - 7.8
+     - 7.0
+     - 6.9
+     - 272.7
+     - 308.9
+     - 277.7
    * - slow
      - all-on
-     - +11.7
-     - +5.0
-     - +41.6
+     - 70.2
+     - 116.0
+     - 83.8
+     - 557.8
+     - 557.6
+     - 6.3
+     - 7.8
+     - 7.0
+     - 6.9
+     - 641.3
+     - 688.4
+     - 656.2
    * - slow
      - all-off
-     - +34.7
-     - +5.9
-     - +60.9
+     - 79.8
+     - 116.0
+     - 83.8
+     - 177.8
+     - 178.9
+     - 5.8
+     - 7.8
+     - 7.0
+     - 6.9
+     - 270.2
+     - 309.7
+     - 277.5
    * - fast
      - all-on
-     - +12.4
-     - +8.6
-     - +58.7
+     - 90.7
+     - 122.6
+     - 92.5
+     - 465.3
+     - 465.3
+     - 7.1
+     - 7.8
+     - 7.0
+     - 6.9
+     - 570.1
+     - 602.6
+     - 572.5
    * - fast
      - all-off
-     - +31.5
-     - +8.5
-     - +40.5
+     - 92.9
+     - 122.6
+     - 92.5
+     - 169.4
+     - 171.5
+     - 6.7
+     - 7.8
+     - 7.0
+     - 6.9
+     - 276.1
+     - 308.9
+     - 278.7
 
-The current lies within the plan's 10 % everywhere. f0 misses the 3 %
-tolerance and the swing misses the 15 % tolerance at every corner and code.
+The banks, the port oxide and the regulator (0.000 fF at the joint, a
+virtual ground) agree with their hand terms. The buffers hold 0.7 to 2.0 fF
+less than the design file's greatest input, which it takes over all points
+on purpose. The pair's term of the first cut was wrong, by 30 to 46 fF,
+which was the missing 40 fF. Two faults made it. The gm/ID tables were
+swept on a single 5 um finger, whose fixed overlap fringe and unshared
+drain put 35 fF more on the 64 um, 16-finger pair than it holds, and the
+equation took the drain's transcapacitance Cdg equal to Cgd, which put 4 fF
+too little. The corrected term (doc/core.rst, Tank) gives the
+small-signal capacitance of the pair within 1 %: the ``.ac`` resonance less
+the other parts leaves 87.9, 83.4 and 93.1 fF at typ, slow and fast with
+every unit on, against 87.7, 83.8 and 92.5 fF by hand. In the swing the pair
+holds up to 16 % less than at small signal, most at slow with every unit
+on. A quasi-static sweep of the tables over the cycle keeps it within 3 % of
+the small-signal value, so the drop is not held in the hand equations.
+The f0 that remains between bench and hand, 0 to 0.7 % at the all-on code
+and 1.1 to 2.3 % at the all-off code, comes from that drop, from the
+buffers' 1 to 2 fF, and from the osc runs themselves, which oscillate 0.2
+to 0.5 % under the resonance of the driven capacitance with the spirals'
+inductance at the all-on code and 0.6 to 1.0 % over it at the all-off
+code.
 
-Most of the f0 difference is the netlist. The hand equations charge the
-tank with the extracted unit figures of ``design/unit_figures.yaml`` and
-30 fF of wiring, and the bench runs the schematic units, which hold 90 fF
-less at the all-on code and 133 to 141 fF less at the all-off code
-(schematic and extracted unit tables of the units report). Worked by hand
-with the schematic units and without the wiring, f0 becomes 4.647, 4.501
-and 4.811 GHz at the all-on code (typ, slow, fast), 3.3 %, 3.1 % and 2.6 %
-below the bench, and about 6.72 GHz at the all-off code, 6.5 to 8.1 % below
-it. About 40 fF of the tank is therefore still missing from the hand
-equations or held only at small signal, and the all-off code is where it
-shows. The swing of the bench is 1.4 to 1.6 times the hand figure of
-(2 / pi) I Rp. The higher f0 raises the spirals' parallel resistance,
-(w L)^2 / R, by 25 to 27 % at the all-on code, which accounts for about half
-of it. The hand equations' swing is therefore not a safe stand-in for the
-stress figure, and the stress rows rest on this bench.
+The balance point
+^^^^^^^^^^^^^^^^^
+
+.. list-table:: Balance point by .op of the schematic with EN high, against the hand equations
+   :header-rows: 1
+
+   * - Corner
+     - VDD current (mA)
+     - By hand
+     - Tail (mA)
+     - By hand
+     - Tail node (V)
+     - By hand
+     - Pair gm (mS)
+     - By hand
+   * - typ
+     - 1.755
+     - 1.783
+     - 1.641
+     - 1.669
+     - 0.370
+     - 0.405
+     - 9.58
+     - 9.97
+   * - slow
+     - 1.760
+     - 1.788
+     - 1.648
+     - 1.676
+     - 0.416
+     - 0.454
+     - 8.56
+     - 8.90
+   * - fast
+     - 1.722
+     - 1.748
+     - 1.605
+     - 1.633
+     - 0.295
+     - 0.323
+     - 10.19
+     - 10.53
+
+The hand equations put the current 1.5 to 1.7 % and gm 3.4 to 4.1 % high.
+The tables hold the pair with its bulk on its source, while the schematic's
+pair has its source 0.3 to 0.4 V above its bulk, which raises its threshold
+by about 36 mV (``.op`` at typ). The pair then needs more VGS, and the tail
+node sits 28 to 38 mV lower than by hand.
+
+The swing
+^^^^^^^^^
+
+The first cut's swing, (2 / pi) I Rp with the balance point's current and
+the small-signal Rp, lay 41 to 61 % under the bench. Four things were
+checked.
+
+- Rp at the real f0. The spirals' parallel resistance, (w L)^2 / R, grows
+  with f0, so the first cut's low f0 put Rp low. With the pair's
+  capacitance corrected, the hand f0 lies within 2.3 % of the bench. The
+  on units' loss grows with the square of f0, which the driven method
+  confirmed within 2 % on the MSB bank, and the hand equations now scale it.
+- The pair's gds. Once the pair switches, the tail sets its current, and
+  the gds that the first cut put into Rp (0.28 to 0.30 mS, 11 to 20 % of
+  the tank's loss) does not load the tank. The driven pair's conductance at the
+  oscillation's peak, -1.08 to -2.12 mS, is its whole large-signal current,
+  gds included.
+- The tail's current in the swing. The driven pair drew 1.676 to 1.716 mA
+  on average, 2.2 to 4.6 % above its ``.op`` current, because its source
+  follows the high gate and the tail's VDS grows. The hand equations'
+  large-signal response gives 1.68 to 1.73 mA there, within 1.7 %. The osc
+  bench's window holds more. Its VDD current less the regulator's own puts
+  the tail at 1.77 to 1.81 mA, 5.0 to 6.6 % above the driven pair. The tail
+  gate sits 8.8 to 10.1 mV above the ``.op`` throughout the window, charged
+  through the tail's gate-drain capacitance when the tail's drain rises from
+  VSS at EN, and the 210 kOhm and 3.8 pF filter holds that charge for about
+  0.8 us, ten times the run. The window's current and swing are therefore
+  about 5 % above the steady state.
+- Full switching and the differential factor. The swing is the
+  peak-to-peak of OUTP - OUTN and the hand peak is differential, and the
+  fundamental of the bench's differential voltage equals half its
+  peak-to-peak within 2 %. At slow with every unit on the pair does not
+  switch fully, and the large-signal response puts the peak 5 % under
+  (2 / pi) I Rp.
+
+The hand amplitude is now the large-signal response of doc/core.rst
+(Oscillator), solved against Rp without the pair's gds.
+
+Comparison
+^^^^^^^^^^
+
+.. list-table:: Simulation against the hand equations on the schematic's basis, in per cent of the hand value
+   :header-rows: 1
+
+   * - Corner
+     - Code
+     - f0 (3 %)
+     - idd (10 %)
+     - Start-up margin (10 %)
+     - Swing (15 %)
+   * - typ
+     - all-on
+     - +0.7
+     - -1.6
+     - -4.4
+     - +13.4
+   * - typ
+     - all-off
+     - +1.7
+     - -1.6
+     - -6.9
+     - +7.5
+   * - slow
+     - all-on
+     - +0.6
+     - -1.6
+     - -3.9
+     - +10.8
+   * - slow
+     - all-off
+     - +2.3
+     - -1.6
+     - -5.6
+     - +9.8
+   * - fast
+     - all-on
+     - +0.0
+     - -1.5
+     - -4.2
+     - +10.1
+   * - fast
+     - all-off
+     - +1.1
+     - -1.5
+     - -7.3
+     - +5.5
+
+Every figure holds its tolerance. f0 and the swing are the osc runs', idd
+and the start-up margin the load bench's. The simulated and hand f0 are
+4.798 and 4.764, 7.210 and 7.087, 4.639 and 4.610, 7.255 and 7.089, 4.936
+and 4.936, and 7.151 and 7.073 GHz in the order of the table. The swing's
+remaining excess is about 5 % from the tail filter's charge in the osc
+window, and the rest from the buffers' loss, which the hand equations take
+at its greatest over the points (120 uS against 73 to 97 uS driven), and
+from the hand response, whose conductance at the bench's peak lies 1 to
+5 % under the driven pair's. The measured start-up margin lies 3.9 to 7.3 %
+under the hand one. The pair's gm, 3.4 to 4.1 % lower on the schematic,
+makes most of it, and the ``.ac`` puts Rp of the all-off code up to 4 %
+under the hand figure. The osc runs are those of
+the Results above, made with the schematic of this commit, and were not
+repeated.
 
 Cost
 ----
@@ -426,3 +723,9 @@ netlist that signoff would pass in ``SIGNOFF_NETLIST`` for the core was not
 seen. The crossings of ``spec.yaml`` and the long form with the mid code
 were not run. The start-up noise is the probe's level, not one sized by the
 pn bench.
+
+The load bench and the comparison with the hand equations ran at typ, slow
+and fast on the schematic only, not at the crossings. No transient long
+enough for the tail filter to shed the charge of EN's rise (several
+microseconds) was run, so the steady-state swing and current are inferred
+from the driven pair and not measured in an oscillating run.

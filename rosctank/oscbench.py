@@ -455,22 +455,69 @@ def corner_table(names: list, runs: Path) -> dict:
     return {"corners": corners, "worst": worst_of(corners)}
 
 
-def hand_comparison(corners: dict) -> list:
-    from .core import CORE_FILE, TANK_FILE, UNIT_FIGURES_FILE, results_of
+# The plan's tolerances of the hand equations against ngspice. f0 and swing are the osc bench's, the
+# balance point's current and the start-up margin the load bench's .op and small-signal tank.
+HAND_TOLERANCES = {"f0_ghz": 0.03, "idd_ma": 0.10, "startup": 0.10, "swing_vpp": 0.15}
+SCHEMATIC_UNIT_FIGURES = ROOT / "build" / "unit_figures_schematic.yaml"
+LOAD_RUNS = ROOT / "build" / "load"
 
-    hand = results_of(list(corners), CORE_FILE, UNIT_FIGURES_FILE, TANK_FILE, None)
+
+def load_records(names: list, runs: Path) -> dict:
+    found = {}
+    for name in names:
+        path = Path(runs) / name / "figures.json"
+        if not path.is_file():
+            raise InputError(f"no load run at {name}: {path} is missing; run python3 -m rosctank.loadbench "
+                             f"--corner {name}")
+        try:
+            record = json.loads(path.read_text())
+            found[name] = {code: {key: float(record["codes"][code]["balance"][key]) for key in ("idd_ma", "startup")}
+                           for code in CODES}
+        except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+            raise InputError(f"{path} does not hold a load record: {error}") from None
+    return found
+
+
+def comparison_rows(corners: dict, loads: dict, hand: dict) -> list:
+    """Each figure of each corner and code against the hand equations: (corner, code, figure, simulated,
+    by hand, error over the hand value, within its tolerance)."""
     rows = []
     for name, record in corners.items():
+        if name not in loads or name not in hand:
+            raise InputError(f"{name} has no load run or no hand figures to compare with")
         for code in CODES:
-            measured = record["codes"][code]
-            expected = hand[name]["codes"][code]
-            pairs = (("f0_ghz", measured["f0_ghz"], expected["f0"] * 1e-9, 0.03),
-                     ("idd_ma", measured["idd_ma"], hand[name]["point"]["supply_current"] * 1e3, 0.10),
-                     ("swing_vpp", measured["swing_vpp"], expected["swing_vpp"], 0.15))
-            for figure, simulated, by_hand, tolerance in pairs:
+            try:
+                measured, balance, expected = record["codes"][code], loads[name][code], hand[name]["codes"][code]
+                pairs = (("f0_ghz", measured["f0_ghz"], expected["f0"] * 1e-9),
+                         ("idd_ma", balance["idd_ma"], hand[name]["point"]["supply_current"] * 1e3),
+                         ("startup", balance["startup"], expected["startup"]),
+                         ("swing_vpp", measured["swing_vpp"], expected["swing_vpp"]))
+            except (KeyError, TypeError) as error:
+                raise InputError(f"{name} {code} lacks a figure to compare: {error}") from None
+            for figure, simulated, by_hand in pairs:
+                for value in (simulated, by_hand):
+                    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                        raise InputError(f"{name} {code} {figure} is not a number: {value!r}")
+                if not by_hand > 0:
+                    raise InputError(f"{name} {code} {figure} is {by_hand:g} by hand, against which no error "
+                                     f"is defined")
                 error = simulated / by_hand - 1
-                rows.append((name, code, figure, simulated, by_hand, error, abs(error) <= tolerance))
+                rows.append((name, code, figure, simulated, by_hand, error, abs(error) <= HAND_TOLERANCES[figure]))
     return rows
+
+
+def hand_comparison(corners: dict, units_file: Path = SCHEMATIC_UNIT_FIGURES, wiring_ff: float = 0.0,
+                    load_runs: Path = LOAD_RUNS) -> list:
+    """The hand equations on the schematic's basis: the unit figures measured on the schematic units and
+    no wiring, since the osc and load benches run the schematic."""
+    from .core import CORE_FILE, TANK_FILE, results_of
+
+    if not Path(units_file).is_file():
+        raise InputError(f"unit figures {units_file} are missing; run signoff sim signoff/dco.toml msb_unit "
+                         f"lsb_unit fine_unit --schematic and python3 -m rosctank.core units")
+    loads = load_records(list(corners), load_runs)
+    hand = results_of(list(corners), CORE_FILE, Path(units_file), TANK_FILE, None, wiring_ff=wiring_ff)
+    return comparison_rows(corners, loads, hand)
 
 
 def main(argv=None) -> int:
@@ -515,11 +562,18 @@ def table_main(argv) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m rosctank.oscbench table")
     parser.add_argument("corners", nargs="+")
     parser.add_argument("--runs", default=str(ROOT / "build" / "osc"))
-    parser.add_argument("--hand", action="store_true", help="also compare f0, idd and swing with rosctank.core")
+    parser.add_argument("--hand", action="store_true",
+                        help="also compare f0, idd, the start-up margin and swing with rosctank.core")
+    parser.add_argument("--units", default=str(SCHEMATIC_UNIT_FIGURES),
+                        help="unit figures of the hand equations (default: those of the schematic units)")
+    parser.add_argument("--wiring-ff", type=float, default=0.0,
+                        help="differential wiring of the hand equations (default 0, as in the schematic)")
+    parser.add_argument("--load", default=str(LOAD_RUNS), help="folder of the load bench's runs")
     args = parser.parse_args(argv)
     try:
         table = corner_table(args.corners, Path(args.runs))
-        rows = hand_comparison(table["corners"]) if args.hand else []
+        rows = (hand_comparison(table["corners"], Path(args.units), args.wiring_ff, Path(args.load))
+                if args.hand else [])
     except RosctankError as error:
         return exit_status(error)
 
@@ -529,9 +583,13 @@ def table_main(argv) -> int:
         print(name + " " + " ".join(f"{figures[key]:.4g}" for key in names))
     print("worst " + " ".join(f"{table['worst'][key]:.4g}" for key in names))
     for name, code, figure, simulated, by_hand, error, held in rows:
-        print(f"{name} {code} {figure} sim {simulated:.4g} hand {by_hand:.4g} "
-              f"{100 * error:+.1f} % {'within' if held else 'OUTSIDE'}")
-    return 0
+        print(f"{name} {code} {figure} sim {simulated:.4g} hand {by_hand:.4g} {100 * error:+.1f} % "
+              f"{'within' if held else 'OUTSIDE'} {100 * HAND_TOLERANCES[figure]:g} %")
+    missed = [row for row in rows if not row[-1]]
+    for name, code, figure, _, _, error, _ in missed:
+        print(f"error: {name} {code} {figure} differs from the hand equations by {100 * error:+.1f} %, beyond "
+              f"{100 * HAND_TOLERANCES[figure]:g} %", file=sys.stderr)
+    return 1 if missed else 0
 
 
 if __name__ == "__main__":

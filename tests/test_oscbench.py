@@ -1,3 +1,4 @@
+import json
 import math
 import shutil
 import subprocess
@@ -339,3 +340,67 @@ def test_the_core_flattens_to_every_device_of_its_cells(tmp_path):
     for node in (oscbench.TAP_NODE, oscbench.GATE_NODE, *oscbench.FILTER_NODES, "outp", "outn", "vddb"):
         assert node in design["node_vectors"]
     assert "0" not in design["node_vectors"]
+
+
+# against the hand equations
+
+HAND = {"point": {"supply_current": 1.8e-3},
+        "codes": {"all_on": {"f0": 4.8e9, "startup": 2.5, "swing_vpp": 1.4},
+                  "all_off": {"f0": 7.1e9, "startup": 3.2, "swing_vpp": 1.8}}}
+
+
+def simulated(scale=None):
+    # every figure at its hand value, one of them scaled
+    scale = scale or {}
+    osc = {"codes": {code: {"f0_ghz": HAND["codes"][code]["f0"] * 1e-9 * scale.get("f0_ghz", 1),
+                            "swing_vpp": HAND["codes"][code]["swing_vpp"] * scale.get("swing_vpp", 1)}
+                     for code in oscbench.CODES}}
+    load = {code: {"idd_ma": 1.8 * scale.get("idd_ma", 1), "startup": HAND["codes"][code]["startup"]
+                   * scale.get("startup", 1)} for code in oscbench.CODES}
+    return {"typ": osc}, {"typ": load}
+
+
+@pytest.mark.parametrize("figure", ["f0_ghz", "idd_ma", "startup", "swing_vpp"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_hand_tolerances_just_inside_and_just_past(figure, sign):
+    tolerance = oscbench.HAND_TOLERANCES[figure]
+    inside = oscbench.comparison_rows(*simulated({figure: 1 + sign * (tolerance - 1e-4)}), {"typ": HAND})
+    assert all(row[-1] for row in inside) and len(inside) == 8
+    past = oscbench.comparison_rows(*simulated({figure: 1 + sign * (tolerance + 1e-4)}), {"typ": HAND})
+    missed = [row for row in past if not row[-1]]
+    assert {row[2] for row in missed} == {figure} and len(missed) == 2
+    assert all(row[5] == pytest.approx(sign * (tolerance + 1e-4)) for row in missed)
+
+
+def test_hand_comparison_of_missing_or_garbled_figures(tmp_path):
+    corners, loads = simulated()
+    with pytest.raises(InputError, match="typ has no load run or no hand figures"):
+        oscbench.comparison_rows(corners, {}, {"typ": HAND})
+    corners["typ"]["codes"]["all_off"]["f0_ghz"] = math.nan
+    with pytest.raises(InputError, match="typ all_off f0_ghz is not a number"):
+        oscbench.comparison_rows(corners, loads, {"typ": HAND})
+    corners, loads = simulated()
+    del loads["typ"]["all_on"]["startup"]
+    with pytest.raises(InputError, match="typ all_on lacks a figure"):
+        oscbench.comparison_rows(corners, loads, {"typ": HAND})
+
+    with pytest.raises(InputError, match="no load run at typ"):
+        oscbench.load_records(["typ"], tmp_path)
+    (tmp_path / "typ").mkdir()
+    (tmp_path / "typ" / "figures.json").write_text('{"codes": {"all_on": {}}}')
+    with pytest.raises(InputError, match="does not hold a load record"):
+        oscbench.load_records(["typ"], tmp_path)
+    with pytest.raises(InputError, match="unit figures .* are missing"):
+        oscbench.hand_comparison(corners, tmp_path / "none.yaml", 0.0, tmp_path)
+
+
+def test_table_exits_1_on_a_missed_tolerance(tmp_path, monkeypatch):
+    corners, loads = simulated({"swing_vpp": 1.2})
+    for name, record in corners.items():
+        (tmp_path / name).mkdir()
+        worst = {key: 1.0 for key in oscbench.PICKS}
+        (tmp_path / name / "figures.json").write_text(json.dumps({"worst": worst, **record}))
+    monkeypatch.setattr(oscbench, "hand_comparison",
+                        lambda found, *rest: oscbench.comparison_rows(found, loads, {"typ": HAND}))
+    assert oscbench.main(["table", "typ", "--runs", str(tmp_path), "--hand"]) == 1
+    assert oscbench.main(["table", "typ", "--runs", str(tmp_path)]) == 0
