@@ -68,7 +68,14 @@ regulator: build/schematic/tap_regulator.spice
 # code at the corners, outside CI (doc/osc_bench.rst). signoff run takes the corners in CI.
 osc: build
 	$(call at_points,dco_core,rosctank.oscbench -j 2)
-	$(PYTHON) -m rosctank.oscbench table typ slow fast $(CROSSINGS) --hand
+	signoff sim signoff/dco.toml msb_unit lsb_unit fine_unit --schematic -j 2 --out build/signoff/units_schematic
+	$(PYTHON) -m rosctank.core units build/signoff/units_schematic/spec --out build/unit_figures_schematic.yaml
+	@failed=""; for corner in typ slow fast; do \
+	    echo "dco_core load $$corner"; \
+	    $(PYTHON) -m rosctank.loadbench --corner $$corner -j 2 || failed="$$failed $$corner"; \
+	done; \
+	$(PYTHON) -m rosctank.oscbench table typ slow fast --hand || failed="$$failed hand"; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
 
 osc-mid: build
 	@failed=""; for corner in typ slow fast; do \

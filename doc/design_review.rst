@@ -102,8 +102,13 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - high
      - Two named fault entries, one for swing and one for start-up. A fault
        that the honest design does not expose stays as a listed miss.
-     - Not built yet. Pending ``unbuilt:fault_pair_halved_swing`` and
-       ``unbuilt:fault_pair_halved_startup``.
+     - The faults ``pair_halved_swing`` and ``pair_halved_startup`` of
+       ``signoff/dco.toml`` patch the core's design file to a 32 um pair,
+       and signoff runs each row on the patched schematic in CI. With half
+       the pair the core still swings 0.941 Vpp and reaches 90 % in 42.5 ns
+       at slow with every unit on, so neither row fails (doc/osc_bench.rst).
+       Pending ``dco:faults:pair_halved_swing`` and
+       ``dco:faults:pair_halved_startup`` with those figures.
    * - 9
      - Shorting a fine unit's source to its drain changes nothing, and a
        fault copy that keeps the clean build simulates the clean netlist.
@@ -191,10 +196,9 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        The calibrated tail code stays the fallback and is not built.
      - ``make regulator`` runs the regulator's bench at the corners and
        crossings in CI (doc/tap_regulator.rst). With its joint the core's
-       hand equations give 0.626 Vpp at slow with every unit on and the Q
-       20 % low, under the 10 % margin (``miss:core_swing_slow``), and at
-       most 1.35 V across a device at any corner or crossing
-       (doc/core.rst). On the dco_core schematic the osc bench gives
+       hand equations give 0.674 Vpp at slow with every unit on and the Q
+       20 % low, over the 10 % margin, and at most 1.46 V across a device
+       at any corner or crossing (doc/core.rst). On the dco_core schematic the osc bench gives
        1.019 Vpp at slow, and at most 1.514 V across a device at the
        corners and 1.636 V at the crossings, set by a clock buffer during
        start-up (doc/osc_bench.rst). Pending ``unbuilt:regulator_in_core``,

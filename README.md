@@ -32,7 +32,7 @@ kind, and run from the repository's root.
 | `make buffer` | runs the clock buffer's bench on its schematic at the three corners and the four crossings |
 | `make regulator` | runs the regulator's bench on its schematic at the three corners and the four crossings, and holds `design/joint_figures.yaml` equal to the joints it measured |
 | `make regulator-report` | runs the regulator's bench at the corners, the crossings, every MOS and RES pairing at -40 C and 125 C and the trials of `design/trials/`, and writes `doc/tap_regulator_figures.rst` |
-| `make osc` | runs the osc bench on the dco_core schematic at the three corners and the four crossings, outside CI, and compares it with the hand equations |
+| `make osc` | runs the osc bench on the dco_core schematic at the three corners and the four crossings and the load bench at the corners, outside CI, and compares them with the hand equations on the schematic's basis |
 | `make osc-mid` | runs the osc bench's long form, the mid code, at the three corners and sets it against the end codes of `make osc` |
 | `make core` | prints the core's hand equations at every corner and crossing (balance point, tank, amplitude, stress, coverage) |
 
