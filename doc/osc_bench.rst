@@ -530,15 +530,22 @@ patched copy at the three corners.
    * - tail_widened
      - tail of 42 copies of the diode
      - core_current
-     - TAIL_FIGURES
-     - TAIL_CAUGHT
+     - 2.300, 2.251, 2.249 mA
+     - yes
 
 With half the pair the core still starts at every corner. At slow with
 every unit on the short run had not settled and the bench ran it again to
 112 ns. The halved pair runs at a higher current density, so its gm falls
 by less than half. The two pair faults are listed as
 ``dco:faults:pair_halved_swing`` and ``dco:faults:pair_halved_startup``
-with these figures, and the design is not weakened to catch them.
+with these figures, and the design is not weakened to catch them. The
+widened tail draws 2.25 to 2.30 mA from VDD and fails core_current at every
+corner.
+
+``signoff run signoff/dco.toml --only faults`` took 1,635 s on two cores
+shared with other work. It runs each of the three faults' rows at the three
+corners and the unpatched rows once more for the comparison, four osc runs
+in all, two of them with a rerun at slow.
 
 Against the hand equations
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
