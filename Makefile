@@ -9,7 +9,7 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid tune tune-mid signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -85,6 +85,15 @@ osc-mid: build
 	done; \
 	$(PYTHON) -m rosctank.oscbench table typ slow fast --mid build/osc_mid; \
 	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
+
+# tune bench of dco_core on the schematic at the corners and crossings, outside CI, and its long
+# form's mid code against the calibration at typ (doc/tune_bench.rst). signoff run takes the corners in CI.
+tune: build
+	$(call at_points,dco_core,rosctank.tunebench -j 2)
+	$(PYTHON) -m rosctank.tunebench table typ slow fast $(CROSSINGS)
+
+tune-mid: build
+	$(PYTHON) -m rosctank.tunebench --corner typ --mid -j 2 --dir build/tune/typ_mid
 
 # long form, run outside CI for doc/tap_regulator.rst
 regulator-report: build/schematic/tap_regulator.spice

@@ -42,8 +42,12 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - The core's hand equations charge the pair, the measured units, the
        clock buffers, the spirals' oxide and the wiring, and hold the
        coverage with L 5 % either side and twice the rail shift, which
-       placed the tank (doc/core.rst). The tune bench is not built yet.
-       Pending ``dco:spec:tune_high`` and ``unbuilt:bench_tune``.
+       placed the tank (doc/core.rst). The tune bench measures f_high and
+       the bank steps on the dco_core schematic, which signoff runs at the
+       three corners in CI, with f_high of 7.11 to 7.18 GHz there
+       (doc/tune_bench.rst). Pending ``dco:spec:tune_high``, as the core
+       has no layout yet, and ``miss:core_coverage_low`` for the hand
+       equations' low side.
    * - 3
      - With a unit step sigma of 2.8 to 4.5 %, the 127 to 128 step of the
        binary fine bank has a sigma of 0.44 to 0.7 LSB, so 30 samples all
@@ -184,7 +188,10 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - medium
      - The dithered integer code is held to 3 to 251, the PLL moves the LSB
        code beyond it, and fine_cover is computed over that range.
-     - Not built yet. Pending ``unbuilt:dither_code_range``.
+     - The tune bench takes fine_cover over FINE 3 to 251 and measures
+       24 to 36 on the schematic at the corners and crossings
+       (doc/tune_bench.rst). The dither and its code range are not built
+       yet. Pending ``unbuilt:dither_code_range``.
    * - D5
      - With the joint at VDD, no fixed tail current met both swing at slow
        with every unit on and stress at fast with every unit off. A probe

@@ -158,7 +158,9 @@ The toggle figure is judged by the row clock_toggle of
 ``signoff/dco.toml``, which the project adds to the specification's rows.
 The per-code figures add ``f0_ghz`` (from the rising zero crossings of the
 differential voltage in the window), ``filter_mv``, ``envelope_drift``,
-``t90_bound``, ``rerun``, ``run_ns``, ``timepoints`` and ``cpu_s``. The
+``t90_bound``, ``rerun``, ``run_ns``, ``half_start_v`` and ``half_v`` (the
+banks' off-state bias rail at EN low and averaged over the window),
+``timepoints`` and ``cpu_s``. The
 toggle check asks for 8 points in each cycle of the window, which the
 10 ps maximum step gives up to 12 GHz. ``figures.json`` in the run folder also names
 the device that sets the stress. The reducer that takes the worst over
@@ -487,6 +489,24 @@ is listed as ``miss:buffer_startup_stress``.
 slow and of stress at every point over run folders, and its record of these
 runs is ``tests/cases/osc_margins.yaml``, which the tests hold to the listed
 miss.
+
+Half rail
+~~~~~~~~~
+
+The banks' off-state bias rail starts at half the supply with EN low, but
+does not stay there. When EN rises and the joint comes up to about 0.95 V,
+the off units' plates follow the tank's common mode through their cap_cmim,
+and their blocking resistors and the bit inverters' PMOS carry that charge
+onto the rail, which only its two long PMOS diodes pull back. Read from the
+saved nodes of the runs above, the rail sat at 1.00 to 1.13 V over the
+window with every unit off at the corners and at three crossings, 0.86 V at
+slow and cold, and 0.59 to 0.71 V with every unit on, against 0.54 to
+0.66 V at EN low. The tune bench saw it still at
+1.07 V 80 ns after EN at typ (doc/tune_bench.rst). The osc figures are
+therefore those of the first 50 ns after EN, with the off units biased
+higher than the design intends, and no bench yet measures the rail's
+recovery over microseconds or after a change of band. The bench now prints
+the rail as ``half_start_v`` and ``half_v``.
 
 Mid code
 ~~~~~~~~

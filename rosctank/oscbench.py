@@ -62,6 +62,7 @@ BENCH_NAMES = ["outp", "outn", "ckp", "ckn", "vddb", "en", "idd", "iddb"]
 BENCH_VECTORS = ["v(OUTP)", "v(OUTN)", "v(CKP)", "v(CKN)", "v(VDDB)", "v(EN)", "idd", "iddb"]
 TAP_NODE = "xdut.tap"
 GATE_NODE = "xdut.xregulator.gate"
+HALF_NODE = "xdut.half"
 FILTER_NODES = ("xdut.tail_gate", "ibias")
 
 # The worst of each figure over codes, and over corners in a table. The highest joint sets the
@@ -303,7 +304,7 @@ def code_figures(waves: dict, voltages: dict, devices: list, usage: dict) -> dic
     time = waves["time"]
     window_start = time[-1] - WINDOW_S
     enable_at = ENABLE_AT_S + EDGE_S / 2
-    for node in (TAP_NODE, GATE_NODE, *FILTER_NODES):
+    for node in (TAP_NODE, GATE_NODE, HALF_NODE, *FILTER_NODES):
         if node not in voltages:
             raise InputError(f"the run saved no voltage of {node}")
 
@@ -320,6 +321,9 @@ def code_figures(waves: dict, voltages: dict, devices: list, usage: dict) -> dic
         "run_ns": 1e9 * time[-1],
         "vtap_v": window_average(time, voltages[TAP_NODE], window_start),
         "vgate_v": window_average(time, voltages[GATE_NODE], window_start),
+        # the banks' off-state bias rail, at EN low and over the window
+        "half_start_v": float(voltages[HALF_NODE][0]),
+        "half_v": window_average(time, voltages[HALF_NODE], window_start),
         "filter_mv": 1e3 * abs(float(voltages[FILTER_NODES[0]][0] - voltages[FILTER_NODES[1]][0])),
         "envelope_drift": envelope["drift"],
         "timepoints": usage["timepoints"],

@@ -524,8 +524,9 @@ def measure(header: Path, netlists: list, folder: Path, environment: dict | None
         return result
 
     tune = tune_figures(f_low, f_high, capacitances, calibration)
-    problems += tune["problems"] + judged(tune["figures"], limits)
+    problems += tune["problems"]
     result["tune"] = tune
+    result["misses"] = judged(tune["figures"], limits)
     if mid and result["mid"]["oscillates"] and not tune["problems"]:
         result["mid_check"] = mid_check(result["mid"], tune["frequencies"])
         problems += mid_problems(result["mid_check"])
@@ -576,7 +577,7 @@ def figure_lines(result: dict) -> list:
 
 
 def record_of(result: dict) -> dict:
-    record = {"ends": result["ends"], "problems": result["problems"]}
+    record = {"ends": result["ends"], "problems": result["problems"], "misses": result.get("misses", [])}
     for key in ("drive", "calibration", "settle", "mid", "mid_check"):
         if key in result:
             record[key] = result[key]
@@ -664,9 +665,19 @@ def main(argv=None) -> int:
     record = {"cell": CELL, "netlists": [str(path) for path in netlists], **run["where"], **record_of(result),
               "process_cpu_s": spent}
     (Path(run["folder"]) / "figures.json").write_text(json.dumps(record, indent=1, sort_keys=True, default=str) + "\n")
+    # Under signoff a missed limit is signoff's to judge, and a non-zero exit would void the run.
+    under_signoff = run["netlist"] is not None and args.netlist is None
     for problem in result["problems"]:
         print(f"error: {problem}", file=sys.stderr)
-    return 1 if result["problems"] else 0
+    for miss in result.get("misses", []):
+        print(f"{'note' if under_signoff else 'error'}: {miss}", file=sys.stderr)
+    return exit_code(result, under_signoff)
+
+
+def exit_code(result: dict, under_signoff: bool) -> int:
+    if result["problems"]:
+        return 1
+    return 0 if under_signoff or not result.get("misses") else 1
 
 
 if __name__ == "__main__":

@@ -322,6 +322,7 @@ def synthetic_run(envelope, stop):
              "iddb": 1e-3 + 0 * time, "en": np.where(time < oscbench.ENABLE_AT_S, 0.0, VDDB),
              "vddb": VDDB + 0 * time, "ckp": VDDB * (wave > 0), "ckn": VDDB * (wave < 0)}
     voltages = {oscbench.TAP_NODE: 0.95 + 0 * time, oscbench.GATE_NODE: 0.4 + 0 * time,
+                oscbench.HALF_NODE: np.where(time < 10e-9, 0.6, 1.0),
                 oscbench.FILTER_NODES[0]: 0.6 + 0 * time, oscbench.FILTER_NODES[1]: 0.6 + 0 * time,
                 "0": 0 * time, "outp": waves["outp"], "outn": waves["outn"]}
     devices = [{"name": "xdut.xpair_p", "terminals": ["outp", "outn", "0", "0"]}]
@@ -334,6 +335,7 @@ def test_a_settled_run_gives_its_t90_and_an_unsettled_one_a_lower_bound():
     assert settled["settled"] and settled["figures"]["t90_bound"] == 0
     assert settled["figures"]["t90_ns"] == pytest.approx(20.0, abs=0.05)
     assert settled["figures"]["toggle"] == 1 and settled["figures"]["vstress_v"] == pytest.approx(1.15, abs=1e-3)
+    assert settled["figures"]["half_start_v"] == 0.6 and settled["figures"]["half_v"] == pytest.approx(1.0)
 
     growing = synthetic_run(ramp(60e-9), stop)
     enable_at = oscbench.ENABLE_AT_S + oscbench.EDGE_S / 2

@@ -382,3 +382,13 @@ def test_the_table_reads_each_corner_and_fails_on_a_missing_or_garbled_one(tmp_p
     (tmp_path / "typ" / "figures.json").write_text("{not json")
     with pytest.raises(InputError, match="does not hold a tune record"):
         tunebench.corner_table(["typ"], tmp_path)
+
+
+@pytest.mark.parametrize("problems, misses, under_signoff, code", [
+    ([], [], False, 0), ([], [], True, 0),
+    ([], ["fine_lsb_khz is 743.5, above 500 (row fine_lsb)"], False, 1),
+    ([], ["fine_lsb_khz is 743.5, above 500 (row fine_lsb)"], True, 0),
+    (["all_on: the tank does not oscillate"], [], True, 1),
+])
+def test_a_missed_limit_is_left_to_signoff_and_a_broken_run_fails(problems, misses, under_signoff, code):
+    assert tunebench.exit_code({"problems": problems, "misses": misses}, under_signoff) == code
