@@ -575,9 +575,12 @@ balance point's current and on the start-up margin, and 15 % on the swing.
 ``python3 -m rosctank.oscbench table typ slow fast --hand`` makes the
 comparison at both end codes and exits with 1 when a figure misses its
 tolerance.
-The comparison used the osc figures of the earlier long form (82 ns, a
-40 ns window, reltol of 1e-4 and a noise step of 10 ps), whose figures lie
-within 1 % of the short form's in swing and current and 0.6 % in f0.
+The comparison below used the osc figures of the earlier long form (82 ns,
+a 40 ns window, reltol of 1e-4 and a noise step of 10 ps). Run again on the
+short form's runs at the three corners (``make osc``), the same command
+keeps every figure within its tolerance, with f0 within 1.0 %, the start-up
+margin within 7.3 % and the swing within 14.2 %, the last at typ with every
+unit on.
 
 The bench runs the schematic, so the comparison puts the hand equations on
 the schematic's basis. The unit figures are those of the schematic units,
