@@ -87,8 +87,13 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - Every short form is budgeted in timepoints from the measured cost of
        an extracted netlist, and the CI run is timed.
      - An array of extracted units with the core's 600 PSP devices took
-       10.9 and 11.1 ms per timepoint in two runs (units report). The core
-       benches are pending.
+       10.9 and 11.1 ms per timepoint in two runs (units report). The osc
+       bench's short form is 52 ns, about 6,800 timepoints a code at 11 to
+       16 ms a point on the dco_core schematic, and the tune bench takes
+       about 8,000 timepoints a corner (doc/osc_bench.rst,
+       doc/tune_bench.rst). The README's CI table records the timed run.
+       The extracted core is not built, so its ms per timepoint is not
+       measured.
    * - 7
      - trnoise gave a different value at the same point in two runs with the
        same seed.
@@ -129,7 +134,11 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
      - medium
      - The tune bench measures the LSB carries at MSB 0 and FINE 0 and 255
        at every corner, and owns the fine LSB row.
-     - Not built yet. Pending ``unbuilt:bench_tune``.
+     - The tune bench measures the LSB carries at MSB 0 and FINE 0, the
+       fine span over FINE 3 to 251 and the fine step at MSB 0 and LSB 0,
+       and signoff runs it on the dco_core schematic at the three corners
+       in CI (doc/tune_bench.rst). Pending ``dco:spec:tune_fine_cover`` and
+       ``dco:spec:fine_lsb``, as the core has no layout yet.
    * - 11
      - cornerCAP.lib scales cap_cmim by 0.9 and 1.1, a 22 % spread where the
        plan said 10 %.

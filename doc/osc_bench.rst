@@ -513,8 +513,9 @@ Mid code
 
 The long form's mid code ran at the three corners with ``make osc-mid``,
 which sets each figure against the span of the end codes from
-``make osc``. Swing, t90, stress, f0 and the VDDB current lie between the
-end codes at every corner. The VDD current does not, by a little. At the
+``make osc``. t90, stress, f0 and the VDDB current lie between the end
+codes at every corner, and the swing at typ and slow. The VDD current does
+not, by a little. At the
 mid code it is 1.930, 1.901 and 1.909 mA at typ, slow and fast, against
 1.923 to 1.929, 1.890 to 1.901 and 1.906 mA at the end codes, up to 3 uA
 above both. At fast the swing of 1.945 Vpp lies 23 mV under both end codes'
