@@ -983,7 +983,9 @@ read 15 to 30 ms a point. The same transients run alone took 11 to 16 ms a
 point, 83 s at slow with every unit on and 111 s at fast with every unit
 off. ``signoff sim`` took 5 minutes 34 seconds of wall time for the three
 corners, against the plan's 10 minutes for the osc and tune benches
-together. A code that reruns to 112 ns, as at slow and cold, takes 3.2 times
+together. In the timed CI run of the README the spec check, with the osc and
+tune benches at the three corners, took 492 s. A code that reruns to 112 ns,
+as at slow and cold, takes 3.2 times
 the timepoints of the short run alone, the two runs together.
 
 The earlier long form took 36,762 to 46,493 timepoints and 400 to 556 s of

@@ -51,25 +51,33 @@ was seen.
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, builds,
 runs the sign-off whole, runs the unit, clock buffer and regulator benches
-and prints `signoff/pending`.
-It prints the time of each part. A fresh clone of main (d316d73) under a
+and prints `signoff/pending`. The sign-off runs the osc and tune benches on
+the dco_core schematic at the three corners and the three faults of the
+osc bench's rows.
+It prints the time of each part. A fresh clone of main (a6fa1b7) under a
 CPU affinity of two cores, with an empty HOME and CI=true, gave these times
-on a machine whose Python packages were already installed.
+on a machine whose Python packages were already installed and whose other
+cores were busy with other simulations.
 
 | part | time (s) |
 |---|---|
-| apt and pip install | 10 |
-| gm/ID tables and pytest (682 tests) | 100 |
-| build | 16 |
-| `signoff run signoff/dco.toml` | 36 |
-| unit benches (`make units`) | 10 |
-| clock buffer bench (`make buffer`) | 116 |
-| regulator bench (`make regulator`) | 122 |
-| whole run | 410 |
+| apt and pip install | 9 |
+| gm/ID tables and pytest (791 tests) | 98 |
+| build | 19 |
+| `signoff run signoff/dco.toml` | 1,569 |
+| unit benches (`make units`) | 9 |
+| clock buffer bench (`make buffer`) | 107 |
+| regulator bench (`make regulator`) | 113 |
+| whole run | 1,924 |
 
-The osc bench is not in CI. Its three corners take about 2,900 s of CPU,
-more than the plan's CI share, and signoff can judge its rows only once
-the core has a layout.
+Within the sign-off, drc, lvs and pex took 147, 287 and 125 s side by side,
+the spec check, which runs the osc and tune benches at the three corners,
+took 492 s, and the faults took 1,076 s. The faults run the osc bench's
+rows four times, once on each of the three patched copies and once on the
+unpatched copy. The plan's shares are 10 minutes for osc and tune and
+15 minutes for all the faults, so the faults run about 3 minutes over
+theirs. The bench's long forms, the crossings and the load bench run
+outside CI (`make osc`, `make osc-mid`, `make tune`, `make tune-mid`).
 
 ## Sign-off
 
