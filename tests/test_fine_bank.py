@@ -1,0 +1,114 @@
+import re
+import shutil
+
+import pytest
+import yaml
+
+from rosctank import finebank
+from rosctank.errors import InputError
+
+
+@pytest.fixture
+def bank_copy(tmp_path):
+    path = tmp_path / "fine_bank.yaml"
+    shutil.copy(finebank.BANK_FILE, path)
+    return path
+
+
+def edit(path, change):
+    data = yaml.safe_load(path.read_text())
+    change(data)
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+def unit_lines(text):
+    return [line.split() for line in text.splitlines() if line.startswith("XUNIT") or line.startswith("XDUMMY")]
+
+
+def test_ports_in_order():
+    header = next(line for line in finebank.render().splitlines() if line.startswith(".subckt"))
+    assert header.split()[1:] == ["fine_bank", "P", "N", *(f"FINE{k}" for k in range(8)), "VDD", "VSS"]
+
+
+def test_bit_k_drives_two_to_the_k_units_and_one_dummy():
+    units = unit_lines(finebank.render())
+    assert len(units) == 256
+    assert all(line[1:3] == ["P", "N"] and line[4:] == ["VSS", "fine_unit"] for line in units)
+    nets = [line[3] for line in units]
+    for k in range(8):
+        assert nets.count(f"BITN{k}") == 2 ** k
+    assert [line[3] for line in units if line[0] == "XDUMMY"] == ["VDD"]
+
+
+def test_each_bit_has_its_own_inverter_from_vdd():
+    text = finebank.render()
+    for k in range(8):
+        pmos = next(line for line in text.splitlines() if line.startswith(f"XDRIVE{k}_P "))
+        nmos = next(line for line in text.splitlines() if line.startswith(f"XDRIVE{k}_N "))
+        assert pmos.split()[1:6] == [f"BITN{k}", f"FINE{k}", "VDD", "VDD", "sg13_lv_pmos"]
+        assert nmos.split()[1:6] == [f"BITN{k}", f"FINE{k}", "VSS", "VSS", "sg13_lv_nmos"]
+        assert "w=1.0u l=0.13u" in pmos and "w=0.5u l=0.13u" in nmos
+
+
+def test_no_multiplier_on_any_instance():
+    assert not re.search(r"\bm\s*=", finebank.render(), re.IGNORECASE)
+
+
+def test_map_puts_two_to_the_k_cells_on_bit_k():
+    found = finebank.counts(finebank.bit_map(finebank.load_bank()))
+    assert {key: found[key] for key in range(8)} == {k: 2 ** k for k in range(8)}
+    assert found[finebank.DUMMY] == 1 and len(found) == 9
+
+
+def test_centroid_of_every_bit_near_the_centre():
+    bank = finebank.load_bank()
+    centre = ((bank["columns"] - 1) / 2, (bank["rows"] - 1) / 2)
+    for cell, (x, y) in finebank.centroids(finebank.bit_map(bank)).items():
+        bound = 0.5 if cell in (0, finebank.DUMMY) else 1e-9
+        assert abs(x - centre[0]) <= bound and abs(y - centre[1]) <= bound, cell
+
+
+def test_msb_is_a_checkerboard():
+    grid = finebank.bit_map(finebank.load_bank())
+    assert all((grid[row][column] == 7) == ((row + column) % 2 == 0)
+               for row in range(16) for column in range(16))
+
+
+def test_committed_map_is_the_generated_one():
+    bank = finebank.load_bank()
+    assert finebank.MAP_FILE.read_text() == finebank.map_text(finebank.bit_map(bank), bank["ring"])
+
+
+def test_missing_design_file_fails(tmp_path):
+    with pytest.raises(InputError, match="missing"):
+        finebank.load_bank(tmp_path / "none.yaml")
+
+
+def test_garbled_design_file_fails(tmp_path):
+    path = tmp_path / "fine_bank.yaml"
+    path.write_text("array: [16, 16\n")
+    with pytest.raises(InputError, match="does not parse"):
+        finebank.load_bank(path)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data["array"].update(rows=8), "holds 128 cells"),
+    (lambda data: data["array"].update(rows="16"), "array.rows must be a whole number"),
+    (lambda data: data["pitch"].update(row_um=0), "pitch.row_um must be a positive length"),
+    (lambda data: data["pitch"].pop("column_um"), "pitch.column_um must be a positive length"),
+    (lambda data: data["ring"].update(width=0), "ring.width must be a whole number"),
+    (lambda data: data["bit_map"].update(order="random"), "bit_map.order"),
+    (lambda data: data["bit_map"].pop("reason"), "bit_map in .* gives no reason"),
+    (lambda data: data.pop("ring"), "has no table ring"),
+])
+def test_bad_design_value_fails(bank_copy, change, message):
+    with pytest.raises(InputError, match=message):
+        finebank.load_bank(edit(bank_copy, change))
+
+
+def test_main_reports_a_bad_file(tmp_path, capsys):
+    with pytest.raises(SystemExit) as stop:
+        finebank.main(["map", "--design", str(tmp_path / "none.yaml")])
+    assert stop.value.code == 1
+    assert "rosctank.finebank:" in capsys.readouterr().err
