@@ -2,16 +2,13 @@ import argparse
 import math
 from pathlib import Path
 
-import jinja2
-
 from . import ROOT
-from .core import CORE_FILE
-from .dcocore import load_layout_sizes
 from .design import read_table
 from .errors import InputError
 
 TEMPLATES = ROOT / "templates"
 BANK_FILE = ROOT / "design" / "fine_bank.yaml"
+CORE_FILE = ROOT / "design" / "dco_core.yaml"
 MAP_FILE = ROOT / "design" / "fine_bank_map.txt"
 CELL = "fine_bank"
 BITS = 8
@@ -147,8 +144,16 @@ def map_text(grid, ring: int) -> str:
     return "\n".join(lines) + "\n"
 
 
+def load_drivers(path: Path = CORE_FILE) -> dict:
+    drivers = read_table(path).get("drivers")
+    return {key: length(drivers, key, "drivers") for key in ("nmos_w_um", "pmos_w_um", "l_um")}
+
+
 def render(core_path: Path = CORE_FILE) -> str:
-    drivers = load_layout_sizes(core_path)["drivers"]
+    # KLayout's own Python, which imports this module for the layout, has no jinja2
+    import jinja2
+
+    drivers = load_drivers(core_path)
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     return environment.get_template("fine_bank.spice.j2").render(name=CELL, bits=BITS, ports=PORTS,

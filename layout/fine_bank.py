@@ -1,0 +1,243 @@
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from rosctank.design import UNITS_FILE, load_units
+from rosctank.errors import InputError
+from rosctank.finebank import BANK_FILE, BITS, CORE_FILE, DUMMY, bit_map, load_bank, load_drivers
+
+sys.path.insert(0, str(ROOT / "layout"))
+
+from sheet import CONTACT, CONTACT_SIZE, GAP, METAL, POLY, VIA, Sheet, microns
+
+NWELL, NBL = (31, 0), (32, 0)
+TOP_VIA1, TOP_VIA1_SIZE = VIA[5], 420
+TOP_METAL1_BUS = 2000
+
+# BITN tracks below each row of units
+TRACK_WIDTH, TRACK_PITCH = 280, 500
+TRACK_MARGIN, UNIT_LIFT = 200, 250
+TRACK_PADS = {2: (400, TRACK_WIDTH), 3: (300, 400)}
+
+# trunks at the left of the array, one slot a bit and one for the dummy's VDD
+TRUNK_WIDTH, TRUNK_PITCH = 300, 600
+TRUNK_GAP = 1000
+STEP_PITCH = 600
+SLOTS = [*range(BITS), DUMMY]
+
+INVERTER_PITCH = 2400
+
+
+def inside(cell, sheet):
+    class Drawing:
+        def __enter__(self):
+            self.saved, sheet.top = sheet.top, cell
+            return sheet
+
+        def __exit__(self, *_):
+            sheet.top = self.saved
+    return Drawing()
+
+
+def draw_unit(sheet, unit, ring):
+    # The fine_unit of layout/units.py without its labels. A ring unit keeps its gate stacks on
+    # Metal1 and Metal2 only and ties gates and BITN to its ptap1, so the rails pass over it.
+    params = {"w": microns(unit["device_w_um"]), "l": microns(unit["device_l_um"]), "ng": "1"}
+    pitch = sheet.kit_cell("nmos", params).bbox().width() + GAP
+    strips, pads = [], []
+    for index in range(2):
+        device = sheet.device("nmos", params, index * pitch, 500)
+        gate = device.shapes(POLY)[0]
+        strips += device.shapes(METAL[1])
+        x, pad_y = gate.center().x, max(strip.top for strip in strips) + 370
+        sheet.rect(POLY, gate.left, gate.top, gate.right, pad_y)
+        sheet.square(POLY, x, pad_y, 300)
+        sheet.square(CONTACT, x, pad_y, CONTACT_SIZE)
+        sheet.stack(x, pad_y, 1, 2 if ring else 5, {1: 310, 5: 400})
+        pads.append(db.Point(x, pad_y))
+
+    bar_top = gate.bottom - 300
+    for strip in strips:
+        sheet.rect(METAL[1], strip.left, bar_top, strip.right, strip.top)
+    bitn = sheet.rect(METAL[1], strips[0].left, bar_top - 200, strips[-1].right, bar_top)
+    tap = sheet.device("ptap1", {"w": "0.78u", "l": "0.78u"}, 2 * pitch, bitn.bottom)
+    tie = tap.shapes(METAL[1])[-1]
+    sheet.stack(tie.center().x, tie.center().y, 1, 2)
+
+    if ring:
+        sheet.rect(METAL[1], bitn.right, bitn.bottom, tie.right, bitn.top)
+        sheet.rect(METAL[2], pads[0].x - 100, pads[0].y - 100, tie.center().x + 100, pads[0].y + 100)
+        sheet.rect(METAL[2], tie.center().x - 100, tie.center().y, tie.center().x + 100, pads[0].y + 100)
+    return {"pads": pads, "bitn": bitn, "tie": tie}
+
+
+def draw_inverter(sheet, drivers, left, bottom):
+    # nmos below, pmos above, one gate poly with the input pad at the left
+    nmos_params = {"w": microns(drivers["nmos_w_um"]), "l": microns(drivers["l_um"]), "ng": "1"}
+    pmos_params = {"w": microns(drivers["pmos_w_um"]), "l": microns(drivers["l_um"]), "ng": "1"}
+    nmos_cell, pmos_cell = sheet.kit_cell("nmos", nmos_params), sheet.kit_cell("pmos", pmos_params)
+    nmos_activ = nmos_cell.bbox_per_layer(sheet.layer((1, 0)))
+    pmos_activ = pmos_cell.bbox_per_layer(sheet.layer((1, 0)))
+    nmos = sheet.place(nmos_cell, db.Trans(left - nmos_activ.left, bottom - nmos_activ.bottom))
+    pmos_bottom = bottom + nmos_activ.height() + 1100
+    pmos = sheet.place(pmos_cell, db.Trans(left - pmos_activ.left, pmos_bottom - pmos_activ.bottom))
+
+    nmos_gate, pmos_gate = nmos.shapes(POLY)[0], pmos.shapes(POLY)[0]
+    sheet.rect(POLY, nmos_gate.left, nmos_gate.top, nmos_gate.right, pmos_gate.bottom)
+    middle = (bottom + nmos_activ.height() + pmos_bottom) // 2
+    input_x = left - 250
+    sheet.rect(POLY, input_x, middle - 70, nmos_gate.right, middle + 70)
+    sheet.square(POLY, input_x, middle, 300)
+    sheet.square(CONTACT, input_x, middle, CONTACT_SIZE)
+    pad = sheet.square(METAL[1], input_x, middle, 360)
+
+    # the kit's pmos draws each strip twice
+    strips = [sorted(set(device.shapes(METAL[1])), key=lambda box: box.left) for device in (nmos, pmos)]
+    (nmos_source, nmos_drain), (pmos_source, pmos_drain) = strips
+    sheet.rect(METAL[1], nmos_drain.left, nmos_drain.bottom, pmos_drain.right, pmos_drain.top)
+    output = db.Point(nmos_drain.center().x, middle)
+    sheet.stack(output.x, output.y, 1, 3, {1: (250, 330)})
+    return {"pad": pad, "output": output, "nmos_source": nmos_source, "pmos_source": pmos_source,
+            "pmos_box": pmos.box}
+
+
+def build(bank, unit, drivers):
+    sheet = Sheet("fine_bank")
+    layout = sheet.layout
+    switched, ring_cell = layout.create_cell("fine_bank_unit"), layout.create_cell("fine_bank_ring")
+    with inside(switched, sheet):
+        shape = draw_unit(sheet, unit, ring=False)
+    with inside(ring_cell, sheet):
+        draw_unit(sheet, unit, ring=True)
+
+    column_pitch, row_pitch = round(bank["column_um"] * 1000), round(bank["row_um"] * 1000)
+    unit_box = switched.bbox()
+    grid = bit_map(bank)
+    rows, columns, ring = bank["rows"], bank["columns"], bank["ring"]
+    lines = max(len({cell for cell in row}) for row in grid)
+    unit_bottom = TRACK_MARGIN + lines * TRACK_PITCH + UNIT_LIFT
+    if unit_box.width() + 800 > column_pitch:
+        raise InputError(f"pitch.column_um of {bank['column_um']:g} um leaves under 0.8 um beside a unit "
+                         f"{unit_box.width() / 1000:g} um wide")
+    if unit_bottom + unit_box.height() + TRACK_MARGIN + TRACK_PITCH // 2 > row_pitch:
+        raise InputError(f"pitch.row_um of {bank['row_um']:g} um does not hold a unit "
+                         f"{unit_box.height() / 1000:g} um high over {lines} BITN tracks")
+
+    # trunks left of the array
+    trunk_x = {slot: -TRUNK_GAP - (len(SLOTS) - 1 - index) * TRUNK_PITCH for index, slot in enumerate(SLOTS)}
+    trunk_top = {slot: None for slot in SLOTS}
+    total_columns, total_rows = columns + 2 * ring, rows + 2 * ring
+    right = total_columns * column_pitch
+    vss_x = right + TRUNK_GAP
+
+    # units, their stubs onto the row's tracks, and the row's VSS line
+    stub_x = (shape["bitn"].left + shape["bitn"].right) // 2
+    for row in range(total_rows):
+        base = row * row_pitch
+        core_row = row - ring
+        in_core = 0 <= core_row < rows
+        slots = sorted({cell for cell in grid[core_row]}, key=SLOTS.index) if in_core else []
+        track_y = {slot: base + TRACK_MARGIN + index * TRACK_PITCH + TRACK_PITCH // 2 for index, slot in enumerate(slots)}
+        reach = {}
+        for column in range(total_columns):
+            core_column = column - ring
+            x, y = column * column_pitch, base + unit_bottom
+            if not (in_core and 0 <= core_column < columns):
+                sheet.place(ring_cell, db.Trans(x, y))
+                continue
+            sheet.place(switched, db.Trans(x, y))
+            slot = grid[core_row][core_column]
+            top = y + shape["bitn"].top
+            sheet.rect(METAL[1], x + stub_x - 145, track_y[slot] - 145, x + stub_x + 145, top)
+            sheet.stack(x + stub_x, track_y[slot], 1, 2, {1: (290, 290), **TRACK_PADS})
+            reach[slot] = x + stub_x + 145
+        for slot, y in track_y.items():
+            sheet.rect(METAL[2], trunk_x[slot] - 200, y - TRACK_WIDTH // 2, reach[slot], y + TRACK_WIDTH // 2)
+            sheet.stack(trunk_x[slot], y, 2, 3, TRACK_PADS)
+            trunk_top[slot] = max(trunk_top[slot] or y, y)
+        tie_y = base + unit_bottom + shape["tie"].center().y
+        sheet.rect(METAL[2], 0, tie_y - 150, vss_x + 200, tie_y + 150)
+        sheet.stack(vss_x, tie_y, 2, 3)
+    vss_top = tie_y
+
+    # inverters below the array, each output up to its own step, then across to its trunk
+    steps = {k: -TRUNK_GAP - 400 - k * STEP_PITCH for k in range(BITS)}
+    inverter_top = min(steps.values()) - 6000
+    inverter_bottom = inverter_top - 4200
+    vdd_y, vss_y = inverter_bottom + 3100, inverter_bottom - 900
+    inverters = [draw_inverter(sheet, drivers, 1000 + k * INVERTER_PITCH, inverter_bottom) for k in range(BITS)]
+    first_left = 1000 - 800
+    last_left = 1000 + (BITS - 1) * INVERTER_PITCH
+    last_right = last_left + 1600
+    for k, inverter in enumerate(inverters):
+        output = inverter["output"]
+        sheet.rect(METAL[3], output.x - 150, output.y, output.x + 150, steps[k])
+        sheet.stack(output.x, steps[k], 2, 3, TRACK_PADS)
+        sheet.rect(METAL[2], trunk_x[k] - 200, steps[k] - TRACK_WIDTH // 2, output.x + 200, steps[k] + TRACK_WIDTH // 2)
+        sheet.stack(trunk_x[k], steps[k], 2, 3, TRACK_PADS)
+        sheet.rect(METAL[3], trunk_x[k] - TRUNK_WIDTH // 2, steps[k], trunk_x[k] + TRUNK_WIDTH // 2, trunk_top[k])
+        sheet.port(f"FINE{k}", 1, inverter["pad"])
+
+        # sources to the rails, and a tap under each rail
+        source = inverter["nmos_source"]
+        sheet.rect(METAL[1], source.left, vss_y, source.right, source.bottom)
+        source = inverter["pmos_source"]
+        sheet.rect(METAL[1], source.left, source.top, source.right, vdd_y)
+        left = 1000 + k * INVERTER_PITCH
+        sheet.device("ptap1", {"w": "0.78u", "l": "0.78u"}, left - 30, vss_y - 730)
+        sheet.device("ntap1", {"w": "1u", "l": "1u"}, left - 240, vdd_y + 100 - 240)
+
+    # supply rails of the inverters, the dummy's VDD trunk and the array's VSS trunk
+    nwell_bottom = min(inverter["pmos_box"].bottom for inverter in inverters)
+    sheet.rect(NWELL, 1000 - 310, nwell_bottom, last_left + 1240, vdd_y + 1340)
+
+    # One buried layer under the whole row of ntap1, since the ntap1's own are narrower apart than NBL.b.
+    sheet.rect(NBL, 1000 - 240, vdd_y - 140, last_left + 1240, vdd_y + 1340)
+    vdd = sheet.rect(METAL[1], trunk_x[DUMMY] - 300, vdd_y - 200, last_right, vdd_y + 200)
+    sheet.stack(trunk_x[DUMMY], vdd_y, 1, 3)
+    sheet.rect(METAL[3], trunk_x[DUMMY] - TRUNK_WIDTH // 2, vdd_y, trunk_x[DUMMY] + TRUNK_WIDTH // 2, trunk_top[DUMMY])
+    vss = sheet.rect(METAL[1], first_left, vss_y - 200, vss_x + 300, vss_y + 200)
+    sheet.stack(vss_x, vss_y, 1, 3)
+    sheet.rect(METAL[3], vss_x - 150, vss_y, vss_x + 150, vss_top)
+    sheet.port("VDD", 1, vdd)
+    sheet.port("VSS", 1, vss)
+
+    # P and N rails on Metal5 over the gate stacks, joined by TopMetal1 buses above and below
+    array_top = total_rows * row_pitch
+    p_bus_y, n_bus_y = array_top + 1500, min(steps.values()) - 3000
+    core_left = ring * column_pitch
+    for column in range(columns):
+        x = core_left + column * column_pitch
+        for pad, bus_y in ((shape["pads"][0], p_bus_y), (shape["pads"][1], n_bus_y)):
+            rail_x = x + pad.x
+            first, last = (unit_bottom + pad.y + row * row_pitch for row in (ring, ring + rows - 1))
+            sheet.rect(METAL[5], rail_x - 200, min(first, bus_y), rail_x + 200, max(last, bus_y))
+            sheet.square(METAL[5], rail_x, bus_y, 620)
+            sheet.square(TOP_VIA1, rail_x, bus_y, TOP_VIA1_SIZE)
+    bus_left = core_left + shape["pads"][0].x - 1000
+    bus_right = core_left + (columns - 1) * column_pitch + shape["pads"][1].x + 1000
+    for net, bus_y in (("P", p_bus_y), ("N", n_bus_y)):
+        bus = sheet.rect(METAL[6], bus_left, bus_y - TOP_METAL1_BUS // 2, bus_right, bus_y + TOP_METAL1_BUS // 2)
+        sheet.port(net, 6, bus)
+    return sheet
+
+
+def main(out, design, units_design, core_design):
+    if not out:
+        raise InputError("no output file given (-rd out=PATH)")
+    bank = load_bank(Path(design))
+    unit = load_units(Path(units_design))["fine_unit"]
+    drivers = load_drivers(Path(core_design))
+    build(bank, unit, drivers).write(out)
+
+
+try:
+    main(globals().get("out", ""), globals().get("design", str(BANK_FILE)),
+         globals().get("units", str(UNITS_FILE)), globals().get("core", str(CORE_FILE)))
+except InputError as error:
+    sys.stderr.write(f"layout/fine_bank.py: {error}\n")
+    sys.exit(1)
