@@ -135,6 +135,21 @@ def build(bank, unit, drivers):
     vss_x = right + TRUNK_GAP
 
     # units, their stubs onto the row's tracks, and the row's VSS line
+    # Every other column is mirrored, so that the N gates of two columns face one shared rail in the
+    # gap between them and the P gates of the next pair another, and P and N rails alternate 4.2 um apart.
+    width = unit_box.width()
+
+    def flipped(column):
+        return (column - ring) % 2 == 1
+
+    def at(column, local_x):
+        left = column * column_pitch
+        return left + width - local_x if flipped(column) else left + local_x
+
+    def placement(column, y):
+        left = column * column_pitch
+        return db.Trans(db.Trans.M90, left + width, y) if flipped(column) else db.Trans(left, y)
+
     stub_x = (shape["bitn"].left + shape["bitn"].right) // 2
     for row in range(total_rows):
         base = row * row_pitch
@@ -147,14 +162,14 @@ def build(bank, unit, drivers):
             core_column = column - ring
             x, y = column * column_pitch, base + unit_bottom
             if not (in_core and 0 <= core_column < columns):
-                sheet.place(ring_cell, db.Trans(x, y))
+                sheet.place(ring_cell, placement(column, y))
                 continue
-            sheet.place(switched, db.Trans(x, y))
+            sheet.place(switched, placement(column, y))
             slot = grid[core_row][core_column]
-            top = y + shape["bitn"].top
-            sheet.rect(METAL[1], x + stub_x - 145, track_y[slot] - 145, x + stub_x + 145, top)
-            sheet.stack(x + stub_x, track_y[slot], 1, 2, {1: (290, 290), **TRACK_PADS})
-            reach[slot] = x + stub_x + 145
+            top, stub = y + shape["bitn"].top, at(column, stub_x)
+            sheet.rect(METAL[1], stub - 145, track_y[slot] - 145, stub + 145, top)
+            sheet.stack(stub, track_y[slot], 1, 2, {1: (290, 290), **TRACK_PADS})
+            reach[slot] = max(reach.get(slot, 0), stub + 145)
         for slot, y in track_y.items():
             sheet.rect(METAL[2], trunk_x[slot] - 200, y - TRACK_WIDTH // 2, reach[slot], y + TRACK_WIDTH // 2)
             sheet.stack(trunk_x[slot], y, 2, 3, TRACK_PADS)
@@ -206,22 +221,31 @@ def build(bank, unit, drivers):
     sheet.port("VDD", 1, vdd)
     sheet.port("VSS", 1, vss)
 
-    # P and N rails on Metal5 over the gate stacks, joined by TopMetal1 buses above and below
+    # P and N rails on Metal5 in the gaps between columns, joined by TopMetal1 buses above and below
     array_top = total_rows * row_pitch
-    p_bus_y, n_bus_y = array_top + 1500, min(steps.values()) - 3000
-    core_left = ring * column_pitch
-    for column in range(columns):
-        x = core_left + column * column_pitch
-        for pad, bus_y in ((shape["pads"][0], p_bus_y), (shape["pads"][1], n_bus_y)):
-            rail_x = x + pad.x
-            first, last = (unit_bottom + pad.y + row * row_pitch for row in (ring, ring + rows - 1))
-            sheet.rect(METAL[5], rail_x - 200, min(first, bus_y), rail_x + 200, max(last, bus_y))
-            sheet.square(METAL[5], rail_x, bus_y, 620)
-            sheet.square(TOP_VIA1, rail_x, bus_y, TOP_VIA1_SIZE)
-    bus_left = core_left + shape["pads"][0].x - 1000
-    bus_right = core_left + (columns - 1) * column_pitch + shape["pads"][1].x + 1000
-    for net, bus_y in (("P", p_bus_y), ("N", n_bus_y)):
-        bus = sheet.rect(METAL[6], bus_left, bus_y - TOP_METAL1_BUS // 2, bus_right, bus_y + TOP_METAL1_BUS // 2)
+    buses = {"P": array_top + 1500, "N": min(steps.values()) - 3000}
+    gap = column_pitch - width
+    rails = {}
+    for column in range(ring, ring + columns):
+        for pad, net in zip(shape["pads"], ("P", "N")):
+            pad_x = at(column, pad.x)
+            side = -1 if (pad_x < column * column_pitch + width // 2) else 1
+            rail_x = column * column_pitch + (-gap // 2 if side < 0 else width + gap // 2)
+            if rails.setdefault(rail_x, net) != net:
+                raise InputError(f"the P and N gates of two columns meet on one rail at x = {rail_x / 1000:g} um")
+            for row in range(ring, ring + rows):
+                pad_y = row * row_pitch + unit_bottom + pad.y
+                sheet.rect(METAL[5], min(pad_x, rail_x) - 200, pad_y - 200, max(pad_x, rail_x) + 200, pad_y + 200)
+    first, last = (unit_bottom + shape["pads"][0].y + row * row_pitch for row in (ring, ring + rows - 1))
+    for rail_x, net in rails.items():
+        bus_y = buses[net]
+        sheet.rect(METAL[5], rail_x - 200, min(first, bus_y), rail_x + 200, max(last, bus_y))
+        sheet.square(METAL[5], rail_x, bus_y, 620)
+        sheet.square(TOP_VIA1, rail_x, bus_y, TOP_VIA1_SIZE)
+    for net, bus_y in buses.items():
+        ends = [rail_x for rail_x, owner in rails.items() if owner == net]
+        bus = sheet.rect(METAL[6], min(ends) - 1000, bus_y - TOP_METAL1_BUS // 2, max(ends) + 1000,
+                         bus_y + TOP_METAL1_BUS // 2)
         sheet.port(net, 6, bus)
     return sheet
 
