@@ -134,9 +134,8 @@ def build(bank, unit, drivers):
     right = total_columns * column_pitch
     vss_x = right + TRUNK_GAP
 
-    # units, their stubs onto the row's tracks, and the row's VSS line
     # Every other column is mirrored, so that the N gates of two columns face one shared rail in the
-    # gap between them and the P gates of the next pair another, and P and N rails alternate 4.2 um apart.
+    # gap between them and the P gates of the next pair another, and P and N rails alternate.
     width = unit_box.width()
 
     def flipped(column):
@@ -150,6 +149,7 @@ def build(bank, unit, drivers):
         left = column * column_pitch
         return db.Trans(db.Trans.M90, left + width, y) if flipped(column) else db.Trans(left, y)
 
+    # units, their stubs onto the row's tracks, and the row's VSS line
     stub_x = (shape["bitn"].left + shape["bitn"].right) // 2
     for row in range(total_rows):
         base = row * row_pitch
@@ -160,7 +160,7 @@ def build(bank, unit, drivers):
         reach = {}
         for column in range(total_columns):
             core_column = column - ring
-            x, y = column * column_pitch, base + unit_bottom
+            y = base + unit_bottom
             if not (in_core and 0 <= core_column < columns):
                 sheet.place(ring_cell, placement(column, y))
                 continue
@@ -229,10 +229,9 @@ def build(bank, unit, drivers):
     for column in range(ring, ring + columns):
         for pad, net in zip(shape["pads"], ("P", "N")):
             pad_x = at(column, pad.x)
-            side = -1 if (pad_x < column * column_pitch + width // 2) else 1
-            rail_x = column * column_pitch + (-gap // 2 if side < 0 else width + gap // 2)
-            if rails.setdefault(rail_x, net) != net:
-                raise InputError(f"the P and N gates of two columns meet on one rail at x = {rail_x / 1000:g} um")
+            left = column * column_pitch
+            rail_x = left - gap // 2 if pad_x < left + width // 2 else left + width + gap // 2
+            rails[rail_x] = net
             for row in range(ring, ring + rows):
                 pad_y = row * row_pitch + unit_bottom + pad.y
                 sheet.rect(METAL[5], min(pad_x, rail_x) - 200, pad_y - 200, max(pad_x, rail_x) + 200, pad_y + 200)

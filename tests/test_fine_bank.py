@@ -112,3 +112,60 @@ def test_main_reports_a_bad_file(tmp_path, capsys):
         finebank.main(["map", "--design", str(tmp_path / "none.yaml")])
     assert stop.value.code == 1
     assert "rosctank.finebank:" in capsys.readouterr().err
+
+
+def draw_bank(out, design=None):
+    from conftest import draw_layout
+
+    return draw_layout("fine_bank.py", out, design)
+
+
+@pytest.fixture(scope="module")
+def drawn_bank(tmp_path_factory):
+    out = tmp_path_factory.mktemp("fine_bank") / "fine_bank.gds"
+    result = draw_bank(out)
+    assert result.returncode == 0, result.stderr
+    return out
+
+
+def test_layout_labels_every_port(drawn_bank):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(drawn_bank))
+    top = layout.top_cell()
+    labels = set()
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == 25:
+            labels |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
+    assert top.name == "fine_bank"
+    assert labels == set(finebank.PORTS)
+
+
+def test_layout_places_the_array_and_its_ring(drawn_bank):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(drawn_bank))
+    placed = {}
+    for instance in layout.top_cell().each_inst():
+        name = instance.cell.name
+        placed[name] = placed.get(name, 0) + 1
+    assert placed["fine_bank_unit"] == 256
+    assert placed["fine_bank_ring"] == 18 * 18 - 256
+
+
+def test_layout_refuses_a_pitch_under_the_unit(tmp_path, bank_copy):
+    out = tmp_path / "fine_bank.gds"
+    result = draw_bank(out, edit(bank_copy, lambda data: data["pitch"].update(column_um=3.5)))
+    assert result.returncode == 1
+    assert "pitch.column_um of 3.5 um" in result.stderr
+    assert not out.exists()
+
+
+def test_layout_refuses_a_garbled_design_file(tmp_path):
+    garbled = tmp_path / "fine_bank.yaml"
+    garbled.write_text("pitch: {column_um: 4.2\n")
+    result = draw_bank(tmp_path / "fine_bank.gds", garbled)
+    assert result.returncode == 1
+    assert "does not parse" in result.stderr

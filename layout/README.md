@@ -1,12 +1,16 @@
 # Layouts
 
-`units.py` draws the three bank unit cells and `tank.py` draws the tank, both on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/tank.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`.
+`units.py` draws the three bank unit cells, `fine_bank.py` the fine bank and `tank.py` the tank, both on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/fine_bank.yaml`, `design/tank.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`.
 
 ## Cells
 
 The MSB and LSB units share one floorplan. The two rppd blocking resistors stand at the left and right edges, turned so that both ends of each lie at the top. The two cap_cmim sit side by side between them, and the switch sits centred below the capacitors with its gates joined by a poly bar along the top of the fingers. The sources are collected on Metal2 across the top of the fingers and the drains on Metal2 below them. Each bus rises on Metal3 to a via stack in the margin of its capacitor's Metal5 plate. The inner resistor ends reach the outer top corners of the plates on Metal2, and BIAS runs on Metal3 along the top edge. A ptap1 beside the switch ties the substrate to VSS.
 
 The fine unit holds its two minimum devices side by side. Each gate is lengthened into a contacted poly pad with a via stack up to Metal5. One Metal1 bar below the channels joins every source and drain on BITN, and a ptap1 at the right ties the substrate to VSS.
+
+The fine bank holds 256 fine units in a 16 by 16 array inside one ring of dummy units. Each unit is the fine unit above without its labels, and every other column is mirrored so that the gates of one net in two neighbouring columns face the gap between them. That gap holds a Metal5 rail, so P and N rails alternate across the array 4.2 um apart, and short Metal5 stubs join each gate stack to its rail. The P rails rise to a TopMetal1 bus above the array and the N rails fall to one below it. A ring unit stops its gate stacks at Metal2 and ties its gates and BITN to its own ptap1, so every terminal is on VSS.
+
+The bit of each cell comes from `python3 -m rosctank.finebank map` (committed as `design/fine_bank_map.txt`). Below each row of units runs one Metal2 track for each bit present in that row, and each unit drops a Metal1 stub from its BITN bar to its bit's track. The tracks end on Metal3 trunks at the left of the array, one for each bit and one for the dummy's VDD. The eight inverters stand in a row below the array, NMOS under PMOS with a shared gate, and each output rises on Metal3 to a Metal2 step that crosses to its trunk. A ptap1 under the VSS rail and an ntap1 over the VDD rail sit beside each inverter, with one buried layer under the whole row of ntap1. A Metal2 line through the ptap1 of every unit in a row carries VSS to a Metal3 trunk at the right, which falls to the inverters' VSS rail.
 
 The tank holds two inductor2 spirals side by side with the design file's w, s, d and turns. The gap between them holds the feeds and the VDD joint, and is 34 um wide for a 10 um track. The left spiral is turned a quarter turn and the right one is its mirror image, so that the leads of both face the gap between them at mid-height. The upper lead of each spiral joins the other across the gap on TopMetal1, and this joint is VDD. The lower lead of the left spiral rises through a 5 by 5 TopVia2 array to TopMetal2 and becomes P. The lower lead of the right spiral stays on TopMetal1 and becomes N. From the gap the two rails run down as a stacked pair, P on TopMetal2 over N on TopMetal1, each 10 um wide, and end 10 um below the spirals. The banks and the gm cell join the rails at that foot. A ptap1 beside the foot ties the substrate, which is the spirals' third terminal, to VSS. With the spirals of the design file (w = 10 um, d = 107 um) the cell is 456.48 um by 221.24 um.
 
@@ -23,6 +27,9 @@ All port labels are texts on the metal's text purpose (datatype 25) over a pin s
 | fine_unit | P, N | Metal5 | top of each gate stack |
 | fine_unit | BITN | Metal1 | bar below the channels |
 | fine_unit | VSS | Metal1 | ptap1 |
+| fine_bank | P, N | TopMetal1 | bus above and below the array |
+| fine_bank | FINE0 to FINE7 | Metal1 | input pad of each inverter |
+| fine_bank | VDD, VSS | Metal1 | supply rails of the inverters |
 | tank | P | TopMetal2 | foot of the upper rail |
 | tank | N | TopMetal1 | foot of the lower rail |
 | tank | VDD | TopMetal1 | joint of the two spirals in the gap |
@@ -39,6 +46,15 @@ layout/draw layout/units.py -rd cell=msb_unit -rd out=build/gds/msb_unit.gds
 An optional `-rd design=PATH` reads another design file. The script exits with status 1 and a one-line message for an unknown cell, a missing or unreadable design file, a resistor with an even number of bends, or a switch finger that the kit's PCell would draw without contacts.
 
 Both scripts also stop when the kit's PCell library SG13_dev is not there. A `KLAYOUT_PATH` without the kit's library folder is named in the message. When the library is there but failed to load, KLayout reports the kit's error and carries on without it, so the script imports the library once more and passes the kit's message on.
+
+The fine bank's schematic and layout are written by their own commands.
+
+```
+python3 -m rosctank.finebank --out build/schematic
+layout/draw layout/fine_bank.py -rd out=build/gds/fine_bank.gds
+```
+
+`fine_bank.py` takes `-rd design=PATH` for the placement file, `-rd units=PATH` for the unit sizes and `-rd core=PATH` for the inverter sizes. It stops with a one-line message for a missing or unreadable file, an array that does not hold 256 cells, and a pitch that does not hold the unit with its gap and its tracks.
 
 `make tank` writes the tank's schematic, layout and own extraction.
 
@@ -75,6 +91,8 @@ The shift is f (sqrt(L / (L + L_rail)) - 1) at 4.9 GHz with L the Wheeler induct
 ## Checks
 
 `signoff run signoff/dco.toml --only drc,lvs,pex` checks the cells against the kit's DRC decks, matches them with Magic and netgen, and extracts the wiring capacitance. signoff matches the tank with the kit's KLayout deck, which extracts each inductor2 as a device with both pins and the substrate and compares its w, s, d and nr_r. The LSB capacitor must be at least 1.30 um2 in area (MIM.f), which a 1.14 um square misses, so the design file gives it a 1.145 um side.
+
+The fine bank matches its schematic with the ring units dropped as shorted dummies, 528 devices in all. `signoff run` with the bank in the library gave 9113.2 um2 for fine_bank.area_um2 and 986.99 fF for fine_bank.wiring_fF, which counts every pair of nets. Of that, 41.9 fF lies between P and N, 80.0 fF between P and VSS and 90.4 fF between N and VSS, and the 256 units' own stacks account for 26.4, 71.9 and 72.1 fF of these (256 times the fine unit's extraction). The patch `tests/faults/fine_msb_short.patch` joins bit 7's BITN trunk to VSS, and lvs then fails on fine_bank.
 
 Three faults of the tank are planted by patches on `tank.py` (`tests/faults/`). One stops the N feed short of its spiral, which opens the tank net and must fail lvs. One cuts a 1 um slot down the P rail's TopMetal2, under the 2.0 um space of TM2.b, and must fail drc. The third leaves out the TopVia2 cuts between the P landing and the P feed, so that P no longer reaches the left spiral. `signoff run signoff/dco.toml --only faults` checks all three.
 
