@@ -17,7 +17,7 @@ setup:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
 build: netlists layouts model tank gmid build/schematic/clock_buffer.spice build/schematic/tap_regulator.spice \
-	build/schematic/dco_core.spice
+	build/schematic/dco_core.spice build/schematic/fine_bank.spice build/gds/fine_bank.gds
 
 POINTS := typ slow fast slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 
@@ -54,6 +54,15 @@ buffer: build/schematic/clock_buffer.spice
 # core schematic, its cells' schematics written by their own targets
 build/schematic/dco_core.spice: design/dco_core.yaml templates/dco_core.spice.j2 rosctank/dcocore.py rosctank/core.py
 	$(PYTHON) -m rosctank.netlist dco_core --out build/schematic
+
+# fine bank: its schematic, and its layout on the bit map of rosctank.finebank
+build/schematic/fine_bank.spice: design/dco_core.yaml templates/fine_bank.spice.j2 rosctank/finebank.py rosctank/design.py
+	$(PYTHON) -m rosctank.finebank --out build/schematic
+
+build/gds/fine_bank.gds: layout/fine_bank.py layout/sheet.py layout/draw design/fine_bank.yaml design/units.yaml \
+	design/dco_core.yaml rosctank/finebank.py rosctank/design.py
+	@mkdir -p build/gds
+	layout/draw layout/fine_bank.py -rd out=$@
 
 # centre-tap regulator: its schematic, and its bench at the corners and crossings (doc/tap_regulator.rst)
 build/schematic/tap_regulator.spice: design/tap_regulator.yaml templates/tap_regulator.spice.j2 rosctank/regulator.py

@@ -10,7 +10,10 @@ templates and draws every layout with klayout.db.
 The cells built so far are the bank units `msb_unit`, `lsb_unit` and
 `fine_unit` and the tank of two inductor2 spirals, `tank`, with the project's
 own inductor2 model, and the clock buffer `clock_buffer` and the centre-tap
-regulator `tap_regulator`, each as a schematic with its bench. The core's
+regulator `tap_regulator`, each as a schematic with its bench, and the fine
+bank `fine_bank`, 255 fine units and a dummy in a 16 by 16 array with a ring
+of dummies and an inverter for each bit (`python3 -m rosctank.finebank`,
+`layout/fine_bank.py`). The core's
 hand equations and the gm/ID tables that they read are in place, and a
 first schematic of the whole core, `dco_core`, is written from its template.
 signoff runs the osc and tune benches on that schematic at the three corners,
