@@ -260,10 +260,9 @@ from bit 0 to bit 7. At 14 cycles of hold the steps of bits 6 and 7 read
 0.989 and 0.987, so 0.004 and 0.007 of the fall are the bench's settling
 residual and the rest is the bank.
 
-The run took 3,011 timepoints. Its CPU time was 19.9 to 35.4 s over the
-runs of this section, 7.0 to 11.8 ms a timepoint, as the machine's other
-load changed. Alone on its two cores a run of the earlier 70-cycle schedule
-took 6.99 ms a timepoint.
+The run took 3,011 timepoints and 35.4 s of CPU, 11.8 ms a timepoint,
+while the sweep below ran on the other core. The mismatch samples below
+give the cost of two runs at once.
 
 Common mode
 ~~~~~~~~~~~
@@ -319,4 +318,279 @@ residual.
 Mismatch samples
 ~~~~~~~~~~~~~~~~
 
-MISMATCH
+signoff ran the bench on the schematic bank at typ with 30 mismatch
+samples, seeds 1 to 30, from a copy of ``signoff/dco.toml`` that adds
+``fine_bank`` to the library with no layout and the bench entry ``fine``
+(the integrator's lines are in the report of this branch):
+
+.. code-block:: sh
+
+   PYTHONPATH=$PWD taskset -c 6,7 signoff sim signoff/dco.toml fine --schematic --corner typ --samples 30 -j 2
+   PYTHONPATH=$PWD python3 -m rosctank.finebench samples build/signoff/dco.sim.fine/spec/fine
+
+Every sample's bench exited with 0, and signoff reported both rows missed.
+13 of the 30 samples hold both limits. In 9 samples step_min_lsb lies under
+0.5, down to 0.024 (seed 28), and in 8 samples step_max_lsb lies over 1.5,
+up to 2.112 (seed 9). No sample misses both. Every miss is at bit 5, 6 or 7.
+
+.. list-table:: Each sample at typ on the schematic, signoff sim
+   :header-rows: 1
+
+   * - Seed
+     - step_min_lsb
+     - Its bit
+     - step_max_lsb
+     - Its bit
+     - Both limits held
+   * - 1
+     - 0.721
+     - 5
+     - 1.298
+     - 6
+     - yes
+   * - 2
+     - 0.869
+     - 5
+     - 1.556
+     - 7
+     - no
+   * - 3
+     - 0.894
+     - 6
+     - 1.327
+     - 7
+     - yes
+   * - 4
+     - 0.633
+     - 6
+     - 1.216
+     - 7
+     - yes
+   * - 5
+     - 0.628
+     - 5
+     - 1.769
+     - 6
+     - no
+   * - 6
+     - 0.435
+     - 6
+     - 1.083
+     - 2
+     - no
+   * - 7
+     - 0.363
+     - 7
+     - 1.414
+     - 6
+     - no
+   * - 8
+     - 0.805
+     - 6
+     - 1.178
+     - 7
+     - yes
+   * - 9
+     - 0.849
+     - 4
+     - 2.112
+     - 7
+     - no
+   * - 10
+     - 0.850
+     - 6
+     - 1.278
+     - 4
+     - yes
+   * - 11
+     - 0.743
+     - 3
+     - 1.749
+     - 6
+     - no
+   * - 12
+     - 0.848
+     - 5
+     - 1.227
+     - 7
+     - yes
+   * - 13
+     - 0.893
+     - 4
+     - 1.702
+     - 7
+     - no
+   * - 14
+     - 0.433
+     - 5
+     - 1.112
+     - 2
+     - no
+   * - 15
+     - 0.728
+     - 3
+     - 1.405
+     - 7
+     - yes
+   * - 16
+     - 0.279
+     - 6
+     - 1.410
+     - 7
+     - no
+   * - 17
+     - 0.467
+     - 7
+     - 1.220
+     - 5
+     - no
+   * - 18
+     - 0.910
+     - 6
+     - 1.469
+     - 7
+     - yes
+   * - 19
+     - 0.826
+     - 6
+     - 1.580
+     - 7
+     - no
+   * - 20
+     - 0.089
+     - 7
+     - 1.293
+     - 6
+     - no
+   * - 21
+     - 0.741
+     - 6
+     - 1.204
+     - 4
+     - yes
+   * - 22
+     - 0.217
+     - 6
+     - 1.377
+     - 7
+     - no
+   * - 23
+     - 0.807
+     - 5
+     - 1.033
+     - 0
+     - yes
+   * - 24
+     - 0.812
+     - 7
+     - 1.353
+     - 4
+     - yes
+   * - 25
+     - 0.940
+     - 1
+     - 1.599
+     - 6
+     - no
+   * - 26
+     - 0.328
+     - 7
+     - 1.161
+     - 5
+     - no
+   * - 27
+     - 0.952
+     - 3
+     - 1.242
+     - 6
+     - yes
+   * - 28
+     - 0.024
+     - 6
+     - 1.373
+     - 7
+     - no
+   * - 29
+     - 0.799
+     - 5
+     - 1.752
+     - 6
+     - no
+   * - 30
+     - 0.707
+     - 7
+     - 1.418
+     - 6
+     - yes
+
+.. list-table:: Sigma of each carry step over the 30 samples, in mean steps
+   :header-rows: 1
+
+   * - Bit
+     - Units turned over
+     - Measured mean
+     - Measured sigma
+     - Predicted sigma
+   * - 0
+     - 1
+     - 0.998
+     - 0.027
+     - 0.034
+   * - 1
+     - 3
+     - 1.009
+     - 0.039
+     - 0.060
+   * - 2
+     - 7
+     - 1.006
+     - 0.082
+     - 0.091
+   * - 3
+     - 15
+     - 0.955
+     - 0.117
+     - 0.133
+   * - 4
+     - 31
+     - 1.040
+     - 0.147
+     - 0.191
+   * - 5
+     - 63
+     - 0.990
+     - 0.236
+     - 0.273
+   * - 6
+     - 127
+     - 1.035
+     - 0.439
+     - 0.387
+   * - 7
+     - 255
+     - 1.061
+     - 0.451
+     - 0.549
+
+The predicted sigma is the square root of the units turned over times the
+unit sigma of attempt 1 on the schematic, 3.437 % (doc/units_report.rst,
+Fine unit Monte Carlo). That attempt put the 127 to 128 step's sigma at
+0.549 mean steps, the chance that one sample holds it within the limits at
+0.638 and the chance that all 30 samples hold it at 1.4e-6. In the bank the
+127 to 128 step has a sigma of 0.451 mean steps and lies within the limits
+in 22 of the 30 samples, and all eight steps do so in 13. The measured sigma
+lies under the prediction at every bit but bit 6, by up to a third at
+bit 1, and the 90 % interval of a sigma from 30 samples spans 0.83 to 1.28
+of it. The bench drives each side with 0.417 V against the unit bench's
+0.2 V, and the unit's mismatch at this swing was not run. The bank misses
+row 6 on the schematic as attempt 1 predicted. This run changes nothing in
+the bank or its drive and is not an attempt of the out-of-reach procedure.
+
+The transient of each sample took 3,007 to 3,020 timepoints and 19.9 to
+28.5 s of CPU, 24.5 s on average, at 6.6 to 9.5 ms a timepoint. The bench's
+processes took 20.9 to 29.9 s each and 771 s in all, and the 30 samples ran
+in 6 min 47 s on two cores, from the first sample's header to the last
+record. The plan gives the fine bench 6 minutes on 2 cores in CI, 720 s of
+CPU, so the run was 7 % over it while other work kept the machine's load
+average near 5. The 10 cycles of bit 7 and the 5 cycles of bit 6, twice,
+are 25 of the 72 cycles.
