@@ -296,6 +296,18 @@ The mean step moves by about 1.4 aF, 2.5 %, over 80 mV of common mode, and
 the fall from bit 0 to bit 7 grows as the joint falls. The sensitivity to
 Vth is not run.
 
+Bit 7 held on
+~~~~~~~~~~~~~
+
+The planted fault ``fine_msb_short`` joins bit 7's BITN to VSS in the
+layout. A copy of the schematic bank with the 128 units of bit 7 on VSS in
+place of BITN7, run with ``--netlist``, gave a step of -7085 aF from 127 to
+128 and a mean step of 27.78 aF, half the bank's, since the span loses those
+128 units. step_min_lsb is therefore -255 rather than the -127 of the plan,
+and the bench printed the step as an error and both rows as missed and
+exited with 1. The layout fault itself needs the bank's extraction and was
+not run.
+
 Full sweep
 ~~~~~~~~~~
 
