@@ -9,7 +9,7 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid tune tune-mid signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid tune tune-mid fine fine-samples signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -103,6 +103,20 @@ tune: build
 
 tune-mid: build
 	$(PYTHON) -m rosctank.tunebench --corner typ --mid -j 2 --dir build/tune/typ_mid
+
+# fine bench of fine_bank at typ, outside CI: the short form, the settling study, the sweep of all 256
+# codes and the common mode moved by 40 mV each way (doc/fine_bench.rst). signoff runs the 30 mismatch
+# samples on the extracted bank in CI, and fine-samples runs them alone and prints each sample's steps.
+fine: build
+	$(PYTHON) -m rosctank.finebench --corner typ
+	$(PYTHON) -m rosctank.finebench --corner typ --hold 14
+	$(PYTHON) -m rosctank.finebench --corner typ --sweep
+	$(PYTHON) -m rosctank.finebench --corner typ --offset-mv 40
+	$(PYTHON) -m rosctank.finebench --corner typ --offset-mv -40
+
+fine-samples: build
+	signoff sim signoff/dco.toml fine --corner typ --samples 30 -j 2
+	$(PYTHON) -m rosctank.finebench samples build/signoff/dco.sim.fine/spec/fine
 
 # long form, run outside CI for doc/tap_regulator.rst
 regulator-report: build/schematic/tap_regulator.spice
