@@ -63,10 +63,17 @@ def drive_settings(units: dict, point: str, joints_file: Path = JOINT_FIGURES_FI
     frequency = positive(basis, "frequency_hz", "basis")
     inductance = positive(basis, "inductance_h", "basis")
     load = positive(drive, "joint_load_ma", "drive") * 1e-3
+    source = drive.get("common_mode", "joint")
+    if source == "joint":
+        common_mode = joint_voltage(joint_at(load_joints(joints_file), point, joints_file), load)
+    elif source == "vdd":
+        common_mode = float(operating_point(load_spec(), point)["vdd"])
+    else:
+        raise InputError(f"drive.common_mode in the design file must be joint or vdd, not {source!r}")
     return {
         "frequency": frequency,
         "tank_capacitance": 1.0 / ((2 * math.pi * frequency) ** 2 * inductance),
-        "common_mode": joint_voltage(joint_at(load_joints(joints_file), point, joints_file), load),
+        "common_mode": common_mode,
         "amplitude": positive(drive, "amplitude_v", "drive"),
         "off_bias_fraction_of_vdd": positive(drive, "off_bias_fraction_of_vdd", "drive"),
     }

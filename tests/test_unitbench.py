@@ -291,3 +291,13 @@ def test_drive_follows_the_joint_of_the_point(tmp_path):
     assert drive["common_mode"] == pytest.approx(0.948)
     with pytest.raises(InputError, match="gives no joint voltage at typ"):
         unitbench.drive_settings(load_units(), "typ", joints)
+
+
+def test_drive_about_vdd_takes_the_supply_of_the_point(tmp_path):
+    units = load_units()
+    units["drive"] = {**units["drive"], "common_mode": "vdd"}
+    assert unitbench.drive_settings(units, "fast")["common_mode"] == pytest.approx(1.32)
+    assert unitbench.drive_settings(units, "slow")["common_mode"] == pytest.approx(1.08)
+    units["drive"]["common_mode"] = "tap"
+    with pytest.raises(InputError, match="must be joint or vdd, not 'tap'"):
+        unitbench.drive_settings(units, "typ")
