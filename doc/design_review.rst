@@ -58,9 +58,13 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        analysis.
      - The 30-sample fine_unit Monte Carlo of the units report is the
        first recorded attempt. It found a unit sigma of 3.74 % on the
-       extracted netlist, 0.60 LSB on the 127 to 128 step. Pending
-       ``dco:spec:fine_step_min``, ``dco:spec:fine_step_max`` and
-       ``unbuilt:bench_fine``.
+       extracted netlist, 0.60 LSB on the 127 to 128 step. Attempts 2 and
+       3 (units driven about VDD, the drawn bit map) predict 0.59 and
+       0.60 LSB (doc/fine_bank_report.rst). The fine bench held all eight
+       steps within the limits in 13 of 30 samples of the schematic bank,
+       and on the extracted bank it does not give a figure yet
+       (doc/fine_bench.rst). Pending ``dco:spec:fine_step_min`` and
+       ``dco:spec:fine_step_max``.
    * - 4
      - With source and drain following the bit, a high bit removed
        capacitance, and the series pair gives half the expected step.
@@ -126,7 +130,11 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        reruns the layout script and the own extraction.
      - The tank faults (``tank_open`` and ``topmetal2_spacing``) rerun the
        layout script and the own extraction, and ``signoff run`` catches
-       both. The fine-bank short is not built yet. Pending
+       both. The fine-bank short ``tests/faults/fine_msb_short.patch``
+       joins bit 7's source-drain net to VSS in the fine bank's layout
+       script, and the fault ``fine_msb_short_lvs`` reruns the layout and
+       is caught by lvs. Its entry against spec:fine_step_min waits for
+       the fine bench on the extracted bank. Pending
        ``unbuilt:fault_fine_msb_short``.
    * - 10
      - fine_cover needs the largest LSB step and the fine span at every

@@ -290,43 +290,53 @@ bit map removes. A second-order gradient was not computed.
 Bank results
 ------------
 
-The fine bench (rosctank/finebench.py) is to drive the extracted bank with
-the oscillator's own waveform at typ for 30 seeds. Its figures go here,
-one row an attempt. None of them has been run.
+The fine bench (``rosctank/finebench.py``, doc/fine_bench.rst) drives the
+bank with the oscillator's waveform at typ. On the schematic bank, which
+has no placement, it ran the 30 seeds with
+``signoff sim signoff/dco.toml fine --schematic --corner typ --samples 30 -j 2``.
+That run stands for attempt 1, whose change is none.
 
-.. list-table:: 30-sample bank results (typ, extracted)
+.. list-table:: 30-sample bank results (typ)
    :header-rows: 1
 
    * - Attempt
      - Change
-     - fine.step_min_lsb
-     - fine.step_max_lsb
+     - Netlist
+     - Worst fine.step_min_lsb
+     - Worst fine.step_max_lsb
      - Samples within 0.5 to 1.5
-     - Command
    * - 1
      - none
-     - not run
-     - not run
-     - not run
-     - not run
+     - schematic bank
+     - 0.024 (seed 28)
+     - 2.112 (seed 9)
+     - 13 of 30
    * - 2
      - common mode at VDD
-     - not run
+     - extracted bank
      - not run
      - not run
      - not run
    * - 3
      - drawn bit map
-     - not run
-     - not run
-     - not run
-     - not run
+     - extracted bank
+     - not measured
+     - not measured
+     - not measured
+
+Every miss of the schematic run lies at bit 5, 6 or 7, and the 127 to 128
+step had a sigma of 0.451 LSB against the 0.549 LSB that attempt 1
+predicted on the schematic. On the extracted bank the bench does not yet
+give a figure. The codes that switch bits 5 to 7 had not settled after
+40 cycles of the drive, and without mismatch the 127 to 128 step read
+-1.98 mean steps (doc/fine_bench.rst). Attempt 3's bank result, which is
+the sign-off's own run on the drawn bank, is therefore not measured, and
+attempt 2 was not run on the bank.
 
 What was not run
 ----------------
 
-The fine bench has not run on any bank, so no attempt has a bank result.
-The predictions above come from the unit alone and do not include the
+Only attempt 1 has a bank result, on the schematic bank. The predictions above come from the unit alone and do not include the
 other carries, the bank's wiring or the BITN drivers. Attempt 2 was not run
 at slow or fast, and its stress at fast is a hand figure. No gradient was
 simulated, since the kit's mismatch model has none, and attempt 3's

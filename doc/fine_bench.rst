@@ -596,7 +596,8 @@ bit 1, and the 90 % interval of a sigma from 30 samples spans 0.83 to 1.28
 of it. The bench drives each side with 0.417 V against the unit bench's
 0.2 V, and the unit's mismatch at this swing was not run. The bank misses
 row 6 on the schematic as attempt 1 predicted. This run changes nothing in
-the bank or its drive and is not an attempt of the out-of-reach procedure.
+the bank or its drive, and it is the bank result of attempt 1, not a new
+attempt (doc/fine_bank_report.rst).
 
 The transient of each sample took 3,007 to 3,020 timepoints and 19.9 to
 28.5 s of CPU, 24.5 s on average, at 6.6 to 9.5 ms a timepoint. The bench's
@@ -606,3 +607,27 @@ record. The plan gives the fine bench 6 minutes on 2 cores in CI, 720 s of
 CPU, so the run was 7 % over it while other work kept the machine's load
 average near 5. The 10 cycles of bit 7 and the 5 cycles of bit 6, twice,
 are 25 of the 72 cycles.
+
+On the extracted bank
+---------------------
+
+signoff runs the bench on the bank that Magic extracts from the drawn
+layout, which carries 987 fF of wiring. There the bits' nets load their
+minimum inverters far more than in the schematic, up to 395 fF on BITN7,
+mostly the units' own source and drain diffusion. The 30 samples of
+``signoff sim signoff/dco.toml fine --corner typ --samples 30 -j 2`` all
+stopped with a code that had not settled within the bench's schedule (the
+first, code 1, moved by 0.023 mean steps between the two cycles of its
+window), so no sample gave a figure. They took 8 min 14 s on two cores, at
+about 3,000 timepoints and 33 s of CPU a sample.
+
+Without mismatch and with every code held for 40 cycles,
+``python3 -m rosctank.finebench --corner typ --netlist build/signoff/dco/netlists/fine_bank.spice --hold 40``
+gave a mean step of 36.7 aF, close to the extracted unit's 37.3 aF of
+``design/unit_figures.yaml``, and steps of 0.996 to 1.068 mean steps for
+bits 0 to 6. The codes that switch bits 5 to 7 had still not settled after
+40 cycles (7.2 ns), and the 127 to 128 step read -1.98 mean steps. An RC
+estimate of a minimum inverter on 395 fF gives about 1 ns, so the slow
+settling is not understood yet. Until it is, rows fine_step_min and
+fine_step_max are not measured on the extracted bank.
+
