@@ -626,8 +626,19 @@ Without mismatch and with every code held for 40 cycles,
 gave a mean step of 36.7 aF, close to the extracted unit's 37.3 aF of
 ``design/unit_figures.yaml``, and steps of 0.996 to 1.068 mean steps for
 bits 0 to 6. The codes that switch bits 5 to 7 had still not settled after
-40 cycles (7.2 ns), and the 127 to 128 step read -1.98 mean steps. An RC
-estimate of a minimum inverter on 395 fF gives about 1 ns, so the slow
-settling is not understood yet. Until it is, rows fine_step_min and
-fine_step_max are not measured on the extracted bank.
+40 cycles (7.2 ns), and the 127 to 128 step read -1.98 mean steps.
+
+A probe deck of the extracted bank under the same drive, with FINE7 alone
+rising at 2 ns, shows why. BITN7 fell from 1.20 V to 0.61 V 2 ns after the
+edge, to 0.20 V after 4 ns, 0.04 V after 6 ns and 1 mV after 10 ns, a slew
+followed by a tail with a time constant near 1.1 ns. Magic puts 172 um2 of
+diffusion and 1.7 mm of its edge on BITN7, the source and drain of its
+256 devices, and the minimum inverter of the design file has to swing all
+of it. Near the bottom of the swing the unit's capacitance follows BITN
+within millivolts, so a code that turns bit 7 on needs about 10 ns, some
+56 cycles of the drive, before its capacitance settles. That is also far
+longer than a dither clock of a few cycles. The bit drivers of the fine
+bank need to grow with their bit's load, and until they do, rows
+fine_step_min and fine_step_max are not measured on the extracted bank.
+The probe deck is not part of the project.
 
