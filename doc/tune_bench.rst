@@ -221,10 +221,13 @@ timepoints and CPU of several runs side by side.
 
 A high bit adds capacitance, so every step of frequency against code must be
 negative. A step that is not negative is an error, and the bench then gives
-no cover and no fine figure. The bench exits with 1 when a figure misses its
-limit, a step is not negative, a run has not settled or does not oscillate,
-or the calibration fails its check. A failed ngspice run exits with 3, and a
-missing or garbled file, vector, log line or setting with 2.
+no cover and no fine figure. The bench exits with 1 when a step is not
+negative, a run has not settled or does not oscillate, or the calibration
+fails its check. A figure that misses its limit exits with 1 outside
+signoff, and under signoff it is printed as a note with an exit of 0, since
+signoff judges the figures and a non-zero exit would void the run. A failed
+ngspice run exits with 3, and a missing or garbled file, vector, log line
+or setting with 2.
 
 Mid code
 ~~~~~~~~
@@ -598,10 +601,13 @@ the bench ``tune`` for ``dco_core``,
 in ``build/signoff/dco.sim.tune/spec/tune/typ``. The bench found the
 inductor model in signoff's header and did not include it again, and its
 figures equal those of ``--corner typ`` to five significant digits or more.
-It ran 7967 timepoints in 120.3 s of analysis and 125.5 s of process CPU. Because the bench exits with 1 on
-the misses of f_low and fine_lsb, signoff took no value from the run and
-printed every tune row as not measured, with the bench's first error line
-as the cause.
+It ran 7967 timepoints in 120.3 s of analysis and 125.5 s of process CPU.
+The bench then still exited with 1 on the misses of f_low and fine_lsb, so
+signoff took no value from the run and printed every tune row as not
+measured. With the exit rule above, ``signoff run signoff/dco.toml --only
+spec`` judged the tune rows on the schematic at the three corners with the
+figures of ``--corner`` runs: tune_high, tune_lsb_cover and tune_fine_cover
+met, tune_low missed at typ and fast, fine_lsb missed at all three.
 
 What was not run
 ----------------
