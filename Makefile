@@ -105,8 +105,9 @@ tune-mid: build
 	$(PYTHON) -m rosctank.tunebench --corner typ --mid -j 2 --dir build/tune/typ_mid
 
 # fine bench of fine_bank at typ, outside CI: the short form, the settling study, the sweep of all 256
-# codes and the common mode moved by 40 mV each way (doc/fine_bench.rst). signoff runs the 30 mismatch
-# samples on the extracted bank in CI, and fine-samples runs them alone and prints each sample's steps.
+# codes and the common mode moved by 40 mV each way (doc/fine_bench.rst). fine-samples runs the 30
+# mismatch samples on the extracted bank through signoff sim and prints each sample's steps. Its
+# [[bench]] entry joins signoff/dco.toml once the extracted bank settles (doc/fine_bench.rst).
 fine: build
 	$(PYTHON) -m rosctank.finebench --corner typ
 	$(PYTHON) -m rosctank.finebench --corner typ --hold 14
@@ -115,7 +116,9 @@ fine: build
 	$(PYTHON) -m rosctank.finebench --corner typ --offset-mv -40
 
 fine-samples: build
-	signoff sim signoff/dco.toml fine --corner typ --samples 30 -j 2
+	sed '/^# unit characterisation/i [[bench]]\nname = "fine"\ncommand = "python3 -m rosctank.finebench"\ncell = "fine_bank"\n' \
+	    signoff/dco.toml > build/dco_fine.toml
+	signoff sim build/dco_fine.toml fine --corner typ --samples 30 -j 2
 	$(PYTHON) -m rosctank.finebench samples build/signoff/dco.sim.fine/spec/fine
 
 # long form, run outside CI for doc/tap_regulator.rst

@@ -329,9 +329,9 @@ step had a sigma of 0.451 LSB against the 0.549 LSB that attempt 1
 predicted on the schematic. On the extracted bank the bench does not yet
 give a figure. The codes that switch bits 5 to 7 had not settled after
 40 cycles of the drive, and without mismatch the 127 to 128 step read
--1.98 mean steps (doc/fine_bench.rst). Attempt 3's bank result, which is
-the sign-off's own run on the drawn bank, is therefore not measured, and
-attempt 2 was not run on the bank.
+-1.98 mean steps (doc/fine_bench.rst). Attempt 3's bank result, the 30
+samples of the drawn bank, is therefore not measured, and attempt 2 was
+not run on the bank.
 
 What was not run
 ----------------

@@ -611,11 +611,12 @@ are 25 of the 72 cycles.
 On the extracted bank
 ---------------------
 
-signoff runs the bench on the bank that Magic extracts from the drawn
-layout, which carries 987 fF of wiring. There the bits' nets load their
-minimum inverters far more than in the schematic, up to 395 fF on BITN7,
-mostly the units' own source and drain diffusion. The 30 samples of
-``signoff sim signoff/dco.toml fine --corner typ --samples 30 -j 2`` all
+Rows fine_step_min and fine_step_max are judged on the bank that Magic
+extracts from the drawn layout, which carries 987 fF of wiring. There the
+bits' nets load their minimum inverters far more than in the schematic, up
+to 395 fF on BITN7, mostly the units' own source and drain diffusion. The
+30 samples of ``signoff sim signoff/dco.toml fine --corner typ --samples 30
+-j 2``, with the bench's ``[[bench]]`` entry in the configuration, all
 stopped with a code that had not settled within the bench's schedule (the
 first, code 1, moved by 0.023 mean steps between the two cycles of its
 window), so no sample gave a figure. They took 8 min 14 s on two cores, at
@@ -641,4 +642,10 @@ longer than a dither clock of a few cycles. The bit drivers of the fine
 bank need to grow with their bit's load, and until they do, rows
 fine_step_min and fine_step_max are not measured on the extracted bank.
 The probe deck is not part of the project.
+
+The bench's ``[[bench]]`` entry is therefore kept out of
+``signoff/dco.toml`` for now, so the two rows fail in CI with no bench named
+fine and stay pending. The 30 samples would only stop unmeasured, after 8 to
+10 minutes that the CI budget does not have. ``make fine-samples`` runs them
+with the entry added to a copy of the configuration in ``build/``.
 
