@@ -9,7 +9,7 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid tune tune-mid fine fine-samples signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -104,22 +104,35 @@ tune: build
 tune-mid: build
 	$(PYTHON) -m rosctank.tunebench --corner typ --mid -j 2 --dir build/tune/typ_mid
 
-# fine bench of fine_bank at typ, outside CI: the short form, the settling study, the sweep of all 256
-# codes and the common mode moved by 40 mV each way (doc/fine_bench.rst). fine-samples runs the 30
-# mismatch samples on the extracted bank through signoff sim and prints each sample's steps. Its
-# [[bench]] entry joins signoff/dco.toml once the extracted bank settles (doc/fine_bench.rst).
+# fine bench of fine_bank at typ, outside CI, on the bank that signoff extracts: the short form, the
+# settling study, the sweep of all 256 codes, the common mode moved by 40 mV each way and the sf and fs
+# MOS corners, then the short form on the schematic (doc/fine_bench.rst). fine-samples runs the 30
+# mismatch samples on the extracted bank through signoff sim and prints each sample's steps.
+FINE_EXTRACTED = build/signoff/dco/netlists/fine_bank.spice
+
 fine: build
+	signoff run signoff/dco.toml --only pex
+	$(PYTHON) -m rosctank.finebench --corner typ --netlist $(FINE_EXTRACTED)
+	$(PYTHON) -m rosctank.finebench --corner typ --netlist $(FINE_EXTRACTED) --hold 20
+	$(PYTHON) -m rosctank.finebench --corner typ --netlist $(FINE_EXTRACTED) --sweep
+	$(PYTHON) -m rosctank.finebench --corner typ --netlist $(FINE_EXTRACTED) --offset-mv 40
+	$(PYTHON) -m rosctank.finebench --corner typ --netlist $(FINE_EXTRACTED) --offset-mv -40
+	$(PYTHON) -m rosctank.finebench --corner typ --netlist $(FINE_EXTRACTED) --process sf --hold 20
+	$(PYTHON) -m rosctank.finebench --corner typ --netlist $(FINE_EXTRACTED) --process fs --hold 20
 	$(PYTHON) -m rosctank.finebench --corner typ
-	$(PYTHON) -m rosctank.finebench --corner typ --hold 14
-	$(PYTHON) -m rosctank.finebench --corner typ --sweep
-	$(PYTHON) -m rosctank.finebench --corner typ --offset-mv 40
-	$(PYTHON) -m rosctank.finebench --corner typ --offset-mv -40
 
 fine-samples: build
-	sed '/^# unit characterisation/i [[bench]]\nname = "fine"\ncommand = "python3 -m rosctank.finebench"\ncell = "fine_bank"\n' \
-	    signoff/dco.toml > build/dco_fine.toml
-	signoff sim build/dco_fine.toml fine --corner typ --samples 30 -j 2
+	-signoff sim signoff/dco.toml fine --corner typ --samples 30 -j 2
 	$(PYTHON) -m rosctank.finebench samples build/signoff/dco.sim.fine/spec/fine
+
+# attempt 2 of row 6 on the extracted bank: the drive's common mode moved from the joint, 0.952 V, to
+# VDD at typ, 1.2 V, in a copy of the configuration (doc/fine_bank_report.rst)
+fine-attempt2: build
+	sed -e 's|^name = "dco"|name = "dco_attempt2"|' \
+	    -e 's|^command = "python3 -m rosctank.finebench"|command = "python3 -m rosctank.finebench --offset-mv 248"|' \
+	    signoff/dco.toml > build/dco_attempt2.toml
+	-signoff sim build/dco_attempt2.toml fine --corner typ --samples 30 -j 2
+	$(PYTHON) -m rosctank.finebench samples build/signoff/dco_attempt2.sim.fine/spec/fine
 
 # long form, run outside CI for doc/tap_regulator.rst
 regulator-report: build/schematic/tap_regulator.spice

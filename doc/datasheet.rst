@@ -265,3 +265,52 @@ The tuning range must keep a coverage margin of at least twice this shift
 at both ends. The core's hand equations hold that margin at the shift of
 each end code's own frequency (Core hand equations below), and the tune
 bench, which is not built yet, will judge it in simulation.
+
+Fine bank cell
+--------------
+
+The cell ``fine_bank`` holds the 255 switched fine units of row 6 and one
+dummy in a 16 by 16 array, ringed by one row of dummy units on VSS. Bit k
+drives 2^k units through its own inverter from VDD, and a high FINE bit
+pulls its BITN net low and adds the units' capacitance across P and N. The
+units of each bit are spread over the array by the bit map of
+``design/fine_bank.yaml`` (``design/fine_bank_map.txt``), so that every bit
+from 1 to 7 has its centroid on the array's centre. The schematic is
+written by ``python3 -m rosctank.finebank`` and the layout by
+``layout/fine_bank.py``. The cell is 82.9 um by 111.4 um, 9,237.5 um2 in
+signoff's figures, and is clean in signoff's drc, lvs and pex.
+
+.. list-table:: Ports of the fine bank cell
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Description
+   * - P, N
+     - TopMetal1
+     - tank nodes, on buses above and below the array
+   * - FINE0 to FINE7
+     - Metal1
+     - fine code, inputs of the bit inverters
+   * - VDD
+     - Metal1
+     - supply of the inverters and BITN of the dummy
+   * - VSS
+     - Metal1
+     - ground, substrate ties and ring dummies
+
+P and N reach the units' gates on Metal5 rails between the columns, which
+join TopMetal1 buses above and below the array. Each bit's BITN runs on
+Metal2 tracks below each row of units and on a Metal3 trunk to the left of
+the array, down to its inverter in the row below the array. The inverters'
+sizes are those of ``fine_drivers`` in ``design/dco_core.yaml``, from one
+1 um NMOS finger for bit 0 to 32 for bit 7 (doc/fine_bench.rst, Bit
+drivers).
+
+Magic puts 1,030 fF of wiring capacitance on the extracted bank, of which
+411 fF lies on BITN7, 155 fF on N and 142 fF on P. With the fine bench's
+drive at typ and no mismatch, C(0) across P and N is 114.8 fF, the mean
+step 36.77 aF and every carry step lies within 0.997 and 1.001 mean steps.
+Under mismatch the bank misses row 6, with 12 of 30 samples within 0.5 to
+1.5 mean steps, and the row is out of reach with this bank plan
+(doc/fine_bank_report.rst).

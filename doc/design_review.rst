@@ -60,11 +60,13 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        first recorded attempt. It found a unit sigma of 3.74 % on the
        extracted netlist, 0.60 LSB on the 127 to 128 step. Attempts 2 and
        3 (units driven about VDD, the drawn bit map) predict 0.59 and
-       0.60 LSB (doc/fine_bank_report.rst). The fine bench held all eight
-       steps within the limits in 13 of 30 samples of the schematic bank,
-       and on the extracted bank it does not give a figure yet
-       (doc/fine_bench.rst). Pending ``dco:spec:fine_step_min`` and
-       ``dco:spec:fine_step_max``.
+       0.60 LSB (doc/fine_bank_report.rst). signoff runs the fine bench
+       with 30 samples on the extracted bank in CI. The three bank results
+       held all eight steps within the limits in 13 (schematic bank), 11
+       and 12 of 30 samples, which confirms the analysis
+       (doc/fine_bank_report.rst, Bank results). Pending
+       ``dco:spec:fine_step_min`` and ``dco:spec:fine_step_max`` as out of
+       reach, with the best figures.
    * - 4
      - With source and drain following the bit, a high bit removed
        capacitance, and the series pair gives half the expected step.
@@ -133,9 +135,12 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        both. The fine-bank short ``tests/faults/fine_msb_short.patch``
        joins bit 7's source-drain net to VSS in the fine bank's layout
        script, and the fault ``fine_msb_short_lvs`` reruns the layout and
-       is caught by lvs. Its entry against spec:fine_step_min waits for
-       the fine bench on the extracted bank. Pending
-       ``unbuilt:fault_fine_msb_short``.
+       is caught by lvs. The fault ``fine_msb_short_steps`` reruns the
+       layout and signoff's extraction, and the fine bench reads
+       step_min_lsb of -255 in all 30 samples. Row fine_step_min fails on
+       the clean bank too, where it is out of reach, so signoff counts the
+       fault as one that can catch nothing. Pending
+       ``dco:faults:fine_msb_short_steps`` with that figure.
    * - 10
      - fine_cover needs the largest LSB step and the fine span at every
        corner, which no bench measured.

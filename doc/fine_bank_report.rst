@@ -13,8 +13,8 @@ reach (Architecture, Fine-bank matching, and the design review, finding 3).
 The out-of-reach procedure takes three recorded attempts, each changing one
 thing that the requirements leave open. None of them changes the bank plan,
 the unit's size or the binary weights. Each attempt is predicted from a
-30-sample Monte Carlo of the unit alone, and its place in the record waits
-for the 30-sample run of the fine bench on the extracted bank.
+30-sample Monte Carlo of the unit alone, and then measured by the fine bench
+with 30 samples on the bank.
 
 Prediction from the unit
 ------------------------
@@ -291,10 +291,29 @@ Bank results
 ------------
 
 The fine bench (``rosctank/finebench.py``, doc/fine_bench.rst) drives the
-bank with the oscillator's waveform at typ. On the schematic bank, which
-has no placement, it ran the 30 seeds with
-``signoff sim signoff/dco.toml fine --schematic --corner typ --samples 30 -j 2``.
-That run stands for attempt 1, whose change is none.
+bank with the oscillator's waveform at typ, with seeds 1 to 30. Attempt 1
+changes nothing, and its record is the schematic bank, which has no
+placement. Attempt 3 is the drawn bank as committed, whose extraction is
+what signoff judges, so its result is also the design's. Attempt 2 is the
+drawn bank with the drive's common mode at VDD, 1.2 V at typ, in place of
+the joint's 0.952 V. All three were run with the bank's final inverters and
+the short form's final schedule (doc/fine_bench.rst, Bit drivers).
+
+.. list-table:: Commands of the bank results (typ, 30 samples, seeds 1 to 30)
+   :header-rows: 1
+
+   * - Attempt
+     - Command
+   * - 1
+     - ``taskset -c 6,7 signoff sim signoff/dco.toml fine --schematic --corner typ --samples 30 -j 2 --out build/signoff/fine_schematic``
+   * - 2
+     - ``taskset -c 2,3 make fine-attempt2``
+   * - 3
+     - ``taskset -c 4,5 signoff sim signoff/dco.toml fine --corner typ --samples 30 -j 2``
+
+``make fine-attempt2`` writes a copy of ``signoff/dco.toml`` whose fine
+bench takes ``--offset-mv 248`` and runs the same 30 samples with it. Each
+run's samples were read with ``python3 -m rosctank.finebench samples``.
 
 .. list-table:: 30-sample bank results (typ)
    :header-rows: 1
@@ -305,40 +324,62 @@ That run stands for attempt 1, whose change is none.
      - Worst fine.step_min_lsb
      - Worst fine.step_max_lsb
      - Samples within 0.5 to 1.5
+     - 127 to 128 sigma (LSB)
    * - 1
      - none
      - schematic bank
-     - 0.024 (seed 28)
-     - 2.112 (seed 9)
+     - 0.043 (seed 28)
+     - 2.124 (seed 9)
      - 13 of 30
+     - 0.450
    * - 2
      - common mode at VDD
      - extracted bank
-     - not run
-     - not run
-     - not run
+     - -0.015 (seed 11)
+     - 2.550 (seed 19)
+     - 11 of 30
+     - 0.529
    * - 3
      - drawn bit map
      - extracted bank
-     - not measured
-     - not measured
-     - not measured
+     - -0.017 (seed 11)
+     - 2.496 (seed 19)
+     - 12 of 30
+     - 0.526
 
-Every miss of the schematic run lies at bit 5, 6 or 7, and the 127 to 128
-step had a sigma of 0.451 LSB against the 0.549 LSB that attempt 1
-predicted on the schematic. On the extracted bank the bench does not yet
-give a figure. The codes that switch bits 5 to 7 had not settled after
-40 cycles of the drive, and without mismatch the 127 to 128 step read
--1.98 mean steps (doc/fine_bench.rst). Attempt 3's bank result, the 30
-samples of the drawn bank, is therefore not measured, and attempt 2 was
-not run on the bank.
+Every attempt misses both rows, as each prediction said. The best figures
+on the extracted bank are a least step of -0.015 mean steps (attempt 2) and
+a greatest step of 2.496 mean steps (attempt 3). The worst samples are the
+same seeds in attempts 2 and 3, since the mismatch draw is the same and
+only the bias moved. The measured carry sigma of each attempt lies under
+its prediction (0.549, 0.592 and 0.598 LSB), by 11 to 18 %, inside the
+spread of a sigma from 30 samples.
+
+The attempts confirm the analysis above. The random mismatch of the
+minimum unit, which the requirements fix, sets the 127 to 128 step's sigma
+near 0.5 LSB, and the chance that 30 samples all hold it is of the order of
+1e-7 whatever the bias or placement. Rows fine_step_min and fine_step_max
+are therefore out of reach with this bank plan, and stand at a release as
+unmet with the figures above. Attempt 2 also raises the largest voltage
+across a fine device past the stress limit at fast by hand, so the design
+keeps the committed drive, the joint.
+
+Long forms
+----------
+
+The long forms of the fine bench ran without mismatch on the extracted bank
+at typ, and are recorded in doc/fine_bench.rst (Results). The sweep of all
+256 codes held every step within 0.0047 mean steps of its superposed value,
+which supports the short form's eight carries. With the common mode moved
+by 40 mV either way, and at the sf and fs MOS corners, every nominal step
+stayed within 0.98 to 1.01 mean steps, so the bank's systematic spread is
+small beside its mismatch.
 
 What was not run
 ----------------
 
-Only attempt 1 has a bank result, on the schematic bank. The predictions above come from the unit alone and do not include the
-other carries, the bank's wiring or the BITN drivers. Attempt 2 was not run
-at slow or fast, and its stress at fast is a hand figure. No gradient was
-simulated, since the kit's mismatch model has none, and attempt 3's
-gradient term is computed from the bit map only. The sensitivity table was
-made by a script that is not in the project.
+Attempt 1's record is the schematic bank, which has no routing. Attempt 2
+was run on the bank only at typ, and its stress at fast is a hand figure.
+No gradient was simulated, since the kit's mismatch model has none, and
+attempt 3's gradient term is computed from the bit map only. The
+sensitivity table was made by a script that is not in the project.

@@ -11,8 +11,11 @@ works in ``SIGNOFF_DIR``. signoff puts the kit's mismatch libraries and
 ``.option seed`` equal to ``SIGNOFF_SEED`` into the header, so every device
 of the bank draws its own mismatch, and the bench records the seed. With
 ``--corner NAME`` it runs at a corner or crossing of ``spec.yaml`` in
-``build/fine/NAME``, on ``build/schematic/fine_unit.spice`` and
-``build/schematic/fine_bank.spice``, with a header of its own.
+``build/fine/NAME``, with a header of its own, on
+``build/schematic/fine_unit.spice`` and ``build/schematic/fine_bank.spice``
+or on the netlist that ``--netlist`` names. ``--process sf`` or
+``--process fs`` replaces the corner's MOS library for the skewed process
+corners, which are not corners of the specification.
 
 The bank
 --------
@@ -91,9 +94,9 @@ steps that ngspice cuts short before the edge's breakpoint fall outside
 every window. With the edge at the window's end the last cycle of each
 window read up to 0.006 mean steps away from the first on an ideal bank.
 
-The bank's inverters are minimum devices (those of design/dco_core.yaml),
-and the BITN node of a large bit settles over several cycles. The settling
-time therefore follows the highest bit that the step to the code changes.
+Each bit's inverter swings the source and drain diffusion of its units and
+its own routing (Bit drivers, below), and the settling time follows the
+highest bit that the step to the code changes.
 
 .. list-table:: Settling time before each window
    :header-rows: 1
@@ -102,40 +105,116 @@ time therefore follows the highest bit that the step to the code changes.
      - Cycles
    * - the first code, from the operating point
      - 2
-   * - highest bit changed 0 to 3
+   * - highest bit changed 0
      - 1
-   * - highest bit changed 4
+   * - highest bit changed 1 to 4, 6 or 7
      - 2
    * - highest bit changed 5
      - 3
-   * - highest bit changed 6
-     - 5
-   * - highest bit changed 7
-     - 10
 
-The short form is 72 cycles, 12.9 ns. The settling times come from the long
-form ``python3 -m rosctank.finebench --corner typ --hold 14``, which holds
-every code for 14 cycles and prints, for each code, the fewest cycles after
-which every later two-cycle window lies within 0.01 mean steps of the last
-one. At typ on the schematic it gave 1 cycle for every code up to 15 and for
-31, 2 for 16 and 63, 3 for 32 and 127, 5 for 64 and 255 and 10 for 128. At
-10 cycles code 128 still reads 0.007 mean steps under its settled value, and
-at 5 cycles code 64 reads 0.004 under it. Bit 7 turning on is the slowest
-step, since the minimum NMOS of its inverter pulls the BITN node of 128 units
-low against their inversion charge.
+The short form is 64 cycles, 11.5 ns. The settling times come from the long
+form ``--hold 20`` on the extracted bank, which holds every code for 20
+cycles and prints, for each code, the fewest cycles after which every later
+two-cycle window lies within 0.01 mean steps of the last one. At typ it gave
+1 cycle for codes 1, 2, 3, 7 and 31 and 2 cycles for every other code. The
+slowest is code 32, which still lies 0.0045 mean steps from its settled
+value after 2 cycles, because the tracks of bits 3 and 4, which rise at that
+step, couple into BITN5 as it falls.
 
-The maximum step is a fortieth of a cycle, with reltol 1e-4. The short form
-at 128 points a cycle (``--points 128``) moved no step by more than
-0.00014 mean steps. The trapezoidal rule reads every capacitance high by
-(2 pi / 40)^2 / 12, 0.21 %, at 40 points a cycle, so the figures in aF are
-0.21 % high, and the figures in mean steps are not affected. A run of an
-earlier schedule with the bench's options set to reltol 1e-3 saved 5 % of
-the CPU time and moved the steps of bits 4 and 7 by up to 0.003 mean steps,
-so reltol stays at 1e-4.
+A schedule of exactly those cycles left too little margin under mismatch.
+Over the 30 samples, codes 2 and 32 moved by up to 0.012 and 0.016 mean
+steps within their windows, against the limit of 0.02 below, and a bank
+whose span halves, as with bit 7 held on, doubles every such figure in
+mean steps. Bits 1 and 5 therefore take one cycle more than the study
+gave. With them, the nominal run's largest movement within a window fell
+from 0.0084 to 0.0047 mean steps.
+
+The maximum step is a 32nd of a cycle, with reltol 1e-4. On the extracted
+bank the short form at 40 points a cycle moved no step by more than 0.0017
+mean steps. The trapezoidal rule reads every capacitance high by
+(2 pi / 32)^2 / 12, 0.32 %, so the figures in aF are 0.32 % high and the
+figures in mean steps are not affected. An earlier schedule with reltol
+1e-3 saved 5 % of the CPU time and moved the steps of bits 4 and 7 by up to
+0.003 mean steps, so reltol stays at 1e-4.
 
 Each code's capacitance must change by at most 0.02 mean steps between the
 two cycles of its window, or the bench reports the code as not settled.
 ``settle_lsb`` is the largest such change.
+
+Bit drivers
+~~~~~~~~~~~
+
+The bank was first drawn with one minimum inverter a bit (0.5 um NMOS and
+1.0 um PMOS), the MSB and LSB banks' size. On the extracted bank every code
+that switched bit 5, 6 or 7 was still moving after 40 cycles of the drive.
+Magic puts 172 um2 of diffusion and 1.7 mm of its edge on BITN7, the source
+and drain of its 256 devices, and about 700 fF in all with the routing and
+the coupling to the tracks of bits 5 and 6. A probe deck with FINE7 alone
+rising saw BITN7 fall from 1.20 V to 0.61 V in 2 ns and to within 1 mV of
+VSS only after 10 ns. Near VSS the unit's capacitance follows BITN within
+millivolts, so the code's capacitance followed the same tail. The probe
+deck is not part of the project.
+
+The inverters now grow with their load. ``fine_drivers`` of
+``design/dco_core.yaml`` gives a 1.0 um NMOS and a 2.0 um PMOS finger, at
+L = 0.13 um, and the fingers of each bit.
+
+.. list-table:: Fine bank inverters
+   :header-rows: 1
+
+   * - Bit
+     - Units
+     - Fingers
+     - NMOS width (um)
+     - PMOS width (um)
+   * - 0
+     - 1
+     - 1
+     - 1
+     - 2
+   * - 1
+     - 2
+     - 2
+     - 2
+     - 4
+   * - 2
+     - 4
+     - 2
+     - 2
+     - 4
+   * - 3
+     - 8
+     - 4
+     - 4
+     - 8
+   * - 4
+     - 16
+     - 4
+     - 4
+     - 8
+   * - 5
+     - 32
+     - 8
+     - 8
+     - 16
+   * - 6
+     - 64
+     - 16
+     - 16
+     - 32
+   * - 7
+     - 128
+     - 32
+     - 32
+     - 64
+
+The sizes were chosen on copies of the extracted bank with the inverters'
+widths scaled, each held 20 cycles a code at typ. One 1.0 um finger for
+every four units left codes 4 and 8 needing 3 cycles, since bits 2 and 3
+carry more routing per unit, and bits 1 to 3 were doubled. The dco_core
+schematic takes the same inverters. In the drawn bank each inverter's
+fingers share one poly bar and one output bar, and the eight stand in a
+row below the array with ptap1 and ntap1 every 2.4 um under their rails.
 
 Figures
 -------
@@ -205,107 +284,161 @@ code settles within one cycle.
 Results
 -------
 
+The figures below were run on the bank that ``signoff run signoff/dco.toml
+--only pex`` extracts from the drawn layout, with every inverter at the
+sizes above. ``make fine`` runs the nominal forms in the order given, and
+``make fine-samples`` the mismatch samples.
+
 Nominal
 ~~~~~~~
 
 .. code-block:: sh
 
-   PYTHONPATH=$PWD taskset -c 6,7 python3 -m rosctank.finebench --corner typ
+   python3 -m rosctank.finebench --corner typ --netlist build/signoff/dco/netlists/fine_bank.spice
+   python3 -m rosctank.finebench --corner typ
 
-.. list-table:: Carry steps at typ on the schematic, no mismatch
+.. list-table:: Carry steps at typ, no mismatch
    :header-rows: 1
 
    * - Bit
      - Codes
-     - Step (aF)
-     - Step (mean steps)
+     - Extracted (aF)
+     - Extracted (mean steps)
+     - Schematic (aF)
+     - Schematic (mean steps)
    * - 0
      - 0 to 1
-     - 55.95
-     - 1.0029
+     - 36.81
+     - 1.0011
+     - 55.91
+     - 1.0005
    * - 1
      - 1 to 2
-     - 55.82
-     - 1.0006
+     - 36.74
+     - 0.9991
+     - 55.85
+     - 0.9995
    * - 2
      - 3 to 4
-     - 55.80
-     - 1.0002
+     - 36.68
+     - 0.9976
+     - 55.86
+     - 0.9995
    * - 3
      - 7 to 8
-     - 55.72
-     - 0.9988
+     - 36.81
+     - 1.0010
+     - 55.89
+     - 1.0002
    * - 4
      - 15 to 16
-     - 55.55
-     - 0.9958
+     - 36.73
+     - 0.9988
+     - 55.82
+     - 0.9988
    * - 5
      - 31 to 32
-     - 55.32
-     - 0.9917
+     - 36.71
+     - 0.9985
+     - 55.86
+     - 0.9996
    * - 6
      - 63 to 64
-     - 54.98
-     - 0.9855
+     - 36.67
+     - 0.9973
+     - 55.93
+     - 1.0009
    * - 7
      - 127 to 128
-     - 54.67
-     - 0.9799
+     - 36.70
+     - 0.9980
+     - 55.73
+     - 0.9972
 
-The mean step is 55.79 aF, the span 14.23 fF and C(0) 24.55 fF, so
-step_min_lsb is 0.980 (bit 7) and step_max_lsb 1.003 (bit 0). The unit
-bench's schematic fine unit gave 56.63 aF at typ with 0.2 V of drive on each
-side about 0.951 V (doc/units_report.rst). The bank's steps fall by 2.3 %
-from bit 0 to bit 7. At 14 cycles of hold the steps of bits 6 and 7 read
-0.989 and 0.987, so 0.004 and 0.007 of the fall are the bench's settling
-residual and the rest is the bank.
+On the extracted bank the mean step is 36.77 aF, the span 9.376 fF and C(0)
+114.8 fF, so step_min_lsb is 0.9973 (bit 6) and step_max_lsb 1.0011
+(bit 0). The unit bench's extracted fine unit gave 37.3 aF
+(``design/unit_figures.yaml``). C(0) holds the routing of P and N, about
+90 fF more than the schematic's 24.58 fF. On the schematic the mean step is
+55.88 aF and the steps lie within 0.9972 (bit 7) and 1.0009 (bit 6). The
+extracted run took 2,217 timepoints and 22.9 s of CPU, 10.3 ms a timepoint,
+and the schematic run 2,284 timepoints and 14.9 s.
 
-The run took 3,011 timepoints and 35.4 s of CPU, 11.8 ms a timepoint,
-while the sweep below ran on the other core. The mismatch samples below
-give the cost of two runs at once.
+Settling over the corners
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Common mode
-~~~~~~~~~~~
+Rows fine_step_min and fine_step_max are held at typ only, and the short
+form's schedule is set there. The settling study at 20 cycles a code was
+also run at the slow corner and at the sf and fs process corners (typ
+supply and temperature), to show how far the dither can rely on a code
+change settling.
+
+.. list-table:: Cycles each code needs, extracted bank, --hold 20
+   :header-rows: 1
+
+   * - Corner
+     - Most cycles
+     - Codes that need more than 2
+   * - typ
+     - 2
+     - none
+   * - slow
+     - 4
+     - 32 (4), 8, 16, 127 and 128 (3)
+   * - sf
+     - 3
+     - 32
+   * - fs
+     - 2
+     - none
+
+At the product's dither clock, f0/8, a code is held 8 cycles, so every code
+settles well within it at these corners. The short form run at sf stops
+with code 32 not settled (0.039 mean steps between the cycles of its
+window), which is why the process corners below are given from the study.
+
+Common mode and process
+~~~~~~~~~~~~~~~~~~~~~~~
 
 .. code-block:: sh
 
-   PYTHONPATH=$PWD taskset -c 6 python3 -m rosctank.finebench --corner typ --offset-mv 40
-   PYTHONPATH=$PWD taskset -c 6 python3 -m rosctank.finebench --corner typ --offset-mv -40
+   python3 -m rosctank.finebench --corner typ --netlist build/signoff/dco/netlists/fine_bank.spice --offset-mv 40
+   python3 -m rosctank.finebench --corner typ --netlist build/signoff/dco/netlists/fine_bank.spice --offset-mv -40
+   python3 -m rosctank.finebench --corner typ --netlist build/signoff/dco/netlists/fine_bank.spice --process sf --hold 20
+   python3 -m rosctank.finebench --corner typ --netlist build/signoff/dco/netlists/fine_bank.spice --process fs --hold 20
 
-.. list-table:: Steps at the joint plus and minus 40 mV, typ, schematic
+.. list-table:: Steps of the extracted bank, no mismatch
    :header-rows: 1
 
-   * - Common mode
+   * - Run
      - Mean step (aF)
      - step_min_lsb
      - step_max_lsb
-   * - 0.912 V
-     - 55.14
-     - 0.9686
-     - 1.0034
-   * - 0.952 V
-     - 55.79
-     - 0.9799
-     - 1.0029
-   * - 0.992 V
-     - 56.27
-     - 0.9865
-     - 1.0026
+   * - typ, common mode 0.912 V
+     - 36.37
+     - 0.9935
+     - 1.0010
+   * - typ, common mode 0.952 V
+     - 36.77
+     - 0.9973
+     - 1.0011
+   * - typ, common mode 0.992 V
+     - 37.06
+     - 0.9969
+     - 1.0013
+   * - sf, held 20 cycles
+     - 35.61
+     - 0.9981
+     - 1.0002
+   * - fs, held 20 cycles
+     - 38.01
+     - 0.9972
+     - 1.0005
 
-The mean step moves by about 1.4 aF, 2.5 %, over 80 mV of common mode, and
-the fall from bit 0 to bit 7 grows as the joint falls. The sensitivity to
-Vth is not run.
-
-Bit 7 held on
-~~~~~~~~~~~~~
-
-The planted fault ``fine_msb_short`` joins bit 7's BITN to VSS in the
-layout. A copy of the schematic bank with the 128 units of bit 7 on VSS in
-place of BITN7, run with ``--netlist``, gave a step of -7085 aF from 127 to
-128 and a mean step of 27.78 aF, half the bank's, since the span loses those
-128 units. step_min_lsb is therefore -255 rather than the -127 of the plan,
-and the bench printed the step as an error and both rows as missed and
-exited with 1. The layout fault itself needs the bank's extraction and was
+The mean step moves by 0.69 aF, 1.9 %, over 80 mV of common mode, and by
+2.40 aF, 6.5 %, from sf to fs. No nominal step leaves 0.98 to 1.01 mean
+steps in any of these runs, so the bank's own systematic spread is far
+inside the rows, and mismatch alone decides them. The sensitivity to Vth is
 not run.
 
 Full sweep
@@ -313,39 +446,40 @@ Full sweep
 
 .. code-block:: sh
 
-   PYTHONPATH=$PWD taskset -c 6,7 python3 -m rosctank.finebench --corner typ --sweep
+   python3 -m rosctank.finebench --corner typ --netlist build/signoff/dco/netlists/fine_bank.spice --sweep
 
 The long form runs all 256 codes in rising order in one transient with the
-short form's settling times, 802 cycles, 34,165 timepoints and 282 s of CPU.
-Its carry steps equal the short form's within 0.0003 mean steps. Over all
-255 steps the least is 0.9796 and the greatest 1.0078 mean steps. Each
-measured step lies within 0.005 mean steps of its superposed value, the
-carry step of the lowest bit that it sets, and every code's capacitance lies
-within 0.011 mean steps of C(0) plus the sum of its bits' C(2^k) - C(0). The
-largest departure is the step from 128 to 129, which follows the 0.007 mean
-steps by which code 128 is still short of settling. The superposition that
-the short form relies on holds at typ to within the bench's own settling
-residual.
+short form's settling times, 900 cycles, 30,885 timepoints and 301 s of CPU.
+Its carry steps equal the short form's within 0.003 mean steps. Over all 255
+steps the least is 0.9933 and the greatest 1.0058 mean steps. Each measured
+step lies within 0.0047 mean steps of its superposed value, the carry step
+of the lowest bit that it sets, and every code's capacitance lies within
+0.0041 mean steps of C(0) plus the sum of its bits' C(2^k) - C(0). The
+superposition that the short form relies on holds at typ on the extracted
+bank to within the bench's own settling residual.
 
 Mismatch samples
 ~~~~~~~~~~~~~~~~
 
-signoff ran the bench on the schematic bank at typ with 30 mismatch
-samples, seeds 1 to 30, from a copy of ``signoff/dco.toml`` that adds
-``fine_bank`` to the library with no layout and the bench entry ``fine``
-(the integrator's lines are in the report of this branch):
+signoff runs the bench on the extracted bank at typ with 30 mismatch
+samples, seeds 1 to 30, for rows fine_step_min and fine_step_max. The same
+30 samples were run outside CI with
 
 .. code-block:: sh
 
-   PYTHONPATH=$PWD taskset -c 6,7 signoff sim signoff/dco.toml fine --schematic --corner typ --samples 30 -j 2
-   PYTHONPATH=$PWD python3 -m rosctank.finebench samples build/signoff/dco.sim.fine/spec/fine
+   taskset -c 4,5 signoff sim signoff/dco.toml fine --corner typ --samples 30 -j 2
+   python3 -m rosctank.finebench samples build/signoff/dco.sim.fine/spec/fine
 
-Every sample's bench exited with 0, and signoff reported both rows missed.
-13 of the 30 samples hold both limits. In 9 samples step_min_lsb lies under
-0.5, down to 0.024 (seed 28), and in 8 samples step_max_lsb lies over 1.5,
-up to 2.112 (seed 9). No sample misses both. Every miss is at bit 5, 6 or 7.
+12 of the 30 samples hold both limits. In 13 samples step_min_lsb lies
+under 0.5, down to -0.017 (seed 11), where bit 6's step is 0.62 aF below
+zero, and in 8 samples step_max_lsb lies over 1.5, up to 2.496 (seed 19).
+3 samples miss both. Every miss is at bit 4, 5, 6 or 7. An earlier run of
+these samples lost seed 11, because the bench printed its step that is not
+positive as an error, which signoff takes for a failed run. Such a step is
+now printed as a note under signoff, and its figure fails row
+fine_step_min.
 
-.. list-table:: Each sample at typ on the schematic, signoff sim
+.. list-table:: Each sample at typ on the extracted bank, signoff sim
    :header-rows: 1
 
    * - Seed
@@ -355,187 +489,187 @@ up to 2.112 (seed 9). No sample misses both. Every miss is at bit 5, 6 or 7.
      - Its bit
      - Both limits held
    * - 1
-     - 0.721
-     - 5
-     - 1.298
-     - 6
-     - yes
+     - 0.425
+     - 4
+     - 1.094
+     - 0
+     - no
    * - 2
-     - 0.869
+     - 0.471
+     - 6
+     - 1.403
      - 5
-     - 1.556
-     - 7
      - no
    * - 3
-     - 0.894
-     - 6
-     - 1.327
+     - 0.509
      - 7
+     - 1.258
+     - 3
      - yes
    * - 4
-     - 0.633
-     - 6
-     - 1.216
-     - 7
+     - 0.851
+     - 4
+     - 1.065
+     - 3
      - yes
    * - 5
-     - 0.628
-     - 5
-     - 1.769
-     - 6
-     - no
+     - 0.826
+     - 3
+     - 1.173
+     - 7
+     - yes
    * - 6
-     - 0.435
+     - 0.441
+     - 7
+     - 1.085
      - 6
-     - 1.083
-     - 2
      - no
    * - 7
-     - 0.363
-     - 7
-     - 1.414
-     - 6
-     - no
+     - 0.506
+     - 4
+     - 1.094
+     - 0
+     - yes
    * - 8
-     - 0.805
-     - 6
-     - 1.178
-     - 7
-     - yes
-   * - 9
-     - 0.849
-     - 4
-     - 2.112
+     - 0.831
+     - 2
+     - 1.881
      - 7
      - no
-   * - 10
-     - 0.850
-     - 6
-     - 1.278
-     - 4
+   * - 9
+     - 0.649
+     - 5
+     - 1.106
+     - 2
      - yes
-   * - 11
-     - 0.743
-     - 3
-     - 1.749
+   * - 10
+     - 0.263
      - 6
+     - 1.842
+     - 7
+     - no
+   * - 11
+     - -0.017
+     - 6
+     - 1.390
+     - 7
      - no
    * - 12
-     - 0.848
-     - 5
-     - 1.227
+     - 0.383
      - 7
-     - yes
-   * - 13
-     - 0.893
-     - 4
-     - 1.702
-     - 7
+     - 1.347
+     - 6
      - no
-   * - 14
-     - 0.433
-     - 5
-     - 1.112
+   * - 13
+     - 0.403
+     - 7
+     - 1.254
      - 2
      - no
-   * - 15
-     - 0.728
-     - 3
-     - 1.405
+   * - 14
+     - 0.600
      - 7
+     - 1.197
+     - 3
      - yes
-   * - 16
-     - 0.279
-     - 6
-     - 1.410
+   * - 15
+     - 0.766
+     - 5
+     - 1.681
      - 7
      - no
-   * - 17
-     - 0.467
+   * - 16
+     - 0.938
+     - 3
+     - 1.495
      - 7
-     - 1.220
+     - yes
+   * - 17
+     - 0.466
+     - 6
+     - 1.458
      - 5
      - no
    * - 18
-     - 0.910
+     - 0.229
      - 6
-     - 1.469
-     - 7
-     - yes
+     - 1.538
+     - 4
+     - no
    * - 19
-     - 0.826
-     - 6
-     - 1.580
+     - 0.744
+     - 5
+     - 2.496
      - 7
      - no
    * - 20
-     - 0.089
-     - 7
-     - 1.293
+     - 0.882
+     - 3
+     - 1.522
      - 6
      - no
    * - 21
-     - 0.741
+     - 0.462
+     - 5
+     - 1.496
      - 6
-     - 1.204
-     - 4
-     - yes
+     - no
    * - 22
-     - 0.217
+     - 0.387
      - 6
-     - 1.377
+     - 1.617
      - 7
      - no
    * - 23
-     - 0.807
+     - 0.653
+     - 7
+     - 1.150
      - 5
-     - 1.033
-     - 0
      - yes
    * - 24
-     - 0.812
+     - 0.829
+     - 6
+     - 1.388
      - 7
-     - 1.353
-     - 4
      - yes
    * - 25
-     - 0.940
-     - 1
-     - 1.599
+     - 0.816
+     - 3
+     - 1.388
      - 6
-     - no
+     - yes
    * - 26
-     - 0.328
+     - 0.436
      - 7
-     - 1.161
+     - 1.409
      - 5
      - no
    * - 27
-     - 0.952
+     - 0.523
+     - 5
+     - 1.185
      - 3
-     - 1.242
-     - 6
      - yes
    * - 28
-     - 0.024
+     - 0.777
+     - 4
+     - 1.677
      - 6
-     - 1.373
-     - 7
      - no
    * - 29
-     - 0.799
+     - 0.706
+     - 3
+     - 1.092
      - 5
-     - 1.752
-     - 6
-     - no
-   * - 30
-     - 0.707
-     - 7
-     - 1.418
-     - 6
      - yes
+   * - 30
+     - 0.396
+     - 6
+     - 1.397
+     - 5
+     - no
 
-.. list-table:: Sigma of each carry step over the 30 samples, in mean steps
+.. list-table:: Sigma of each carry step over the 30 samples, extracted, in mean steps
    :header-rows: 1
 
    * - Bit
@@ -545,107 +679,89 @@ up to 2.112 (seed 9). No sample misses both. Every miss is at bit 5, 6 or 7.
      - Predicted sigma
    * - 0
      - 1
-     - 0.998
-     - 0.027
-     - 0.034
+     - 1.010
+     - 0.042
+     - 0.037
    * - 1
      - 3
-     - 1.009
-     - 0.039
-     - 0.060
+     - 0.991
+     - 0.070
+     - 0.065
    * - 2
      - 7
-     - 1.006
-     - 0.082
-     - 0.091
+     - 1.002
+     - 0.128
+     - 0.099
    * - 3
      - 15
-     - 0.955
-     - 0.117
-     - 0.133
+     - 0.987
+     - 0.184
+     - 0.145
    * - 4
      - 31
-     - 1.040
-     - 0.147
-     - 0.191
+     - 0.956
+     - 0.236
+     - 0.208
    * - 5
      - 63
-     - 0.990
-     - 0.236
-     - 0.273
+     - 0.986
+     - 0.282
+     - 0.297
    * - 6
      - 127
-     - 1.035
-     - 0.439
-     - 0.387
+     - 0.892
+     - 0.420
+     - 0.421
    * - 7
      - 255
-     - 1.061
-     - 0.451
-     - 0.549
+     - 1.039
+     - 0.526
+     - 0.597
 
 The predicted sigma is the square root of the units turned over times the
-unit sigma of attempt 1 on the schematic, 3.437 % (doc/units_report.rst,
-Fine unit Monte Carlo). That attempt put the 127 to 128 step's sigma at
-0.549 mean steps, the chance that one sample holds it within the limits at
-0.638 and the chance that all 30 samples hold it at 1.4e-6. In the bank the
-127 to 128 step has a sigma of 0.451 mean steps and lies within the limits
-in 22 of the 30 samples, and all eight steps do so in 13. The measured sigma
-lies under the prediction at every bit but bit 6, by up to a third at
-bit 1, and the 90 % interval of a sigma from 30 samples spans 0.83 to 1.28
-of it. The bench drives each side with 0.417 V against the unit bench's
-0.2 V, and the unit's mismatch at this swing was not run. The bank misses
-row 6 on the schematic as attempt 1 predicted. This run changes nothing in
-the bank or its drive, and it is the bank result of attempt 1, not a new
-attempt (doc/fine_bank_report.rst).
+extracted unit's sigma of attempt 1, 3.74 % (doc/units_report.rst, Fine
+unit Monte Carlo). The 127 to 128 step has a measured sigma of 0.526 mean
+steps against the 0.597 predicted, and lies within the limits in 19 of the
+30 samples. The 90 % interval of a sigma from 30 samples spans 0.83 to 1.28
+of it. Every bit's measured sigma lies inside that interval of its
+prediction except bit 2's, at 1.29 times it. The bank misses row 6 as the unit Monte Carlo predicted. The
+three attempts of the out-of-reach procedure are in
+doc/fine_bank_report.rst.
 
-The transient of each sample took 3,007 to 3,020 timepoints and 19.9 to
-28.5 s of CPU, 24.5 s on average, at 6.6 to 9.5 ms a timepoint. The bench's
-processes took 20.9 to 29.9 s each and 771 s in all, and the 30 samples ran
-in 6 min 47 s on two cores, from the first sample's header to the last
-record. The plan gives the fine bench 6 minutes on 2 cores in CI, 720 s of
-CPU, so the run was 7 % over it while other work kept the machine's load
-average near 5. The 10 cycles of bit 7 and the 5 cycles of bit 6, twice,
-are 25 of the 72 cycles.
+The transient of each sample took 2,209 to 2,226 timepoints and 21.4 to
+25.3 s of CPU, 22.9 s on average. The bench's processes took 733 s in all,
+and the 30 samples ran in 6 min 33 s on two cores while the other six
+cores ran two more such runs and a fault check. The plan gives the fine
+bench 6 minutes on 2 cores in CI, 720 s of CPU, so the run is about 2 %
+over it in CPU. The largest movement of a code within its window was
+0.0068 mean steps.
 
-On the extracted bank
----------------------
+Bit 7 held on
+~~~~~~~~~~~~~
 
-Rows fine_step_min and fine_step_max are judged on the bank that Magic
-extracts from the drawn layout, which carries 987 fF of wiring. There the
-bits' nets load their minimum inverters far more than in the schematic, up
-to 395 fF on BITN7, mostly the units' own source and drain diffusion. The
-30 samples of ``signoff sim signoff/dco.toml fine --corner typ --samples 30
--j 2``, with the bench's ``[[bench]]`` entry in the configuration, all
-stopped with a code that had not settled within the bench's schedule (the
-first, code 1, moved by 0.023 mean steps between the two cycles of its
-window), so no sample gave a figure. They took 8 min 14 s on two cores, at
-about 3,000 timepoints and 33 s of CPU a sample.
+The planted fault ``fine_msb_short`` (``tests/faults/fine_msb_short.patch``)
+carries bit 7's BITN trunk down to the inverters' VSS rail in the layout
+script, so the 128 units of bit 7 stay on whatever FINE7 is. signoff has
+two entries for it. ``fine_msb_short_lvs`` rebuilds the layout and lvs
+fails on fine_bank. ``fine_msb_short_steps`` rebuilds the layout, and
+signoff extracts it and runs the fine bench's 30 samples for row
+fine_step_min.
 
-Without mismatch and with every code held for 40 cycles,
-``python3 -m rosctank.finebench --corner typ --netlist build/signoff/dco/netlists/fine_bank.spice --hold 40``
-gave a mean step of 36.7 aF, close to the extracted unit's 37.3 aF of
-``design/unit_figures.yaml``, and steps of 0.996 to 1.068 mean steps for
-bits 0 to 6. The codes that switch bits 5 to 7 had still not settled after
-40 cycles (7.2 ns), and the 127 to 128 step read -1.98 mean steps.
+On the faulted bank the step from 127 to 128 loses the 127 units of bits 0
+to 6 while bit 7's units stay on, and the span C(255) - C(0) holds only
+those 127 units, so the mean step halves. Without mismatch,
+``python3 -m rosctank.finebench --corner typ --netlist`` on signoff's
+extraction of a patched copy read a step of -4,670 aF from 127 to 128,
+a mean step of 18.31 aF and step_min_lsb of -255.0, with every code
+settled (0.0099 mean steps at most within a window). The bench printed the
+step as an error and both rows as missed, and exited with 1.
 
-A probe deck of the extracted bank under the same drive, with FINE7 alone
-rising at 2 ns, shows why. BITN7 fell from 1.20 V to 0.61 V 2 ns after the
-edge, to 0.20 V after 4 ns, 0.04 V after 6 ns and 1 mV after 10 ns, a slew
-followed by a tail with a time constant near 1.1 ns. Magic puts 172 um2 of
-diffusion and 1.7 mm of its edge on BITN7, the source and drain of its
-256 devices, and the minimum inverter of the design file has to swing all
-of it. Near the bottom of the swing the unit's capacitance follows BITN
-within millivolts, so a code that turns bit 7 on needs about 10 ns, some
-56 cycles of the drive, before its capacitance settles. That is also far
-longer than a dither clock of a few cycles. The bit drivers of the fine
-bank need to grow with their bit's load, and until they do, rows
-fine_step_min and fine_step_max are not measured on the extracted bank.
-The probe deck is not part of the project.
-
-The bench's ``[[bench]]`` entry is therefore kept out of
-``signoff/dco.toml`` for now, so the two rows fail in CI with no bench named
-fine and stay pending. The 30 samples would only stop unmeasured, after 8 to
-10 minutes that the CI budget does not have. ``make fine-samples`` runs them
-with the entry added to a copy of the configuration in ``build/``.
-
+``signoff run --only faults`` on a copy of ``signoff/dco.toml`` that keeps
+this fault alone read step_min_lsb of -255 in all 30 samples of the faulted
+bank, in 381 s. Row fine_step_min fails on the clean bank as well, since
+it is out of reach (doc/fine_bank_report.rst), so signoff reports that the
+fault can catch nothing and it is listed in ``signoff/pending``. The clean
+and faulted runs together took 752 s on two cores. Before bits 1 and 5 had
+their extra settling cycle, every faulted sample stopped with code 32 not
+settled, at 0.024 to 0.045 mean steps within its window, because the halved
+mean step doubles that figure.

@@ -29,7 +29,8 @@ TRUNK_GAP = 1000
 STEP_PITCH = 600
 SLOTS = [*range(BITS), DUMMY]
 
-INVERTER_PITCH = 2400
+INVERTER_GAP = 1600
+TAP_PITCH = 2400
 
 
 def inside(cell, sheet):
@@ -75,10 +76,10 @@ def draw_unit(sheet, unit, ring):
     return {"pads": pads, "bitn": bitn, "tie": tie}
 
 
-def draw_inverter(sheet, drivers, left, bottom):
-    # nmos below, pmos above, one gate poly with the input pad at the left
-    nmos_params = {"w": microns(drivers["nmos_w_um"]), "l": microns(drivers["l_um"]), "ng": "1"}
-    pmos_params = {"w": microns(drivers["pmos_w_um"]), "l": microns(drivers["l_um"]), "ng": "1"}
+def draw_inverter(sheet, drivers, fingers, left, bottom):
+    # nmos below, pmos above, the fingers' gates joined by one poly bar with the input pad at the left
+    nmos_params = {"w": microns(drivers["nmos_w_um"] * fingers), "l": microns(drivers["l_um"]), "ng": str(fingers)}
+    pmos_params = {"w": microns(drivers["pmos_w_um"] * fingers), "l": microns(drivers["l_um"]), "ng": str(fingers)}
     nmos_cell, pmos_cell = sheet.kit_cell("nmos", nmos_params), sheet.kit_cell("pmos", pmos_params)
     nmos_activ = nmos_cell.bbox_per_layer(sheet.layer((1, 0)))
     pmos_activ = pmos_cell.bbox_per_layer(sheet.layer((1, 0)))
@@ -86,23 +87,27 @@ def draw_inverter(sheet, drivers, left, bottom):
     pmos_bottom = bottom + nmos_activ.height() + 1100
     pmos = sheet.place(pmos_cell, db.Trans(left - pmos_activ.left, pmos_bottom - pmos_activ.bottom))
 
-    nmos_gate, pmos_gate = nmos.shapes(POLY)[0], pmos.shapes(POLY)[0]
-    sheet.rect(POLY, nmos_gate.left, nmos_gate.top, nmos_gate.right, pmos_gate.bottom)
+    # the kit's pmos draws some shapes twice
+    nmos_gates, pmos_gates = (sorted(set(device.shapes(POLY)), key=lambda box: box.left) for device in (nmos, pmos))
+    for nmos_gate, pmos_gate in zip(nmos_gates, pmos_gates):
+        sheet.rect(POLY, nmos_gate.left, nmos_gate.top, nmos_gate.right, pmos_gate.bottom)
     middle = (bottom + nmos_activ.height() + pmos_bottom) // 2
     input_x = left - 250
-    sheet.rect(POLY, input_x, middle - 70, nmos_gate.right, middle + 70)
+    sheet.rect(POLY, input_x, middle - 70, nmos_gates[-1].right, middle + 70)
     sheet.square(POLY, input_x, middle, 300)
     sheet.square(CONTACT, input_x, middle, CONTACT_SIZE)
     pad = sheet.square(METAL[1], input_x, middle, 360)
 
-    # the kit's pmos draws each strip twice
-    strips = [sorted(set(device.shapes(METAL[1])), key=lambda box: box.left) for device in (nmos, pmos)]
-    (nmos_source, nmos_drain), (pmos_source, pmos_drain) = strips
-    sheet.rect(METAL[1], nmos_drain.left, nmos_drain.bottom, pmos_drain.right, pmos_drain.top)
-    output = db.Point(nmos_drain.center().x, middle)
+    # sources on the even strips, drains on the odd ones, the drains joined across the middle
+    nmos_strips, pmos_strips = (sorted(set(device.shapes(METAL[1])), key=lambda box: box.left) for device in (nmos, pmos))
+    for nmos_drain, pmos_drain in zip(nmos_strips[1::2], pmos_strips[1::2]):
+        sheet.rect(METAL[1], nmos_drain.left, nmos_drain.bottom, pmos_drain.right, pmos_drain.top)
+    first, last = nmos_strips[1], nmos_strips[-2]
+    sheet.rect(METAL[1], first.left, middle - 125, last.right, middle + 125)
+    output = db.Point(first.center().x, middle)
     sheet.stack(output.x, output.y, 1, 3, {1: (250, 330)})
-    return {"pad": pad, "output": output, "nmos_source": nmos_source, "pmos_source": pmos_source,
-            "pmos_box": pmos.box}
+    return {"pad": pad, "output": output, "nmos_sources": nmos_strips[0::2], "pmos_sources": pmos_strips[0::2],
+            "pmos_box": pmos.box, "right": max(nmos.box.right, pmos.box.right)}
 
 
 def build(bank, unit, drivers):
@@ -181,13 +186,16 @@ def build(bank, unit, drivers):
 
     # inverters below the array, each output up to its own step, then across to its trunk
     steps = {k: -TRUNK_GAP - 400 - k * STEP_PITCH for k in range(BITS)}
+    inverter_height = round((drivers["nmos_w_um"] + drivers["pmos_w_um"]) * 1000) + 1100
     inverter_top = min(steps.values()) - 6000
-    inverter_bottom = inverter_top - 4200
-    vdd_y, vss_y = inverter_bottom + 3100, inverter_bottom - 900
-    inverters = [draw_inverter(sheet, drivers, 1000 + k * INVERTER_PITCH, inverter_bottom) for k in range(BITS)]
+    inverter_bottom = inverter_top - inverter_height - 1600
+    vdd_y, vss_y = inverter_bottom + inverter_height + 500, inverter_bottom - 900
+    inverters, left = [], 1000
+    for k in range(BITS):
+        inverters.append(draw_inverter(sheet, drivers, drivers["fingers"][k], left, inverter_bottom))
+        left = inverters[-1]["right"] + INVERTER_GAP
     first_left = 1000 - 800
-    last_left = 1000 + (BITS - 1) * INVERTER_PITCH
-    last_right = last_left + 1600
+    last_right = inverters[-1]["right"] + 600
     for k, inverter in enumerate(inverters):
         output = inverter["output"]
         sheet.rect(METAL[3], output.x - 150, output.y, output.x + 150, steps[k])
@@ -197,21 +205,24 @@ def build(bank, unit, drivers):
         sheet.rect(METAL[3], trunk_x[k] - TRUNK_WIDTH // 2, steps[k], trunk_x[k] + TRUNK_WIDTH // 2, trunk_top[k])
         sheet.port(f"FINE{k}", 1, inverter["pad"])
 
-        # sources to the rails, and a tap under each rail
-        source = inverter["nmos_source"]
-        sheet.rect(METAL[1], source.left, vss_y, source.right, source.bottom)
-        source = inverter["pmos_source"]
-        sheet.rect(METAL[1], source.left, source.top, source.right, vdd_y)
-        left = 1000 + k * INVERTER_PITCH
-        sheet.device("ptap1", {"w": "0.78u", "l": "0.78u"}, left - 30, vss_y - 730)
-        sheet.device("ntap1", {"w": "1u", "l": "1u"}, left - 240, vdd_y + 100 - 240)
+        # sources to the rails
+        for source in inverter["nmos_sources"]:
+            sheet.rect(METAL[1], source.left, vss_y, source.right, source.bottom)
+        for source in inverter["pmos_sources"]:
+            sheet.rect(METAL[1], source.left, source.top, source.right, vdd_y)
+
+    # taps under both rails along the whole row
+    for x in range(1000, last_right - 600, TAP_PITCH):
+        sheet.device("ptap1", {"w": "0.78u", "l": "0.78u"}, x - 30, vss_y - 730)
+        sheet.device("ntap1", {"w": "1u", "l": "1u"}, x - 240, vdd_y + 100 - 240)
+    last_tap = x
 
     # supply rails of the inverters, the dummy's VDD trunk and the array's VSS trunk
     nwell_bottom = min(inverter["pmos_box"].bottom for inverter in inverters)
-    sheet.rect(NWELL, 1000 - 310, nwell_bottom, last_left + 1240, vdd_y + 1340)
+    sheet.rect(NWELL, 1000 - 310, nwell_bottom, max(last_right, last_tap + 1240), vdd_y + 1340)
 
     # One buried layer under the whole row of ntap1, since the ntap1's own are narrower apart than NBL.b.
-    sheet.rect(NBL, 1000 - 240, vdd_y - 140, last_left + 1240, vdd_y + 1340)
+    sheet.rect(NBL, 1000 - 240, vdd_y - 140, last_tap + 1240, vdd_y + 1340)
     vdd = sheet.rect(METAL[1], trunk_x[DUMMY] - 300, vdd_y - 200, last_right, vdd_y + 200)
     sheet.stack(trunk_x[DUMMY], vdd_y, 1, 3)
     sheet.rect(METAL[3], trunk_x[DUMMY] - TRUNK_WIDTH // 2, vdd_y, trunk_x[DUMMY] + TRUNK_WIDTH // 2, trunk_top[DUMMY])

@@ -7,6 +7,7 @@ from . import ROOT
 from .core import CORE_FILE, load_core, number
 from .design import read_table
 from .errors import InputError
+from .finebank import load_drivers
 
 TEMPLATES = ROOT / "templates"
 CELL = "dco_core"
@@ -40,7 +41,8 @@ def render(path: Path = CORE_FILE) -> str:
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     tail = {**core["tail"], "copies": int(core["tail"]["copies"])}
     pair = {**core["pair"], "fingers": int(core["pair"]["fingers"])}
-    return environment.get_template("dco_core.spice.j2").render(pair=pair, tail=tail, **sizes)
+    return environment.get_template("dco_core.spice.j2").render(pair=pair, tail=tail, fine_drivers=load_drivers(path),
+                                                                **sizes)
 
 
 def write_schematic(out_dir: Path, path: Path = CORE_FILE) -> Path:

@@ -145,8 +145,15 @@ def map_text(grid, ring: int) -> str:
 
 
 def load_drivers(path: Path = CORE_FILE) -> dict:
-    drivers = read_table(path).get("drivers")
-    return {key: length(drivers, key, "drivers") for key in ("nmos_w_um", "pmos_w_um", "l_um")}
+    drivers = read_table(path).get("fine_drivers")
+    if not isinstance(drivers, dict):
+        raise InputError(f"design file {path} has no table fine_drivers")
+    sizes = {key: length(drivers, key, "fine_drivers") for key in ("nmos_w_um", "pmos_w_um", "l_um")}
+    fingers = drivers.get("fingers")
+    if not isinstance(fingers, list) or len(fingers) != BITS:
+        raise InputError(f"fine_drivers.fingers must list {BITS} finger counts, bit 0 first, not {fingers!r}")
+    sizes["fingers"] = [whole({"fingers": count}, "fingers", f"fine_drivers bit {k}") for k, count in enumerate(fingers)]
+    return sizes
 
 
 def render(core_path: Path = CORE_FILE) -> str:

@@ -13,7 +13,7 @@ from .flatten import GROUND, read_subcircuits
 from .oscbench import problems_of
 from .spec import load_spec
 from .tunebench import children_cpu, fresh, render, segment_admittance
-from .unitbench import run_setup
+from .unitbench import corner_header, run_setup
 
 CELL = "fine_bank"
 UNIT = "fine_unit"
@@ -34,16 +34,18 @@ DRIVE_COMMON_MODE_V = 0.952
 WINDOW_CYCLES = 2
 # Cycles of the drive before each code's window, by the highest bit that the step to the code changes,
 # and before the first code. They leave every code within 0.01 mean steps of its settled capacitance
-# at typ on the schematic (python3 -m rosctank.finebench --corner typ --hold 14, doc/fine_bench.rst).
+# at typ on the extracted bank (python3 -m rosctank.finebench --corner typ --hold 20 --netlist with
+# the bank that signoff extracts, doc/fine_bench.rst).
 START_CYCLES = 2
-SETTLE_CYCLES = (1, 1, 1, 1, 2, 3, 5, 10)
+SETTLE_CYCLES = (1, 2, 2, 2, 2, 3, 2, 2)
 RESIDUAL_LIMIT_LSB = 0.01
-POINTS_PER_CYCLE = 40
+POINTS_PER_CYCLE = 32
 EDGE_S = 20e-12
 # The bits step a quarter cycle after the previous window ends, so that the steps that ngspice cuts
 # short before an edge's breakpoint fall outside every window.
 EDGE_DELAY_CYCLES = 0.25
 OPTIONS = "reltol=1e-4"
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SETTLE_LIMIT_LSB = 0.02
 
 
@@ -401,6 +403,27 @@ def record_of(result: dict) -> dict:
             "misses": result["misses"]}
 
 
+def process_header(process: str):
+    """Header of a corner or crossing with its MOS process replaced, for the skewed corners."""
+    if process not in PROCESSES:
+        raise InputError(f"the MOS process is one of {', '.join(PROCESSES)}, not {process!r}")
+
+    def header(name: str) -> str:
+        lines = corner_header(name).splitlines()
+        found = [index for index, line in enumerate(lines) if line.endswith(tuple(f" mos_{each}" for each in PROCESSES))]
+        if len(found) != 1:
+            raise InputError(f"the header of {name} has {len(found)} MOS process lines, not one")
+        lines[found[0]] = lines[found[0]].rsplit(" ", 1)[0] + f" mos_{process}"
+        lines[0] = f"{lines[0]}, MOS process {process}"
+        return "\n".join(lines) + "\n"
+    return header
+
+
+def messages(result: dict, under_signoff: bool) -> list:
+    lines = [f"error: {problem}" for problem in result["problems"]]
+    return lines + [f"{'note' if under_signoff else 'error'}: {miss}" for miss in result["errors"] + result["misses"]]
+
+
 def exit_code(result: dict, under_signoff: bool) -> int:
     if result["problems"]:
         return 1
@@ -424,16 +447,23 @@ def main(argv=None) -> int:
                                                  "needs (long form)")
     parser.add_argument("--points", type=int, default=POINTS_PER_CYCLE,
                         help=f"maximum steps a cycle (default {POINTS_PER_CYCLE}; long form)")
+    parser.add_argument("--process", choices=PROCESSES,
+                        help="MOS process in place of the corner's own, for the sf and fs corners (long form)")
     args = parser.parse_args(arguments)
+    if args.process and not args.corner:
+        parser.error("--process needs --corner")
 
     try:
         form = checked_form({"sweep": args.sweep, "offset_v": 1e-3 * args.offset_mv, "hold": args.hold,
                              "points": args.points})
-        label = "_".join([str(args.corner)] + (["sweep"] if args.sweep else [])
+        label = "_".join([str(args.corner)] + ([Path(args.netlist).stem] if args.netlist else [])
+                         + (["sweep"] if args.sweep else [])
                          + ([f"{args.offset_mv:+g}mv"] if args.offset_mv else [])
                          + ([f"hold{args.hold}"] if args.hold else [])
-                         + ([f"points{args.points}"] if args.points != POINTS_PER_CYCLE else []))
-        run = run_setup(args.corner, args.dir, ROOT / "build" / "fine" / label)
+                         + ([f"points{args.points}"] if args.points != POINTS_PER_CYCLE else [])
+                         + ([f"mos_{args.process}"] if args.process else []))
+        header = process_header(args.process) if args.process else corner_header
+        run = run_setup(args.corner, args.dir, ROOT / "build" / "fine" / label, header_text=header)
         netlists = netlist_files(run["netlist"], args.netlist)
         before = children_cpu()
         result = measure(run["header"], netlists, run["folder"], run["environment"], form)
@@ -447,13 +477,12 @@ def main(argv=None) -> int:
               "process_cpu_s": spent}
     (Path(run["folder"]) / "figures.json").write_text(json.dumps(record, indent=1, sort_keys=True) + "\n")
 
-    # Under signoff a missed limit is signoff's to judge, and a non-zero exit would void the run. A step
-    # that is not positive is printed as a figure too, and row fine_step_min fails on it there.
+    # Under signoff a missed limit is signoff's to judge, and a non-zero exit or a line that starts with
+    # "error:" would void the sample. A step that is not positive is printed as a figure too, and row
+    # fine_step_min fails on it there, so both go out as notes.
     under_signoff = run["netlist"] is not None and args.netlist is None
-    for problem in result["problems"] + result["errors"]:
-        print(f"error: {problem}", file=sys.stderr)
-    for miss in result["misses"]:
-        print(f"{'note' if under_signoff else 'error'}: {miss}", file=sys.stderr)
+    for line in messages(result, under_signoff):
+        print(line, file=sys.stderr)
     return exit_code(result, under_signoff)
 
 

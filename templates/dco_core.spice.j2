@@ -33,8 +33,9 @@ X{{ name }}_DUMMY OUTP OUTN VSS HALF VSS {{ bank }}_unit
 {% endfor -%}
 * fine bank: bit k drives 2^k units through an inverter, a high bit pulls BITN low
 {% for k in range(8) -%}
-XFINE_DRIVE{{ k }}_P FINE_BITN{{ k }} FINE{{ k }} VDD VDD sg13_lv_pmos w={{ drivers.pmos_w_um }}u l={{ drivers.l_um }}u ng=1
-XFINE_DRIVE{{ k }}_N FINE_BITN{{ k }} FINE{{ k }} VSS VSS sg13_lv_nmos w={{ drivers.nmos_w_um }}u l={{ drivers.l_um }}u ng=1
+{% set fingers = fine_drivers.fingers[k] -%}
+XFINE_DRIVE{{ k }}_P FINE_BITN{{ k }} FINE{{ k }} VDD VDD sg13_lv_pmos w={{ "%g" | format(fine_drivers.pmos_w_um * fingers) }}u l={{ fine_drivers.l_um }}u ng={{ fingers }}
+XFINE_DRIVE{{ k }}_N FINE_BITN{{ k }} FINE{{ k }} VSS VSS sg13_lv_nmos w={{ "%g" | format(fine_drivers.nmos_w_um * fingers) }}u l={{ fine_drivers.l_um }}u ng={{ fingers }}
 {% for index in range(2 ** k) -%}
 XFINE{{ k }}_{{ index }} OUTP OUTN FINE_BITN{{ k }} VSS fine_unit
 {% endfor -%}

@@ -48,7 +48,35 @@ def test_each_bit_has_its_own_inverter_from_vdd():
         nmos = next(line for line in text.splitlines() if line.startswith(f"XDRIVE{k}_N "))
         assert pmos.split()[1:6] == [f"BITN{k}", f"FINE{k}", "VDD", "VDD", "sg13_lv_pmos"]
         assert nmos.split()[1:6] == [f"BITN{k}", f"FINE{k}", "VSS", "VSS", "sg13_lv_nmos"]
-        assert "w=1.0u l=0.13u" in pmos and "w=0.5u l=0.13u" in nmos
+        fingers = finebank.load_drivers()["fingers"][k]
+        assert f"w={2 * fingers}u l=0.13u ng={fingers}" in pmos and f"w={fingers}u l=0.13u ng={fingers}" in nmos
+
+
+def test_driver_fingers_grow_with_the_bit():
+    fingers = finebank.load_drivers()["fingers"]
+    assert fingers == [1, 2, 2, 4, 4, 8, 16, 32]
+    assert all(2 ** k / count <= 4 for k, count in enumerate(fingers))
+
+
+@pytest.fixture
+def core_copy(tmp_path):
+    path = tmp_path / "dco_core.yaml"
+    shutil.copy(finebank.CORE_FILE, path)
+    return path
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("fine_drivers"), "has no table fine_drivers"),
+    (lambda data: data["fine_drivers"].update(fingers=[1, 2, 2, 4, 4, 8, 16]), "must list 8 finger counts"),
+    (lambda data: data["fine_drivers"].update(fingers="1 1 1 2 4 8 16 32"), "must list 8 finger counts"),
+    (lambda data: data["fine_drivers"]["fingers"].__setitem__(7, 0), "bit 7.fingers must be a whole number of at least 1"),
+    (lambda data: data["fine_drivers"]["fingers"].__setitem__(0, 1.5), "bit 0.fingers must be a whole number"),
+    (lambda data: data["fine_drivers"].update(nmos_w_um=-1.0), "fine_drivers.nmos_w_um must be a positive length"),
+    (lambda data: data["fine_drivers"].pop("l_um"), "fine_drivers.l_um must be a positive length"),
+])
+def test_bad_driver_value_fails(core_copy, change, message):
+    with pytest.raises(InputError, match=message):
+        finebank.load_drivers(edit(core_copy, change))
 
 
 def test_no_multiplier_on_any_instance():

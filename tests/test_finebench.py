@@ -136,6 +136,15 @@ def test_a_missed_limit_is_left_to_signoff_and_a_broken_run_fails(problems, erro
     assert finebench.exit_code({"problems": problems, "errors": errors, "misses": misses}, under_signoff) == code
 
 
+def test_only_a_broken_run_prints_an_error_under_signoff():
+    result = {"problems": ["code 8 has not settled"], "errors": ["the step of bit 6 is -0.6 aF"],
+              "misses": ["step_min_lsb is -0.02, below 0.5"]}
+    assert finebench.messages(result, under_signoff=True) == [
+        "error: code 8 has not settled", "note: the step of bit 6 is -0.6 aF", "note: step_min_lsb is -0.02, below 0.5"]
+    assert all(line.startswith("error: ") for line in finebench.messages(result, under_signoff=False))
+    assert finebench.messages({"problems": [], "errors": [], "misses": []}, under_signoff=True) == []
+
+
 def test_missing_or_garbled_capacitances_fail():
     capacitances = bank([1.0] * 8)
     del capacitances[128]
@@ -309,6 +318,29 @@ def test_garbled_samples_fail(tmp_path):
         finebench.sample_records(tmp_path)
 
 
+@pytest.mark.parametrize("process", ["sf", "fs"])
+def test_a_skewed_process_replaces_only_the_mos_corner(process):
+    typical = finebench.corner_header("typ").splitlines()
+    skewed = finebench.process_header(process)("typ").splitlines()
+    changed = [(before, after) for before, after in zip(typical, skewed) if before != after]
+    assert len(typical) == len(skewed) and len(changed) == 2
+    assert changed[1][0].endswith(" mos_tt") and changed[1][1] == changed[1][0][:-2] + process
+
+
+def test_an_unknown_process_or_header_fails(monkeypatch):
+    with pytest.raises(InputError, match="one of tt, ss, ff, sf, fs"):
+        finebench.process_header("nokit")
+    monkeypatch.setattr(finebench, "corner_header", lambda name: "* typ\n.temp 27\n")
+    with pytest.raises(InputError, match="0 MOS process lines"):
+        finebench.process_header("sf")("typ")
+
+
+def test_the_process_needs_a_corner(capsys):
+    with pytest.raises(SystemExit) as stop:
+        finebench.main(["--process", "sf"])
+    assert stop.value.code == 2 and "--process needs --corner" in capsys.readouterr().err
+
+
 # one short ngspice run against the hand calculation
 
 def test_the_bench_measures_the_steps_of_an_ideal_bank(tmp_path):
@@ -316,7 +348,7 @@ def test_the_bench_measures_the_steps_of_an_ideal_bank(tmp_path):
     header.write_text("* ideal elements only\n.param vdd=1.2\n")
     result = finebench.measure(header, [IDEAL_BANK], tmp_path, form={"hold": 3})
     steps = result["steps"]
-    # The trapezoidal rule at 40 points a cycle reads every capacitance (2 pi / 40)^2 / 12 = 0.21 % high,
+    # The trapezoidal rule at 32 points a cycle reads every capacitance (2 pi / 32)^2 / 12 = 0.32 % high,
     # which the steps in mean steps do not see.
     scale = 1 + (2 * math.pi / finebench.POINTS_PER_CYCLE) ** 2 / 12
     assert steps["mean"] * 1e18 == pytest.approx(IDEAL_MEAN_AF * scale, rel=1e-4)

@@ -13,7 +13,8 @@ own inductor2 model, and the clock buffer `clock_buffer` and the centre-tap
 regulator `tap_regulator`, each as a schematic with its bench, and the fine
 bank `fine_bank`, 255 fine units and a dummy in a 16 by 16 array with a ring
 of dummies and an inverter for each bit (`python3 -m rosctank.finebank`,
-`layout/fine_bank.py`). The core's
+`layout/fine_bank.py`), on whose extraction signoff runs the fine bench's
+30 mismatch samples for row 6. The core's
 hand equations and the gm/ID tables that they read are in place, and a
 first schematic of the whole core, `dco_core`, is written from its template.
 signoff runs the osc and tune benches on that schematic at the three corners,
@@ -38,8 +39,9 @@ kind, and run from the repository's root.
 | `make osc` | runs the osc bench on the dco_core schematic at the three corners and the four crossings and the load bench at the corners, outside CI, and compares them with the hand equations on the schematic's basis |
 | `make tune` | runs the tune bench on the dco_core schematic at the three corners and the four crossings, outside CI |
 | `make tune-mid` | runs the tune bench's long form at typ, which sets a direct transient of MSB 16 against the calibrated frequency |
-| `make fine` | runs the fine bench on the fine_bank schematic at typ, outside CI: the short form, the settling study, the sweep of all 256 codes and the common mode moved by 40 mV each way |
+| `make fine` | runs the fine bench on the extracted fine bank at typ, outside CI: the short form, the settling study, the sweep of all 256 codes, the common mode moved by 40 mV each way and the sf and fs MOS corners, then the short form on the schematic |
 | `make fine-samples` | runs the fine bench's 30 mismatch samples at typ on the extracted fine bank through signoff sim and prints each sample's steps |
+| `make fine-attempt2` | runs the same 30 samples with the drive's common mode at VDD, attempt 2 of row 6 (`doc/fine_bank_report.rst`) |
 | `make osc-mid` | runs the osc bench's long form, the mid code, at the three corners and sets it against the end codes of `make osc` |
 | `make core` | prints the core's hand equations at every corner and crossing (balance point, tank, amplitude, stress, coverage) |
 
