@@ -32,6 +32,8 @@ ROW_GAP = 600
 TAP_GAP = 810
 TAP_PITCH = 2400
 TAP_SIDE = 780
+# The rail is as high as a ptap1's Metal1, since a lower rail leaves notches under M1.b beside the
+# tail's source strips.
 RAIL = 600
 COLUMN_PITCH = 1600
 TRACK = 300
@@ -166,7 +168,7 @@ def build(cell):
     # pair row at the origin, its drains up to the ports above
     drawn = draw_pair(sheet, pair)
     row = drawn["device"].box
-    straps, buses = drawn["straps"], drawn["buses"]
+    straps = drawn["straps"]
     centre = (row.left + row.right) // 2
     columns = [centre + (index - 4) * COLUMN_PITCH for index in range(9)]
     roles = ["OUTP", "TAIL", "OUTN"] * 3
@@ -264,12 +266,11 @@ def build(cell):
                          f"not {filter_['resistor_bends']}")
 
     # resistor's left end and the top plate to the tail gate, its right end to the diode
-    gate_x = drawn_tail["device"].box.right - 1500
+    tail_gate_x = drawn_tail["device"].box.right - 1500
     for end, net in zip(ends, ("TAIL_GATE", "IBIAS")):
         x, y = end.center().x, end.center().y
         sheet.stack(x, y, 1, 2, {1: (end.width(), end.height())})
         sheet.rect(METAL[2], x - 200, y, x + 200, routes[net])
-    tail_gate_x = gate_x
     sheet.rect(METAL[2], tail_gate_x - 200, routes["TAIL_GATE"] - 200, ends[0].center().x + 200,
                routes["TAIL_GATE"] + 200)
     vertical(sheet, tail_gate_x, routes["TAIL_GATE"], gate_y)
