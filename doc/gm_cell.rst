@@ -109,12 +109,18 @@ plates side by side, 8 um wide and 3 um high with 1.64 um between them,
 each over a Metal5 plate with a field of TopVia1 cuts and fed by a Metal4
 bar that collects its columns.
 
-The tail row lies below the pair, centred under it, with its gates joined by
-a poly bar and a Metal1 strap above the fingers, its drains on a Metal2 bus
-across the middle and its sources run down to a VSS rail on Metal1. The
-mirror diode stands at the right end of the row at the same height and
-length, with its gate pad joined to its drain. A ptap1 sits on the VSS rail
-every 2.4 um, which keeps every NMOS of the cell within the 20 um of LU.b.
+The tail row lies below the pair, centred under it. It is one row of 37
+fingers of 2 um at L = 0.5 um, the 35 of the tail between two dummies, with
+the tail's gates joined by a poly bar and a Metal1 strap above the fingers,
+its drains on a Metal2 bus across the middle and its sources run down to a
+VSS rail on Metal1. Each dummy takes the net of the strip it shares with the
+tail, VSS at the left and the tail at the right, and has its gate tied to
+both of its strips. The mirror diode stands at the right end of the row at
+the same height and length, as the middle finger of three, with a dummy on
+VSS at its left and one on IBIAS at its right. Its gate pad is joined to its
+drain. Every dummy has drain, gate and source on one net, so lvs drops it.
+A ptap1 sits on the VSS rail every 2.4 um, which keeps every NMOS of the cell
+within the 20 um of LU.b.
 The cap_cmim lies under the rail, with its bottom plate raised on Metal5
 to via stacks on the rail, and the rppd stands at its right with both ends
 up. The top plate leaves on TopMetal1 to a landing right of the bottom
@@ -122,7 +128,7 @@ plate, and two Metal2 routes under the rail join the rppd's ends, one with
 the landing to the tail gate strap and one to the diode.
 
 The cell is 58.89 um wide and 69.35 um high. signoff gives
-gm_cell.area_um2 = 4084.0 and gm_cell.wiring_fF = 105.97, which counts every
+gm_cell.area_um2 = 4084.0 and gm_cell.wiring_fF = 106.19, which counts every
 pair of nets.
 
 Measurements
@@ -255,5 +261,9 @@ The bench ran at typ only, with the tank nodes at a fixed DC level. The
 slow and fast corners and the crossings, the joint that the regulator holds
 at the core's own current, the pair's large-signal response, mismatch
 between the two sides and wire resistance (pex extracts capacitance only)
-were not measured on this cell. The dco_core schematic and its benches still
-hold the pair, the tail and the filter flat, and do not use this cell.
+were not measured on this cell. The diode has an active area of its own
+beside the tail row, so its diffusion is shorter than that of the tail's
+fingers, and the mirror ratio was not measured under mismatch. Only drc, lvs
+and pex of signoff ran on the cell. No fault is planted in it. The dco_core
+schematic and its benches still hold the pair, the tail and the filter flat,
+and do not use this cell.

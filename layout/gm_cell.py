@@ -119,39 +119,61 @@ def draw_pair(sheet, pair):
     return {"device": device, "buses": buses, "straps": straps, "bus_y": bus_y}
 
 
-def draw_tail(sheet, tail, left, activ_bottom):
-    params = {"w": microns(tail["diode_w_um"] * tail["copies"]), "l": microns(tail["diode_l_um"]),
-              "ng": str(tail["copies"])}
-    cell = sheet.kit_cell("nmos", params)
+def tie_dummy(sheet, gate, strips, pad_y):
+    # a dummy's gate tied to both its strips, which share one net, so lvs drops it as shorted
+    pad = gate_pad(sheet, gate, pad_y)
+    for strip in strips:
+        sheet.rect(METAL[1], strip.left, min(strip.bottom, pad_y - 150), strip.right, max(strip.top, pad_y + 150))
+    return sheet.rect(METAL[1], min(strips[0].left, pad.left), pad_y - 150, max(strips[-1].right, pad.right),
+                      pad_y + 150)
+
+
+def mirror_params(tail, fingers):
+    return {"w": microns(tail["diode_w_um"] * fingers), "l": microns(tail["diode_l_um"]), "ng": str(fingers)}
+
+
+def place_mirror(sheet, tail, fingers, left, activ_bottom):
+    cell = sheet.kit_cell("nmos", mirror_params(tail, fingers))
     activ = cell.bbox_per_layer(sheet.layer((1, 0)))
     device = sheet.place(cell, db.Trans(left - activ.left, activ_bottom - activ.bottom))
-    strips, gates = strips_of(device), gates_of(device)
-    top = strips[0].top
+    return device, strips_of(device), gates_of(device)
+
+
+def draw_tail(sheet, tail, left, activ_bottom):
+    # The tail's fingers lie between two dummies. Strip k of a tail finger is VSS for odd k and the
+    # tail for even k, and each dummy takes the net of its inner strip.
+    copies = tail["copies"]
+    device, strips, gates = place_mirror(sheet, tail, copies + 2, left, activ_bottom)
+    nets = ["VSS"] + ["VSS" if index % 2 else "TAIL" for index in range(1, copies + 2)]
+    nets.append(nets[-1])
+    below = gates[0].bottom - GATE_REACH + BAR // 2
+    tie_dummy(sheet, gates[0], strips[:2], below)
+    tie_dummy(sheet, gates[-1], strips[-2:], below)
 
     # gates joined above, drains to the tail bus across the middle, sources down to the rail
-    bar_bottom = gates[0].top + GATE_REACH // 2
-    for gate in gates:
+    active = gates[1:-1]
+    bar_bottom = active[0].top + GATE_REACH // 2
+    for gate in active:
         sheet.rect(POLY, gate.left, gate.top, gate.right, bar_bottom)
-    strap = gate_bar(sheet, gates[0].left, gates[-1].right, bar_bottom)
-    middle = (activ_bottom + top) // 2
-    drains = strips[1::2]
+    strap = gate_bar(sheet, active[0].left, active[-1].right, bar_bottom)
+    middle = (strips[0].bottom + strips[0].top) // 2
+    drains = [strip for index, strip in enumerate(strips[1:-1], start=1) if nets[index] == "TAIL"]
     for strip in drains:
         sheet.stack(strip.center().x, middle, 1, 2, STRIP_PADS)
     bus = sheet.rect(METAL[2], drains[0].center().x - 105, middle - BUS_WIDTH // 2, drains[-1].center().x + 105,
                      middle + BUS_WIDTH // 2)
-    return {"device": device, "strap": strap, "bus": bus, "sources": strips[0::2], "gates": gates}
+    sources = [strip for strip, net in zip(strips, nets) if net == "VSS"]
+    return {"device": device, "strap": strap, "bus": bus, "sources": sources}
 
 
 def draw_diode(sheet, tail, left, activ_bottom, pad_y):
-    params = {"w": microns(tail["diode_w_um"]), "l": microns(tail["diode_l_um"]), "ng": "1"}
-    cell = sheet.kit_cell("nmos", params)
-    activ = cell.bbox_per_layer(sheet.layer((1, 0)))
-    device = sheet.place(cell, db.Trans(left - activ.left, activ_bottom - activ.bottom))
-    source, drain = strips_of(device)
-    pad = gate_pad(sheet, gates_of(device)[0], pad_y)
-    sheet.rect(METAL[1], drain.left, drain.bottom, drain.right, pad_y + 150)
-    joint = sheet.rect(METAL[1], pad.left, pad_y - 150, drain.right, pad_y + 150)
-    return {"device": device, "source": source, "joint": joint}
+    # the diode between two dummies, the left one on VSS with the source and the right one on IBIAS
+    device, strips, gates = place_mirror(sheet, tail, 3, left, activ_bottom)
+    tie_dummy(sheet, gates[0], strips[:2], gates[0].bottom - GATE_REACH + BAR // 2)
+    pad = gate_pad(sheet, gates[1], pad_y)
+    joint = tie_dummy(sheet, gates[2], strips[2:], pad_y)
+    joint = sheet.rect(METAL[1], pad.left, joint.bottom, joint.right, joint.top)
+    return {"device": device, "sources": strips[:2], "joint": joint}
 
 
 def vertical(sheet, x, low, high, bottom_level=2, top_level=3):
@@ -204,8 +226,7 @@ def build(cell):
             sheet.stack(x, straps["OUTN"].center().y, 1, 3)
 
     # tail row below the pair, centred on it, and the diode at its right end
-    tail_cell = sheet.kit_cell("nmos", {"w": microns(tail["diode_w_um"] * tail["copies"]),
-                                        "l": microns(tail["diode_l_um"]), "ng": str(tail["copies"])})
+    tail_cell = sheet.kit_cell("nmos", mirror_params(tail, tail["copies"] + 2))
     tail_activ = tail_cell.bbox_per_layer(sheet.layer((1, 0)))
     tail_poly = tail_cell.bbox_per_layer(sheet.layer(POLY))
     strap_top = tail_poly.top - tail_activ.top + GATE_REACH // 2 + BAR
@@ -224,7 +245,7 @@ def build(cell):
     rail_left = tail_left - 600
     rail_right = diode["device"].box.right + 600
     rail = sheet.rect(METAL[1], rail_left, rail_y - RAIL // 2, rail_right, rail_y + RAIL // 2)
-    for source in drawn_tail["sources"] + [diode["source"]]:
+    for source in drawn_tail["sources"] + diode["sources"]:
         sheet.rect(METAL[1], source.left, rail_y, source.right, source.bottom)
     for x in range(rail_left + 300, rail_right - TAP_SIDE, TAP_PITCH):
         sheet.device("ptap1", {"w": microns(TAP_SIDE / 1000), "l": microns(TAP_SIDE / 1000)}, x - 30,
@@ -266,7 +287,7 @@ def build(cell):
                          f"not {filter_['resistor_bends']}")
 
     # resistor's left end and the top plate to the tail gate, its right end to the diode
-    tail_gate_x = drawn_tail["device"].box.right - 1500
+    tail_gate_x = drawn_tail["strap"].right - 400
     for end, net in zip(ends, ("TAIL_GATE", "IBIAS")):
         x, y = end.center().x, end.center().y
         sheet.stack(x, y, 1, 2, {1: (end.width(), end.height())})

@@ -144,6 +144,14 @@ def test_pair_row_holds_both_sides_and_two_dummies(drawn_cell):
     assert rows[0].pcell_parameters_by_name()["ng"] == str(2 * pair["fingers"] + 2)
 
 
+def test_tail_and_diode_lie_between_dummies(drawn_cell):
+    tail = load_cell()["tail"]
+    counts = sorted(int(instance.cell.pcell_parameters_by_name()["ng"]) for instance in drawn_cell.top_cell().each_inst()
+                    if instance.cell.name.startswith("nmos")
+                    and instance.cell.pcell_parameters_by_name()["l"] == f"{tail['diode_l_um']:g}u")
+    assert counts == [3, tail["copies"] + 2]
+
+
 def test_layout_refuses_fingers_that_break_the_centroid(tmp_path):
     path = core_copy(tmp_path, lambda data: data["pair"].update(fingers=18, w_um=72.0))
     result = draw_layout("gm_cell.py", tmp_path / "gm_cell.gds", path)

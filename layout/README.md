@@ -12,7 +12,7 @@ The fine bank holds 256 fine units in a 16 by 16 array inside one ring of dummy 
 
 The bit of each cell comes from `python3 -m rosctank.finebank map` (committed as `design/fine_bank_map.txt`). Below each row of units runs one Metal2 track for each bit present in that row, and each unit drops a Metal1 stub from its BITN bar to its bit's track. The tracks end on Metal3 trunks at the left of the array, one for each bit and one for the dummy's VDD. The eight inverters stand in a row below the array, each a multi-finger NMOS under a multi-finger PMOS with the finger counts of `fine_drivers` in `design/dco_core.yaml`. Every gate finger runs from one device to the other, and one poly bar across the middle joins them to the input pad at the left. The drains of both devices rise and fall to one Metal1 bar across the middle, and each output rises from its first drain on Metal3 to a Metal2 step that crosses to its trunk. The sources run to the rails above and below. A ptap1 under the VSS rail and an ntap1 over the VDD rail repeat every 2.4 um along the row, with one buried layer under the whole row of ntap1. A Metal2 line through the ptap1 of every unit in a row carries VSS to a Metal3 trunk at the right, which falls to the inverters' VSS rail.
 
-The gm cell holds the cross pair in one row of 34 fingers, 32 for the pair in the common-centroid order P N N P of their shared drain strips and a dummy at each end with every terminal on the tail. One side's gates rise to a poly bar above the row and the other's fall to one below, three Metal2 buses cross the fingers, and Metal3 columns carry OUTP and OUTN up to two TopMetal1 plates along the top edge, the side that faces the banks. The tail row and the mirror diode lie below the pair over a VSS rail with a ptap1 every 2.4 um, and the filter's cap_cmim and rppd lie under the rail (`doc/gm_cell.rst`).
+The gm cell holds the cross pair in one row of 34 fingers, 32 for the pair in the common-centroid order P N N P of their shared drain strips and a dummy at each end with every terminal on the tail. One side's gates rise to a poly bar above the row and the other's fall to one below, three Metal2 buses cross the fingers, and Metal3 columns carry OUTP and OUTN up to two TopMetal1 plates along the top edge, the side that faces the banks. The tail row and the mirror diode, each between two dummies, lie below the pair over a VSS rail with a ptap1 every 2.4 um, and the filter's cap_cmim and rppd lie under the rail (`doc/gm_cell.rst`).
 
 The tank holds two inductor2 spirals side by side with the design file's w, s, d and turns. The gap between them holds the feeds and the VDD joint, and is 34 um wide for a 10 um track. The left spiral is turned a quarter turn and the right one is its mirror image, so that the leads of both face the gap between them at mid-height. The upper lead of each spiral joins the other across the gap on TopMetal1, and this joint is VDD. The lower lead of the left spiral rises through a 5 by 5 TopVia2 array to TopMetal2 and becomes P. The lower lead of the right spiral stays on TopMetal1 and becomes N. From the gap the two rails run down as a stacked pair, P on TopMetal2 over N on TopMetal1, each 10 um wide, and end 10 um below the spirals. The banks and the gm cell join the rails at that foot. A ptap1 beside the foot ties the substrate, which is the spirals' third terminal, to VSS. With the spirals of the design file (w = 10 um, d = 107 um) the cell is 456.48 um by 221.24 um.
 
