@@ -149,8 +149,8 @@ and reads the differential admittance, half the difference of the two
 nodes' currents. Its real part is the pair's conductance across the tank,
 (gds - gm) / 2, and its imaginary part over 2 pi f the differential
 capacitance. The joint's level is 0.952 V, the joint's average in the osc
-bench on the dco_core schematic at typ (doc/osc_bench.rst), and
-``--joint-v`` sets another.
+bench on the dco_core schematic at typ with every unit on
+(doc/osc_bench.rst), and ``--joint-v`` sets another.
 
 The hand figures are those of ``rosctank.core``'s balance point with the
 tank nodes at the same 0.952 V and no drop across the spirals. The bench
@@ -230,10 +230,11 @@ drain and source area and perimeter (0.76 um2 and 4.38 um), which add up to
 the schematic's drain figures on each side (12.16 um2 and 70.08 um). Magic
 also sets pre_layout=0, with which the kit's model shortens the gate overlap
 by 9 nm, since extraction is meant to add the fringe instead. Four probes
-with the gm bench on edited copies of the schematic, which are not kept,
-part the two effects. Each side was written either as one device of 16
-fingers or as 16 devices of one finger with the kit's own diffusion figures,
-with or without pre_layout=0.
+with the gm bench on edited copies of the schematic
+(``python3 -m rosctank.gmbench --corner typ --schematic COPY``), which are
+not kept, part the two effects. Each side was written either as one device
+of 16 fingers or as 16 devices of one finger with the kit's own diffusion
+figures, with or without pre_layout=0.
 
 .. list-table:: Differential capacitance of the pair in probes of the schematic, typ
    :header-rows: 1
@@ -248,17 +249,52 @@ with or without pre_layout=0.
      - 122.22
      - 97.08
 
-The extracted devices' 92.76 fF lie between these, since their shared
-diffusion is smaller than that of 32 lone fingers. gm was 9.581 mS in every
-probe. The hand equations' tables are swept with the kit's default,
-pre_layout=1, so the extracted pair sits 25 fF under them before the wiring
-and the fingers' own diffusion are added back.
+The extracted devices' 92.76 fF lie 4.3 fF under the 32 lone fingers with
+pre_layout=0, and each extracted finger carries the smaller share of a
+shared strip (0.76 um2 against a lone finger's 1.36 um2). The two devices
+of 16 fingers with pre_layout=0 hold the same diffusion as the extracted
+fingers and 30 fF less, so most of the spread comes with the number of
+devices, not with the diffusion. It was not traced into the model's terms.
+gm was 9.581 mS in every probe. The hand equations' tables are swept with
+the kit's default, pre_layout=1, on the pair's own device of 16 fingers,
+which is the first row's left column.
+
+The same bench ran at slow and fast with the joint at the osc bench's
+averages there, 0.977 and 0.850 V, and passed its checks at both.
+
+::
+
+    python3 -m rosctank.gmbench --corner slow --joint-v 0.977 --extracted build/signoff/dco_gm/netlists/gm_cell.spice
+    python3 -m rosctank.gmbench --corner fast --joint-v 0.850 --extracted build/signoff/dco_gm/netlists/gm_cell.spice
+
+.. list-table:: gm_cell at slow and fast, schematic, extracted and hand equations
+   :header-rows: 1
+
+   * - Figure
+     - slow
+     - fast
+   * - tail current (mA)
+     - 1.633, 1.633, 1.662
+     - 1.606, 1.606, 1.634
+   * - gm of one pair device (mS)
+     - 8.523, 8.523, 8.851
+     - 10.194, 10.194, 10.537
+   * - differential capacitance (fF)
+     - 83.32, 104.35, 83.76
+     - 92.81, 110.54, 92.46
+   * - tail Vds over Vdsat (mV)
+     - 71.5, 71.5, 43.4
+     - 84.5, 84.5, 85.6
+
+The hand equations take the tail's saturation voltage as 2 ID / gm and the
+bench takes the model's own (vdss), so the two headrooms are not the same
+figure. They differ most at slow.
 
 Not run
 -------
 
-The bench ran at typ only, with the tank nodes at a fixed DC level. The
-slow and fast corners and the crossings, the joint that the regulator holds
+The bench ran at typ, slow and fast only, with the tank nodes at a fixed
+DC level. The crossings, the joint that the regulator holds
 at the core's own current, the pair's large-signal response, mismatch
 between the two sides and wire resistance (pex extracts capacitance only)
 were not measured on this cell. The diode has an active area of its own
