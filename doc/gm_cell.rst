@@ -252,7 +252,7 @@ figures, with or without pre_layout=0.
 The extracted devices' 92.76 fF lie 4.3 fF under the 32 lone fingers with
 pre_layout=0, and each extracted finger carries the smaller share of a
 shared strip (0.76 um2 against a lone finger's 1.36 um2). The two devices
-of 16 fingers with pre_layout=0 hold the same diffusion as the extracted
+of 16 fingers with pre_layout=0 hold the same drain diffusion as the extracted
 fingers and 30 fF less, so most of the spread comes with the number of
 devices, not with the diffusion. It was not traced into the model's terms.
 gm was 9.581 mS in every probe. The hand equations' tables are swept with
