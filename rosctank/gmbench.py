@@ -23,7 +23,7 @@ ROLES = ("pair_p", "pair_n", "tail", "diode")
 QUANTITIES = ("ids", "gm", "gds")
 # Each figure is held to the hand equations within these shares, which a factor of 2 or a lost
 # side of the pair exceeds. The hand equations leave the wiring out, so the extracted cell's
-# capacitance is set against the schematic's and its own wiring instead.
+# capacitance is not held to them but printed with its wiring's share.
 HAND_LIMITS = {"tail_ma": 0.10, "pair_gm_ms": 0.15, "pair_c_ff": 0.20}
 EXTRACTED_HAND_LIMITS = {"tail_ma": 0.10, "pair_gm_ms": 0.15}
 # the tail's fingers against the current at the ports, which finds a finger left out of a role
