@@ -9,7 +9,7 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 gm signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -17,7 +17,8 @@ setup:
 	$(PYTHON) -m pip install --quiet -e '.[test]'
 
 build: netlists layouts model tank gmid build/schematic/clock_buffer.spice build/schematic/tap_regulator.spice \
-	build/schematic/dco_core.spice build/schematic/fine_bank.spice build/gds/fine_bank.gds
+	build/schematic/dco_core.spice build/schematic/fine_bank.spice build/gds/fine_bank.gds \
+	build/schematic/gm_cell.spice build/gds/gm_cell.gds
 
 POINTS := typ slow fast slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 
@@ -133,6 +134,19 @@ fine-attempt2: build
 	    signoff/dco.toml > build/dco_attempt2.toml
 	-signoff sim build/dco_attempt2.toml fine --corner typ --samples 30 -j 2
 	$(PYTHON) -m rosctank.finebench samples build/signoff/dco_attempt2.sim.fine/spec/fine
+
+# gm cell: its schematic and layout from the core's design file, and its bench at typ on the schematic
+# and the extracted cell against the hand equations, outside CI (doc/gm_cell.rst)
+build/schematic/gm_cell.spice: design/dco_core.yaml templates/gm_cell.spice.j2 rosctank/gmcell.py rosctank/design.py
+	$(PYTHON) -m rosctank.gmcell --out build/schematic
+
+build/gds/gm_cell.gds: layout/gm_cell.py layout/sheet.py layout/draw design/dco_core.yaml rosctank/gmcell.py rosctank/design.py
+	@mkdir -p build/gds
+	layout/draw layout/gm_cell.py -rd out=$@
+
+gm: build
+	signoff run signoff/dco.toml --only pex
+	$(PYTHON) -m rosctank.gmbench --corner typ --extracted build/signoff/dco/netlists/gm_cell.spice
 
 # long form, run outside CI for doc/tap_regulator.rst
 regulator-report: build/schematic/tap_regulator.spice
