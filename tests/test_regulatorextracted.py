@@ -1,0 +1,124 @@
+import json
+
+import pytest
+
+from rosctank import regulatorextracted as extracted
+from rosctank.errors import InputError
+from rosctank.regulator import load_regulator
+
+
+def point(margin=60.0, tap=0.95, problems=()):
+    return {"figures": {"phase_margin_deg": margin, "vtap_min_v": tap, "vtap_max_v": tap, "vtap_v": tap},
+            "problems": list(problems)}
+
+
+def runs_of(typ=None, slow=None, fast=None):
+    views = {corner: value or point() for corner, value in (("typ", typ), ("slow", slow), ("fast", fast))}
+    return {"schematic": {corner: point() for corner in extracted.CORNERS}, "extracted": views}
+
+
+def write_run(folder, view, corner, netlist=None, figures=None):
+    run = folder / view / corner
+    run.mkdir(parents=True, exist_ok=True)
+    if netlist is None:
+        netlist = run / "tap_regulator.spice" if view == "schematic" else folder / "pex" / "tap_regulator.spice"
+    record = {"figures": figures or point()["figures"], "settings": [], "problems": [], "netlist": str(netlist)}
+    (run / "figures.json").write_text(json.dumps(record))
+
+
+def write_all(folder):
+    for view in extracted.VIEWS:
+        for corner in extracted.CORNERS:
+            write_run(folder, view, corner)
+
+
+@pytest.mark.parametrize("margins, least", [
+    ({"typ": 67.2, "slow": None, "fast": 58.9}, ("fast", 58.9)),
+    ({"typ": 58.9, "slow": None, "fast": 67.2}, ("typ", 58.9)),
+])
+def test_least_margin_in_both_orders(margins, least):
+    assert extracted.least_margin({corner: point(margin) for corner, margin in margins.items()}) == least
+
+
+def test_least_margin_needs_a_closed_loop():
+    with pytest.raises(InputError, match="crosses 0 dB at none"):
+        extracted.least_margin({corner: point(None) for corner in extracted.CORNERS})
+
+
+@pytest.mark.parametrize("margin, failed", [(45.0, False), (44.99, True)])
+def test_phase_margin_at_and_just_past_its_limit(margin, failed):
+    verdict = extracted.judge(runs_of(fast=point(margin)), load_regulator().get("windows"))
+    assert any("phase margin" in problem for problem in verdict["problems"]) == failed
+
+
+@pytest.mark.parametrize("tap, failed", [(0.93, False), (0.9299, True)])
+def test_tail_window_at_slow_at_and_just_past_its_bound(tap, failed):
+    verdict = extracted.judge(runs_of(slow=point(None, tap)), load_regulator().get("windows"))
+    missed = [row for row in verdict["windows"] if not row["met"]]
+    assert [(row["window"], row["point"]) for row in missed] == ([("tail_slow", "slow")] if failed else [])
+    assert any("tail_slow" in problem for problem in verdict["problems"]) == failed
+
+
+def test_fast_stress_window_just_past_its_bound():
+    verdict = extracted.judge(runs_of(fast=point(60.0, 1.0701)), load_regulator().get("windows"))
+    assert [row["window"] for row in verdict["windows"] if not row["met"]] == ["stress_fast"]
+
+
+def test_bench_problems_of_the_extracted_runs_are_kept():
+    verdict = extracted.judge(runs_of(typ=point(problems=["the ripple is 20 mV"])), load_regulator().get("windows"))
+    assert verdict["problems"] == ["extracted typ: the ripple is 20 mV"]
+
+
+def test_windows_keep_only_the_corners_run():
+    windows = [{"name": "a", "points": ["slow", "ss_bcs_125"], "figure": "vtap_min_v", "min": 0.93},
+               {"name": "b", "points": ["ff_wcs_m40"], "figure": "vtap_max_v", "max": 0.98}]
+    assert extracted.restrict(windows, extracted.CORNERS) == [{**windows[0], "points": ["slow"]}]
+
+
+@pytest.mark.parametrize("windows", [None, [], [{"name": "a", "points": "slow"}]])
+def test_windows_garbled(windows):
+    with pytest.raises(InputError):
+        extracted.restrict(windows, extracted.CORNERS)
+
+
+def test_read_runs(tmp_path):
+    write_all(tmp_path)
+    runs = extracted.read_runs(tmp_path)
+    assert runs["extracted"]["fast"]["figures"]["phase_margin_deg"] == 60.0
+
+
+def test_read_runs_missing(tmp_path):
+    write_all(tmp_path)
+    (tmp_path / "extracted" / "slow" / "figures.json").unlink()
+    with pytest.raises(InputError, match="missing"):
+        extracted.read_runs(tmp_path)
+
+
+def test_read_runs_garbled(tmp_path):
+    write_all(tmp_path)
+    (tmp_path / "schematic" / "typ" / "figures.json").write_text("{\"figures\": ")
+    with pytest.raises(InputError, match="does not parse"):
+        extracted.read_runs(tmp_path)
+
+
+def test_read_runs_refuses_the_schematic_as_extracted(tmp_path):
+    write_all(tmp_path)
+    write_run(tmp_path, "extracted", "typ", netlist=tmp_path / "extracted" / "typ" / "tap_regulator.spice")
+    with pytest.raises(InputError, match="not the extracted netlist"):
+        extracted.read_runs(tmp_path)
+
+
+def test_render_names_its_command_and_the_least_margin():
+    runs = runs_of(fast=point(58.9))
+    text = extracted.render(runs, extracted.judge(runs, load_regulator().get("windows")),
+                            "python3 -m rosctank.regulatorextracted")
+    assert text.startswith(".. This file is generated by python3 -m rosctank.regulatorextracted.")
+    assert "58.9 deg, at fast" in text
+
+
+def test_run_refuses_a_missing_netlist(tmp_path, capsys):
+    status = extracted.main(["--run", "--netlist", str(tmp_path / "none.spice"), "--runs", str(tmp_path),
+                             "--out", str(tmp_path / "out.rst")])
+    assert status == 2
+    assert "none.spice is missing" in capsys.readouterr().err
+    assert not (tmp_path / "out.rst").exists()
