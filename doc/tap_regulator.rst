@@ -8,6 +8,8 @@ budget and of the fourth round of the design review (cases D10 to D12). The
 sizes and the reason for each are in ``design/tap_regulator.yaml``, the
 schematic template is ``templates/tap_regulator.spice.j2``, and
 ``python3 -m rosctank.regulator`` writes ``build/schematic/tap_regulator.spice``.
+``layout/tap_regulator.py`` draws the layout from the same design file
+(Layout).
 
 The design
 ----------
@@ -297,7 +299,8 @@ its device width over the diode's 2 um and over the number in series,
 Results
 -------
 
-The results below were made by
+The results below are from the schematic. The extracted netlist is
+compared with it at typ, slow and fast under Layout. They were made by
 
 .. code-block:: text
 
@@ -579,6 +582,206 @@ the earlier design's sizes.
      - rejected. 154 uA more brings the core's supply current near 1.9 mA
        against its 2.0 mA row, for 7 nV/rtHz.
 
+Layout
+------
+
+``layout/tap_regulator.py`` draws the cell with klayout.db from the design
+file, with the kit's PCells and the drawing helpers of ``layout/sheet.py``.
+
+.. code-block:: text
+
+   layout/draw layout/tap_regulator.py -rd out=build/gds/tap_regulator.gds
+
+The devices stand in two rows with a routing channel between them, the PMOS
+row under the VDD rail at the top and the NMOS row on the VSS rail at the
+bottom, and the two capacitors stand at the right. Each block of a row is one
+kit PCell. Its gate fingers are joined by a poly bar towards the channel with
+its contact at the left end, and a second gate net, where a block has one, by
+a bar towards the rail with its contact at the right end. The supply's
+diffusion strips run on Metal1 to the rail. Every other diffusion net of a
+block is gathered on a Metal2 bar of its own between the block and the
+channel. Each block sits with its last bar at the channel's edge, so that a
+shallow block's drops are as short as a deep one's. Each net of the channel
+has one Metal4 track, 0.3 um wide at a 0.7 um pitch, which the NMOS row
+reaches on Metal3 and the PMOS row on Metal5, so the two rows' drops never
+meet. TAP has a 1 um track, and each of the pass device's ten drain strips
+drops onto it.
+
+The PMOS row holds, from the left, the reference mirror, the ENB inverter's
+PMOS, the load pair, the output pair, the gate pull-up and the pass device.
+The NMOS row holds the two copies of IBIAS, the replica and the EN switches
+at the left, then the sense resistor along the row, and the amplifier with
+its input pair under the load pair. This keeps the tracks of the mirror
+nodes and SENSED a few microns long. In a first arrangement, not committed,
+the sense resistor stood at the left of the row and SENSED ran beside NBIAS
+for about 30 um. Taking SENSED's wiring capacitors out of that arrangement's
+extracted netlist raised its phase margin at fast from 58.9 to 62.0 degrees.
+
+.. list-table:: Matched pairs
+   :header-rows: 1
+
+   * - Pair, A and B
+     - Fingers
+     - Shared source
+   * - ``reference_diode_p``, ``reference_source``
+     - 16 of 8 / 4 um
+     - VDD
+   * - ``load_sense``, ``load_reference``
+     - 4 of 1 / 0.5 um
+     - VDD
+   * - ``output_source``, ``turn_source``
+     - 4 of 1 / 0.5 um
+     - VDD
+   * - ``input_sense``, ``input_reference``
+     - 4 of 2 / 0.5 um
+     - COMMON
+   * - ``turn_diode``, ``output_sink``
+     - 4 of 1 / 1 um
+     - VSS
+
+Each pair is one PCell whose fingers read ABBA, repeated for the reference
+mirror, so that the two devices share a centroid and an orientation. A
+device of one finger in the schematic is drawn as two fingers of half its
+width. lvs merges parallel fingers, so the schematic keeps its devices as
+they are. Device A takes both end fingers of the diffusion, and no dummy
+fingers are drawn. The copies of IBIAS and the replica are each one PCell
+of four or two fingers whose inner diffusions are left unwired, which makes
+them the series stacks of the schematic.
+
+The compensation capacitor stands across the GATE and TAP tracks. TAP
+reaches its bottom plate through Via4 in the plate's margin, and GATE
+reaches its top plate through a TopVia1 on a Metal5 island beside it. A
+TopMetal1 strap joins a tab of that bottom plate to the decoupling
+capacitor's top plate and keeps the 1.64 um of TM1.b from the GATE plate.
+The decoupling capacitor's bottom plate lies over the VSS rail, which rises
+to it through via stacks in the plate's margin. A ptap1 stands every 5 um
+under the VSS rail, so that every NMOS lies well inside the 20 um of LU.b
+from a tie. An ntap1 stands every 6 um under the VDD rail, inside one NWell over
+the whole PMOS row. The kit's deck grows a buried layer inside that well,
+and one nBuLay strip under the ntap1 row meets its sides, so that the union
+stays a rectangle (NBL.a).
+
+.. list-table:: Ports of the layout
+   :header-rows: 1
+
+   * - Port
+     - Metal
+     - Place
+   * - VDD
+     - Metal1
+     - rail over the PMOS row
+   * - VSS
+     - Metal1
+     - rail under the NMOS row and the decoupling capacitor
+   * - EN, NBIAS
+     - Metal4
+     - their tracks in the channel
+   * - TAP
+     - TopMetal1
+     - top plate of the decoupling capacitor, where the tank's joint lands
+   * - SENSE
+     - Metal1
+     - left end of the sense resistor
+
+Sign-off
+~~~~~~~~
+
+signoff's drc, lvs and pex pass on the cell. They were run on a copy of
+``signoff/dco.toml`` whose library holds ``tap_regulator`` alone, with this
+entry in place of the one without a layout.
+
+.. code-block:: text
+
+   [[cell]]
+   name = "tap_regulator"
+   ports = "VDD VSS EN NBIAS TAP SENSE"
+
+.. code-block:: text
+
+   python3 -m rosctank.regulator --out build/schematic
+   layout/draw layout/tap_regulator.py -rd out=build/gds/tap_regulator.gds
+   signoff run build/dco_tap_regulator.toml --only drc,lvs,pex -j 1
+
+.. list-table:: Sign-off figures
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - drc
+     - no violation
+   * - lvs
+     - 30 devices and 6 ports match
+   * - tap_regulator.area_um2
+     - 5101.1, a cell of 154.6 by 33.0 um
+   * - tap_regulator.wiring_fF
+     - 192.4, without wire resistance
+
+Schematic against extracted
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The bench runs on the extracted netlist that signoff's pex writes
+(``build/signoff/dco/netlists/tap_regulator.spice``) as on the schematic.
+The tables below were made by
+
+.. code-block:: text
+
+   python3 -m rosctank.regulatorextracted --run
+
+which runs the bench on both netlists at typ, slow and fast, judges the
+extracted runs by the windows of the design file at those corners and by
+the bench's 45 degrees of phase margin, and writes
+``doc/tap_regulator_extracted.rst``.
+
+.. include:: tap_regulator_extracted.rst
+
+The joint moves by 2 mV or less. At slow the regulator is in dropout on
+both netlists, with VDD less the joint at 2 mA of 0.092 V on the schematic
+and 0.090 V on the extracted netlist, and the loop gain stays below 0 dB,
+so slow has no phase margin. The phase margin falls from 70.5 to 68.5
+degrees at typ and from 62.9 to 60.6 degrees at fast, and the overshoot
+after EN at fast grows from 11.6 to 17.0 mV. The design file's compensation
+was chosen for at least 60 degrees at fast, which the extracted cell keeps
+by 0.6 degrees.
+
+The loss is the wiring's. The extracted netlist with its 102 wiring
+capacitors taken out (``grep -v '^Cw'``) gives 72.0 degrees at typ and 65.4
+degrees at fast, above the schematic, because the split fingers and the
+drawn diffusions differ from the schematic's devices. The wiring therefore
+costs 3.5 degrees at typ and 4.8 degrees at fast. The table below takes out
+the wiring capacitors of one net at a time, each run by ``python3 -m
+rosctank.regulatorbench --corner fast --netlist FILE`` on a copy of the
+extracted netlist less the lines ``Cw`` that name that net. The mirror nodes
+and SENSED lead. The gains do not add up to the whole, since a capacitor
+between two of these nets is taken out with either.
+
+.. list-table:: Phase margin at fast with one net's wiring taken out
+   :header-rows: 1
+
+   * - Wiring taken out
+     - Phase margin (deg)
+   * - none
+     - 60.6
+   * - LOAD_SENSE
+     - 63.2
+   * - LOAD_REF
+     - 62.7
+   * - SENSED
+     - 62.0
+   * - TURN
+     - 61.6
+   * - COMMON
+     - 60.9
+   * - NTAIL
+     - 60.7
+   * - GATE
+     - 60.7
+   * - REPLICA
+     - 60.6
+   * - TAP
+     - 60.2
+   * - all 102 capacitors
+     - 65.4
+
 Integration
 -----------
 
@@ -586,7 +789,8 @@ In ``dco_core`` the regulator's VDD and VSS are the core's, EN is the core's
 EN, NBIAS is the tail-mirror diode's gate and drain (or the tail filter's
 output, see Noise), and TAP and SENSE both wire to the joint of the two
 spirals. The tank cell ``tank`` puts that joint on its VDD port, so the core
-wires the tank's VDD port to TAP. The osc bench prints the joint and the pass
+wires the tank's VDD port to TAP. In the layout TAP is the decoupling
+capacitor's top plate on TopMetal1, the metal of the tank's VDD port. The osc bench prints the joint and the pass
 gate at every corner, and
 its stress figure covers the regulator's devices over the start from EN low.
 The pass gate is net GATE inside the regulator's instance.
@@ -594,8 +798,10 @@ The pass gate is net GATE inside the regulator's instance.
 Not run
 -------
 
-The regulator has no layout, so every figure here is from the schematic.
-Mismatch was not run, so the amplifier's random offset and the spread of the
+The extracted netlist was run at typ, slow and fast only. The crossings,
+the pairings and the trials ran on the schematic alone. Wire resistance is
+not extracted, since signoff's pex runs with parasitics "c". Mismatch was
+not run, so the amplifier's random offset and the spread of the
 copies of IBIAS are not in the joint's figures. The bench's load is a
 current sink and a sine, not the core. The tail's headroom and the stress
 with the regulator in place are for the osc bench.

@@ -1,6 +1,6 @@
 # Layouts
 
-`units.py` draws the three bank unit cells, `fine_bank.py` the fine bank and `tank.py` the tank, both on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/fine_bank.yaml`, `design/tank.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`.
+`units.py` draws the three bank unit cells, `fine_bank.py` the fine bank, `tank.py` the tank and `tap_regulator.py` the centre-tap regulator, all on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/fine_bank.yaml`, `design/tank.yaml`, `design/tap_regulator.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`.
 
 ## Cells
 
@@ -13,6 +13,8 @@ The fine bank holds 256 fine units in a 16 by 16 array inside one ring of dummy 
 The bit of each cell comes from `python3 -m rosctank.finebank map` (committed as `design/fine_bank_map.txt`). Below each row of units runs one Metal2 track for each bit present in that row, and each unit drops a Metal1 stub from its BITN bar to its bit's track. The tracks end on Metal3 trunks at the left of the array, one for each bit and one for the dummy's VDD. The eight inverters stand in a row below the array, each a multi-finger NMOS under a multi-finger PMOS with the finger counts of `fine_drivers` in `design/dco_core.yaml`. Every gate finger runs from one device to the other, and one poly bar across the middle joins them to the input pad at the left. The drains of both devices rise and fall to one Metal1 bar across the middle, and each output rises from its first drain on Metal3 to a Metal2 step that crosses to its trunk. The sources run to the rails above and below. A ptap1 under the VSS rail and an ntap1 over the VDD rail repeat every 2.4 um along the row, with one buried layer under the whole row of ntap1. A Metal2 line through the ptap1 of every unit in a row carries VSS to a Metal3 trunk at the right, which falls to the inverters' VSS rail.
 
 The tank holds two inductor2 spirals side by side with the design file's w, s, d and turns. The gap between them holds the feeds and the VDD joint, and is 34 um wide for a 10 um track. The left spiral is turned a quarter turn and the right one is its mirror image, so that the leads of both face the gap between them at mid-height. The upper lead of each spiral joins the other across the gap on TopMetal1, and this joint is VDD. The lower lead of the left spiral rises through a 5 by 5 TopVia2 array to TopMetal2 and becomes P. The lower lead of the right spiral stays on TopMetal1 and becomes N. From the gap the two rails run down as a stacked pair, P on TopMetal2 over N on TopMetal1, each 10 um wide, and end 10 um below the spirals. The banks and the gm cell join the rails at that foot. A ptap1 beside the foot ties the substrate, which is the spirals' third terminal, to VSS. With the spirals of the design file (w = 10 um, d = 107 um) the cell is 456.48 um by 221.24 um.
+
+The centre-tap regulator stands in two rows of devices with a routing channel between them, the PMOS row under the VDD rail and the NMOS row on the VSS rail, and its two cap_cmim at the right. Each block of a row is one kit PCell. The script joins the gate fingers with poly bars, the first gate net on a bar towards the channel and a second one on a bar towards the rail, and gathers every diffusion net but the supply on a Metal2 bar of its own between the block and the channel. Each net of the channel has one Metal4 track, which the NMOS row reaches on Metal3 and the PMOS row on Metal5. The amplifier's and the reference's matched pairs are each one row of fingers in ABBA order. The layout, its pairs and its sign-off figures are described in `doc/tap_regulator.rst`.
 
 ## Ports
 
@@ -34,6 +36,11 @@ All port labels are texts on the metal's text purpose (datatype 25) over a pin s
 | tank | N | TopMetal1 | foot of the lower rail |
 | tank | VDD | TopMetal1 | joint of the two spirals in the gap |
 | tank | VSS | Metal1 | ptap1 beside the rail foot |
+| tap_regulator | VDD | Metal1 | rail over the PMOS row |
+| tap_regulator | VSS | Metal1 | rail under the NMOS row and the decoupling capacitor |
+| tap_regulator | EN, NBIAS | Metal4 | their tracks in the channel |
+| tap_regulator | TAP | TopMetal1 | top plate of the decoupling capacitor |
+| tap_regulator | SENSE | Metal1 | left end of the sense resistor |
 
 ## Building
 
@@ -55,6 +62,15 @@ layout/draw layout/fine_bank.py -rd out=build/gds/fine_bank.gds
 ```
 
 `fine_bank.py` takes `-rd design=PATH` for the placement file, `-rd units=PATH` for the unit sizes and `-rd core=PATH` for the inverter sizes. It stops with a one-line message for a missing or unreadable file, an array that does not hold 256 cells, and a pitch that does not hold the unit with its gap and its tracks.
+
+The regulator's layout is drawn from its design file, and `-rd design=PATH` reads another one.
+
+```
+python3 -m rosctank.regulator --out build/schematic
+layout/draw layout/tap_regulator.py -rd out=build/gds/tap_regulator.gds
+```
+
+It stops with a one-line message for a missing or unreadable design file, the two devices of a matched pair with unequal sizes, a sense resistor with bends, a stacked device with more than one finger, and a finger that the kit's PCell would draw without contacts.
 
 `make tank` writes the tank's schematic, layout and own extraction.
 
