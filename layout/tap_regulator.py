@@ -37,6 +37,7 @@ CHANNEL_MARGIN = 600
 TAP_PITCH = 5000
 NTAP_PITCH = 6000
 CAP_GAP = 3000
+TAB_WIDTH, TAB_HALF = 2960, 2200
 
 # The pass device's drain carries the core's tail current, so every drain strip drops to a wide TAP track.
 WIDE_NETS = ("TAP",)
@@ -342,13 +343,13 @@ def build(design):
     comp = sheet.device("cmim", comp_params, comp_left, (gate_y + tap_y) // 2 - comp_box.height() // 2)
     comp_plate, comp_top = comp.shapes(METAL[5])[0], comp.shapes(METAL[6])[0]
 
-    # TAP onto the compensation capacitor's bottom plate, in its margin
+    # TAP onto the compensation capacitor's bottom plate. The core's tail current flows this way, so a
+    # Metal4 strip down the plate's margin carries a column of Via4 cuts.
     margin_x = comp_plate.left + 300
     reach["TAP"].append(margin_x)
-    tap_width = tracks["TAP"][1]
-    sheet.rect(METAL[5], comp_plate.left, tap_y - tap_width // 2, comp_plate.left + 600, tap_y + tap_width // 2)
-    sheet.cuts(VIA[4], db.Box(comp_plate.left, tap_y - tap_width // 2, comp_plate.left + 600, tap_y + tap_width // 2),
-               190, 220, 100)
+    column = sheet.rect(METAL[4], comp_plate.left + 50, comp_plate.bottom + 50, comp_plate.left + 550,
+                        comp_plate.top - 50)
+    sheet.cuts(VIA[4], column, 190, 220, 100)
 
     # GATE from its track up to the top plate beside the capacitor
     island_x = comp_plate.left - 1500
@@ -369,7 +370,7 @@ def build(design):
     decoupling = devices["decoupling"]
     dec_params = {"w": microns(decoupling["w_um"]), "l": microns(decoupling["l_um"])}
     dec_box = sheet.kit_cell("cmim", dec_params).bbox()
-    tab_right = comp_plate.right + 2140
+    tab_right = comp_plate.right + TAB_WIDTH
     dec_left = tab_right + 600
     vss_y = nmos.y(-(RAIL_NEAR + RAIL_FAR) // 2)
     plates = []
@@ -378,17 +379,17 @@ def build(design):
         plates.append((placed.shapes(METAL[5])[0], placed.shapes(METAL[6])[0]))
     dec_right = plates[-1][0].right
 
-    # TAP from the compensation capacitor's bottom plate to the decoupling top plates on TopMetal1.
-    # The strap keeps the 1.64 um TopMetal1 space to the GATE top plate beside it.
+    # TAP from the compensation capacitor's bottom plate to the decoupling top plates on TopMetal1,
+    # through two columns of TopVia1 on a tab of that plate. The strap keeps the 1.64 um TopMetal1
+    # space to the GATE top plate beside it.
     middle = comp_plate.center().y
     strap_left = comp_top.right + TOP_METAL_SPACE + 60
-    via_left = strap_left + 420
-    sheet.rect(METAL[5], comp_plate.right - 10, middle - 1000, via_left + TOP_VIA1_SIZE + 100, middle + 1000)
-    for offset in (-420, 420):
-        sheet.square(TOP_VIA1, via_left + TOP_VIA1_SIZE // 2, middle + offset, TOP_VIA1_SIZE)
-    sheet.rect(METAL[6], strap_left, middle - 1100, plates[-1][1].right, middle + 1100)
+    sheet.rect(METAL[5], comp_plate.right - 10, middle - TAB_HALF, tab_right, middle + TAB_HALF)
+    sheet.cuts(TOP_VIA1, db.Box(strap_left + 320, middle - TAB_HALF, tab_right, middle + TAB_HALF),
+               TOP_VIA1_SIZE, TOP_VIA1_SIZE, 100)
+    sheet.rect(METAL[6], strap_left, middle - TAB_HALF - 320, plates[-1][1].right, middle + TAB_HALF + 320)
     for _, top in plates:
-        if not (top.bottom <= middle - 1100 and middle + 1100 <= top.top):
+        if not (top.bottom <= middle - TAB_HALF - 320 and middle + TAB_HALF + 320 <= top.top):
             raise InputError("the TAP strap misses the decoupling capacitor's top plate")
     sheet.port("TAP", 6, plates[0][1])
 
@@ -403,7 +404,10 @@ def build(design):
     sheet.port("VSS", 1, vss)
 
     # VDD rail over the PMOS row, with its well ties under it
+    # The pass device's current runs along the VDD rail, so Metal2 doubles it.
     vdd = pmos.rail(pmos.left - 1000, pmos.right + 1000)
+    sheet.rect(METAL[2], vdd.left, vdd.bottom, vdd.right, vdd.top)
+    sheet.cuts(VIA[1], vdd, 190, 220, 50)
     well = sheet.rect(NWELL, pmos.left - 500, pmos.y(pmos.activ_reach + 310), pmos.right + 500, pmos.y(-RAIL_FAR - 240))
     for x in range(well.left + 1240, well.right - 2240, NTAP_PITCH):
         sheet.device("ntap1", {"w": "1u", "l": "1u"}, x, pmos.y(-RAIL_NEAR) - 240)
