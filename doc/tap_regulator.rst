@@ -649,10 +649,13 @@ of four or two fingers whose inner diffusions are left unwired, which makes
 them the series stacks of the schematic.
 
 The compensation capacitor stands across the GATE and TAP tracks. TAP
-reaches its bottom plate through Via4 in the plate's margin, and GATE
-reaches its top plate through a TopVia1 on a Metal5 island beside it. A
-TopMetal1 strap joins a tab of that bottom plate to the decoupling
-capacitor's top plate and keeps the 1.64 um of TM1.b from the GATE plate.
+reaches its bottom plate through a column of Via4 cuts down the plate's
+left margin, and GATE reaches its top plate through a TopVia1 on a Metal5
+island beside it. A TopMetal1 strap joins a tab of that bottom plate,
+through ten TopVia1 cuts, to the decoupling capacitor's top plate, and keeps
+the 1.64 um of TM1.b from the GATE plate. The core's tail current takes
+this path, and the pass device's current runs along the VDD rail, which is
+doubled on Metal2 for it.
 The decoupling capacitor's bottom plate lies over the VSS rail, which rises
 to it through via stacks in the plate's margin. A ptap1 stands every 5 um
 under the VSS rail, so that every NMOS lies well inside the 20 um of LU.b
@@ -712,9 +715,9 @@ entry in place of the one without a layout.
    * - lvs
      - 30 devices and 6 ports match
    * - tap_regulator.area_um2
-     - 5101.1, a cell of 154.6 by 33.0 um
+     - 5128.2, a cell of 155.4 by 33.0 um
    * - tap_regulator.wiring_fF
-     - 192.4, without wire resistance
+     - 196.3, without wire resistance
 
 Schematic against extracted
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -739,20 +742,23 @@ both netlists, with VDD less the joint at 2 mA of 0.092 V on the schematic
 and 0.090 V on the extracted netlist, and the loop gain stays below 0 dB,
 so slow has no phase margin. The phase margin falls from 70.5 to 68.5
 degrees at typ and from 62.9 to 60.6 degrees at fast, and the overshoot
-after EN at fast grows from 11.6 to 17.0 mV. The design file's compensation
+after EN at fast grows from 11.6 to 16.9 mV. The design file's compensation
 was chosen for at least 60 degrees at fast, which the extracted cell keeps
 by 0.6 degrees.
 
-The loss is the wiring's. The extracted netlist with its 102 wiring
+The wiring accounts for the loss. The extracted netlist with its 103 wiring
 capacitors taken out (``grep -v '^Cw'``) gives 72.0 degrees at typ and 65.4
 degrees at fast, above the schematic, because the split fingers and the
 drawn diffusions differ from the schematic's devices. The wiring therefore
-costs 3.5 degrees at typ and 4.8 degrees at fast. The table below takes out
+costs 3.5 degrees at typ and 4.7 degrees at fast. The table below takes out
 the wiring capacitors of one net at a time, each run by ``python3 -m
 rosctank.regulatorbench --corner fast --netlist FILE`` on a copy of the
 extracted netlist less the lines ``Cw`` that name that net. The mirror nodes
 and SENSED lead. The gains do not add up to the whole, since a capacitor
-between two of these nets is taken out with either.
+between two of these nets is taken out with either. Taking out TAP's wiring
+lowers the margin a little. The 4.8 fF from GATE to TAP alone, taken out,
+gives 60.1 degrees and a unity-gain frequency of 95.2 MHz against 93.5 MHz,
+so that capacitance adds to the compensation capacitor.
 
 .. list-table:: Phase margin at fast with one net's wiring taken out
    :header-rows: 1
@@ -770,16 +776,16 @@ between two of these nets is taken out with either.
    * - TURN
      - 61.6
    * - COMMON
-     - 60.9
+     - 61.0
    * - NTAIL
-     - 60.7
+     - 60.8
    * - GATE
      - 60.7
    * - REPLICA
-     - 60.6
+     - 60.7
    * - TAP
      - 60.2
-   * - all 102 capacitors
+   * - all 103 capacitors
      - 65.4
 
 Integration

@@ -141,7 +141,9 @@ def main(argv=None) -> int:
                 return 3
         runs = read_runs(folder)
         verdict = judge(runs, load_regulator(REGULATOR_FILE).get("windows"))
-        command = "python3 -m rosctank.regulatorextracted" + (f" --runs {args.runs}" if args.runs != str(RUNS) else "")
+        command = "python3 -m rosctank.regulatorextracted"
+        command += f" --netlist {args.netlist}" if args.run and args.netlist != str(NETLIST) else ""
+        command += f" --runs {args.runs}" if args.runs != str(RUNS) else ""
         Path(args.out).write_text(render(runs, verdict, command))
     except RosctankError as error:
         return exit_status(error)
