@@ -9,7 +9,7 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 gm signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 gm regulator-extracted signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -18,7 +18,7 @@ setup:
 
 build: netlists layouts model tank gmid build/schematic/clock_buffer.spice build/schematic/tap_regulator.spice \
 	build/schematic/dco_core.spice build/schematic/fine_bank.spice build/gds/fine_bank.gds \
-	build/schematic/gm_cell.spice build/gds/gm_cell.gds
+	build/schematic/gm_cell.spice build/gds/gm_cell.gds build/gds/tap_regulator.gds
 
 POINTS := typ slow fast slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 
@@ -147,6 +147,15 @@ build/gds/gm_cell.gds: layout/gm_cell.py layout/sheet.py layout/draw design/dco_
 gm: build
 	signoff run signoff/dco.toml --only pex
 	$(PYTHON) -m rosctank.gmbench --corner typ --extracted build/signoff/dco/netlists/gm_cell.spice
+
+# centre-tap regulator layout, and its bench on the extracted netlist against the schematic (doc/tap_regulator.rst)
+build/gds/tap_regulator.gds: layout/tap_regulator.py layout/sheet.py layout/draw design/tap_regulator.yaml rosctank/regulator.py
+	@mkdir -p build/gds
+	layout/draw layout/tap_regulator.py -rd out=$@
+
+regulator-extracted: build/schematic/tap_regulator.spice build/gds/tap_regulator.gds
+	signoff extract signoff/dco.toml tap_regulator
+	$(PYTHON) -m rosctank.regulatorextracted --run --netlist build/extracted/tap_regulator.spice
 
 # long form, run outside CI for doc/tap_regulator.rst
 regulator-report: build/schematic/tap_regulator.spice

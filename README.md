@@ -9,8 +9,9 @@ templates and draws every layout with klayout.db.
 
 The cells built so far are the bank units `msb_unit`, `lsb_unit` and
 `fine_unit` and the tank of two inductor2 spirals, `tank`, with the project's
-own inductor2 model, and the clock buffer `clock_buffer` and the centre-tap
-regulator `tap_regulator`, each as a schematic with its bench, and the fine
+own inductor2 model, and the clock buffer `clock_buffer` as a schematic with its bench, the
+centre-tap regulator `tap_regulator` as a schematic and a layout
+(`layout/tap_regulator.py`) with its bench on both, and the fine
 bank `fine_bank`, 255 fine units and a dummy in a 16 by 16 array with a ring
 of dummies and an inverter for each bit (`python3 -m rosctank.finebank`,
 `layout/fine_bank.py`), on whose extraction signoff runs the fine bench's
@@ -37,6 +38,7 @@ kind, and run from the repository's root.
 | `make gmid` | sweeps sg13_lv_nmos and sg13_lv_pmos at every corner and crossing into the gm/ID tables `build/gmid/DEVICE_POINT.npz` (`make gmid-check` compares them with a direct .op) |
 | `make buffer` | runs the clock buffer's bench on its schematic at the three corners and the four crossings |
 | `make regulator` | runs the regulator's bench on its schematic at the three corners and the four crossings, and holds `design/joint_figures.yaml` equal to the joints it measured |
+| `make regulator-extracted` | extracts the regulator's layout with signoff extract, runs its bench on the schematic and the extracted netlist at typ, slow and fast, and writes doc/tap_regulator_extracted.rst |
 | `make regulator-report` | runs the regulator's bench at the corners, the crossings, every MOS and RES pairing at -40 C and 125 C and the trials of `design/trials/`, and writes `doc/tap_regulator_figures.rst` |
 | `make osc` | runs the osc bench on the dco_core schematic at the three corners and the four crossings and the load bench at the corners, outside CI, and compares them with the hand equations on the schematic's basis |
 | `make tune` | runs the tune bench on the dco_core schematic at the three corners and the four crossings, outside CI |
