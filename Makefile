@@ -60,7 +60,7 @@ build/schematic/dco_core.spice: design/dco_core.yaml templates/dco_core.spice.j2
 build/schematic/fine_bank.spice: design/dco_core.yaml templates/fine_bank.spice.j2 rosctank/finebank.py rosctank/design.py
 	$(PYTHON) -m rosctank.finebank --out build/schematic
 
-build/gds/fine_bank.gds: layout/fine_bank.py layout/sheet.py layout/draw design/fine_bank.yaml design/units.yaml \
+build/gds/fine_bank.gds: layout/fine_bank.py layout/fineunit.py layout/sheet.py layout/draw design/fine_bank.yaml design/units.yaml \
 	design/dco_core.yaml rosctank/finebank.py rosctank/design.py
 	@mkdir -p build/gds
 	layout/draw layout/fine_bank.py -rd out=$@
@@ -192,7 +192,7 @@ layouts: $(LAYOUTS)
 $(SCHEMATICS) &: design/units.yaml templates/switched_unit.spice.j2 templates/fine_unit.spice.j2 rosctank/netlist.py rosctank/design.py
 	$(PYTHON) -m rosctank.netlist --out build/schematic
 
-build/gds/%.gds: layout/units.py layout/sheet.py layout/draw design/units.yaml rosctank/design.py
+build/gds/%.gds: layout/units.py layout/fineunit.py layout/sheet.py layout/draw design/units.yaml rosctank/design.py
 	@mkdir -p build/gds
 	layout/draw layout/units.py -rd cell=$* -rd out=$@
 

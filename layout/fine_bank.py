@@ -12,7 +12,8 @@ from rosctank.finebank import BANK_FILE, BITS, CORE_FILE, DUMMY, bit_map, load_b
 
 sys.path.insert(0, str(ROOT / "layout"))
 
-from sheet import CONTACT, CONTACT_SIZE, GAP, METAL, POLY, VIA, Sheet, microns
+from fineunit import draw_fine_unit
+from sheet import CONTACT, CONTACT_SIZE, METAL, POLY, VIA, Sheet, microns
 
 NWELL, NBL = (31, 0), (32, 0)
 TOP_VIA1, TOP_VIA1_SIZE = VIA[5], 420
@@ -45,35 +46,17 @@ def inside(cell, sheet):
 
 
 def draw_unit(sheet, unit, ring):
-    # The fine_unit of layout/units.py without its labels. A ring unit keeps its gate stacks on
-    # Metal1 and Metal2 only and ties gates and BITN to its ptap1, so the rails pass over it.
-    params = {"w": microns(unit["device_w_um"]), "l": microns(unit["device_l_um"]), "ng": "1"}
-    pitch = sheet.kit_cell("nmos", params).bbox().width() + GAP
-    strips, pads = [], []
-    for index in range(2):
-        device = sheet.device("nmos", params, index * pitch, 500)
-        gate = device.shapes(POLY)[0]
-        strips += device.shapes(METAL[1])
-        x, pad_y = gate.center().x, max(strip.top for strip in strips) + 370
-        sheet.rect(POLY, gate.left, gate.top, gate.right, pad_y)
-        sheet.square(POLY, x, pad_y, 300)
-        sheet.square(CONTACT, x, pad_y, CONTACT_SIZE)
-        sheet.stack(x, pad_y, 1, 2 if ring else 5, {1: 310, 5: 400})
-        pads.append(db.Point(x, pad_y))
-
-    bar_top = gate.bottom - 300
-    for strip in strips:
-        sheet.rect(METAL[1], strip.left, bar_top, strip.right, strip.top)
-    bitn = sheet.rect(METAL[1], strips[0].left, bar_top - 200, strips[-1].right, bar_top)
-    tap = sheet.device("ptap1", {"w": "0.78u", "l": "0.78u"}, 2 * pitch, bitn.bottom)
-    tie = tap.shapes(METAL[1])[-1]
+    # A ring unit keeps its gate stacks on Metal1 and Metal2 only and ties gates and BITN to its
+    # ptap1, so the rails pass over it.
+    drawn = draw_fine_unit(sheet, unit, 2 if ring else 5)
+    pads, bitn, tie = drawn["pads"], drawn["bitn"], drawn["tie"]
     sheet.stack(tie.center().x, tie.center().y, 1, 2)
 
     if ring:
         sheet.rect(METAL[1], bitn.right, bitn.bottom, tie.right, bitn.top)
         sheet.rect(METAL[2], pads[0].x - 100, pads[0].y - 100, tie.center().x + 100, pads[0].y + 100)
         sheet.rect(METAL[2], tie.center().x - 100, tie.center().y, tie.center().x + 100, pads[0].y + 100)
-    return {"pads": pads, "bitn": bitn, "tie": tie}
+    return drawn
 
 
 def draw_inverter(sheet, drivers, fingers, left, bottom):

@@ -11,7 +11,8 @@ from rosctank.errors import InputError
 
 sys.path.insert(0, str(ROOT / "layout"))
 
-from sheet import ACTIV, CONTACT, CONTACT_SIZE, GAP, METAL, POLY, RUN, TOP_METAL_WIDTH, Sheet, microns, snap
+from fineunit import draw_fine_unit
+from sheet import ACTIV, GAP, METAL, POLY, RUN, TOP_METAL_WIDTH, Sheet, microns
 
 
 def check_fingers(unit):
@@ -152,35 +153,11 @@ def switched_unit(name, unit):
 
 def fine_unit(name, unit):
     sheet = Sheet(name)
-    params = {"w": microns(unit["device_w_um"]), "l": microns(unit["device_l_um"]), "ng": "1"}
-    pitch = sheet.kit_cell("nmos", params).bbox().width() + GAP
-
-    # The gate pads lift the gate poly of a minimum device above the 0.09 um2 of Gat.e,
-    # and the BITN bar does the same for the Metal1 of its source and drain (M1.d).
-    strips = []
-    for index, gate_net in enumerate(("P", "N")):
-        device = sheet.device("nmos", params, index * pitch, 500)
-        gate = device.shapes(POLY)[0]
-        strips += device.shapes(METAL[1])
-
-        # gate pad above the channel, up to Metal5
-        x, pad_y = gate.center().x, max(strip.top for strip in strips) + 370
-        sheet.rect(POLY, gate.left, gate.top, gate.right, pad_y)
-        sheet.square(POLY, x, pad_y, 300)
-        sheet.square(CONTACT, x, pad_y, CONTACT_SIZE)
-        sheet.stack(x, pad_y, 1, 5, {1: 310, 5: 400})
-        sheet.port(gate_net, 5, db.Box(x - 200, pad_y - 200, x + 200, pad_y + 200))
-
-    # BITN joins every source and drain below the channels
-    bar_top = gate.bottom - 300
-    for strip in strips:
-        sheet.rect(METAL[1], strip.left, bar_top, strip.right, strip.top)
-    bitn = sheet.rect(METAL[1], strips[0].left, bar_top - 200, strips[-1].right, bar_top)
-    sheet.port("BITN", 1, bitn)
-
-    # substrate tie beside the devices
-    tap = sheet.device("ptap1", {"w": "0.78u", "l": "0.78u"}, 2 * pitch, bitn.bottom)
-    sheet.port("VSS", 1, tap.shapes(METAL[1])[-1])
+    drawn = draw_fine_unit(sheet, unit)
+    for net, pad in zip(("P", "N"), drawn["pads"]):
+        sheet.port(net, 5, db.Box(pad.x - 200, pad.y - 200, pad.x + 200, pad.y + 200))
+    sheet.port("BITN", 1, drawn["bitn"])
+    sheet.port("VSS", 1, drawn["tie"])
     return sheet
 
 

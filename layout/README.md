@@ -1,6 +1,6 @@
 # Layouts
 
-`units.py` draws the three bank unit cells, `fine_bank.py` the fine bank, `tank.py` the tank and `tap_regulator.py` the centre-tap regulator, all on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/fine_bank.yaml`, `design/tank.yaml`, `design/tap_regulator.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`.
+`units.py` draws the three bank unit cells, `fine_bank.py` the fine bank, `tank.py` the tank and `tap_regulator.py` the centre-tap regulator, all on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/fine_bank.yaml`, `design/tank.yaml`, `design/tap_regulator.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`. The fine unit is drawn by `fineunit.py`, which both `units.py` and `fine_bank.py` import.
 
 ## Cells
 
