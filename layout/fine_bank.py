@@ -269,9 +269,11 @@ def main(out, design, units_design, core_design):
     build(bank, unit, drivers).write(out)
 
 
-try:
-    main(globals().get("out", ""), globals().get("design", str(BANK_FILE)),
-         globals().get("units", str(UNITS_FILE)), globals().get("core", str(CORE_FILE)))
-except InputError as error:
-    sys.stderr.write(f"layout/fine_bank.py: {error}\n")
-    sys.exit(1)
+# KLayout runs this file as __main__, and layout/bank.py imports it for its drawing.
+if __name__ == "__main__":
+    try:
+        main(globals().get("out", ""), globals().get("design", str(BANK_FILE)),
+             globals().get("units", str(UNITS_FILE)), globals().get("core", str(CORE_FILE)))
+    except InputError as error:
+        sys.stderr.write(f"layout/fine_bank.py: {error}\n")
+        sys.exit(1)

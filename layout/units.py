@@ -197,8 +197,10 @@ def main(cell, out, design):
     sheet.write(out)
 
 
-try:
-    main(globals().get("cell", ""), globals().get("out", ""), globals().get("design", str(UNITS_FILE)))
-except InputError as error:
-    sys.stderr.write(f"layout/units.py: {error}\n")
-    sys.exit(1)
+# KLayout runs this file as __main__, and layout/bank.py imports it for its drawing.
+if __name__ == "__main__":
+    try:
+        main(globals().get("cell", ""), globals().get("out", ""), globals().get("design", str(UNITS_FILE)))
+    except InputError as error:
+        sys.stderr.write(f"layout/units.py: {error}\n")
+        sys.exit(1)
