@@ -24,8 +24,10 @@ TOP_VIA1, TOP_VIA1_SIZE = VIA[5], 420
 RAIL_WIDTH = 10000
 TOP_METAL1_SPACE, TOP_METAL1_WIDTH = 1640, 1640
 TOP_METAL2_WIDTH = 2000
-TOP_VIA2_SIZE, TOP_VIA2_ENCLOSURE = 900, 500
-PAD_SIDE = TOP_VIA2_SIZE + 2 * TOP_VIA2_ENCLOSURE
+TOP_VIA2_SIZE, TOP_VIA2_SPACE, TOP_VIA2_ENCLOSURE = 900, 1060, 500
+TOP_VIA2_CUTS = 2
+PAD_WIDTH = TOP_VIA2_SIZE + 2 * TOP_VIA2_ENCLOSURE
+PAD_HEIGHT = TOP_VIA2_CUTS * TOP_VIA2_SIZE + (TOP_VIA2_CUTS - 1) * TOP_VIA2_SPACE + 2 * TOP_VIA2_ENCLOSURE
 RAIL_OVERLAP = 1000
 
 # tracks along each row, BIAS on the rail side and BIT and VSS on the far side
@@ -104,12 +106,13 @@ def draw_row(sheet, unit, ports, row, trunk_x):
         plate_n = at("N")
         sheet.rect(TOP_METAL1, plate_n.left, plate_n.center().y, plate_n.right, RAIL_OVERLAP)
 
-        # P plate up to a TopVia2 pad under a TopMetal2 tooth of the rail
+        # P plate up to a pad of TopVia2 cuts under a TopMetal2 tooth of the rail
+        # Two cuts halve the 1.1 Ohm of one TopVia2, which is most of the P path's resistance.
         plate_p = at("P")
         sheet.rect(TOP_METAL1, plate_p.left, plate_p.center().y, plate_p.right, pad_top)
-        pad = sheet.rect(TOP_METAL1, plate_p.right - PAD_SIDE, pad_top - PAD_SIDE, plate_p.right, pad_top)
+        pad = sheet.rect(TOP_METAL1, plate_p.right - PAD_WIDTH, pad_top - PAD_HEIGHT, plate_p.right, pad_top)
+        sheet.cuts(TOP_VIA2, pad, TOP_VIA2_SIZE, TOP_VIA2_SPACE, TOP_VIA2_ENCLOSURE)
         centre = pad.center()
-        sheet.square(TOP_VIA2, centre.x, centre.y, TOP_VIA2_SIZE)
         sheet.rect(TOP_METAL2, centre.x - TOP_METAL2_WIDTH // 2, pad.bottom, centre.x + TOP_METAL2_WIDTH // 2,
                    RAIL_OVERLAP)
 
