@@ -64,6 +64,14 @@ def connections(ports: list) -> list:
     return wired
 
 
+def has_subcircuit(netlist: Path, cell: str) -> bool:
+    try:
+        subcircuit_ports(netlist, cell)
+    except InputError:
+        return False
+    return True
+
+
 def subcircuit_ports(netlist: Path, cell: str) -> list:
     netlist = Path(netlist)
     if not netlist.is_file():
@@ -156,7 +164,12 @@ def measure(cell: str, point: str, header: Path, netlists: list, folder: Path, j
     if not header.is_file():
         raise InputError(f"corner header {header} is missing")
     netlists = [Path(path).resolve() for path in netlists]
-    ports = subcircuit_ports(netlists[0], cell)
+    for path in netlists:
+        if not path.is_file():
+            raise InputError(f"netlist {path} is missing")
+    ports = next((subcircuit_ports(path, cell) for path in netlists if has_subcircuit(path, cell)), None)
+    if ports is None:
+        raise InputError(f"no netlist of {', '.join(map(str, netlists))} holds the subcircuit {cell}")
     setup = {"drive": drive_settings(load_units(units_file), point), "folder": Path(folder), "header": header,
              "netlists": netlists, "connections": connections(ports), "environment": environment}
     vdd = float(operating_point(load_spec(), point)["vdd"])
@@ -339,7 +352,7 @@ def drawn_rails(gds: Path, cell: str) -> dict:
     farthest = max(abs(polygon.bbox().center().x - pins[0].center().x) for polygon in teeth.each())
     metal = db.Region(top.begin_shapes_rec(layout.find_layer(*TOP_METAL1))).merged()
     facing = [((pair.first.length() + pair.second.length()) / 2 * dbu, pair.distance() * dbu)
-              for pair in metal.space_check(round(FACING_UM / dbu)).each()]
+              for pair in metal.space_check(round(FACING_UM / dbu), False, db.Region.Projection).each()]
     index = layout.find_layer(*TOP_VIA2)
     cuts = db.Region(top.begin_shapes_rec(index)).count() if index is not None else 0
     if cuts % teeth.count() or not cuts:
@@ -405,19 +418,19 @@ def run_main(arguments: list) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m rosctank.bankbench")
     parser.add_argument("cell", choices=list(BANKS))
     parser.add_argument("--corner", help="run outside signoff at this corner or crossing of spec.yaml")
-    parser.add_argument("--netlist", help="flat netlist of the bank (default: the schematics of bank and unit)")
+    parser.add_argument("--netlist", action="append",
+                        help="netlist to include, once for each file (default: the schematics of bank and unit)")
     parser.add_argument("--dir", help="run folder (default: build/banks/CELL/CORNER)")
     parser.add_argument("-j", "--jobs", type=int, default=1, help="ngspice runs at a time")
     args = parser.parse_args(arguments)
     try:
         run = run_setup(args.corner, args.dir, ROOT / "build" / "banks" / args.cell / str(args.corner))
-        if args.netlist or run["netlist"]:
-            netlists = [Path(args.netlist or run["netlist"])]
+        if args.netlist:
+            netlists = [Path(path) for path in args.netlist]
+        elif run["netlist"]:
+            netlists = [Path(run["netlist"])]
         else:
             netlists = [SCHEMATICS / f"{args.cell}.spice", SCHEMATICS / f"{BANKS[args.cell]}.spice"]
-        for path in netlists:
-            if not path.is_file():
-                raise InputError(f"netlist {path} is missing")
         result = measure(args.cell, run["where"]["corner"], run["header"], netlists, run["folder"], args.jobs,
                          run["environment"])
     except RosctankError as error:

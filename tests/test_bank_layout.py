@@ -1,0 +1,55 @@
+import pytest
+
+from rosctank import bank, bankbench
+from conftest import draw_layout
+from test_layout import top_labels
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("banks")
+    found = {}
+    for cell in bank.BANKS:
+        out = folder / f"{cell}.gds"
+        result = draw_layout("bank.py", out, cell=cell)
+        assert result.returncode == 0, result.stderr
+        found[cell] = out
+    return found
+
+
+@pytest.mark.parametrize("cell", list(bank.BANKS))
+def test_every_port_is_labelled_in_the_top_cell(drawn, cell):
+    name, labels = top_labels(drawn[cell])
+    assert name == cell
+    assert labels == set(bank.PORTS)
+
+
+@pytest.mark.parametrize("cell", list(bank.BANKS))
+def test_rails_are_those_of_the_tank(drawn, cell):
+    rails = bankbench.drawn_rails(drawn[cell], cell)
+    assert rails["width_um"] == pytest.approx(10.0)
+    assert rails["teeth"] == 32
+    assert rails["cuts_per_tooth"] == 2
+    assert rails["port_to_farthest_um"] < rails["length_um"]
+
+
+def test_unknown_cell_is_refused(tmp_path):
+    result = draw_layout("bank.py", tmp_path / "fine_bank.gds", cell="fine_bank")
+    assert result.returncode == 1
+    assert "unknown bank 'fine_bank'" in result.stderr
+    assert not (tmp_path / "fine_bank.gds").exists()
+
+
+def test_missing_units_file_is_refused(tmp_path):
+    missing = tmp_path / "units.yaml"
+    result = draw_layout("bank.py", tmp_path / "msb_bank.gds", cell="msb_bank", units=missing)
+    assert result.returncode == 1
+    assert f"design file {missing} is missing" in result.stderr
+
+
+def test_garbled_core_file_is_refused(tmp_path):
+    garbled = tmp_path / "dco_core.yaml"
+    garbled.write_text("drivers: {nmos_w_um: 0.5\n")
+    result = draw_layout("bank.py", tmp_path / "lsb_bank.gds", cell="lsb_bank", core=garbled)
+    assert result.returncode == 1
+    assert "does not parse" in result.stderr
