@@ -26,8 +26,8 @@ TOP_METAL1_SPACE, TOP_METAL1_WIDTH = 1640, 1640
 TOP_METAL2_WIDTH = 2000
 TOP_VIA2_SIZE, TOP_VIA2_SPACE, TOP_VIA2_ENCLOSURE = 900, 1060, 500
 TOP_VIA2_CUTS = 2
-PAD_WIDTH = TOP_VIA2_SIZE + 2 * TOP_VIA2_ENCLOSURE
-PAD_HEIGHT = TOP_VIA2_CUTS * TOP_VIA2_SIZE + (TOP_VIA2_CUTS - 1) * TOP_VIA2_SPACE + 2 * TOP_VIA2_ENCLOSURE
+PAD_WIDTH = TOP_VIA2_CUTS * TOP_VIA2_SIZE + (TOP_VIA2_CUTS - 1) * TOP_VIA2_SPACE + 2 * TOP_VIA2_ENCLOSURE
+PAD_HEIGHT = TOP_VIA2_SIZE + 2 * TOP_VIA2_ENCLOSURE
 RAIL_OVERLAP = 1000
 
 # tracks along each row, BIAS on the rail side and BIT and VSS on the far side
@@ -93,7 +93,6 @@ def draw_row(sheet, unit, ports, row, trunk_x):
     vss_y = bottom - 700
     bit_y = {net: bottom - 1400 - index * TRACK_PITCH for index, net in enumerate(BIT_NETS)}
     reach = {}
-    pad_top = -TOP_METAL1_SPACE
 
     for column, slot in enumerate(row):
         left = column * pitch
@@ -106,15 +105,14 @@ def draw_row(sheet, unit, ports, row, trunk_x):
         plate_n = at("N")
         sheet.rect(TOP_METAL1, plate_n.left, plate_n.center().y, plate_n.right, RAIL_OVERLAP)
 
-        # P plate up to a pad of TopVia2 cuts under a TopMetal2 tooth of the rail
-        # Two cuts halve the 1.1 Ohm of one TopVia2, which is most of the P path's resistance.
+        # P plate straight up to the TopMetal2 tooth through TopVia2 cuts on the plate itself
+        # A strip of TopMetal1 beside the N strip would add about 0.5 fF a unit across the tank.
         plate_p = at("P")
-        sheet.rect(TOP_METAL1, plate_p.left, plate_p.center().y, plate_p.right, pad_top)
-        pad = sheet.rect(TOP_METAL1, plate_p.right - PAD_WIDTH, pad_top - PAD_HEIGHT, plate_p.right, pad_top)
+        y = plate_p.center().y
+        pad = sheet.rect(TOP_METAL1, plate_p.right - PAD_WIDTH, y - PAD_HEIGHT // 2, plate_p.right,
+                         y - PAD_HEIGHT // 2 + PAD_HEIGHT)
         sheet.cuts(TOP_VIA2, pad, TOP_VIA2_SIZE, TOP_VIA2_SPACE, TOP_VIA2_ENCLOSURE)
-        centre = pad.center()
-        sheet.rect(TOP_METAL2, centre.x - TOP_METAL2_WIDTH // 2, pad.bottom, centre.x + TOP_METAL2_WIDTH // 2,
-                   RAIL_OVERLAP)
+        sheet.rect(TOP_METAL2, pad.left, pad.bottom, pad.right, RAIL_OVERLAP)
 
         # BIAS up to its track
         bias_net = "HALF" if slot == DUMMY else f"BIAS{slot}"

@@ -28,6 +28,8 @@ HAND_LIMITS = (0.7, 1.4)
 TOP_METAL2_OVER_TOP_METAL1_AF_UM2 = 12.965
 TOP_METAL1_SIDEWALL_AF = 162.172
 TOP_METAL1_SIDEWALL_OFFSET_UM = 0.343
+TOP_METAL2_EDGE_OVER_TOP_METAL1_AF_UM = 44.735
+TOP_METAL1_EDGE_UNDER_TOP_METAL2_AF_UM = 33.071
 FACING_UM = 3.0
 SHEET_MOHM = {"TopMetal1": 18.0, "TopMetal2": 11.0}
 TOP_VIA2_MOHM = 1100.0
@@ -321,8 +323,9 @@ def rail_resistance(netlist: Path, net: str) -> dict:
 
 
 def drawn_rails(gds: Path, cell: str) -> dict:
-    """Rail length and width, the reach from port P to the farthest tooth of its rail, and every pair of
-    TopMetal1 edges that face each other closer than FACING_UM (a P strip beside an N strip)."""
+    """Rail length and width, the reach from port P to the farthest tooth of its rail, the widths of the
+    P teeth and N strips where they leave the rails, and every pair of TopMetal1 edges that face each
+    other closer than FACING_UM (a P plate or pad beside an N strip)."""
     import klayout.db as db
 
     gds = Path(gds)
@@ -351,6 +354,7 @@ def drawn_rails(gds: Path, cell: str) -> dict:
     dbu = layout.dbu
     farthest = max(abs(polygon.bbox().center().x - pins[0].center().x) for polygon in teeth.each())
     metal = db.Region(top.begin_shapes_rec(layout.find_layer(*TOP_METAL1))).merged()
+    strips = (metal - db.Region(rail)).merged().interacting(db.Region(rail.enlarged(1, 1)))
     facing = [((pair.first.length() + pair.second.length()) / 2 * dbu, pair.distance() * dbu)
               for pair in metal.space_check(round(FACING_UM / dbu), False, db.Region.Projection).each()]
     index = layout.find_layer(*TOP_VIA2)
@@ -358,7 +362,9 @@ def drawn_rails(gds: Path, cell: str) -> dict:
     if cuts % teeth.count() or not cuts:
         raise InputError(f"{cuts} TopVia2 cuts do not share evenly among the {teeth.count()} teeth of {cell}")
     return {"length_um": rail.width() * dbu, "width_um": rail.height() * dbu, "teeth": teeth.count(),
-            "cuts_per_tooth": cuts // teeth.count(), "port_to_farthest_um": farthest * dbu, "facing": facing}
+            "cuts_per_tooth": cuts // teeth.count(), "port_to_farthest_um": farthest * dbu, "facing": facing,
+            "teeth_um": sum(polygon.bbox().width() for polygon in teeth.each()) * dbu,
+            "strips_um": sum(polygon.bbox().width() for polygon in strips.each()) * dbu}
 
 
 def hand_wiring(rails: dict) -> dict:
@@ -366,8 +372,12 @@ def hand_wiring(rails: dict) -> dict:
     squares = rails["port_to_farthest_um"] / rails["width_um"]
     sides = sum(TOP_METAL1_SIDEWALL_AF * length / (space + TOP_METAL1_SIDEWALL_OFFSET_UM)
                 for length, space in rails["facing"])
+    # The P rail's edge reaches over each N strip that leaves it, and each P tooth over the N rail's edge.
+    edges = (rails["strips_um"] * TOP_METAL2_EDGE_OVER_TOP_METAL1_AF_UM
+             + rails["teeth_um"] * TOP_METAL1_EDGE_UNDER_TOP_METAL2_AF_UM)
     return {"rail_pn_ff": area * TOP_METAL2_OVER_TOP_METAL1_AF_UM2 * 1e-3,
             "sides_pn_ff": sides * 1e-3,
+            "edges_pn_ff": edges * 1e-3,
             "rail_p_ohm": (squares * SHEET_MOHM["TopMetal2"] + TOP_VIA2_MOHM / rails["cuts_per_tooth"]) * 1e-3,
             "rail_n_ohm": squares * SHEET_MOHM["TopMetal1"] * 1e-3}
 
@@ -390,7 +400,8 @@ def wiring(cell: str, pex: Path, gds: Path, rc: Path | None) -> dict:
     figures = {"rail_length_um": rails["length_um"], "rail_width_um": rails["width_um"],
                "port_to_farthest_um": rails["port_to_farthest_um"], "pn_ff": pn,
                "pn_rail_hand_ff": hand["rail_pn_ff"], "pn_sides_hand_ff": hand["sides_pn_ff"],
-               "pn_hand_ff": hand["rail_pn_ff"] + hand["sides_pn_ff"],
+               "pn_edges_hand_ff": hand["edges_pn_ff"],
+               "pn_hand_ff": hand["rail_pn_ff"] + hand["sides_pn_ff"] + hand["edges_pn_ff"],
                "p_vss_ff": coupling(pex, "p", "vss") * 1e15, "n_vss_ff": coupling(pex, "n", "vss") * 1e15}
     problems = against_hand("P to N wiring capacitance (fF)", pn, figures["pn_hand_ff"])
     if rc is not None:

@@ -248,11 +248,12 @@ def test_missing_extraction_fails(tmp_path):
 
 def test_hand_wiring_from_the_rails():
     rails = {"length_um": 100.0, "width_um": 10.0, "port_to_farthest_um": 80.0, "cuts_per_tooth": 2,
-             "facing": [(5.0, 1.64), (2.0, 2.0)]}
+             "facing": [(5.0, 1.64), (2.0, 2.0)], "teeth_um": 8.0, "strips_um": 6.0}
     hand = bankbench.hand_wiring(rails)
     sides = 162.172 * (5.0 / (1.64 + 0.343) + 2.0 / (2.0 + 0.343))
     assert hand["rail_pn_ff"] == pytest.approx(1000 * 12.965e-3)
     assert hand["sides_pn_ff"] == pytest.approx(sides * 1e-3)
+    assert hand["edges_pn_ff"] == pytest.approx((6.0 * 44.735 + 8.0 * 33.071) * 1e-3)
     assert hand["rail_p_ohm"] == pytest.approx(8 * 0.011 + 0.55)
     assert hand["rail_n_ohm"] == pytest.approx(8 * 0.018)
 
@@ -297,8 +298,8 @@ def test_drawn_rails_read_from_the_layout(tmp_path):
     assert rails["length_um"] == pytest.approx(100.0) and rails["width_um"] == pytest.approx(10.0)
     assert rails["teeth"] == 2 and rails["cuts_per_tooth"] == 2
     assert rails["port_to_farthest_um"] == pytest.approx(84.0)
+    assert rails["teeth_um"] == pytest.approx(4.0) and rails["strips_um"] == pytest.approx(3.32)
     sides = sorted(length for length, space in rails["facing"] if space == pytest.approx(1.64))
-    print(rails["facing"])
     assert sides == pytest.approx([1.9, 1.9, 4.36, 4.36])
 
 
@@ -385,3 +386,18 @@ def test_table_without_a_corner_fails(tmp_path, capsys):
     code, out, err = run_bench(capsys, "table", "msb_bank", "typ", "--schematic", str(tmp_path),
                                "--extracted", str(tmp_path))
     assert code == 2 and "is missing" in err
+
+
+@pytest.mark.parametrize("scale, status", [(1.0, 0), (2.0, 1), (0.5, 1)])
+def test_wiring_against_the_hand_estimate(tmp_path, capsys, scale, status):
+    gds = draw_rails(tmp_path / "bank.gds")
+    hand = bankbench.hand_wiring(bankbench.drawn_rails(gds, "lsb_bank"))
+    total = (hand["rail_pn_ff"] + hand["sides_pn_ff"] + hand["edges_pn_ff"]) * scale
+    pex = tmp_path / "lsb_bank.spice"
+    pex.write_text(f"C0 P N__label1 {total * 1e-15:.6e}\nC1 P VSS 1e-15\n")
+    code, out, err = run_bench(capsys, "wiring", "lsb_bank", "--pex", str(pex), "--gds", str(gds))
+    assert code == status
+    printed = {key: float(value) for key, value in (line.split(" = ") for line in out.splitlines())}
+    assert printed["pn_ff"] == pytest.approx(total, rel=1e-5)
+    assert printed["p_vss_ff"] == pytest.approx(1.0)
+    assert ("P to N wiring capacitance" in err) == bool(status)

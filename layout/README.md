@@ -1,6 +1,6 @@
 # Layouts
 
-`units.py` draws the three bank unit cells, `fine_bank.py` the fine bank and `tank.py` the tank, both on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/fine_bank.yaml`, `design/tank.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`.
+`units.py` draws the three bank unit cells, `fine_bank.py` the fine bank, `bank.py` the MSB and LSB banks and `tank.py` the tank, both on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/fine_bank.yaml`, `design/tank.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`.
 
 ## Cells
 
@@ -13,6 +13,10 @@ The fine bank holds 256 fine units in a 16 by 16 array inside one ring of dummy 
 The bit of each cell comes from `python3 -m rosctank.finebank map` (committed as `design/fine_bank_map.txt`). Below each row of units runs one Metal2 track for each bit present in that row, and each unit drops a Metal1 stub from its BITN bar to its bit's track. The tracks end on Metal3 trunks at the left of the array, one for each bit and one for the dummy's VDD. The eight inverters stand in a row below the array, each a multi-finger NMOS under a multi-finger PMOS with the finger counts of `fine_drivers` in `design/dco_core.yaml`. Every gate finger runs from one device to the other, and one poly bar across the middle joins them to the input pad at the left. The drains of both devices rise and fall to one Metal1 bar across the middle, and each output rises from its first drain on Metal3 to a Metal2 step that crosses to its trunk. The sources run to the rails above and below. A ptap1 under the VSS rail and an ntap1 over the VDD rail repeat every 2.4 um along the row, with one buried layer under the whole row of ntap1. A Metal2 line through the ptap1 of every unit in a row carries VSS to a Metal3 trunk at the right, which falls to the inverters' VSS rail.
 
 The tank holds two inductor2 spirals side by side with the design file's w, s, d and turns. The gap between them holds the feeds and the VDD joint, and is 34 um wide for a 10 um track. The left spiral is turned a quarter turn and the right one is its mirror image, so that the leads of both face the gap between them at mid-height. The upper lead of each spiral joins the other across the gap on TopMetal1, and this joint is VDD. The lower lead of the left spiral rises through a 5 by 5 TopVia2 array to TopMetal2 and becomes P. The lower lead of the right spiral stays on TopMetal1 and becomes N. From the gap the two rails run down as a stacked pair, P on TopMetal2 over N on TopMetal1, each 10 um wide, and end 10 um below the spirals. The banks and the gm cell join the rails at that foot. A ptap1 beside the foot ties the substrate, which is the spirals' third terminal, to VSS. With the spirals of the design file (w = 10 um, d = 107 um) the cell is 456.48 um by 221.24 um.
+
+The MSB and LSB banks (`msb_bank`, `lsb_bank`) share one floorplan, drawn by `bank.py` around the unit that `units.py` draws, with its labels removed. The tank's rails run along the whole cell, P on TopMetal2 over N on TopMetal1, each 10 um wide, so that a bank can continue the tank's rails. Sixteen units stand in a row below the rails and sixteen in a mirrored row above, each with its capacitors towards the rails and 1 um between units. Bit 4 takes every other place of each row, bit 3 every fourth, and so on down to bit 0, and the place of bit 0 in the upper row holds the dummy (`python3 -m rosctank.bank map`). Each unit's N plate rises on TopMetal1 into the N rail. A TopMetal2 tooth of the P rail comes down over its P plate and reaches it through two TopVia2 cuts on a TopMetal1 pad over the plate, so that no P strip runs beside the N strip on TopMetal1. Between the units and the rails run six Metal2 tracks for HALF and BIAS0 to BIAS4, which each unit's BIAS bus reaches on Metal3. On the far side of each row run a Metal1 VSS rail, which every unit's ptap1 joins, and five Metal2 tracks for B0 to B4, which each unit's gate bar reaches on Metal3 from a drop left of its ptap1. The dummy's gate bar drops to the VSS rail on Metal1.
+
+At the left end, one Metal3 trunk for each of the twelve nets joins the tracks of both rows. Left of the trunks stand the five inverters in a row, each an NMOS under a PMOS at the sizes of `drivers` in `design/dco_core.yaml`, drawn as in the fine bank, on a VSS rail and a HALF rail with ptap1 and ntap1 ties every 2.4 um. The lower half-rail diode shares the inverters' well, which is on HALF, and the upper one stands in its own well on VDD above them, each with its gate contacted off one end and joined to its drain. Each inverter's input rises and its output falls on Metal3 to a Metal4 line that runs to its trunk. The half-rail cap_cmim stands above the rails, its top plate joined to the HALF trunk by TopMetal1 and a TopVia1, and its bottom plate to the VSS trunk by Metal4. With the units of `design/units.yaml` the MSB bank is 341.48 um by 55.415 um and the LSB bank 247.48 um by 55.415 um.
 
 ## Ports
 
@@ -30,6 +34,11 @@ All port labels are texts on the metal's text purpose (datatype 25) over a pin s
 | fine_bank | P, N | TopMetal1 | bus above and below the array |
 | fine_bank | FINE0 to FINE7 | Metal1 | input pad of each inverter |
 | fine_bank | VDD, VSS | Metal1 | supply rails of the inverters |
+| msb_bank, lsb_bank | P | TopMetal2 | right end of the upper rail |
+| msb_bank, lsb_bank | N | TopMetal1 | right end of the lower rail |
+| msb_bank, lsb_bank | B0 to B4 | Metal1 | input pad of each inverter |
+| msb_bank, lsb_bank | VDD | Metal1 | rail of the upper half-rail diode |
+| msb_bank, lsb_bank | VSS | Metal1 | supply rail of the inverters |
 | tank | P | TopMetal2 | foot of the upper rail |
 | tank | N | TopMetal1 | foot of the lower rail |
 | tank | VDD | TopMetal1 | joint of the two spirals in the gap |
@@ -55,6 +64,13 @@ layout/draw layout/fine_bank.py -rd out=build/gds/fine_bank.gds
 ```
 
 `fine_bank.py` takes `-rd design=PATH` for the placement file, `-rd units=PATH` for the unit sizes and `-rd core=PATH` for the inverter sizes. It stops with a one-line message for a missing or unreadable file, an array that does not hold 256 cells, and a pitch that does not hold the unit with its gap and its tracks.
+
+The MSB and LSB banks' schematics and layouts are written by their own commands. `bank.py` takes `-rd units=PATH` for the unit sizes and `-rd core=PATH` for the inverter and half-rail sizes, and stops with a one-line message for an unknown cell and a missing or unreadable file.
+
+```
+python3 -m rosctank.bank --out build/schematic
+layout/draw layout/bank.py -rd cell=msb_bank -rd out=build/gds/msb_bank.gds
+```
 
 `make tank` writes the tank's schematic, layout and own extraction.
 
