@@ -21,6 +21,7 @@ SCHEMATICS = ROOT / "build" / "schematic"
 NAMES = ["vp", "vn", "ip", "in", "half"]
 HALF_LIMITS = (0.4, 0.6)
 HAND_LIMITS = (0.7, 1.4)
+UNIT_LIMITS = (0.8, 1.25)
 
 # Magic's figures for the kit's typical stack (ihp-sg13g2-extract.tech): TopMetal2 over TopMetal1
 # in aF/um2, the sidewall of two TopMetal1 edges in aF/um over their spacing plus an offset in um,
@@ -227,6 +228,30 @@ def farthest_ratio(table: dict) -> tuple:
     return best
 
 
+# extracted bank against its extracted units
+
+def against_units(cell: str, figures: dict, units: dict) -> dict:
+    """The bank's figures against 32 of its unit as the unit bench measured it: the capacitance in
+    excess of the units at both end codes, and the span and the conductances as ratios."""
+    unit = BANKS[cell].split("_")[0]
+    on, off = units[f"{unit}_on_ff"], units[f"{unit}_off_ff"]
+    g_on, g_off = units[f"{unit}_on_us"], units[f"{unit}_off_us"]
+    if not on > off > 0 or not (g_on > 0 and g_off > 0):
+        raise InputError(f"the unit figures of {BANKS[cell]} give no positive step: on {on!r} fF, off {off!r} fF, "
+                         f"{g_on!r} and {g_off!r} uS")
+    found = {
+        "excess0_ff": figures["c0_ff"] - (FULL + 1) * off,
+        f"excess{FULL}_ff": figures[f"c{FULL}_ff"] - FULL * on - off,
+        "span_ratio": figures["span_ff"] / (FULL * (on - off)),
+        "g0_ratio": figures["g0_us"] / ((FULL + 1) * g_off),
+        f"g{FULL}_ratio": figures[f"g{FULL}_us"] / (FULL * g_on + g_off),
+    }
+    low, high = UNIT_LIMITS
+    problems = [f"{cell} {key} is {found[key]:.4g}, outside {low} to {high} of its units"
+                for key in ("span_ratio", "g0_ratio", f"g{FULL}_ratio") if not low <= found[key] <= high]
+    return {"figures": found, "problems": problems}
+
+
 # wiring of the extracted bank
 
 def net_of(node: str) -> str:
@@ -403,6 +428,8 @@ def wiring(cell: str, pex: Path, gds: Path, rc: Path | None) -> dict:
                "pn_edges_hand_ff": hand["edges_pn_ff"],
                "pn_hand_ff": hand["rail_pn_ff"] + hand["sides_pn_ff"] + hand["edges_pn_ff"],
                "p_vss_ff": coupling(pex, "p", "vss") * 1e15, "n_vss_ff": coupling(pex, "n", "vss") * 1e15}
+    grounded = figures["p_vss_ff"] + figures["n_vss_ff"]
+    figures["differential_ff"] = pn + (figures["p_vss_ff"] * figures["n_vss_ff"] / grounded if grounded > 0 else 0.0)
     problems = against_hand("P to N wiring capacitance (fF)", pn, figures["pn_hand_ff"])
     if rc is not None:
         for net in ("p", "n"):
@@ -482,6 +509,37 @@ def table_main(arguments: list) -> int:
     return 0
 
 
+def units_main(arguments: list) -> int:
+    from .core import UNIT_FIGURES_FILE, load_unit_figures
+
+    parser = argparse.ArgumentParser(prog="python3 -m rosctank.bankbench units")
+    parser.add_argument("cell", choices=list(BANKS))
+    parser.add_argument("corners", nargs="+")
+    parser.add_argument("--runs", default=str(ROOT / "build" / "banks_extracted"),
+                        help="folder holding CELL/CORNER/figures.json of the extracted runs")
+    parser.add_argument("--figures", default=str(UNIT_FIGURES_FILE), help="the extracted units' figures")
+    args = parser.parse_args(arguments)
+    problems = []
+    try:
+        units = load_unit_figures(Path(args.figures))
+        spec = load_spec()
+        rows = []
+        for corner in args.corners:
+            cap = operating_point(spec, corner)["cap"]
+            figures = load_record(Path(args.runs) / args.cell / corner / "figures.json")["figures"]
+            result = against_units(args.cell, figures, units[cap])
+            rows.append((corner, result["figures"]))
+            problems += result["problems"]
+    except RosctankError as error:
+        return exit_status(error)
+    for corner, figures in rows:
+        for name, value in figures.items():
+            print(f"{corner}.{name} = {value:.6g}")
+    for problem in problems:
+        print(f"error: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
 def wiring_main(arguments: list) -> int:
     parser = argparse.ArgumentParser(prog="python3 -m rosctank.bankbench wiring")
     parser.add_argument("cell", choices=list(BANKS))
@@ -502,6 +560,8 @@ def main(argv=None) -> int:
         return table_main(arguments[1:])
     if arguments[:1] == ["wiring"]:
         return wiring_main(arguments[1:])
+    if arguments[:1] == ["units"]:
+        return units_main(arguments[1:])
     return run_main(arguments)
 
 

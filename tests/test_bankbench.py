@@ -401,3 +401,42 @@ def test_wiring_against_the_hand_estimate(tmp_path, capsys, scale, status):
     assert printed["pn_ff"] == pytest.approx(total, rel=1e-5)
     assert printed["p_vss_ff"] == pytest.approx(1.0)
     assert ("P to N wiring capacitance" in err) == bool(status)
+
+
+UNITS = {"lsb_on_ff": 1.4, "lsb_off_ff": 1.0, "lsb_on_us": 3.0, "lsb_off_us": 2.0,
+         "msb_on_ff": 15.0, "msb_off_ff": 6.0, "msb_on_us": 11.0, "msb_off_us": 9.0}
+
+
+def bank_figures(span_scale=1.0, g0_scale=1.0, g31_scale=1.0, wiring=70.0):
+    figures = {"c0_ff": 32 * 1.0 + wiring, "g0_us": 64.0 * g0_scale, "g31_us": 95.0 * g31_scale}
+    figures["span_ff"] = 31 * 0.4 * span_scale
+    figures["c31_ff"] = figures["c0_ff"] + figures["span_ff"]
+    return figures
+
+
+def test_bank_against_its_units():
+    found = bankbench.against_units("lsb_bank", bank_figures(), UNITS)
+    assert found["problems"] == []
+    assert found["figures"]["excess0_ff"] == pytest.approx(70.0)
+    assert found["figures"]["excess31_ff"] == pytest.approx(70.0)
+    assert found["figures"]["span_ratio"] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("key, scale, passes", [
+    ("span", 1.2499, True), ("span", 1.2501, False), ("span", 0.8001, True), ("span", 0.7999, False),
+    ("g0", 1.2501, False), ("g0", 0.7999, False), ("g31", 1.2501, False), ("g31", 0.8001, True),
+])
+def test_bank_against_its_units_at_the_limits(key, scale, passes):
+    found = bankbench.against_units("lsb_bank", bank_figures(**{f"{key}_scale": scale}), UNITS)
+    assert (found["problems"] == []) == passes
+
+
+def test_unit_figures_without_a_step_fail():
+    with pytest.raises(InputError, match="give no positive step"):
+        bankbench.against_units("msb_bank", bank_figures(), {**UNITS, "msb_on_ff": 6.0})
+
+
+def test_units_command_without_unit_figures_fails(tmp_path, capsys):
+    code, out, err = run_bench(capsys, "units", "lsb_bank", "typ", "--runs", str(tmp_path),
+                               "--figures", str(tmp_path / "unit_figures.yaml"))
+    assert code == 2 and "is missing" in err
