@@ -63,7 +63,9 @@ the configuration, ``build/dco_banks.toml``, which holds ``msb_unit``,
 ``lsb_unit``, ``msb_bank`` and ``lsb_bank`` with the ports of the table
 above, by
 ``taskset -c 2,3 signoff run build/dco_banks.toml --only drc,lvs,pex -j 1``.
-lvs matches 173 devices and 9 ports in each bank. The kit's deck checks the
+lvs matches 173 devices and 9 ports in each bank. A copy of the whole
+configuration with the two banks added, ``build/dco_full.toml``, passed drc,
+lvs and pex on all seven laid-out cells in the same way. The kit's deck checks the
 latch-up rules. Each unit has its own ptap1, and the inverters stand on a
 row of them.
 
@@ -780,4 +782,8 @@ which the unit bench and the units report give for one unit. The inverters
 and the half rail were simulated only holding a code, and no code step in
 time was run. The bench is not a ``[[bench]]`` of the sign-off
 configuration, and no fault of the requirements is planted in the banks.
-The banks have no LEF view.
+The banks have no LEF view. The driven bench on the netlists with wire
+resistance was started at typ on the LSB bank and stopped, because one code
+had not finished after 3 minutes of CPU against about 12 seconds on the
+netlist without it, so the rails' resistance enters this report through the
+resistor network alone.

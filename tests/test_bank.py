@@ -125,3 +125,12 @@ def test_command_refuses_an_unknown_bank(tmp_path, capsys):
 def test_units_named_by_the_banks_are_written_by_the_netlister(tmp_path):
     written = {path.stem for path in write_cells(tmp_path)}
     assert set(bank.BANKS.values()) <= written
+
+
+def test_command_prints_the_placement(capsys):
+    bank.main(["map"])
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0].startswith("MSB and LSB bank placement")
+    upper, lower = (line.split() for line in lines[1:])
+    assert lower == [str(cell) for cell in bank.row_map()[0]]
+    assert upper.count("D") == 1 and len(upper) == 16
