@@ -2,7 +2,23 @@ import pytest
 
 from rosctank import bank, bankbench
 from conftest import draw_layout
-from test_layout import top_labels
+
+# Metal1 to TopMetal2, as GDS layer numbers; port texts are on datatype 25.
+METAL_LAYERS = {8, 10, 30, 50, 67, 126, 134}
+
+
+def top_labels(path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(path))
+    top = layout.top_cell()
+    found = set()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if info.layer in METAL_LAYERS and info.datatype == 25:
+            found |= {shape.text_string for shape in top.shapes(index).each() if shape.is_text()}
+    return top.name, found
 
 
 @pytest.fixture(scope="module")

@@ -110,6 +110,8 @@ The shift is f (sqrt(L / (L + L_rail)) - 1) at 4.9 GHz with L the Wheeler induct
 
 The fine bank matches its schematic with the ring units dropped as shorted dummies, 528 devices in all. `signoff run` with the bank in the library gave 9113.2 um2 for fine_bank.area_um2 and 986.99 fF for fine_bank.wiring_fF, which counts every pair of nets. Of that, 41.9 fF lies between P and N, 80.0 fF between P and VSS and 90.4 fF between N and VSS, and the 256 units' own stacks account for 26.4, 71.9 and 72.1 fF of these (256 times the fine unit's extraction). The patch `tests/faults/fine_msb_short.patch` joins bit 7's BITN trunk to VSS, and lvs then fails on fine_bank.
 
+The MSB and LSB banks match their schematics with 173 devices each. signoff's drc, lvs and pex passed on both in a copy of `signoff/dco.toml` with the two banks added to the library, and gave 18923 um2 for msb_bank.area_um2 and 13714 um2 for lsb_bank.area_um2. Their wiring across the tank and their rails' resistance are in the banks report.
+
 Three faults of the tank are planted by patches on `tank.py` (`tests/faults/`). One stops the N feed short of its spiral, which opens the tank net and must fail lvs. One cuts a 1 um slot down the P rail's TopMetal2, under the 2.0 um space of TM2.b, and must fail drc. The third leaves out the TopVia2 cuts between the P landing and the P feed, so that P no longer reaches the left spiral. `signoff run signoff/dco.toml --only faults` checks all three.
 
 The kit's LVS deck takes an inductor2 port as TopMetal1 and TopMetal2 merged inside the pin marker (27/2). The P feed on TopMetal2 overlaps the LA pin by 1 um, so without the cuts the deck still joins P to the spiral, and lvs passes the third fault. The own extraction keeps the spiral's own TopMetal1 under each pin and lets Magic find what reaches it, so it sees the open pin and stops, which a second entry of the same fault (`tank_p_vias_pins`) shows. The lvs entry stays on `signoff/pending` with a reason that starts with 'tool:'.
