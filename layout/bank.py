@@ -22,8 +22,7 @@ TOP_VIA1, TOP_VIA1_SIZE = VIA[5], 420
 
 # The rails are those of the tank, P on TopMetal2 over N on TopMetal1.
 RAIL_WIDTH = 10000
-TOP_METAL1_SPACE, TOP_METAL1_WIDTH = 1640, 1640
-TOP_METAL2_WIDTH = 2000
+TOP_METAL1_SPACE = 1640
 TOP_VIA2_SIZE, TOP_VIA2_SPACE, TOP_VIA2_ENCLOSURE = 900, 1060, 500
 TOP_VIA2_CUTS = 2
 PAD_WIDTH = TOP_VIA2_CUTS * TOP_VIA2_SIZE + (TOP_VIA2_CUTS - 1) * TOP_VIA2_SPACE + 2 * TOP_VIA2_ENCLOSURE
@@ -53,7 +52,7 @@ END_MARGIN = 1000
 def ports_of(sheet):
     # pin box of every label in the unit, read before the labels are dropped
     found = {}
-    for level, spec in METAL.items():
+    for spec in METAL.values():
         pins = [shape.bbox() for shape in sheet.top.shapes(sheet.layer((spec[0], PIN))).each()]
         for shape in sheet.top.shapes(sheet.layer((spec[0], TEXT))).each():
             if not shape.is_text():
@@ -193,7 +192,7 @@ def draw_end(sheet, sizes, vss_y, rail_bottom, rail_top, trunk_x, connect):
     sheet.rect(METAL[1], drain.left, vss_y, drain.right, drain.bottom)
     row_right = down.box.right + 600
 
-    for k, inverter in enumerate(inverters):
+    for inverter in inverters:
         for strip in inverter["nmos_sources"]:
             sheet.rect(METAL[1], strip.left, vss_y, strip.right, strip.bottom)
         for strip in inverter["pmos_sources"]:
@@ -291,13 +290,14 @@ def build(cell, unit, sizes):
             rows.append(draw_row(sheet, placed, ports, row, trunk_x))
     row_bottom = min(row["bottom"] for row in rows)
 
-    # The end block's extent sets where the rows start, so it is drawn once to measure it.
+    # reach of each trunk
     spans = {}
 
     def connect(net, y):
         low, high = spans.get(net, (y, y))
         spans[net] = (min(low, y), max(high, y))
 
+    # The end block's extent sets where the rows start, so it is drawn once aside to measure it.
     rail_bottom = -row_bottom + END_MARGIN
     rail_top = rail_bottom + RAIL_WIDTH
     vss_y = rail_bottom + rows[0]["tracks"]["VSS"]

@@ -290,7 +290,7 @@ def coupling(netlist: Path, first: str, second: str) -> float:
 
 
 def terminals(netlist: Path, net: str, model: str = "cap_cmim") -> list:
-    # the plate of every capacitor whose top plate lies on the net
+    # top plate of every capacitor on the net
     found = []
     for line in Path(netlist).read_text().splitlines():
         tokens = line.split()

@@ -69,3 +69,18 @@ def test_garbled_core_file_is_refused(tmp_path):
     result = draw_layout("bank.py", tmp_path / "lsb_bank.gds", cell="lsb_bank", core=garbled)
     assert result.returncode == 1
     assert "does not parse" in result.stderr
+
+
+def test_inverters_too_tall_for_the_space_under_the_rails(tmp_path):
+    import yaml
+
+    from rosctank.finebank import CORE_FILE
+
+    data = yaml.safe_load(CORE_FILE.read_text())
+    data["drivers"]["pmos_w_um"] = 8.0
+    core = tmp_path / "dco_core.yaml"
+    core.write_text(yaml.safe_dump(data))
+    result = draw_layout("bank.py", tmp_path / "msb_bank.gds", cell="msb_bank", core=core)
+    assert result.returncode == 1
+    assert "do not fit under the rails" in result.stderr
+    assert not (tmp_path / "msb_bank.gds").exists()

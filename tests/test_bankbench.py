@@ -440,3 +440,21 @@ def test_units_command_without_unit_figures_fails(tmp_path, capsys):
     code, out, err = run_bench(capsys, "units", "lsb_bank", "typ", "--runs", str(tmp_path),
                                "--figures", str(tmp_path / "unit_figures.yaml"))
     assert code == 2 and "is missing" in err
+
+
+def test_layout_without_stacked_rails_fails(tmp_path):
+    import klayout.db as db
+
+    layout = db.Layout()
+    top = layout.create_cell("lsb_bank")
+    top.shapes(layout.layer(126, 0)).insert(db.Box(0, 0, 100000, 10000))
+    top.shapes(layout.layer(134, 0)).insert(db.Box(0, 20000, 100000, 30000))
+    path = tmp_path / "bank.gds"
+    layout.write(str(path))
+    with pytest.raises(InputError, match="no TopMetal2 rail over a TopMetal1 rail"):
+        bankbench.drawn_rails(path, "lsb_bank")
+
+
+def test_layout_of_another_cell_fails(tmp_path):
+    with pytest.raises(InputError, match="has no cell msb_bank"):
+        bankbench.drawn_rails(draw_rails(tmp_path / "bank.gds"), "msb_bank")
