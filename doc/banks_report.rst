@@ -100,10 +100,24 @@ and runs 10 periods to settle and 4 that are analysed at 1/400 of a period.
 The differential capacitance and conductance come from the fundamentals of
 the differential voltage and current, as in the unit bench. Each run covers
 code 0, every carry (codes 2^k - 1 and 2^k for k = 0 to 4) and code 31, ten
-transients in all. The bench prints each code's capacitance (cN_ff) and
-conductance (gN_us), the five carry steps (stepK_ff), the span from code 0
-to 31 (span_ff), the least and greatest mean of HALF over VDD (half_low,
-half_high) and the CPU time per timepoint.
+transients in all. The bench prints the figures below and keeps them in
+``figures.json`` in its run folder.
+
+.. list-table:: Figures of the bank bench
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - cN_ff, gN_us
+     - differential capacitance and conductance at code N
+   * - stepK_ff
+     - carry step of bit K, c at code 2^K less c at code 2^K - 1
+   * - span_ff
+     - c at code 31 less c at code 0
+   * - half_low, half_high
+     - least and greatest mean of HALF over VDD in the analysed window
+   * - ms_per_point
+     - CPU time of the ten transients over their timepoints
 
 It exits with status 1 when a carry step is not positive or HALF leaves 0.4
 to 0.6 of VDD, with status 2 for a missing or unreadable input and with
@@ -111,7 +125,7 @@ status 3 for a failed simulation. The schematic runs include the bank's and
 the unit's schematics from ``build/schematic``, and the extracted runs take
 signoff's pex netlist of the bank.
 
-.. code-block:: none
+.. code-block:: sh
 
    python3 -m rosctank.bank --out build/schematic
    python3 -m rosctank.netlist --out build/schematic
