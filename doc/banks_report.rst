@@ -577,6 +577,98 @@ the runs' ``figures.json``.
      - 11.77
      - 10.33
 
+Crossings
+---------
+
+Both banks also ran at the four crossings of ``spec.yaml`` on both netlists,
+by the same commands with ``--corner`` set to the crossing. Every carry step
+is positive and HALF lies between 0.4984 and 0.5001 of VDD in every run.
+
+.. list-table:: Banks at the crossings
+   :header-rows: 1
+
+   * - Bank
+     - Crossing
+     - c0 schematic (fF)
+     - c0 extracted (fF)
+     - c31 schematic (fF)
+     - c31 extracted (fF)
+     - extracted carry steps (fF)
+     - g0 extracted (uS)
+     - g31 extracted (uS)
+   * - msb_bank
+     - slow_cold
+     - 120.65
+     - 282.15
+     - 497.75
+     - 608.04
+     - 10.46 to 10.53
+     - 293.2
+     - 488.7
+   * - msb_bank
+     - fast_hot_low
+     - 114.19
+     - 269.05
+     - 409.95
+     - 520.04
+     - 8.06 to 8.11
+     - 303.3
+     - 388.9
+   * - msb_bank
+     - slow_mos_fast_passives
+     - 115.74
+     - 270.60
+     - 409.88
+     - 519.95
+     - 8.00 to 8.06
+     - 299.5
+     - 427.0
+   * - msb_bank
+     - fast_mos_slow_passives
+     - 117.44
+     - 279.51
+     - 497.99
+     - 608.38
+     - 10.55 to 10.64
+     - 298.2
+     - 339.2
+   * - lsb_bank
+     - slow_cold
+     - 20.25
+     - 103.14
+     - 36.20
+     - 116.22
+     - 0.402 to 0.434
+     - 94.6
+     - 131.9
+   * - lsb_bank
+     - fast_hot_low
+     - 18.84
+     - 100.67
+     - 30.35
+     - 110.44
+     - 0.300 to 0.325
+     - 88.7
+     - 97.7
+   * - lsb_bank
+     - slow_mos_fast_passives
+     - 18.86
+     - 100.69
+     - 30.14
+     - 110.11
+     - 0.289 to 0.313
+     - 88.2
+     - 111.5
+   * - lsb_bank
+     - fast_mos_slow_passives
+     - 20.20
+     - 103.11
+     - 36.70
+     - 117.02
+     - 0.425 to 0.464
+     - 95.2
+     - 85.3
+
 Extracted against schematic
 ---------------------------
 
@@ -588,16 +680,17 @@ all codes and corners.
    :header-rows: 1
 
    * - Bank
-     - Ratio
-     - Code and corner
+     - At typ, slow and fast
+     - At the crossings
    * - msb_bank
-     - 2.387
-     - 0, fast
+     - 2.387, code 0 at fast
+     - 2.380, code 0 at fast_mos_slow_passives
    * - lsb_bank
-     - 5.327
-     - 0, fast
+     - 5.327, code 0 at fast
+     - 5.344, code 0 at fast_mos_slow_passives
 
-The largest ratio of both banks is 5.327, on the LSB bank. It comes almost
+The largest ratio of both banks is 5.344, on the LSB bank at code 0 and the
+fast MOS and slow passives crossing, and 5.327 over the three corners. It comes almost
 wholly from the rails, which hold about 70 fF across P and N in the LSB bank
 against the schematic's 19 to 31 fF of units, as the next two sections show.
 The extracted carry steps are 0.84 to 0.87 of the schematic ones in the MSB
@@ -618,6 +711,8 @@ units' states as the unit bench's ideal sources do.
 extracted bank with 32 extracted units, whose figures are those of
 ``design/unit_figures.yaml`` at the run's cap_cmim corner. It fails when the
 span or either end code's conductance lies outside 0.8 to 1.25 of the units'.
+The unit figures come from runs at the three corners, so the command refuses
+a crossing, whose switches run at another MOS corner or temperature.
 
 .. list-table:: Extracted bank against 32 extracted units
    :header-rows: 1
@@ -790,8 +885,8 @@ cut a tooth the P path was 1.48 Ohm to the farthest MSB unit. Against the
 Not run
 -------
 
-The banks ran at typ, slow and fast only, not at the four crossings of
-``spec.yaml``. The bank bench measures no device stress and no mismatch,
+The extracted banks are set against their units at typ, slow and fast only.
+The bank bench measures no device stress and no mismatch,
 which the unit bench and the units report give for one unit. The inverters
 and the half rail were simulated only holding a code, and no code step in
 time was run. The bench is not a ``[[bench]]`` of the sign-off

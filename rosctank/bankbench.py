@@ -22,6 +22,7 @@ NAMES = ["vp", "vn", "ip", "in", "half"]
 HALF_LIMITS = (0.4, 0.6)
 HAND_LIMITS = (0.7, 1.4)
 UNIT_LIMITS = (0.8, 1.25)
+UNIT_CORNERS = ("typ", "slow", "fast")
 
 # Magic's figures for the kit's typical stack (ihp-sg13g2-extract.tech): TopMetal2 over TopMetal1
 # in aF/um2, the sidewall of two TopMetal1 edges in aF/um over their spacing plus an offset in um,
@@ -521,6 +522,11 @@ def units_main(arguments: list) -> int:
     args = parser.parse_args(arguments)
     problems = []
     try:
+        # The unit figures come from runs at the three corners, whose MOS corner and temperature
+        # a crossing does not share, so a crossing's switches are not those units.
+        for corner in args.corners:
+            if corner not in UNIT_CORNERS:
+                raise InputError(f"the unit figures hold {', '.join(UNIT_CORNERS)} only, not {corner}")
         units = load_unit_figures(Path(args.figures))
         spec = load_spec()
         rows = []

@@ -458,3 +458,8 @@ def test_layout_without_stacked_rails_fails(tmp_path):
 def test_layout_of_another_cell_fails(tmp_path):
     with pytest.raises(InputError, match="has no cell msb_bank"):
         bankbench.drawn_rails(draw_rails(tmp_path / "bank.gds"), "msb_bank")
+
+
+def test_units_command_refuses_a_crossing(tmp_path, capsys):
+    code, out, err = run_bench(capsys, "units", "msb_bank", "typ", "slow_cold", "--runs", str(tmp_path))
+    assert code == 2 and "hold typ, slow, fast only, not slow_cold" in err
