@@ -23,7 +23,9 @@ VSS and the terminals at HALF through the units' rppd. The dummy has BIT at
 VSS and BIAS at HALF. HALF is two matched 0.5 by 4 um PMOS diodes, each in
 its own well with its bulk on its source, and a 20 um square cap_cmim to
 VSS. This is the wiring of the banks in the ``dco_core`` schematic, whose
-template is not changed here. No instance carries a multiplier.
+template is not changed here, except that each bank has a half rail of its
+own where the core's schematic shares one. No instance carries a
+multiplier.
 
 .. list-table:: Ports of msb_bank and lsb_bank
    :header-rows: 1
@@ -878,9 +880,10 @@ P. The command fails outside 0.7 to 1.4 of the hand estimate.
      - 0.532
      - 0.368
 
-Most of the P path is the two TopVia2 cuts of each unit, 0.55 Ohm. With one
-cut a tooth the P path was 1.48 Ohm to the farthest MSB unit. Against the
-59 Ohm on-resistance of an MSB switch the rails add less than 2 %.
+Most of the P path is the two TopVia2 cuts of each unit, 0.55 Ohm. In the
+earlier drawing, with one cut on a pad beside the N strip, the P path was
+1.48 Ohm to the farthest MSB unit. Against the 59 Ohm on-resistance of an
+MSB switch (``design/units.yaml``) the rails add less than 2 %.
 
 Not run
 -------
