@@ -1,6 +1,6 @@
 # Layouts
 
-`units.py` draws the three bank unit cells, `fine_bank.py` the fine bank, `tank.py` the tank and `tap_regulator.py` the centre-tap regulator, all on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/fine_bank.yaml`, `design/tank.yaml`, `design/tap_regulator.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`. The fine unit is drawn by `fineunit.py`, which both `units.py` and `fine_bank.py` import.
+`units.py` draws the three bank unit cells, `fine_bank.py` the fine bank, `bank.py` the MSB and LSB banks, `tank.py` the tank and `tap_regulator.py` the centre-tap regulator, all on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/fine_bank.yaml`, `design/tank.yaml`, `design/tap_regulator.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`. The fine unit is drawn by `fineunit.py`, which both `units.py` and `fine_bank.py` import.
 
 ## Cells
 
@@ -17,6 +17,10 @@ The gm cell holds the cross pair in one row of 34 fingers, 32 for the pair in th
 The tank holds two inductor2 spirals side by side with the design file's w, s, d and turns. The gap between them holds the feeds and the VDD joint, and is 34 um wide for a 10 um track. The left spiral is turned a quarter turn and the right one is its mirror image, so that the leads of both face the gap between them at mid-height. The upper lead of each spiral joins the other across the gap on TopMetal1, and this joint is VDD. The lower lead of the left spiral rises through a 5 by 5 TopVia2 array to TopMetal2 and becomes P. The lower lead of the right spiral stays on TopMetal1 and becomes N. From the gap the two rails run down as a stacked pair, P on TopMetal2 over N on TopMetal1, each 10 um wide, and end 10 um below the spirals. The banks and the gm cell join the rails at that foot. A ptap1 beside the foot ties the substrate, which is the spirals' third terminal, to VSS. With the spirals of the design file (w = 10 um, d = 107 um) the cell is 456.48 um by 221.24 um.
 
 The centre-tap regulator stands in two rows of devices with a routing channel between them, the PMOS row under the VDD rail and the NMOS row on the VSS rail, and its two cap_cmim at the right. Each block of a row is one kit PCell. The script joins the gate fingers with poly bars, the first gate net on a bar towards the channel and a second one on a bar towards the rail, and gathers every diffusion net but the supply on a Metal2 bar of its own between the block and the channel. Each net of the channel has one Metal4 track, which the NMOS row reaches on Metal3 and the PMOS row on Metal5. The amplifier's and the reference's matched pairs are each one row of fingers in ABBA order. The layout, its pairs and its sign-off figures are described in `doc/tap_regulator.rst`.
+
+The MSB and LSB banks (`msb_bank`, `lsb_bank`) share one floorplan, drawn by `bank.py` around the unit that `units.py` draws, with its labels removed. The tank's rails run along the whole cell, P on TopMetal2 over N on TopMetal1, each 10 um wide, so that a bank can continue the tank's rails. Sixteen units stand in a row below the rails and sixteen in a mirrored row above, each with its capacitors towards the rails and 1 um between units. Bit 4 takes every other place of each row, bit 3 every fourth, and so on down to bit 0, and the place of bit 0 in the upper row holds the dummy (`python3 -m rosctank.bank map`). Each unit's N plate rises on TopMetal1 into the N rail. A TopMetal2 tooth of the P rail comes down over its P plate and reaches it through two TopVia2 cuts on a TopMetal1 pad over the plate, so that no P strip runs beside the N strip on TopMetal1. Between the units and the rails run six Metal2 tracks for HALF and BIAS0 to BIAS4, which each unit's BIAS bus reaches on Metal3. On the far side of each row run a Metal1 VSS rail, which every unit's ptap1 joins, and five Metal2 tracks for B0 to B4, which each unit's gate bar reaches on Metal3 from a drop left of its ptap1. The dummy's gate bar drops to the VSS rail on Metal1.
+
+At the left end, one Metal3 trunk for each of the twelve nets joins the tracks of both rows. Left of the trunks stand the five inverters in a row, each an NMOS under a PMOS at the sizes of `drivers` in `design/dco_core.yaml`, drawn as in the fine bank, on a VSS rail and a HALF rail with ptap1 and ntap1 ties every 2.4 um. The lower half-rail diode shares the inverters' well, which is on HALF, and the upper one stands in its own well on VDD above them, each with its gate contacted off one end and joined to its drain. Each inverter's input rises and its output falls on Metal3 to a Metal4 line that runs to its trunk. The half-rail cap_cmim stands above the rails, its top plate joined to the HALF trunk by TopMetal1 and a TopVia1, and its bottom plate to the VSS trunk by Metal4. With the units of `design/units.yaml` the MSB bank is 341.48 um by 55.415 um and the LSB bank 247.48 um by 55.415 um.
 
 ## Ports
 
@@ -37,6 +41,11 @@ All port labels are texts on the metal's text purpose (datatype 25) over a pin s
 | gm_cell | OUTP, OUTN | TopMetal1 | plates along the top edge |
 | gm_cell | IBIAS | Metal1 | joint of the diode's gate pad and drain |
 | gm_cell | VSS | Metal1 | rail under the tail row |
+| msb_bank, lsb_bank | P | TopMetal2 | right end of the upper rail |
+| msb_bank, lsb_bank | N | TopMetal1 | right end of the lower rail |
+| msb_bank, lsb_bank | B0 to B4 | Metal1 | input pad of each inverter |
+| msb_bank, lsb_bank | VDD | Metal1 | rail of the upper half-rail diode |
+| msb_bank, lsb_bank | VSS | Metal1 | supply rail of the inverters |
 | tank | P | TopMetal2 | foot of the upper rail |
 | tank | N | TopMetal1 | foot of the lower rail |
 | tank | VDD | TopMetal1 | joint of the two spirals in the gap |
@@ -86,6 +95,14 @@ layout/draw layout/tap_regulator.py -rd out=build/gds/tap_regulator.gds
 
 It stops with a one-line message for a missing or unreadable design file, the two devices of a matched pair with unequal sizes, a sense resistor with bends, a stacked device with more than one finger, and a finger that the kit's PCell would draw without contacts.
 
+
+The MSB and LSB banks' schematics and layouts are written by their own commands. `bank.py` takes `-rd units=PATH` for the unit sizes and `-rd core=PATH` for the inverter and half-rail sizes, and stops with a one-line message for an unknown cell and a missing or unreadable file.
+
+```
+python3 -m rosctank.bank --out build/schematic
+layout/draw layout/bank.py -rd cell=msb_bank -rd out=build/gds/msb_bank.gds
+```
+
 `make tank` writes the tank's schematic, layout and own extraction.
 
 ```
@@ -123,6 +140,8 @@ The shift is f (sqrt(L / (L + L_rail)) - 1) at 4.9 GHz with L the Wheeler induct
 `signoff run signoff/dco.toml --only drc,lvs,pex` checks the cells against the kit's DRC decks, matches them with Magic and netgen, and extracts the wiring capacitance. signoff matches the tank with the kit's KLayout deck, which extracts each inductor2 as a device with both pins and the substrate and compares its w, s, d and nr_r. The LSB capacitor must be at least 1.30 um2 in area (MIM.f), which a 1.14 um square misses, so the design file gives it a 1.145 um side.
 
 The fine bank matches its schematic with the ring units dropped as shorted dummies, 528 devices in all. `signoff run` with the bank in the library gave 9113.2 um2 for fine_bank.area_um2 and 986.99 fF for fine_bank.wiring_fF, which counts every pair of nets. Of that, 41.9 fF lies between P and N, 80.0 fF between P and VSS and 90.4 fF between N and VSS, and the 256 units' own stacks account for 26.4, 71.9 and 72.1 fF of these (256 times the fine unit's extraction). The patch `tests/faults/fine_msb_short.patch` joins bit 7's BITN trunk to VSS, and lvs then fails on fine_bank.
+
+The MSB and LSB banks match their schematics with 173 devices each. signoff's drc, lvs and pex passed on both in a copy of `signoff/dco.toml` with the two banks added to the library, and gave 18923 um2 for msb_bank.area_um2 and 13714 um2 for lsb_bank.area_um2. Their wiring across the tank and their rails' resistance are in the banks report.
 
 Three faults of the tank are planted by patches on `tank.py` (`tests/faults/`). One stops the N feed short of its spiral, which opens the tank net and must fail lvs. One cuts a 1 um slot down the P rail's TopMetal2, under the 2.0 um space of TM2.b, and must fail drc. The third leaves out the TopVia2 cuts between the P landing and the P feed, so that P no longer reaches the left spiral. `signoff run signoff/dco.toml --only faults` checks all three.
 
