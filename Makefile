@@ -5,11 +5,12 @@ export KLAYOUT PDK_ROOT
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 CELLS := msb_unit lsb_unit fine_unit
+BANKS := msb_bank lsb_bank
 CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 gm regulator-extracted signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 gm regulator-extracted banks signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -18,7 +19,8 @@ setup:
 
 build: netlists layouts model tank gmid build/schematic/clock_buffer.spice build/schematic/tap_regulator.spice \
 	build/schematic/dco_core.spice build/schematic/fine_bank.spice build/gds/fine_bank.gds \
-	build/schematic/gm_cell.spice build/gds/gm_cell.gds build/gds/tap_regulator.gds
+	build/schematic/gm_cell.spice build/gds/gm_cell.gds build/gds/tap_regulator.gds \
+	$(BANKS:%=build/schematic/%.spice) $(BANKS:%=build/gds/%.gds)
 
 POINTS := typ slow fast slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
 
@@ -156,6 +158,44 @@ build/gds/tap_regulator.gds: layout/tap_regulator.py layout/sheet.py layout/draw
 regulator-extracted: build/schematic/tap_regulator.spice build/gds/tap_regulator.gds
 	signoff extract signoff/dco.toml tap_regulator
 	$(PYTHON) -m rosctank.regulatorextracted --run --netlist build/extracted/tap_regulator.spice
+
+# MSB and LSB banks: schematics from rosctank.bank and layouts from layout/bank.py (doc/banks_report.rst)
+$(BANKS:%=build/schematic/%.spice) &: design/dco_core.yaml design/units.yaml templates/bank.spice.j2 rosctank/bank.py \
+	rosctank/finebank.py rosctank/design.py
+	$(PYTHON) -m rosctank.bank --out build/schematic
+
+$(BANKS:%=build/gds/%.gds): build/gds/%.gds: layout/bank.py layout/units.py layout/fineunit.py layout/fine_bank.py layout/sheet.py \
+	layout/draw design/units.yaml design/dco_core.yaml rosctank/bank.py rosctank/finebank.py rosctank/design.py
+	@mkdir -p build/gds
+	layout/draw layout/bank.py -rd cell=$* -rd out=$@
+
+# bank bench on the schematics and on signoff's extraction at the corners and crossings, outside CI,
+# with the extracted banks against their units, the wiring against its hand estimate and the rails'
+# resistance from a copy of the configuration that extracts the banks with wire resistance
+# (doc/banks_report.rst)
+BANKS_EXTRACTED = build/signoff/dco/netlists
+BANKS_RC = build/signoff/dco_rc/netlists
+
+banks: build
+	signoff run signoff/dco.toml --only pex
+	sed -e 's|^name = "dco"|name = "dco_rc"|' \
+	    -e 's|^ports = "P N B0 B1 B2 B3 B4 VDD VSS"|&\nparasitics = "rc"|' signoff/dco.toml > build/dco_rc.toml
+	signoff run build/dco_rc.toml --only pex
+	@failed=""; for cell in $(BANKS); do \
+	    for corner in typ slow fast $(CROSSINGS); do \
+	        echo "$$cell $$corner"; \
+	        $(PYTHON) -m rosctank.bankbench $$cell --corner $$corner -j 2 --dir build/banks/$$cell/$$corner \
+	            || failed="$$failed $$cell/$$corner"; \
+	        $(PYTHON) -m rosctank.bankbench $$cell --corner $$corner -j 2 --netlist $(BANKS_EXTRACTED)/$$cell.spice \
+	            --dir build/banks_extracted/$$cell/$$corner || failed="$$failed $$cell/$$corner/extracted"; \
+	    done; \
+	    $(PYTHON) -m rosctank.bankbench table $$cell typ slow fast || failed="$$failed $$cell/table"; \
+	    $(PYTHON) -m rosctank.bankbench table $$cell $(CROSSINGS) || failed="$$failed $$cell/table-crossings"; \
+	    $(PYTHON) -m rosctank.bankbench units $$cell typ slow fast || failed="$$failed $$cell/units"; \
+	    $(PYTHON) -m rosctank.bankbench wiring $$cell --pex $(BANKS_EXTRACTED)/$$cell.spice --gds build/gds/$$cell.gds \
+	        --rc $(BANKS_RC)/$$cell.spice || failed="$$failed $$cell/wiring"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "failed:$$failed" >&2; exit 1; fi
 
 # long form, run outside CI for doc/tap_regulator.rst
 regulator-report: build/schematic/tap_regulator.spice
