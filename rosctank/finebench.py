@@ -35,7 +35,8 @@ WINDOW_CYCLES = 2
 # Cycles of the drive before each code's window, by the highest bit that the step to the code changes,
 # and before the first code. They leave every code within 0.01 mean steps of its settled capacitance
 # at typ on the extracted bank (python3 -m rosctank.finebench --corner typ --hold 20 --netlist with
-# the bank that signoff extracts, doc/fine_bench.rst).
+# the bank that signoff extracts, doc/fine_bench.rst). Bits 1 and 5 take one cycle more than that
+# study gave, because under mismatch codes 2 and 32 came within 0.004 mean steps of SETTLE_LIMIT_LSB.
 START_CYCLES = 2
 SETTLE_CYCLES = (1, 2, 2, 2, 2, 3, 2, 2)
 RESIDUAL_LIMIT_LSB = 0.01
