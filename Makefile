@@ -10,7 +10,7 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 gm regulator-extracted banks signoff units crossings units-report test lock clean
+.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer buffer-extracted regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 gm regulator-extracted banks signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -53,6 +53,12 @@ build/schematic/clock_buffer.spice: design/clock_buffer.yaml templates/clock_buf
 
 buffer: build/schematic/clock_buffer.spice
 	$(call at_points,clock_buffer,rosctank.bufferbench)
+
+# the buffer's bench on its schematic and its extraction at typ, slow, fast and slow_cold, outside CI
+# (doc/clock_buffer_extracted.rst)
+buffer-extracted: build/schematic/clock_buffer.spice build/gds/clock_buffer.gds
+	signoff extract signoff/dco.toml clock_buffer
+	$(PYTHON) -m rosctank.bufferextracted --run -j 2 --netlist build/extracted/clock_buffer.spice
 
 # core schematic, its cells' schematics written by their own targets
 build/schematic/dco_core.spice: design/dco_core.yaml templates/dco_core.spice.j2 rosctank/dcocore.py rosctank/core.py

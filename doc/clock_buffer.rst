@@ -66,21 +66,21 @@ only the charge of the input capacitors.
      - PMOS W (um)
      - Coupling cap_cmim, NMOS and PMOS gate (um square)
    * - stage 0
-     - 2
-     - 4
-     - 5 and 6
-   * - stage 1
-     - 2
-     - 4
-     - 5 and 6
-   * - stage 2
      - 3
      - 6
-     - 5 and 6
-   * - stage 3, drives CK
+     - 6 and 7
+   * - stage 1
+     - 3
+     - 6
+     - 6 and 7
+   * - stage 2
      - 4
      - 8
      - 6 and 7
+   * - stage 3, drives CK
+     - 5
+     - 10
+     - 7 and 8
    * - bias diode
      -
      - 1
@@ -171,80 +171,80 @@ commit's design file. Every case toggles at every corner and crossing.
      - quiet_vpp_v
      - vstress_v
    * - typ
-     - -0.009 (0.120)
-     - 1.217 (1.080)
-     - 803
-     - 869
-     - 14.3
-     - 213
-     - 5e-6
-     - 1.32
+     - -0.017 (0.120)
+     - 1.227 (1.080)
+     - 1011
+     - 1157
+     - 19.5
+     - 297
+     - 2e-5
+     - 1.35
    * - slow
-     - 0.029 (0.108)
-     - 1.063 (0.972)
-     - 627
-     - 584
-     - 12.9
-     - 179
-     - 2e-5
-     - 1.18
-   * - fast
-     - -0.013 (0.132)
-     - 1.333 (1.188)
-     - 1039
-     - 1270
-     - 15.7
-     - 239
-     - 2e-5
-     - 1.44
-   * - slow_cold
-     - -0.003 (0.108)
-     - 1.103 (0.972)
-     - 623
-     - 511
-     - 13.5
-     - 194
+     - -0.002 (0.108)
+     - 1.096 (0.972)
+     - 791
+     - 777
+     - 17.4
+     - 247
      - 6e-5
-     - 1.27
-   * - fast_hot_low
-     - 0.003 (0.108)
-     - 1.077 (0.972)
-     - 821
-     - 908
-     - 14.1
-     - 201
-     - 6e-6
-     - 1.17
-   * - slow_mos_fast_passives
-     - 0.040 (0.108)
-     - 1.063 (0.972)
-     - 649
-     - 656
-     - 13.0
-     - 184
-     - 7e-6
-     - 1.19
-   * - fast_mos_slow_passives
-     - -0.018 (0.132)
-     - 1.338 (1.188)
-     - 972
-     - 1111
-     - 15.6
-     - 235
-     - 9e-5
+     - 1.21
+   * - fast
+     - -0.020 (0.132)
+     - 1.341 (1.188)
+     - 1297
+     - 1694
+     - 21.9
+     - 336
+     - 6e-5
      - 1.47
+   * - slow_cold
+     - -0.016 (0.108)
+     - 1.118 (0.972)
+     - 782
+     - 678
+     - 18.3
+     - 270
+     - 2e-4
+     - 1.28
+   * - fast_hot_low
+     - -0.006 (0.108)
+     - 1.088 (0.972)
+     - 1031
+     - 1210
+     - 19.3
+     - 276
+     - 2e-5
+     - 1.19
+   * - slow_mos_fast_passives
+     - 0.005 (0.108)
+     - 1.093 (0.972)
+     - 817
+     - 872
+     - 17.5
+     - 251
+     - 3e-5
+     - 1.21
+   * - fast_mos_slow_passives
+     - -0.026 (0.132)
+     - 1.347 (1.188)
+     - 1215
+     - 1483
+     - 21.6
+     - 333
+     - 2e-4
+     - 1.50
 
-The worst crossings come from the cases at 0.15 V, at 5.6 GHz at every
-corner and crossing with ss devices. The smallest margin is 68 mV on the 10 %
-crossing at slow_mos_fast_passives. The figures are per side. The two
-buffers together load the tank with 6 to 8 fF of differential capacitance,
-and their input conductance of 179 to 239 uS on each side is a parallel
-resistance of 8.4 to 11 kOhm across the tank, which the hand equations
-charge against Rp. The runs took 0.22 to 0.36 ms of CPU for each timepoint.
+The worst crossings come from the cases at 0.15 V and 5.6 GHz. The smallest
+margin is 103 mV on the 10 % crossing at slow_mos_fast_passives. The figures
+are per side. The two buffers together load the tank with 8.7 to 11 fF of
+differential capacitance, and their input conductance of 247 to 336 uS on
+each side is a parallel resistance of 6.0 to 8.1 kOhm across the tank, which
+the hand equations charge against Rp (doc/core.rst). The runs took 0.24 to
+0.42 ms of CPU for each timepoint.
 
-A run of ``signoff sim`` with a copy of ``signoff/dco.toml`` that adds the
-cell and the bench (``--schematic --corner typ``) printed the same figures at
-typ as the run of the table.
+The chain of 2/4, 2/4, 3/6 and 4/8 um stages that came before gave 12.9 to
+15.7 fF and 179 to 239 uS over the same points, with a smallest margin of
+68 mV at slow_mos_fast_passives.
 
 Hand check
 ----------
@@ -252,9 +252,9 @@ Hand check
 The quiescent VDDB current at typ is the bias diode's current times one
 plus the stages' PMOS widths over the diode's, plus the four NMOS bias
 dividers. With Rb = 260 Ohm x 25 um / 0.512 um + 140 Ohm = 12.84 kOhm and
-Vsg = 0.74 V, the diode carries 35.8 uA, the stages 22 times that, 788 uA,
-and the dividers 4 x 0.63 V / 63.4 kOhm = 39.7 uA, which adds up to 864 uA.
-The bench gives 869 uA, 0.6 % more. ``tests/test_bufferbench.py`` holds the
+Vsg = 0.74 V, the diode carries 35.8 uA, the stages 30 times that, 1075 uA,
+and the dividers 4 x 0.63 V / 63.4 kOhm = 39.7 uA, which adds up to 1151 uA.
+The bench gives 1157 uA, 0.6 % more. ``tests/test_bufferbench.py`` holds the
 two within 10 % at typ, and ``tests/test_clockbuffer.py`` holds the rppd
 formula within 0.2 % of one .op of each rppd size in the cell.
 
@@ -264,14 +264,44 @@ Added capacitance
 The schematic has no wiring, and cap_cmim's model has no bottom-plate
 capacitance. Probe runs added an ideal capacitor to VSS at each of the
 12 signal nodes (both gates of every stage, the three inner outputs and CK)
-at slow and 5.6 GHz with 0.15 V. With 1 fF at each node CK reached 0.071 and
-0.998 V at slow and 0.091 and 1.026 V at slow_mos_fast_passives, which still
-toggles. With 2 fF it reached 0.147 and 0.881 V at slow and missed. A chain
-of 3/6, 3/6, 4/8 and 5/10 um stages with coupling capacitors one size up
-toggled with 2 fF at each node (0.028 and 1.056 V at slow) for 800 uA of
-quiescent current at slow against 605 uA, both with the load inverter on
-the cell's supply. The layout must therefore keep
-each node's added capacitance near 1 fF, or take the wider chain.
+at slow and 5.6 GHz with 0.15 V. On the earlier chain of 2/4, 2/4, 3/6 and
+4/8 um stages, 1 fF at each node still toggled (CK reached 0.071 and 0.998 V
+at slow), and 2 fF did not (0.147 and 0.881 V). A drawn cell puts about that
+much wiring and plate capacitance on each node, so the chain was widened to
+3/6, 3/6, 4/8 and 5/10 um with coupling capacitors one size up.
+
+The rows below are runs of the full bench (``python3 -m rosctank.bufferbench
+--corner NAME --netlist COPY``) on copies of the schematic with the
+capacitors added. Each gives the worst of the eight cases.
+
+.. list-table:: Bench with capacitance added on every signal node
+   :header-rows: 1
+
+   * - Chain
+     - Added on each node
+     - slow, CK low and high (V)
+     - slow_cold, CK low and high (V)
+   * - 2/4, 2/4, 3/6, 4/8 um
+     - 2 fF
+     - 0.167 and 0.955, no toggle
+     - 0.061 and 1.063
+   * - 3/6, 3/6, 4/8, 5/10 um
+     - 2 fF
+     - 0.030 and 1.063
+     - -0.003 and 1.102
+   * - 3/6, 3/6, 4/8, 5/10 um
+     - 3 fF
+     - 0.064 and 1.034
+     - 0.008 and 1.092
+   * - 2/4 first stage, then 3/6, 4/8, 5/10 um
+     - 3 fF
+     - 0.167 and 0.964, no toggle
+     - 0.058 and 1.066
+
+The wider chain draws about 30 % more VDDB current (777 against 584 uA at
+rest at slow) and loads the tank with about 40 % more input conductance.
+A narrow first stage in front of the wider ones keeps the input at 15 fF and
+140 uS but misses at slow with 3 fF a node, so it was not taken.
 
 Options tried
 -------------

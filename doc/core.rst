@@ -300,30 +300,37 @@ its margins as follows.
    * - Margin
      - First cut
      - Corrected
+     - Wider buffers
      - Plan
    * - start-up at slow, every unit on, Q 20 % low
      - 1.31
      - 1.42
+     - 1.39
      - at least 2
    * - swing at slow, every unit on, Q 20 % low
      - 0.626 Vpp
      - 0.674 Vpp
+     - 0.654 Vpp
      - at least 0.66 Vpp
    * - largest device voltage at fast
+     - 1.32 V
      - 1.32 V
      - 1.32 V
      - at most 1.57 V
    * - low coverage margin at fast, less twice the rail shift
      - 85 MHz
      - -15 MHz
+     - -5 MHz
      - at least 0
    * - low coverage margin at fast_hot_low, less twice the rail shift
      - 75 MHz
      - -31 MHz
+     - -20 MHz
      - at least 0
    * - low coverage margin at slow_mos_fast_passives, less twice the rail shift
      - 64 MHz
      - -46 MHz
+     - -35 MHz
      - at least 0
 
 No option reached the start-up margin of 2 at slow. With 35 copies the
@@ -331,15 +338,25 @@ all-on code at slow has an Rp of 318 Ohm with the Q derated and a start-up
 margin of 1.42. The spirals take two thirds of its loss (2.14 mS), and the
 on-state loss of the banks at f0 (0.56 mS), the pair's gds (0.30 mS) and
 the buffers and off units (0.13 mS) the rest, and gm is 8.9 mS. The swing
-there, 0.674 Vpp, now meets the plan's 0.66 Vpp, so ``miss:core_swing_slow``
-no longer applies. The stress by hand is set by VDD at fast on both
+there, 0.674 Vpp, met the plan's 0.66 Vpp.
+
+The clock buffers were then widened so that the drawn cell still toggles at
+slow with its wiring (doc/clock_buffer.rst), which raised each buffer's
+input to 21.9 fF and 336 uS at worst. The added 49 uS across the tank took
+the start-up margin at slow to 1.39 and the swing to 0.654 Vpp, under the
+plan's 0.66 Vpp but over the specification's 0.6 Vpp, which
+``miss:core_swing_slow`` lists. The added capacitance moved the all-on
+code down by about 10 MHz, which narrowed the low coverage miss. The
+column Wider buffers is ``python3 -m rosctank.core hand`` with
+``design/dco_core.yaml`` of this commit. The stress by hand is set by VDD at fast on both
 codes. The osc bench measured 1.567 V there on an NMOS of the CKP buffer,
 which the hand equations do not hold (doc/osc_bench.rst).
 
 The corrected pair capacitance raises f0 of the all-on code by 2 %, and
 the low side of the band then lacks twice the rail shift at fast and at two
 crossings (Placing the tank). ``tests/test_core_design.py`` lists the
-start-up miss as ``miss:core_startup_slow`` and the coverage miss as
+start-up miss as ``miss:core_startup_slow``, the swing miss as
+``miss:core_swing_slow`` and the coverage miss as
 ``miss:core_coverage_low``, and holds every other margin. The tail keeps
 67 mV over its Vdsat at slow, where the regulator runs in dropout and the
 joint sags to 1.00 V at the tail's 1.68 mA, 106 mV at slow_cold, and 58 mV

@@ -276,3 +276,36 @@ def test_a_buffer_that_oscillates_by_itself_fails(short_design, tmp_path, capsys
     printed = {name: float(value) for name, value in (line.split(" = ") for line in out.splitlines())}
     assert printed["quiet_vpp_v"] > 0.5
     assert "oscillates by itself" in err
+
+
+@pytest.mark.parametrize("problems, under_signoff, code", [
+    ([], False, 0), (["missed"], False, 1), ([], True, 0), (["missed"], True, 0),
+])
+def test_a_missed_limit_is_left_to_signoff(problems, under_signoff, code):
+    assert bufferbench.exit_code({"problems": problems}, under_signoff) == code
+
+
+def test_a_miss_under_signoff_is_a_note(short_design, tmp_path, capsys, monkeypatch):
+    netlist = tmp_path / "clock_buffer.spice"
+    netlist.write_text(".subckt clock_buffer IN CK VDDB VSS\n.ends clock_buffer\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* slow\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    missed = {"figures": {"toggle": 0}, "worst_cases": {}, "cases": {}, "quiet": {"quiet_vpp_v": 0.0},
+              "problems": ["f5.6ghz_a0.15v_dc1v: CK misses 10 % or 90 % of VDDB"]}
+    monkeypatch.setattr(bufferbench, "measure", lambda *arguments, **options: missed)
+    (tmp_path / "run").mkdir()
+    code, out, err = run_bench(capsys, "--design", str(short_design))
+    assert code == 0 and "toggle = 0" in out.splitlines()
+    assert err.startswith("note: f5.6ghz_a0.15v_dc1v: CK misses")
+
+
+@pytest.mark.parametrize("first, second", [(0.02, 0.2), (0.2, 0.02)])
+def test_quiet_share_is_the_quiet_swing_over_vddb(first, second):
+    usage = {"timepoints": 10, "cpu_s": 0.01}
+    cases = {"a": {**case(), "vstress_v": 1.0, "usage": usage}, "b": {**case(), "vstress_v": 1.1, "usage": usage}}
+    for vpp in (first, second):
+        found = bufferbench.figures_of(cases, {**quiet(vpp), "usage": usage})
+        assert found["figures"]["quiet_share"] == pytest.approx(vpp / VDD)

@@ -1,9 +1,11 @@
 from rosctank import ROOT, core
 
-# The plan's start-up margin of 2 at slow with the Q derated is missed, and the coverage at the low end
-# of the band lacks twice the rail shift at fast and two crossings since the pair's capacitance was
-# corrected. Each miss is listed in signoff/pending. Every other margin of the hand equations holds.
+# The plan's start-up margin of 2 at slow with the Q derated is missed, and so is its swing margin since
+# the clock buffers were widened. The coverage at the low end of the band lacks twice the rail shift at
+# fast and two crossings since the pair's capacitance was corrected. Each miss is listed in
+# signoff/pending. Every other margin of the hand equations holds.
 LISTED = {"slow: start-up margin": "miss:core_startup_slow",
+          "slow: swing": "miss:core_swing_slow",
           "fast: low coverage": "miss:core_coverage_low",
           "fast_hot_low: low coverage": "miss:core_coverage_low",
           "slow_mos_fast_passives: low coverage": "miss:core_coverage_low"}
