@@ -288,6 +288,9 @@ def build(cell):
 
     # resistor's left end and the top plate to the tail gate, its right end to the diode
     tail_gate_x = drawn_tail["strap"].right - 400
+    if tail_gate_x + 200 + ROUTE_GAP > ends[1].center().x - 200:
+        raise InputError(f"a tail of {tail['copies']} copies reaches past the filter's resistor, where the tail "
+                         "gate's route would cross the diode's and short the resistor")
     for end, net in zip(ends, ("TAIL_GATE", "IBIAS")):
         x, y = end.center().x, end.center().y
         sheet.stack(x, y, 1, 2, {1: (end.width(), end.height())})

@@ -172,3 +172,34 @@ def test_layout_refuses_a_missing_design_file(tmp_path):
     result = draw_layout("gm_cell.py", tmp_path / "gm_cell.gds", missing)
     assert result.returncode == 1
     assert str(missing) in result.stderr
+
+
+def filter_ends_apart(layout):
+    top = layout.top_cell()
+    resistor = next(inst for inst in top.each_inst() if inst.cell.name.startswith("rppd"))
+    ends = db.Region(resistor.cell.begin_shapes_rec(layout.layer(8, 0))).transformed(resistor.trans)
+    metal2 = db.Region(top.begin_shapes_rec(layout.layer(10, 0))).merged()
+    touching = [metal2.interacting(db.Region(end)) for end in ends.each()]
+    assert len(touching) == 2
+    return (touching[0] & touching[1]).is_empty()
+
+
+def test_drawn_filter_resistor_keeps_its_ends_apart(drawn_cell):
+    assert filter_ends_apart(drawn_cell)
+
+
+# At 70 copies the tail gate's Metal2 route once crossed the diode's drop and shorted the filter's rppd,
+# which lvs then dropped. The widest tail that is drawn is 62 copies, and the next even count is refused.
+@pytest.mark.parametrize("copies, drawn", [(62, True), (64, False), (70, False)])
+def test_tail_width_is_drawn_with_its_filter_or_refused(tmp_path, copies, drawn):
+    path = core_copy(tmp_path, lambda data: data["tail"].update(copies=copies))
+    out = tmp_path / "gm_cell.gds"
+    result = draw_layout("gm_cell.py", out, path)
+    if drawn:
+        assert result.returncode == 0, result.stderr
+        layout = db.Layout()
+        layout.read(str(out))
+        assert filter_ends_apart(layout)
+    else:
+        assert result.returncode == 1
+        assert f"a tail of {copies} copies reaches past the filter's resistor" in result.stderr
