@@ -3,8 +3,6 @@ import math
 import sys
 from pathlib import Path
 
-import jinja2
-
 from . import ROOT
 from .design import read_table
 from .errors import InputError
@@ -99,6 +97,9 @@ def load_design(path: Path = BUFFER_FILE) -> dict:
 
 
 def render(design: dict, name: str = CELL) -> str:
+    # KLayout's own Python, which imports this module for the layout, has no jinja2
+    import jinja2
+
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(str(TEMPLATES)),
                                      undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     environment.filters["um"] = lambda value: f"{value:g}u"
