@@ -21,7 +21,7 @@ CHANNEL_UM = 0.13
 # heights from y = 0, the joint of each stage's two coupling capacitors and its drain bar
 DEVICE_GAP = 600
 BAR_GAP, BAR = 400, 300
-RAIL_GAP, RAIL = 400, 600
+RAIL_GAP, RAIL = 700, 600
 DRAIN_BAR = 250
 STRAP = 300
 WIRE = 240
@@ -29,7 +29,8 @@ WELL_MARGIN = 310
 TAP_SIDE = 780
 NTAP_SIDE = 1000
 BAND_GAP = 600
-CAP_GAP = 1000
+# Metal5 sidewall to the filter and joint plates loads the driving node, so they keep 3 um away.
+CAP_GAP = 3000
 LINE = 600
 
 # across a stage, from the right edge of its capacitors
@@ -227,9 +228,20 @@ def draw_stage(buffer, level, column, stage, left, driving, last):
     n_cap = sheet.device("cmim", stage["coupling_n"], cap_right - column["n_box"].width(),
                          column["low"] - column["n_box"].height())
     p_cap = sheet.device("cmim", stage["coupling_p"], cap_right - column["p_box"].width(), column["high"])
-    sheet.rect(METAL[5], left, column["low"] - 300, cap_right, column["high"] + 300)
+    n_plate = n_cap.shapes(METAL[5])[0]
+    if column["high"] > column["low"]:
+        sheet.rect(METAL[5], left, column["low"] - 300, cap_right, column["high"] + 300)
     if driving is not None:
-        sheet.square(METAL[5], driving, 0, ISLAND)
+        sheet.square(METAL[5], driving["x"], 0, ISLAND)
+
+        # the previous output resistor straight into this pair's bottom plate
+        tap = driving["out_end"]
+        if n_plate.bottom + 400 <= tap.y <= n_plate.top - 400:
+            buffer.wire(2, [(tap.x, tap.y), (n_plate.left + 300, tap.y)])
+            sheet.stack(n_plate.left + 300, tap.y, 2, 5, PADS)
+        else:
+            buffer.wire(2, [(tap.x, tap.y), (tap.x, 0)])
+            sheet.rect(METAL[2], tap.x - WIRE // 2, -PADS[1] // 2, driving["x"], PADS[1] // 2)
 
     # inverter, close to the next stage's capacitors so that its drain node stays short
     inverter_left = drain_x - STACK_CLEARANCE - activ_width
@@ -271,8 +283,9 @@ def draw_stage(buffer, level, column, stage, left, driving, last):
     sheet.stack(gn_end.x, gn_end.y, 1, 2, PADS)
     buffer.wire(2, [(gn_end.x, gn_end.y), (gn_end.x, level["bar_n"]), (landing_x, level["bar_n"])])
     sheet.stack(out_end.x, out_end.y, 1, 2, PADS)
-    buffer.wire(2, [(out_end.x, out_end.y), (out_end.x, 0)])
-    sheet.rect(METAL[2], out_end.x - WIRE // 2, -PADS[1] // 2, drain_x, PADS[1] // 2)
+    if last:
+        buffer.wire(2, [(out_end.x, out_end.y), (out_end.x, 0)])
+        sheet.rect(METAL[2], out_end.x - WIRE // 2, -PADS[1] // 2, drain_x, PADS[1] // 2)
     sheet.rect(METAL[1], j_end.x - 230, min(j_end.y, j_next.y) - 150, j_next.x + 230, max(j_end.y, j_next.y) + 150)
 
     # joint capacitor under the pair on the VSS band, the pull-up under the gate resistor
@@ -289,8 +302,8 @@ def draw_stage(buffer, level, column, stage, left, driving, last):
     buffer.wire(2, [(ju_end.x, ju_end.y), (ju_end.x, joint_y), (landing_x, joint_y)])
     sheet.stack(vdd_end.x, vdd_end.y, 1, 3, PADS)
 
-    return {"right": cap_right + region, "drain_x": drain_x, "ptap": nmos.box.center().x,
-            "ntap": pmos.box.center().x, "vbp": vbp_end, "vddb": vdd_end, "input": p_cap.shapes(METAL[5])[0]}
+    return {"right": cap_right + region, "x": drain_x, "out_end": out_end, "ptap": nmos.box.center().x,
+            "pmos": pmos.move * p_activ, "vbp": vbp_end, "vddb": vdd_end, "input": p_cap.shapes(METAL[5])[0]}
 
 
 def draw_bias(buffer, level, left):
@@ -322,7 +335,8 @@ def draw_bias(buffer, level, left):
     if bypass.box.bottom < level["well_top"] + BAND_GAP:
         raise InputError("the bias bypass capacitor does not fit over the bias diode; "
                          "it must be shorter than the filter capacitors and resistors above the PMOS row")
-    return {"diode": diode, "vbp_x": pad_x, "bypass": bypass, "right": max(diode.box.right, bypass.box.right)}
+    return {"diode": diode.move * activ, "vbp_x": pad_x, "bypass": bypass,
+            "right": max(diode.box.right, bypass.box.right)}
 
 
 def build(design):
@@ -336,10 +350,10 @@ def build(design):
     for index, (stage, column) in enumerate(zip(parts["stages"], columns)):
         result = draw_stage(buffer, level, column, stage, left, driving, index == len(columns) - 1)
         drawn.append(result)
-        left, driving = result["right"], result["drain_x"]
+        left, driving = result["right"], result
     plate = drawn[0]["input"]
     sheet.port("IN", 5, db.Box(plate.left, 600, plate.left + 600, 2600))
-    sheet.port("CK", 3, sheet.square(METAL[3], driving, 0, 600))
+    sheet.port("CK", 3, sheet.square(METAL[3], driving["x"], 0, 600))
 
     # bias diode and bypass right of the chain
     bias = draw_bias(buffer, level, left + BIAS_GAP)
@@ -373,20 +387,21 @@ def build(design):
     first = drawn[0]["input"].left
     vdd = buffer.line(1, level["vdd"], first, vdd_strap + 300, RAIL)
     vss = buffer.line(1, level["vss"], first, vss_strap + 300, RAIL)
-    ntaps = [stage["ntap"] for stage in drawn] + [bias["diode"].box.center().x]
-    for x in ntaps:
-        sheet.device("ntap1", {"w": microns(NTAP_SIDE / 1000), "l": microns(NTAP_SIDE / 1000)},
-                     x - NTAP_SIDE // 2 - 240, level["ntap"] - 240)
     for stage in drawn:
         sheet.device("ptap1", {"w": microns(TAP_SIDE / 1000), "l": microns(TAP_SIDE / 1000)},
                      stage["ptap"] - TAP_SIDE // 2 - 30, level["vss"] - TAP_SIDE // 2 - 30)
-    well_left = min(ntaps[0] - NTAP_SIDE // 2 - 1240, drawn[0]["drain_x"] - 2 * LANDING)
-    well_right = max(bias["diode"].box.right, ntaps[-1] + NTAP_SIDE // 2 + 1240)
-    well = sheet.rect(NWELL, well_left, level["well_bottom"], well_right, level["well_top"])
 
-    # The kit's deck grows a buried layer 1 um inside the well and each ntap1 draws one of its own.
-    # One strip from the ties to the well's top keeps their union a rectangle (NBL.a).
-    sheet.rect(NBL, well.left + 1000, level["ntap"] - 240, well.right - 1000, well.top)
+    # Each PMOS has a well of its own, so that no well lies under a coupling capacitor's bottom plate.
+    for activ in [stage["pmos"] for stage in drawn] + [bias["diode"]]:
+        centre = activ.center().x
+        half = max(activ.width() // 2 + WELL_MARGIN, NTAP_SIDE // 2 + 240 + 1000)
+        well = sheet.rect(NWELL, centre - half, level["well_bottom"], centre + half, level["well_top"])
+        sheet.device("ntap1", {"w": microns(NTAP_SIDE / 1000), "l": microns(NTAP_SIDE / 1000)},
+                     centre - NTAP_SIDE // 2 - 240, level["ntap"] - 240)
+
+        # The kit's deck grows a buried layer 1 um inside the well and the ntap1 draws one of its own.
+        # A strip from the tie to the well's top keeps their union a rectangle (NBL.a).
+        sheet.rect(NBL, well.left + 1000, level["ntap"] - 240, well.right - 1000, well.top)
     sheet.port("VDDB", 1, vdd)
     sheet.port("VSS", 1, vss)
 
