@@ -19,7 +19,7 @@ setup:
 
 build: netlists layouts model tank gmid build/schematic/clock_buffer.spice build/schematic/tap_regulator.spice \
 	build/schematic/dco_core.spice build/schematic/fine_bank.spice build/gds/fine_bank.gds \
-	build/schematic/gm_cell.spice build/gds/gm_cell.gds build/gds/tap_regulator.gds \
+	build/schematic/gm_cell.spice build/gds/gm_cell.gds build/gds/tap_regulator.gds build/gds/clock_buffer.gds \
 	$(BANKS:%=build/schematic/%.spice) $(BANKS:%=build/gds/%.gds)
 
 POINTS := typ slow fast slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passives
@@ -53,6 +53,12 @@ build/schematic/clock_buffer.spice: design/clock_buffer.yaml templates/clock_buf
 
 buffer: build/schematic/clock_buffer.spice
 	$(call at_points,clock_buffer,rosctank.bufferbench)
+
+# clock buffer layout from the same design file (layout/README.md)
+build/gds/clock_buffer.gds: layout/clock_buffer.py layout/sheet.py layout/draw design/clock_buffer.yaml rosctank/clockbuffer.py \
+	rosctank/design.py
+	@mkdir -p build/gds
+	layout/draw layout/clock_buffer.py -rd out=$@
 
 # core schematic, its cells' schematics written by their own targets
 build/schematic/dco_core.spice: design/dco_core.yaml templates/dco_core.spice.j2 rosctank/dcocore.py rosctank/core.py
