@@ -45,6 +45,14 @@ STRAP_GAP = 1200
 
 PADS = {1: 400}
 
+# the design file's entry for each resistor's bends, and the resistor's name in messages
+BENDS = {"gate_p_resistor": ("gate_resistor.bends", "PMOS gate resistor"),
+         "filter_resistor": ("bias_filter.resistor_bends", "VBP filter resistor"),
+         "gate_n_resistor": ("feedback.gate_bends", "NMOS gate resistor"),
+         "out_resistor": ("feedback.out_bends", "output resistor"),
+         "pull_up": ("feedback.pull_up_bends", "pull-up resistor"),
+         "bias_resistor": ("bias.resistor_bends", "bias resistor")}
+
 
 def mos_params(width_um, fingers):
     return {"w": microns(width_um), "l": microns(CHANNEL_UM), "ng": str(fingers)}
@@ -76,16 +84,17 @@ def plan(design):
             "coupling_n": cap_params(stage["coupling_n_um"]),
             "coupling_p": cap_params(stage["coupling_p_um"]),
         })
-    bias, filter_, feedback, gate = design["bias"], design["bias_filter"], design["feedback"], design["gate_resistor"]
+    bias, bias_filter = design["bias"], design["bias_filter"]
+    feedback, gate = design["feedback"], design["gate_resistor"]
     check_fingers("the bias diode", bias["diode_w_um"], bias["diode_fingers"])
     return {
         "stages": stages,
         "diode": mos_params(bias["diode_w_um"], bias["diode_fingers"]),
         "bias_resistor": resistor_params(bias["resistor_w_um"], bias["resistor_l_um"], bias["resistor_bends"]),
         "bypass": {"w": microns(bias["bypass_w_um"]), "l": microns(bias["bypass_l_um"])},
-        "filter_resistor": resistor_params(filter_["resistor_w_um"], filter_["resistor_l_um"],
-                                           filter_["resistor_bends"]),
-        "filter_cap": {"w": microns(filter_["cap_w_um"]), "l": microns(filter_["cap_l_um"])},
+        "filter_resistor": resistor_params(bias_filter["resistor_w_um"], bias_filter["resistor_l_um"],
+                                           bias_filter["resistor_bends"]),
+        "filter_cap": {"w": microns(bias_filter["cap_w_um"]), "l": microns(bias_filter["cap_l_um"])},
         "out_resistor": resistor_params(feedback["out_w_um"], feedback["out_l_um"], feedback["out_bends"]),
         "gate_n_resistor": resistor_params(feedback["gate_w_um"], feedback["gate_l_um"], feedback["gate_bends"]),
         "pull_up": resistor_params(feedback["pull_up_w_um"], feedback["pull_up_l_um"], feedback["pull_up_bends"]),
@@ -120,15 +129,16 @@ class Buffer:
         return self.cell("cmim", params).bbox_per_layer(self.sheet.layer(METAL[6]))
 
     def resistor(self, role, left, edge, ends_up):
-        # Turned ends up, a resistor hangs from edge; otherwise it stands on it.
+        # A resistor turned ends up hangs from edge, and one turned ends down stands on it.
         params = self.parts[role]
         height = self.box("rppd", params).height()
         bottom = edge - height if ends_up else edge
         placed = self.sheet.device("rppd", params, left, bottom, db.Trans.R180 if ends_up else db.Trans.R0)
         ends = strips_of(placed)
         if len(ends) != 2 or abs(ends[0].center().y - ends[1].center().y) > 50:
-            raise InputError(f"the {role.replace('_', ' ')} has its ends on opposite sides; it is drawn with both "
-                             f"ends on one side, which takes an odd number of bends, not {params['b']}")
+            key, name = BENDS[role]
+            raise InputError(f"{key} of {params['b']} puts the ends of the {name} on opposite sides, but it is "
+                             f"drawn with both ends on one side, which takes an odd number of bends")
         return placed, [end.center() for end in ends]
 
     def landing(self, x, y, low, plate):
@@ -258,11 +268,11 @@ def draw_stage(buffer, level, column, stage, left, driving, last):
     # PMOS gate resistor over the landing, the filter resistor beside it hanging from the VBP line
     gate_p, (gp_end, vb_end) = buffer.resistor("gate_p_resistor", cap_right + RESISTOR_OFFSET, level["upper"], False)
     filter_height = buffer.box("rppd", parts["filter_resistor"]).height()
-    filter_, (vb_top, vbp_end) = buffer.resistor("filter_resistor", gate_p.box.right + RESISTOR_GAP,
-                                                 level["upper"] + filter_height, True)
+    filter_resistor, (vb_top, vbp_end) = buffer.resistor("filter_resistor", gate_p.box.right + RESISTOR_GAP,
+                                                         level["upper"] + filter_height, True)
     sheet.stack(gp_end.x, gp_end.y, 1, 2, PADS)
     buffer.wire(2, [(gp_end.x, gp_end.y), (gp_end.x, level["bar_p"]), (landing_x, level["bar_p"])])
-    between = (gate_p.box.right + filter_.box.left) // 2
+    between = (gate_p.box.right + filter_resistor.box.left) // 2
     for end in (vb_end, vb_top):
         sheet.stack(end.x, end.y, 1, 2, PADS)
     buffer.wire(2, [(vb_end.x, vb_end.y), (between, vb_end.y), (between, vb_top.y), (vb_top.x, vb_top.y)])
@@ -324,7 +334,7 @@ def draw_bias(buffer, level, left):
     for number, strip in enumerate(strips):
         reach = 0 if number % 2 else vdd_y
         sheet.rect(METAL[1], strip.left, min(strip.bottom, reach), strip.right, max(strip.top, reach))
-    sheet.rect(METAL[1], pad_x - STRAP // 2, -DRAIN_BAR // 2, strips[-2].right, DRAIN_BAR // 2)
+    sheet.rect(METAL[1], pad_x - STRAP // 2, -DRAIN_BAR // 2, strips[1::2][-1].right, DRAIN_BAR // 2)
     sheet.rect(METAL[1], pad_x - STRAP // 2, 0, pad_x + STRAP // 2, bar_y)
     sheet.stack(pad_x, 0, 1, 3, PADS)
 
@@ -333,8 +343,8 @@ def draw_bias(buffer, level, left):
     bypass = sheet.device("cmim", parts["bypass"], left + LANDING_OFFSET + ISLAND,
                           level["filter_top"] - bypass_box.height())
     if bypass.box.bottom < level["well_top"] + BAND_GAP:
-        raise InputError("the bias bypass capacitor does not fit over the bias diode; "
-                         "it must be shorter than the filter capacitors and resistors above the PMOS row")
+        raise InputError("the bias bypass capacitor is taller than the space over the bias diode, which the filter "
+                         "capacitors and resistors above the PMOS row set")
     return {"diode": diode.move * activ, "vbp_x": pad_x, "bypass": bypass,
             "right": max(diode.box.right, bypass.box.right)}
 
@@ -352,7 +362,8 @@ def build(design):
         drawn.append(result)
         left, driving = result["right"], result
     plate = drawn[0]["input"]
-    sheet.port("IN", 5, db.Box(plate.left, 600, plate.left + 600, 2600))
+    sheet.port("IN", 5, db.Box(plate.left, plate.bottom + 600, plate.left + 600,
+                               min(plate.top - 600, plate.bottom + 2600)))
     sheet.port("CK", 3, sheet.square(METAL[3], driving["x"], 0, 600))
 
     # bias diode and bypass right of the chain
@@ -370,14 +381,14 @@ def build(design):
     cell = buffer.cell("rppd", params)
     ends = sorted(set(cell.shapes(sheet.layer(METAL[1])).each()), key=lambda shape: shape.bbox().bottom)
     if len(ends) != 2 or ends[1].bbox().bottom - ends[0].bbox().top < box.height() // 2:
-        raise InputError(f"the bias resistor is drawn straight down from VBP to VSS, which takes an even number of "
-                         f"bends, not {params['b']}")
+        key, name = BENDS["bias_resistor"]
+        raise InputError(f"{key} of {params['b']} puts both ends of the {name} on one side, but it is drawn "
+                         f"straight down from VBP to VSS, which takes an even number of bends")
     top_end = ends[1].bbox().center().y - box.bottom
     resistor = sheet.device("rppd", params, vss_strap + STRAP_GAP, vbp_y - top_end)
     upper, lower = sorted((end.center() for end in strips_of(resistor)), key=lambda point: -point.y)
     sheet.stack(upper.x, upper.y, 1, 3, PADS)
     sheet.stack(lower.x, lower.y, 1, 2, PADS)
-    right = resistor.box.right + BIAS_GAP
 
     # VBP line along the top of the filter resistors, and the diode's drop to it
     buffer.line(3, vbp_y, drawn[0]["vbp"].x - 200, upper.x + 200)
@@ -417,7 +428,7 @@ def build(design):
     sheet.stack(vdd_strap, pull_up_y, 3, 4, PADS)
     sheet.stack(vdd_strap, level["vdd"], 1, 4, PADS)
     sheet.stack(vdd_strap, vdd_band_y, 4, 5, PADS)
-    sheet.rect(METAL[2], vss_strap - 200, vss_band_y, vss_strap + 200, level["vss"])
+    sheet.rect(METAL[2], vss_strap - 200, min(vss_band_y, lower.y), vss_strap + 200, level["vss"])
     sheet.stack(vss_strap, level["vss"], 1, 2, PADS)
     sheet.stack(vss_strap, vss_band_y, 2, 5, PADS)
     buffer.wire(2, [(lower.x, lower.y), (vss_strap, lower.y)])

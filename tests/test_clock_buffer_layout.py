@@ -127,7 +127,7 @@ def test_layout_refuses_a_resistor_with_its_ends_apart(tmp_path, design_copy):
     out = tmp_path / "clock_buffer.gds"
     result = draw_buffer(out, edit(design_copy, lambda data: data["feedback"].update(gate_bends=2)))
     assert result.returncode == 1
-    assert "gate n resistor has its ends on opposite sides" in result.stderr
+    assert "feedback.gate_bends of 2 puts the ends of the NMOS gate resistor on opposite sides" in result.stderr
     assert not out.exists()
 
 
@@ -135,5 +135,5 @@ def test_layout_refuses_a_bent_bias_resistor(tmp_path, design_copy):
     out = tmp_path / "clock_buffer.gds"
     result = draw_buffer(out, edit(design_copy, lambda data: data["bias"].update(resistor_bends=1)))
     assert result.returncode == 1
-    assert "even number of bends, not 1" in result.stderr
+    assert "bias.resistor_bends of 1 puts both ends of the bias resistor on one side" in result.stderr
     assert not out.exists()
