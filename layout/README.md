@@ -1,6 +1,6 @@
 # Layouts
 
-`units.py` draws the three bank unit cells, `fine_bank.py` the fine bank, `bank.py` the MSB and LSB banks, `tank.py` the tank and `tap_regulator.py` the centre-tap regulator, all on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/fine_bank.yaml`, `design/tank.yaml`, `design/tap_regulator.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`. The fine unit is drawn by `fineunit.py`, which both `units.py` and `fine_bank.py` import.
+`units.py` draws the three bank unit cells, `fine_bank.py` the fine bank, `bank.py` the MSB and LSB banks, `tank.py` the tank, `tap_regulator.py` the centre-tap regulator and `clock_buffer.py` the clock buffer, all on IHP SG13G2 with the kit's PCells from the SG13_dev library. Every size is read from a design file (`design/units.yaml`, `design/fine_bank.yaml`, `design/tank.yaml`, `design/tap_regulator.yaml`, `design/clock_buffer.yaml`), so each layout follows the schematic that `rosctank.netlist` writes from the same file. The routing, the gate bars and the port labels are drawn by the scripts themselves, with the shared drawing helpers of `sheet.py`. The fine unit is drawn by `fineunit.py`, which both `units.py` and `fine_bank.py` import.
 
 ## Cells
 
@@ -17,6 +17,10 @@ The gm cell holds the cross pair in one row of 34 fingers, 32 for the pair in th
 The tank holds two inductor2 spirals side by side with the design file's w, s, d and turns. The gap between them holds the feeds and the VDD joint, and is 34 um wide for a 10 um track. The left spiral is turned a quarter turn and the right one is its mirror image, so that the leads of both face the gap between them at mid-height. The upper lead of each spiral joins the other across the gap on TopMetal1, and this joint is VDD. The lower lead of the left spiral rises through a 5 by 5 TopVia2 array to TopMetal2 and becomes P. The lower lead of the right spiral stays on TopMetal1 and becomes N. From the gap the two rails run down as a stacked pair, P on TopMetal2 over N on TopMetal1, each 10 um wide, and end 10 um below the spirals. The banks and the gm cell join the rails at that foot. A ptap1 beside the foot ties the substrate, which is the spirals' third terminal, to VSS. With the spirals of the design file (w = 10 um, d = 107 um) the cell is 456.48 um by 221.24 um.
 
 The centre-tap regulator stands in two rows of devices with a routing channel between them, the PMOS row under the VDD rail and the NMOS row on the VSS rail, and its two cap_cmim at the right. Each block of a row is one kit PCell. The script joins the gate fingers with poly bars, the first gate net on a bar towards the channel and a second one on a bar towards the rail, and gathers every diffusion net but the supply on a Metal2 bar of its own between the block and the channel. Each net of the channel has one Metal4 track, which the NMOS row reaches on Metal3 and the PMOS row on Metal5. The amplifier's and the reference's matched pairs are each one row of fingers in ABBA order. The layout, its pairs and its sign-off figures are described in `doc/tap_regulator.rst`.
+
+The clock buffer runs left to right in signal-flow order, with IN at the left end and CK at the right end of its chain of four stages. Each stage is a column of its two coupling cap_cmim, the PMOS gate's over the NMOS gate's, with the stage's inverter just right of it and the NMOS under the PMOS. The two capacitors meet at the height of the inverter's drain bar, and their Metal5 bottom plates form one plate on the driving node, which the previous stage's drain bar reaches through one via stack. Each top plate is brought out on a TopMetal1 tab to a TopVia1 beside the bottom plate, and a via stack drops from there to the contacted end of the gate's poly bar. The NMOS gate bar lies under the NMOS and the PMOS gate bar over the PMOS, and the sources cross them on Metal1 to the VSS rail under the inverters and the VDDB rail over them. Each PMOS stands in a well of its own with one ntap1, and each NMOS has a ptap1 in the VSS rail.
+
+The bias networks lie above and below the chain, so that the gate and drain nodes keep short wiring. Over the VDDB rail stand each stage's PMOS gate resistor, with its end over the gate's landing, and its VBP filter resistor, which hangs from the VBP line on Metal3. Under the VSS rail hang the NMOS gate resistor, with its end under the gate's landing, and the output resistor, whose far end runs on Metal2 into the next stage's bottom plate. The filter capacitor sits over the coupling pair and the joint capacitor under it, each 3 um away because Metal5 sidewall capacitance would otherwise load the driving node. Their bottom plates join Metal5 bands of VDDB at the top and VSS at the bottom, and the pull-up resistors hang from a VDDB line on Metal3 at the bottom of the cell. The bias diode stands right of the last stage under its bypass capacitor, and the bias resistor stands at the right edge beyond the supply straps. With the sizes of the design file the cell is 78.81 um by 61.285 um.
 
 The MSB and LSB banks (`msb_bank`, `lsb_bank`) share one floorplan, drawn by `bank.py` around the unit that `units.py` draws, with its labels removed. The tank's rails run along the whole cell, P on TopMetal2 over N on TopMetal1, each 10 um wide, so that a bank can continue the tank's rails. Sixteen units stand in a row below the rails and sixteen in a mirrored row above, each with its capacitors towards the rails and 1 um between units. Bit 4 takes every other place of each row, bit 3 every fourth, and so on down to bit 0, and the place of bit 0 in the upper row holds the dummy (`python3 -m rosctank.bank map`). Each unit's N plate rises on TopMetal1 into the N rail. A TopMetal2 tooth of the P rail comes down over its P plate and reaches it through two TopVia2 cuts on a TopMetal1 pad over the plate, so that no P strip runs beside the N strip on TopMetal1. Between the units and the rails run six Metal2 tracks for HALF and BIAS0 to BIAS4, which each unit's BIAS bus reaches on Metal3. On the far side of each row run a Metal1 VSS rail, which every unit's ptap1 joins, and five Metal2 tracks for B0 to B4, which each unit's gate bar reaches on Metal3 from a drop left of its ptap1. The dummy's gate bar drops to the VSS rail on Metal1.
 
@@ -55,6 +59,10 @@ All port labels are texts on the metal's text purpose (datatype 25) over a pin s
 | tap_regulator | EN, NBIAS | Metal4 | their tracks in the channel |
 | tap_regulator | TAP | TopMetal1 | top plate of the decoupling capacitor |
 | tap_regulator | SENSE | Metal1 | left end of the sense resistor |
+| clock_buffer | IN | Metal5 | left edge of the first stage's bottom plate |
+| clock_buffer | CK | Metal3 | output stack of the last stage |
+| clock_buffer | VDDB | Metal1 | rail over the inverters |
+| clock_buffer | VSS | Metal1 | rail under the inverters |
 
 ## Building
 
@@ -95,6 +103,15 @@ layout/draw layout/tap_regulator.py -rd out=build/gds/tap_regulator.gds
 
 It stops with a one-line message for a missing or unreadable design file, the two devices of a matched pair with unequal sizes, a sense resistor with bends, a stacked device with more than one finger, and a finger that the kit's PCell would draw without contacts.
 
+
+The clock buffer's schematic and layout are written from `design/clock_buffer.yaml`.
+
+```
+python3 -m rosctank.clockbuffer --out build/schematic
+layout/draw layout/clock_buffer.py -rd out=build/gds/clock_buffer.gds
+```
+
+`clock_buffer.py` takes `-rd design=PATH`. It stops with a one-line message for a missing output path, a missing or unreadable design file, a finger that the kit's PCell would draw without contacts, and a bypass capacitor too tall for the space over the bias diode. Every rppd but the bias resistor is drawn with both ends on one side, which takes an odd number of bends, and the bias resistor is drawn with its ends at opposite sides, which takes an even number. The script refuses a resistor with the other kind.
 
 The MSB and LSB banks' schematics and layouts are written by their own commands. `bank.py` takes `-rd units=PATH` for the unit sizes and `-rd core=PATH` for the inverter and half-rail sizes, and stops with a one-line message for an unknown cell and a missing or unreadable file.
 
