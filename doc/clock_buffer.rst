@@ -134,6 +134,8 @@ each the worst over the cases, and keeps every case in ``figures.json``.
        from IN to ground
    * - quiet_vpp_v
      - CK's peak-to-peak swing in the quiet case's last 10 ns
+   * - quiet_share
+     - quiet_vpp_v over the mean VDDB of the same 10 ns
    * - vstress_v
      - largest voltage between any two terminals of any MOS device of the
        cell over every run
@@ -143,8 +145,27 @@ each the worst over the cases, and keeps every case in ``figures.json``.
 The bench exits with status 1 and names each failing case when CK misses
 either crossing in any cycle, when quiet_vpp_v reaches a tenth of VDDB (the
 buffer then oscillates by itself, which would pass the toggle check), or
-when a device sees more than 1.65 V. A missing or unreadable input exits
-with status 2 and a failed simulation with status 3.
+when a device sees more than 1.65 V. Under signoff these misses are printed
+as notes and the bench exits with status 0, because signoff judges the
+figures against its own rows and a non-zero exit would void the run. A
+missing or unreadable input exits with status 2 and a failed simulation
+with status 3, also under signoff.
+
+``signoff/dco.toml`` runs the bench as ``buffer`` on the extracted cell at
+typ, slow and fast, and holds two rows of the project's own configuration.
+
+.. list-table:: Rows of the clock buffer in signoff/dco.toml
+   :header-rows: 1
+
+   * - Row
+     - Figure
+     - Limit
+   * - buffer_toggle
+     - buffer.toggle
+     - at least 1
+   * - buffer_quiet
+     - buffer.quiet_share
+     - at most 0.1
 
 At slow, halving the step and doubling both the settling and the judged
 window moved ck_low_v by 0.1 mV, ck_high_v by 0.05 mV, idd_vddb_ua by 0.2 %
@@ -364,12 +385,100 @@ supply. Their currents include the load inverter.
        5 kOhm PMOS gate resistors a probe's ring grew from 0.68 V peak to
        peak over 20 to 30 ns to 1.19 V over 50 to 57 ns
 
+Layout
+------
+
+``layout/clock_buffer.py`` draws the cell from the same design file
+(``layout/README.md`` gives the floorplan and the ports). The chain runs
+from IN at the left to CK at the right, each stage's two coupling
+capacitors beside its inverter with their bottom plates joined on the
+driving node, so that the gate and drain nodes keep short wiring. The bias
+networks lie above and below the chain. signoff's drc, lvs and pex pass
+(``signoff run signoff/dco.toml --only drc,lvs,pex``), with 47 devices
+matched, 194.2 fF of wiring in the extraction and an area of 4,829.9 um2
+(78.81 by 61.285 um).
+
+.. list-table:: Extracted capacitance of the signal nodes to VSS and VDDB (fF)
+   :header-rows: 1
+
+   * - Node
+     - To VSS and VDDB
+     - To every other net
+   * - GN0, GN1, GN2, GN3
+     - 1.85, 1.81, 1.66, 2.00
+     - 3.34, 3.34, 3.19, 3.85
+   * - GP0, GP1, GP2, GP3
+     - 2.22, 2.16, 2.30, 2.62
+     - 3.92, 3.93, 4.11, 4.74
+   * - D0, D1, D2
+     - 3.70, 3.70, 4.73
+     - 5.74, 5.75, 7.07
+   * - CK
+     - 2.81
+     - 3.19
+
+The inner outputs carry most, from the Metal5 bottom plates of the next
+coupling pair and the sidewall capacitance between each inverter's drain
+and source strips. Each gate also couples to its own driving node by 0.6 to
+0.9 fF, which adds to its coupling capacitor.
+
+Extracted cell
+--------------
+
+``make buffer-extracted`` extracts the cell with ``signoff extract`` and
+runs the bench on the schematic and on the extraction at typ, slow, fast and
+slow_cold. ``python3 -m rosctank.bufferextracted`` writes the table below
+from those runs.
+
+.. include:: clock_buffer_extracted.rst
+
+The extracted cell toggles in every case at every point. Its smallest
+margin, 68 mV under the 10 % crossing at slow, is 42 mV less than the
+schematic's, and its input capacitance is 2.4 to 3.3 fF larger. The input
+conductance is 6 to 9 % lower. ``signoff sim signoff/dco.toml buffer -j 2``
+gave the same figures at typ, slow and fast as the table, and met both rows.
+
+The other crossings ran once on the extraction (``python3 -m
+rosctank.bufferbench --corner NAME --netlist build/extracted/clock_buffer.spice``)
+and toggle as well.
+
+.. list-table:: Extracted clock buffer at the other crossings, worst over 8 cases
+   :header-rows: 1
+
+   * - Crossing
+     - ck_low_v (10 %)
+     - ck_high_v (90 %)
+     - cin_ff
+     - gin_us
+     - vstress_v
+   * - fast_hot_low
+     - 0.003 (0.108)
+     - 1.075 (0.972)
+     - 22.2
+     - 258
+     - 1.18
+   * - slow_mos_fast_passives
+     - 0.048 (0.108)
+     - 1.056 (0.972)
+     - 20.7
+     - 230
+     - 1.20
+   * - fast_mos_slow_passives
+     - -0.017 (0.132)
+     - 1.333 (1.188)
+     - 24.1
+     - 312
+     - 1.48
+
+The hand equations of the core still charge each tank node with the
+schematic's worst input, 21.9 fF and 336 uS, because the dco_core schematic
+holds the schematic buffer. The extracted buffer's worst is 24.3 fF and
+316 uS.
+
 What was not run
 ----------------
 
-The cell has no layout, so nothing was extracted and every figure is on the
-schematic. The buffer was not run with the core, so the toggle check with
-the oscillator's own waveform (the osc bench's row) is not built. No
-mismatch sample was run, and the output's duty cycle, its jitter and the
-buffer's supply sensitivity were not measured. The bench is not yet an entry
-of ``signoff/dco.toml``.
+The dco_core schematic holds the schematic buffer, so the toggle check with
+the oscillator's own waveform (the osc bench's clock_toggle row) has not run
+on the drawn cell. No mismatch sample was run, and the output's duty cycle,
+its jitter and the buffer's supply sensitivity were not measured.

@@ -178,8 +178,9 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        row clock_toggle, which signoff judges on the dco_core schematic at
        typ, slow and fast in CI and which ``make osc`` runs at the four
        crossings. Both clocks toggle in every cycle at every point
-       (doc/osc_bench.rst). Pending ``dco:spec:clock_toggle``, as the core
-       has no layout yet, and ``unbuilt:clock_buffer_layout``.
+       (doc/osc_bench.rst). signoff's rows buffer_toggle and buffer_quiet
+       hold the drawn buffer's extraction at typ, slow and fast. Pending
+       ``dco:spec:clock_toggle``, as the core has no layout yet.
    * - D2
      - At the balanced static point the tail noise is common mode, so the
        differential .noise that sizes the sources leaves out the mirror
@@ -255,10 +256,12 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        with its own cap_cmim and bias, so both devices of a stage conduct
        at ss and 1.08 V.
      - ``make buffer`` toggles it from 0.15 V a side at 4.3 and 5.6 GHz at
-       the three corners and the four crossings in CI, with 68 mV of margin
-       at worst (doc/clock_buffer.rst). It stops toggling at slow and
-       5.6 GHz with 2 fF of wiring on each node, so its layout is the open
-       risk. Pending ``unbuilt:clock_buffer_layout``.
+       the three corners and the four crossings in CI, with 103 mV of
+       margin at worst. The chain was widened after a narrower one stopped
+       toggling at slow with 2 fF on each node. signoff's row
+       buffer_toggle holds the drawn cell's extraction at typ, slow and
+       fast, and ``make buffer-extracted`` runs it at slow_cold, where the
+       least margin is 68 mV at slow (doc/clock_buffer.rst).
    * - D8
      - A transient of tens of ns holds no 1 MHz flicker, and the tail's
        1/f noise alone would leave the pn figure about 4.7 dB low.

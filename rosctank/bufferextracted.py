@@ -27,7 +27,7 @@ FIGURES = (
     ("gin_us", "Input conductance (uS)", 0),
     ("idd_vddb_ua", "VDDB current running (uA)", 0),
     ("idd_quiescent_ua", "VDDB current at rest (uA)", 0),
-    ("quiet_vpp_v", "CK after the drive decays (Vpp)", 4),
+    ("quiet_mv", "CK after the drive decays (mVpp)", 3),
     ("vstress_v", "Largest device voltage (V)", 3),
     ("ms_per_point", "CPU per timepoint (ms)", 2),
 )
@@ -58,6 +58,8 @@ def with_margins(point: dict) -> dict:
             raise InputError(f"the run holds no figure {key}")
     figures["low_margin_mv"] = 1e3 * (0.1 * figures["vddb_v"] - figures["ck_low_v"])
     figures["high_margin_mv"] = 1e3 * (figures["ck_high_v"] - 0.9 * figures["vddb_v"])
+    if isinstance(figures.get("quiet_vpp_v"), (int, float)):
+        figures["quiet_mv"] = 1e3 * figures["quiet_vpp_v"]
     return {**point, "figures": figures}
 
 
