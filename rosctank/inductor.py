@@ -195,18 +195,20 @@ def current_sheet_inductance(geometry: Spiral) -> float:
             * (math.log(SHEET_C2 / fill) + SHEET_C3 * fill + SHEET_C4 * fill ** 2))
 
 
-def resistivity(temperature_c: float) -> float:
-    return SHEET_OHM * THICKNESS_M * (1 + TC1_PER_K * (temperature_c - REFERENCE_C))
+def resistivity(temperature_c: float, sheet_ohm: float = SHEET_OHM, thickness_m: float = THICKNESS_M) -> float:
+    return sheet_ohm * thickness_m * (1 + TC1_PER_K * (temperature_c - REFERENCE_C))
 
 
-def skin_depth(frequency: float, temperature_c: float) -> float:
-    return math.sqrt(resistivity(temperature_c) / (math.pi * frequency * MU0))
+def skin_depth(frequency: float, temperature_c: float, sheet_ohm: float = SHEET_OHM,
+               thickness_m: float = THICKNESS_M) -> float:
+    return math.sqrt(resistivity(temperature_c, sheet_ohm, thickness_m) / (math.pi * frequency * MU0))
 
 
-def effective_thickness(frequency: float, temperature_c: float) -> float:
+def effective_thickness(frequency: float, temperature_c: float, sheet_ohm: float = SHEET_OHM,
+                        thickness_m: float = THICKNESS_M) -> float:
     # Current crowds to both broad faces of the strip. The form tends to the full thickness at DC.
-    depth = skin_depth(frequency, temperature_c)
-    return 2 * depth * (1 - math.exp(-THICKNESS_M / (2 * depth)))
+    depth = skin_depth(frequency, temperature_c, sheet_ohm, thickness_m)
+    return 2 * depth * (1 - math.exp(-thickness_m / (2 * depth)))
 
 
 def dc_resistance(geometry: Spiral, temperature_c: float) -> float:
