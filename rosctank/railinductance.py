@@ -13,6 +13,12 @@ from .inductor import load_design, wheeler_inductance
 MU0 = 4e-7 * math.pi
 TOP_METAL1, TOP_METAL2 = (126, 0), (134, 0)
 GDS = ROOT / "build" / "gds" / "tank.gds"
+ARRANGEMENTS = ("stacked", "side_by_side")
+
+# the script's steps from the substrate to the bottom of TopMetal1, in its order
+LOWER_STEPS = ("t_activ", "t_cont", "t_metal1", "t_via1", "t_metal2", "t_via2", "t_metal3", "t_via3",
+               "t_metal4", "t_via4", "t_metal5", "t_topvia1")
+PASSIVATION = ("t_passi1", "t_passi2")
 
 
 def cross_section() -> Path:
@@ -26,15 +32,31 @@ class Rails:
     gap_um: float
     lower_um: float
     upper_um: float
+    arrangement: str = "stacked"
 
 
-def stack(path: Path) -> dict:
-    """TopMetal1 and TopMetal2 thickness and the TopVia2 dielectric between them, from the kit's cross-section script."""
+@dataclass(frozen=True)
+class Stack:
+    top_metal1_bottom_um: float
+    top_metal1_um: float
+    top_via2_um: float
+    top_metal2_um: float
+    oxide_um: float
+    oxide_side_um: float
+    nitride_um: float
+    nitride_side_um: float
+
+    @property
+    def top_metal2_bottom_um(self) -> float:
+        return self.top_metal1_bottom_um + self.top_metal1_um + self.top_via2_um
+
+
+def read_numbers(path: Path, keys) -> dict:
     if not path.is_file():
         raise InputError(f"the kit's cross-section script {path} is missing")
     text = path.read_text()
     found = {}
-    for key in ("t_tm1", "t_topvia2", "t_tm2"):
+    for key in keys:
         match = re.search(rf"^\s*{key}\s*=\s*([0-9.]+)\s*$", text, re.M)
         if not match:
             raise InputError(f"{path} gives no {key}")
@@ -42,6 +64,30 @@ def stack(path: Path) -> dict:
         if found[key] <= 0:
             raise InputError(f"{key} in {path} must be positive, not {found[key]}")
     return found
+
+
+def stack(path: Path) -> dict:
+    """TopMetal1 and TopMetal2 thickness and the TopVia2 dielectric between them, from the kit's cross-section script."""
+    return read_numbers(path, ("t_tm1", "t_topvia2", "t_tm2"))
+
+
+def layers(path: Path | None = None) -> Stack:
+    """Heights and thicknesses of the top metals and the passivation over TopMetal2, from the kit's cross-section script."""
+    path = path or cross_section()
+    found = read_numbers(path, ("t_tm1", "t_topvia2", "t_tm2") + LOWER_STEPS + PASSIVATION)
+    text = path.read_text()
+
+    # the passivation is deposited conformally, thinner on the sides than on top
+    sides = {}
+    for key in PASSIVATION:
+        match = re.search(rf"^\s*\w+\s*=\s*deposit\(\s*{key}\s*,\s*([0-9.]+)\s*\)", text, re.M)
+        if not match:
+            raise InputError(f"{path} deposits no {key} with a side thickness")
+        sides[key] = float(match[1])
+        if sides[key] <= 0:
+            raise InputError(f"the side thickness of {key} in {path} must be positive, not {sides[key]}")
+    return Stack(sum(found[key] for key in LOWER_STEPS), found["t_tm1"], found["t_topvia2"], found["t_tm2"],
+                 found["t_passi1"], sides["t_passi1"], found["t_passi2"], sides["t_passi2"])
 
 
 def rails(gds: Path, cell: str = "tank", section: Path | None = None) -> Rails:
@@ -55,7 +101,7 @@ def rails(gds: Path, cell: str = "tank", section: Path | None = None) -> Rails:
         regions.append(db.Region(top.shapes(index)) if index is not None else db.Region())
     overlap = (regions[0] & regions[1]).merged()
     if overlap.is_empty():
-        raise InputError(f"{cell} in {gds} has no TopMetal2 over TopMetal1")
+        return side_by_side(regions[1].merged(), layout.dbu, f"{cell} in {gds}", section)
     run = max(overlap.each(), key=lambda polygon: polygon.area())
     if not run.is_box():
         raise InputError(f"the rails' overlap in {cell} is not a rectangle but {run}")
@@ -63,6 +109,38 @@ def rails(gds: Path, cell: str = "tank", section: Path | None = None) -> Rails:
     layers = stack(section or cross_section())
     return Rails(max(box.width(), box.height()) * layout.dbu, min(box.width(), box.height()) * layout.dbu,
                  layers["t_topvia2"], layers["t_tm1"], layers["t_tm2"])
+
+
+def side_by_side(upper, dbu: float, where: str, section: Path | None = None) -> Rails:
+    """The two largest TopMetal2 rectangles, when they run parallel across a gap. It is called only where no
+    TopMetal2 lies over TopMetal1, so neither rail has the other metal under it."""
+    strips = sorted((polygon for polygon in upper.each() if polygon.is_box()), key=lambda polygon: polygon.area(),
+                    reverse=True)[:2]
+    if len(strips) < 2:
+        raise InputError(f"{where} has no TopMetal2 over TopMetal1 and no two TopMetal2 rectangles side by side")
+    first, second = (strip.bbox() for strip in strips)
+    along_x = [box.width() >= box.height() for box in (first, second)]
+    if along_x[0] != along_x[1]:
+        raise InputError(f"the two largest TopMetal2 rectangles of {where} do not run parallel")
+    if not along_x[0]:
+        first, second = (box.transformed(diagonal_mirror()) for box in (first, second))
+    if first.top < second.top:
+        first, second = second, first
+    gap = first.bottom - second.top
+    run = min(first.right, second.right) - max(first.left, second.left)
+    if gap <= 0 or run <= 0:
+        raise InputError(f"the two largest TopMetal2 rectangles of {where} do not face each other across a gap")
+    if first.height() != second.height():
+        raise InputError(f"the TopMetal2 rails of {where} are {first.height() * dbu:g} and "
+                         f"{second.height() * dbu:g} um wide, and the formula needs equal widths")
+    thickness = stack(section or cross_section())["t_tm2"]
+    return Rails(run * dbu, first.height() * dbu, gap * dbu, thickness, thickness, "side_by_side")
+
+
+def diagonal_mirror():
+    import klayout.db as db
+
+    return db.Trans(db.Trans.M45)
 
 
 def bar_self(length, width, thickness):
@@ -85,12 +163,24 @@ def strip_distance(width, centres):
                     + 2 * centres / width * math.atan(width / centres) - 1.5)
 
 
+def coplanar_distance(width, gap):
+    """Geometric mean distance of two equal thin strips in one plane, edge to edge across a gap."""
+    centres = width + gap
+    total = ((centres + width) ** 2 * math.log(centres + width) + gap ** 2 * math.log(gap)
+             - 2 * centres ** 2 * math.log(centres))
+    return math.exp(total / (2 * width ** 2) - 1.5)
+
+
 def loop_inductance(found: Rails) -> float:
+    if found.arrangement not in ARRANGEMENTS:
+        raise InputError(f"the rails are {found.arrangement!r}, neither {' nor '.join(ARRANGEMENTS)}")
     for name in ("length_um", "width_um", "gap_um", "lower_um", "upper_um"):
         if getattr(found, name) <= 0:
             raise InputError(f"the rail {name.removesuffix('_um')} must be positive, not {getattr(found, name)}")
-    centres = found.lower_um / 2 + found.gap_um + found.upper_um / 2
-    distance = strip_distance(found.width_um, centres)
+    if found.arrangement == "stacked":
+        distance = strip_distance(found.width_um, found.lower_um / 2 + found.gap_um + found.upper_um / 2)
+    else:
+        distance = coplanar_distance(found.width_um, found.gap_um)
     if found.length_um <= distance:
         raise InputError(f"the rails are {found.length_um:g} um long, no longer than their {distance:.3g} um "
                          "mean distance, where the loop formula does not hold")
