@@ -180,6 +180,11 @@ def loop_inductance(found: Rails) -> float:
     if found.arrangement == "stacked":
         distance = strip_distance(found.width_um, found.lower_um / 2 + found.gap_um + found.upper_um / 2)
     else:
+        # Refuse strips narrower than thick. The thin strips' mean distance is within 8 % of a filament sum for
+        # strips as wide as thick, and falls away below.
+        if found.width_um < found.upper_um:
+            raise InputError(f"side-by-side rails {found.width_um:g} um wide are narrower than their "
+                             f"{found.upper_um:g} um of metal, where the thin strips' mean distance does not hold")
         distance = coplanar_distance(found.width_um, found.gap_um)
     if found.length_um <= distance:
         raise InputError(f"the rails are {found.length_um:g} um long, no longer than their {distance:.3g} um "
