@@ -82,13 +82,13 @@ def strips(line: Pair) -> list:
 def dielectric_edges(line: Pair) -> tuple:
     stack = line.stack
     floor = stack.top_metal2_bottom_um
-    xs, ys = [], [floor + stack.oxide_um, floor + stack.oxide_um + stack.nitride_um]
+    x_edges, y_edges = [], [floor + stack.oxide_um, floor + stack.oxide_um + stack.nitride_um]
     for left, right, bottom, top in strips(line):
         if bottom == floor:
             for side in (stack.oxide_side_um, stack.oxide_side_um + stack.nitride_side_um):
-                xs += [left - side, right + side]
-            ys += [top + stack.oxide_um, top + stack.oxide_um + stack.nitride_um]
-    return xs, ys
+                x_edges += [left - side, right + side]
+            y_edges += [top + stack.oxide_um, top + stack.oxide_um + stack.nitride_um]
+    return x_edges, y_edges
 
 
 def permittivity_of(line: Pair):
@@ -143,28 +143,28 @@ def field_capacitance(conductors: list, permittivity, step: float, ground: bool 
     solve of Laplace's equation in the cross-section. CONDUCTORS are two boxes (left, right, bottom, top) in um.
     With GROUND the plane at height FLOOR is held at 0 V and the solve stops there. BREAKS are the x and y of
     the dielectric's edges, which the grid passes through."""
-    xs = [value for box in conductors for value in box[:2]]
-    ys = [value for box in conductors for value in box[2:]]
-    low_x, high_x = min(xs) - MARGIN_UM, max(xs) + MARGIN_UM
-    low_y, high_y = (floor if ground else min(ys) - MARGIN_UM), max(ys) + MARGIN_UM
-    x = axis(xs + [0.0, *breaks[0]], step, low_x, high_x)
-    y = axis(ys + list(breaks[1]), step, low_y, high_y)
+    x_edges = [value for box in conductors for value in box[:2]]
+    y_edges = [value for box in conductors for value in box[2:]]
+    low_x, high_x = min(x_edges) - MARGIN_UM, max(x_edges) + MARGIN_UM
+    low_y, high_y = (floor if ground else min(y_edges) - MARGIN_UM), max(y_edges) + MARGIN_UM
+    x = axis(x_edges + [0.0, *breaks[0]], step, low_x, high_x)
+    y = axis(y_edges + list(breaks[1]), step, low_y, high_y)
     if ground:
         y = y[y >= floor]
-    dx, dy = np.diff(x), np.diff(y)
+    x_steps, y_steps = np.diff(x), np.diff(y)
     cells = permittivity(((x[:-1] + x[1:]) / 2)[:, None], ((y[:-1] + y[1:]) / 2)[None, :])
 
     # edge weights of the five-point stencil, each the permittivity of the two cells beside the edge
-    weighted = cells * dy[None, :] / 2
+    weighted = cells * y_steps[None, :] / 2
     across = np.zeros((len(x) - 1, len(y)))
     across[:, :-1] += weighted
     across[:, 1:] += weighted
-    across /= dx[:, None]
-    weighted = cells * dx[:, None] / 2
+    across /= x_steps[:, None]
+    weighted = cells * x_steps[:, None] / 2
     upward = np.zeros((len(x), len(y) - 1))
     upward[:-1, :] += weighted
     upward[1:, :] += weighted
-    upward /= dy[None, :]
+    upward /= y_steps[None, :]
 
     index = np.arange(len(x) * len(y)).reshape(len(x), len(y))
     first = np.concatenate([index[:-1, :].ravel(), index[:, :-1].ravel()])
@@ -181,8 +181,6 @@ def field_capacitance(conductors: list, permittivity, step: float, ground: bool 
     for (left, right, bottom, top), volts in zip(conductors, (0.5, -0.5)):
         inside = ((x[:, None] >= left - 1e-9) & (x[:, None] <= right + 1e-9)
                   & (y[None, :] >= bottom - 1e-9) & (y[None, :] <= top + 1e-9)).ravel()
-        if not inside.any():
-            raise InputError(f"the conductor {left, right, bottom, top} holds no grid point")
         potential[inside] = volts
         fixed |= inside
     if ground:

@@ -180,8 +180,8 @@ def loop_inductance(found: Rails) -> float:
     if found.arrangement == "stacked":
         distance = strip_distance(found.width_um, found.lower_um / 2 + found.gap_um + found.upper_um / 2)
     else:
-        # Refuse strips narrower than thick. The thin strips' mean distance is within 8 % of a filament sum for
-        # strips as wide as thick, and falls away below.
+        # Refuse strips narrower than thick. As wide as thick the thin strips' mean distance stays within 8 % of
+        # a filament sum, but 1 um strips are 16 % off.
         if found.width_um < found.upper_um:
             raise InputError(f"side-by-side rails {found.width_um:g} um wide are narrower than their "
                              f"{found.upper_um:g} um of metal, where the thin strips' mean distance does not hold")
