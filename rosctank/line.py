@@ -239,8 +239,8 @@ def impedance(line: Pair, length_um: float) -> float:
 
 
 def beyond_integral(sections: list, total_ff: float | None = None) -> tuple:
-    """The tank's whole capacitance in fF, and the integral over the line of C_beyond(x)^2 in fF^2 um, walked from
-    the far end. Each section's spread capacitance grows linearly towards its near end."""
+    """C_total in fF, the line's own or TOTAL_FF where given, and the integral over the line of C_beyond(x)^2 in
+    fF^2 um, walked from the far end. Within a section C_beyond grows linearly towards its near end."""
     if not sections:
         raise InputError("a line needs at least one section")
     beyond, integral = 0.0, 0.0
@@ -289,7 +289,9 @@ def split(sections: list, count: int) -> list:
 def node_capacitances(sections: list) -> list:
     """The capacitance in fF at each node of the ladder, the near end first. Half of a section's spread capacitance
     sits at each of its ends."""
+    # the integrals' checks of the sections
     beyond_integral(sections)
+
     nodes = [0.0] * (len(sections) + 1)
     for number, section in enumerate(sections):
         share = section.spread_ff_per_um * section.length_um / 2
