@@ -10,7 +10,7 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build netlists layouts tank rail gmid gmid-check core buffer buffer-extracted regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 gm regulator-extracted banks signoff units crossings units-report test lock clean
+.PHONY: all setup build drawn netlists layouts tank rail gmid gmid-check core buffer buffer-extracted regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 gm regulator-extracted banks signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -232,6 +232,15 @@ build/gds/tank.gds: layout/tank.py layout/sheet.py layout/draw design/tank.yaml 
 
 build/extracted_own/tank.spice: build/gds/tank.gds rosctank/extract.py
 	$(PYTHON) -m rosctank.extract tank --gds build/gds/tank.gds --out $@
+
+# drawn cells' wiring for the hand equations, held equal to design/drawn_figures.yaml (doc/core.rst)
+DRAWN_CELLS := msb_unit lsb_unit fine_unit msb_bank lsb_bank fine_bank gm_cell
+
+drawn: build
+	signoff extract signoff/dco.toml $(DRAWN_CELLS)
+	$(PYTHON) -m rosctank.drawn --netlists build/extracted --tank build/extracted_own/tank.spice \
+	    --out build/drawn_figures.yaml
+	diff -u design/drawn_figures.yaml build/drawn_figures.yaml
 
 # rail loop inductance and the frequency shift that it implies
 rail: build/gds/tank.gds rosctank/railinductance.py

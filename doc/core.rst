@@ -55,7 +55,75 @@ The banks add the measured capacitance and conductance of each unit in the
 state that the code sets, with the dummies off. The all-on code has every
 MSB and LSB unit on and FINE at 0. The all-off code has every unit off and
 FINE at 255. Each clock buffer and each spiral's outer port hang from one
-node to ground and count half. The wiring is a stated differential figure.
+node to ground and count half.
+
+The wiring is every drawn cell's own. ``python3 -m rosctank.drawn`` reads
+signoff's extracted netlists of the banks, the fine bank and the gm cell and
+the tank's own extraction, and writes ``design/drawn_figures.yaml``. For
+each cell it sums the parasitic capacitance across P and N and from each of
+them to every other net, which is an AC ground for the differential mode.
+The tank's common mode is held at the centre tap, so a capacitance from one
+node to ground counts a quarter across P and N. A bank keeps only what it
+adds to its units, whose own figures are measured, so 32 (or 256) times the
+extracted unit's sum is taken from the bank's. A shunt resistor in an
+extraction would add a conductance, and the C-only extractions hold none.
+
+.. list-table:: Drawn cells' differential wiring (python3 -m rosctank.drawn)
+   :header-rows: 1
+
+   * - Cell
+     - Across P and N (fF)
+     - P and N to ground (fF)
+     - Differential (fF)
+   * - tank
+     - 16.0
+     - 11.0 and 18.0
+     - 23.2
+   * - msb_bank, over 32 units
+     - 60.3
+     - 44.4 and 73.1
+     - 89.6
+   * - lsb_bank, over 32 units
+     - 46.8
+     - 42.9 and 52.9
+     - 70.8
+   * - fine_bank, over 256 units
+     - 15.5
+     - 22.0 and 35.0
+     - 29.7
+   * - gm_cell
+     - 6.5
+     - 16.0 and 15.9
+     - 14.4
+
+The sum is 227.8 fF. The MSB and LSB banks' figures agree with the bank
+bench's driven comparison of each extracted bank with 32 extracted units,
+89.0 and 70.3 fF (doc/banks_report.rst), within 0.8 %. The gm bench puts the
+extracted gm cell 19.5 fF over its schematic (doc/gm_cell.rst). That figure
+also holds the drawn devices' junctions, which the pair's tables already
+charge, so the netlist's 14.4 fF is the one taken.
+
+Rails and line
+~~~~~~~~~~~~~~
+
+The tank's stacked rails (10 um of TopMetal2 over TopMetal1 along
+114.57 um) and the line that continues them to the gm cell are in series
+with the capacitors. The rails carry the whole tank current, so their loop
+inductance (36.93 pH, ``make rail``) adds to the spirals' at both codes, and
+their AC resistance R adds R w^2 C^2 across the tank. Along the line the
+capacitance hangs where its cells join, so the line adds its effective
+inductance, the integral of L' (C_beyond / C)^2, and the conductance of
+the integral of R' w^2 C_beyond^2. C_beyond at a point is what lies beyond
+it from the spirals, the units of a bank spread along its section and the
+fine bank and the pair at the end of theirs. ``rosctank.line`` gives L', R'
+with the skin effect at f0 and the corner's temperature, and C' of the
+pair of strips (doc/line.rst). The ``line`` entry of ``design/dco_core.yaml``
+gives the arrangement, the width and the sections in order from the
+spirals, and says whether the drawn cells already hold the line's
+capacitance. In this commit the line is the 10 um stacked rails of the MSB
+and LSB banks (341.48 and 247.48 um), then 10 um links to the fine bank and
+the gm cell, which stand for a core that is not drawn yet. Its capacitance
+lies in the banks' extractions.
 
 The spirals' series resistance is the model's at the design frequency and
 the corner's temperature, and the inductor's parallel resistance at f0 is
@@ -106,9 +174,10 @@ does not reach 1 has no swing, and its L(1 MHz) is printed as infinite.
 Schematic basis
 ~~~~~~~~~~~~~~~
 
-The design basis charges the tank with the extracted units and 30 fF of
-wiring. The osc and load benches run the schematic, so their comparison
-with the hand equations takes the schematic's unit figures and no wiring.
+The design basis charges the tank with the extracted units, the drawn
+cells' wiring, the rails and the line. The osc and load benches run the
+schematic, so their comparison with the hand equations takes the
+schematic's unit figures, no wiring, and neither the rails nor the line.
 ``signoff sim signoff/dco.toml msb_unit lsb_unit fine_unit --schematic``
 runs the unit benches on the schematic units, ``python3 -m rosctank.core
 units RUNS --out build/unit_figures_schematic.yaml`` collects them, and
@@ -149,22 +218,28 @@ missed.
      - at least 80 mV below 1.65 V
      - every point, worse code
    * - coverage
-     - f0 of the all-on code with L 5 % low at most 4.7 GHz, f0 of the
-       all-off code with L 5 % high at least 5.1 GHz, each by at least twice
-       the rail shift
+     - f0 of the all-on code with L 5 % low and the line's inductance 30 %
+       low at most 4.7 GHz, f0 of the all-off code with both high at least
+       5.1 GHz, each by at least 50 MHz
      - every point
 
 The Q and L spreads stand for a measurement of a comparable spiral, which
-puts the model's Q about 20 % high and its L about 5 % high. The rail shift
-is that of the tank's stacked rails (``make rail``) at each code's f0.
+puts the model's Q about 20 % high and its L about 5 % high. The line's
+30 % stands for what its closed-form inductance leaves out. The tank's
+rails count in full at both ends.
 
 Placing the tank
 ----------------
 
 ``python3 -m rosctank.core window`` works the coverage margin at typ, slow
 and fast for a range of inner diameters of the spiral, with the design
-file's width, space and turns, and prints the worst margin less twice the
-rail shift. The tank was placed with the joint at 1.0 V and a placeholder
+file's width, space and turns, and prints the worst margin less the 50 MHz
+that each end needs. With the drawn cells and the line of this commit,
+``python3 -m rosctank.core window --from-um 92 --to-um 140 --step-um 8``
+finds no diameter: the worst margin is -413 MHz at 92 um, the smallest
+spiral that the PCell draws with a 10 um track and two turns, and falls as
+the spiral grows. The paragraphs below were worked with 30 fF of stated
+wiring, when the rule was twice the rail shift. The tank was placed with the joint at 1.0 V and a placeholder
 for the clock buffers, when the window ran from 104 to 110 um and was
 widest at 107 um, 84 MHz above twice the rail shift, and
 ``design/tank.yaml`` took 107 um. With the buffers' and the regulator's
@@ -347,17 +422,49 @@ the start-up margin at slow to 1.39 and the swing to 0.654 Vpp, under the
 plan's 0.66 Vpp but over the specification's 0.6 Vpp, which
 ``miss:core_swing_slow`` lists. The added capacitance moved the all-on
 code down by about 10 MHz, which narrowed the low coverage miss. The
-column Wider buffers is ``python3 -m rosctank.core hand`` with
-``design/dco_core.yaml`` of this commit. The stress by hand is set by VDD at fast on both
+column Wider buffers is ``python3 -m rosctank.core hand`` with the
+buffers of this commit and 30 fF of stated wiring, before the drawn cells'
+figures and the line were read. The stress by hand is set by VDD at fast on both
 codes. The osc bench measured 1.567 V there on an NMOS of the CKP buffer,
 which the hand equations do not hold (doc/osc_bench.rst).
 
-The corrected pair capacitance raises f0 of the all-on code by 2 %, and
-the low side of the band then lacks twice the rail shift at fast and at two
-crossings (Placing the tank). ``tests/test_core_design.py`` lists the
-start-up miss as ``miss:core_startup_slow``, the swing miss as
-``miss:core_swing_slow`` and the coverage miss as
-``miss:core_coverage_low``, and holds every other margin. The tail keeps
+The corrected pair capacitance raised f0 of the all-on code by 2 %, and
+the low side of the band then lacked twice the rail shift, the rule of that
+time, at fast and at two crossings (Placing the tank).
+
+With every drawn cell's extraction, the tank's rails and the line through
+the banks (Drawn cells and Rails and line above), the design misses far
+more. The drawn cells add 228 fF where 30 fF was stated, and the rails and
+the line add 95 to 115 pH in series with the spirals, so the all-off code
+falls to 4.47 to 4.55 GHz over the seven points. The 589 um of stacked
+rails through the banks and the tank's own rails put 0.80 mS across the
+tank at slow with every unit on, which takes the swing under the
+specification's 0.6 Vpp there.
+
+.. list-table:: Margins of the design on the drawn basis (python3 -m rosctank.core hand)
+   :header-rows: 1
+
+   * - Margin
+     - Drawn basis
+     - Plan
+   * - start-up at slow and slow_cold, every unit on, Q 20 % low
+     - 1.04 and 1.80
+     - at least 2
+   * - swing at slow, every unit on
+     - 0.454 Vpp, 0.223 Vpp with Q 20 % low
+     - at least 0.6 Vpp, 0.66 Vpp with Q 20 % low
+   * - high coverage margin, all-off code, L 5 % and the line 30 % high
+     - -760 to -678 MHz
+     - at least 50 MHz
+   * - low coverage margin, all-on code, L 5 % and the line 30 % low
+     - 718 MHz or more
+     - at least 50 MHz
+
+``tests/test_core_design.py`` lists the start-up miss as
+``miss:core_startup_slow``, the swing miss as ``miss:core_swing_slow`` and
+the coverage miss as ``miss:core_coverage_drawn``, and holds every other
+margin. The window study that is to widen the window (the MSB unit, the
+tank and a short side-by-side line) has not been run. The tail keeps
 67 mV over its Vdsat at slow, where the regulator runs in dropout and the
 joint sags to 1.00 V at the tail's 1.68 mA, 106 mV at slow_cold, and 58 mV
 at the slow_mos_fast_passives crossing.

@@ -313,3 +313,54 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        at the corners and crossings. The osc bench's stress figure covers
        the whole transient from EN low and gives 1.567 V at worst on the
        schematic (doc/osc_bench.rst). Pending ``dco:spec:device_stress``.
+   * - D13
+     - The drawn banks, gm cell and fine bank hold about 230 fF across P
+       and N where the hand equations had 30 fF, and the all-off code
+       falls to 4.84 GHz at typ.
+     - high
+     - The hand equations read every drawn cell's extraction
+       (``python3 -m rosctank.drawn``, held equal to
+       ``design/drawn_figures.yaml`` by ``make drawn`` in CI) and the
+       line's effective inductance and resistance.
+     - ``tests/test_core_design.py`` holds the resulting misses and checks
+       that the window with the first drawing finds no diameter. The drawn
+       cells sum to 227.8 fF, and with the tank's rails and the line the
+       all-off code lies at 4.47 to 4.55 GHz (doc/core.rst). Pending
+       ``miss:core_coverage_drawn``.
+   * - D14
+     - The cells' own excess nearly fills the budget, so no drawing of the
+       rails alone meets the range.
+     - high
+     - A study of the MSB unit, the tank and the floorplan by the hand
+       equations, with the wiring summed before it is drawn.
+     - Not run yet. The line model that the study needs is in place
+       (doc/line.rst). Pending ``miss:core_coverage_drawn``.
+   * - D15
+     - The tank's rails and the line take Rp that the swing margin at slow
+       does not hold.
+     - high
+     - The hand equations charge the AC resistance of the tank's rails as
+       R w^2 C^2 and the line's as the integral of R' w^2 C_beyond^2, with
+       the skin effect at f0 and the corner's temperature.
+     - ``tests/test_core.py`` holds both terms against a hand value. On
+       the drawn basis they put 0.80 mS across the tank at slow, and the
+       swing there falls to 0.454 Vpp (doc/core.rst). Pending
+       ``miss:core_swing_slow`` and ``miss:core_startup_slow``.
+   * - D16
+     - R extraction of the whole core makes its benches many times slower
+       than CI allows.
+     - medium
+     - R on the tank's rails and the line only, reduced to a ladder of a
+       few sections, and C on the rest.
+     - ``rosctank.line`` writes the ladder, and one ngspice run of it
+       matched its R and L (doc/line.rst). The core is not drawn yet.
+       Pending ``unbuilt:dco_core``.
+   * - D17
+     - The rail-inductance tool fits only stacked rails.
+     - medium
+     - A side-by-side formula from the mean distance of two coplanar
+       strips, and the effective inductance of the line with a 30 % band.
+     - ``tests/test_line.py`` sets both formulas against a sum over a mesh
+       of filaments and the side-by-side pair against conformal mapping
+       (doc/line.rst). The core's coverage rule takes the band at every
+       point (doc/core.rst).

@@ -14,7 +14,9 @@ from .errors import InputError, RosctankError, exit_status
 from .joint import JOINT_FIGURES_FILE, joint_at, joint_voltage, joints_from_runs, load_joints
 from .inductor import figures as spiral_figures
 from .inductor import load_design, spiral
-from .railinductance import frequency_shift
+from .drawn import CELLS as DRAWN_CELLS
+from .drawn import DRAWN_FILE, load_drawn
+from . import line as rails_line
 from .spec import load_spec, operating_point
 from .tank import TANK_FILE
 from .unitreport import read_runs
@@ -33,7 +35,8 @@ STARTUP_MARGIN = 2.0
 BAND_HZ = (4.7e9, 5.1e9)
 Q_DERATING = 0.8
 INDUCTANCE_SPREAD = 0.05
-RAIL_MARGIN = 2.0
+LINE_SPREAD = 0.30
+COVERAGE_MARGIN_HZ = 50e6
 OFFSET_HZ = 1e6
 
 HEADROOM_POINTS = ("slow", "slow_cold")
@@ -60,7 +63,7 @@ def number(entry: dict, key: str, where: str, positive: bool = True) -> float:
     return float(value)
 
 
-def load_core(path: Path = CORE_FILE) -> dict:
+def load_core(path: Path = CORE_FILE, drawn_file: Path = DRAWN_FILE) -> dict:
     data = read_table(path)
     core = {
         "pair": {key: number(data.get("pair"), key, "pair") for key in ("w_um", "l_um", "fingers")},
@@ -68,7 +71,9 @@ def load_core(path: Path = CORE_FILE) -> dict:
         "ibias": number(data, "ibias_a", "core"),
         "noise_factor": number(data, "noise_factor", "core"),
         "buffer": {key: number(data.get("buffer"), key, "buffer") for key in ("input_ff", "input_us")},
-        "wiring": {key: number(data.get("wiring"), key, "wiring") for key in ("differential_ff", "rail_loop_ph")},
+        "wiring": {key: number(data.get("wiring"), key, "wiring")
+                   for key in ("rail_loop_ph", "rail_length_um", "rail_width_um")},
+        "line": load_line(data.get("line"), path),
     }
     for name in ("fingers",):
         if core["pair"][name] != int(core["pair"][name]):
@@ -85,7 +90,35 @@ def load_core(path: Path = CORE_FILE) -> dict:
         if any(value < 0 or value != int(value) for value in counts.values()):
             raise InputError(f"banks.{unit} must hold whole, non-negative counts, not {entry!r}")
         core["banks"][unit] = {key: int(value) for key, value in counts.items()}
+    core["drawn"] = load_drawn(drawn_file)
     return core
+
+
+def load_line(entry, path: Path) -> dict:
+    if not isinstance(entry, dict):
+        raise InputError(f"design file {path} has no line entry")
+    arrangement = entry.get("arrangement")
+    if arrangement not in ("stacked", "side_by_side"):
+        raise InputError(f"line.arrangement in {path} is neither stacked nor side_by_side: {arrangement!r}")
+    found = {"arrangement": arrangement, "width_um": number(entry, "width_um", "line")}
+    found["gap_um"] = number(entry, "gap_um", "line") if arrangement == "side_by_side" else None
+    if not isinstance(entry.get("drawn"), bool):
+        raise InputError(f"line.drawn in {path} must say whether the drawn cells hold the line's capacitance")
+    found["drawn"] = entry["drawn"]
+    sections = entry.get("sections")
+    if not isinstance(sections, list) or not sections:
+        raise InputError(f"line.sections in {path} must list the cells along the line")
+    found["sections"] = []
+    for index, section in enumerate(sections):
+        cell = section.get("cell") if isinstance(section, dict) else None
+        if cell not in DRAWN_CELLS or cell == "tank":
+            raise InputError(f"line.sections[{index}] in {path} names no cell on the line: {cell!r}")
+        found["sections"].append({"cell": cell, "length_um": number(section, "length_um", f"line.sections[{index}]")})
+    cells = [section["cell"] for section in found["sections"]]
+    if len(set(cells)) != len(cells) or set(cells) != set(DRAWN_CELLS) - {"tank"}:
+        raise InputError(f"line.sections in {path} must name each of {', '.join(sorted(set(DRAWN_CELLS) - {'tank'}))} "
+                         f"once, not {', '.join(cells)}")
+    return found
 
 
 def load_unit_figures(path: Path = UNIT_FIGURES_FILE) -> dict:
@@ -228,11 +261,61 @@ def tank_load(core: dict, units: dict, point: dict, code: str, port_capacitance:
     on_g = sum(counts[unit]["on"] * units[f"{unit}_on_us"] for unit in UNIT_NAMES)
 
     # a buffer or a spiral port on one node to ground counts half across P and N
+    drawn = core["drawn"]
+    line_c = 0.0 if core["line"]["drawn"] else line_capacitance(core) * 1e15
     capacitance = (point["pair_capacitance"] + banks_c * 1e-15 + core["buffer"]["input_ff"] * 0.5e-15
-                   + port_capacitance / 2 + core["wiring"]["differential_ff"] * 1e-15)
+                   + port_capacitance / 2 + (drawn["differential_ff"] + line_c) * 1e-15)
+
+    # what hangs on the line at this code, each bank spread along its section
+    hanging = {unit: sum(counts[unit][state] * units[f"{unit}_{state}_ff"] for state in ("on", "off"))
+               for unit in UNIT_NAMES}
+    cells = {"msb_bank": hanging["msb"], "lsb_bank": hanging["lsb"], "fine_bank": hanging["fine"],
+             "gm_cell": point["pair_capacitance"] * 1e15}
+    sections = []
+    for section in core["line"]["sections"]:
+        cell, length = section["cell"], section["length_um"]
+        held = cells[cell] + drawn["cells"][cell]["differential_ff"]
+        spread = line_c / line_length(core) if line_c else 0.0
+        if cell.endswith("_bank") and cell != "fine_bank":
+            sections.append(rails_line.Section(length, 0.0, held / length + spread))
+        else:
+            sections.append(rails_line.Section(length, held, spread))
     return {"capacitance": capacitance, "banks_capacitance": banks_c * 1e-15,
-            "off_conductance": (banks_g - on_g) * 1e-6 + core["buffer"]["input_us"] * 0.5e-6,
-            "on_conductance": on_g * 1e-6, "pair_conductance": point["gds"] / 2}
+            "off_conductance": (banks_g - on_g) * 1e-6 + core["buffer"]["input_us"] * 0.5e-6
+            + drawn["conductance_us"] * 1e-6,
+            "on_conductance": on_g * 1e-6, "pair_conductance": point["gds"] / 2, "line_sections": sections}
+
+
+def line_pair(core: dict):
+    line = core["line"]
+    return rails_line.pair(line["arrangement"], line["width_um"], line["gap_um"])
+
+
+def line_length(core: dict) -> float:
+    return sum(section["length_um"] for section in core["line"]["sections"])
+
+
+def line_capacitance(core: dict) -> float:
+    return rails_line.capacitance_per_um(line_pair(core)) * line_length(core)
+
+
+def tank_rails(core: dict):
+    return rails_line.pair("stacked", core["wiring"]["rail_width_um"])
+
+
+def line_effects(core: dict, load: dict, frequency: float, temperature: float) -> dict:
+    """The line's effective inductance, and the conductance that the tank's rails and the line put across
+    the tank at FREQUENCY. The tank's rails carry the whole tank current."""
+    line = line_pair(core)
+    sections = load["line_sections"]
+    effective = rails_line.effective_inductance(sections, rails_line.inductance_per_um(line, line_length(core)),
+                                                load["capacitance"] * 1e15)
+    line_g = rails_line.loss_conductance(sections, rails_line.resistance_per_um(line, frequency, temperature),
+                                         frequency)
+    rails = core["wiring"]
+    rails_r = rails_line.resistance_per_um(tank_rails(core), frequency, temperature) * rails["rail_length_um"]
+    rails_g = rails_r * (2 * math.pi * frequency * load["capacitance"]) ** 2
+    return {"effective_inductance": effective, "line_conductance": line_g, "rails_conductance": rails_g}
 
 
 def pair_response(table, core: dict, point: dict, peak: float) -> dict:
@@ -355,13 +438,29 @@ def evaluate(core: dict, units: dict, table, corner: dict, geometry, design_freq
         return responses[peak]
 
     codes = {}
+    rails = 0.0 if core.get("schematic") else core["wiring"]["rail_loop_ph"] * 1e-12
     for code in CODES:
         load = tank_load(core, units, point, code, port)
+
+        # the line's figures at the code's own f0, and its loss beside the banks' off-state loss
+        if core.get("schematic"):
+            line = {"effective_inductance": 0.0, "line_conductance": 0.0, "rails_conductance": 0.0}
+        else:
+            guess = resonance_frequency(inductance + rails, load["capacitance"])
+            line = line_effects(core, load, guess, temperature)
+            line = line_effects(core, load, resonance_frequency(inductance + rails + line["effective_inductance"],
+                                                                load["capacitance"]), temperature)
+        effective = line["effective_inductance"]
+        load["off_conductance"] += line["line_conductance"] + line["rails_conductance"]
+
         settings = (corner["vdd"], high, response, unit_frequency)
-        nominal = oscillator(point, load, inductance, series, *settings)
-        derated = oscillator(point, load, inductance, series / Q_DERATING, *settings)
-        short = oscillator(point, load, inductance * (1 - INDUCTANCE_SPREAD), series, *settings)
-        long = oscillator(point, load, inductance * (1 + INDUCTANCE_SPREAD), series, *settings)
+        total = inductance + rails + effective
+        nominal = oscillator(point, load, total, series, *settings)
+        derated = oscillator(point, load, total, series / Q_DERATING, *settings)
+        short = oscillator(point, load, inductance * (1 - INDUCTANCE_SPREAD) + rails + effective * (1 - LINE_SPREAD),
+                           series, *settings)
+        long = oscillator(point, load, inductance * (1 + INDUCTANCE_SPREAD) + rails + effective * (1 + LINE_SPREAD),
+                          series, *settings)
         # a tank that does not start has no swing, and its phase noise no meaning
         power = nominal["peak"] ** 2 / (2 * nominal["rp_large"])
         codes[code] = {
@@ -371,13 +470,14 @@ def evaluate(core: dict, units: dict, table, corner: dict, geometry, design_freq
             "swing_derated_vpp": derated["swing_vpp"],
             "f0_short": short["f0"],
             "f0_long": long["f0"],
+            "line_inductance": effective,
+            "line_conductance": line["line_conductance"],
+            "rails_conductance": line["rails_conductance"],
             "pn_dbc": leeson(OFFSET_HZ, nominal["f0"], nominal["q"], power, core["noise_factor"], temperature)
             if power > 0 else math.inf,
         }
 
-    rail = core["wiring"]["rail_loop_ph"] * 1e-12
-    shift = max(abs(frequency_shift(rail, inductance, codes[code]["f0"])) for code in CODES)
-    return {"point": point, "codes": codes, "inductance": inductance, "rail_shift": shift,
+    return {"point": point, "codes": codes, "inductance": inductance,
             "low_margin": BAND_HZ[0] - codes["all_on"]["f0_short"],
             "high_margin": codes["all_off"]["f0_long"] - BAND_HZ[1]}
 
@@ -410,12 +510,11 @@ def problems_of(name: str, result: dict) -> list:
         found.append(f"{name}: largest device voltage {stress:.5g} V leaves less than "
                      f"{STRESS_MARGIN_V * 1e3:g} mV below {STRESS_LIMIT_V:g} V")
 
-    needed = RAIL_MARGIN * result["rail_shift"]
     for side, margin in (("low", result["low_margin"]), ("high", result["high_margin"])):
-        if not margin >= needed:
+        if not margin >= COVERAGE_MARGIN_HZ:
             found.append(f"{name}: {side} coverage margin {margin * 1e-6:.4g} MHz with L "
-                         f"{100 * INDUCTANCE_SPREAD:g} % off is under {needed * 1e-6:.4g} MHz, "
-                         f"twice the rail shift")
+                         f"{100 * INDUCTANCE_SPREAD:g} % and the line's {100 * LINE_SPREAD:g} % off is under "
+                         f"{COVERAGE_MARGIN_HZ * 1e-6:g} MHz")
     return found
 
 
@@ -446,11 +545,13 @@ def figure_lines(name: str, result: dict) -> list:
             (f"{name}.{code}.swing_derated_vpp", figures["swing_derated_vpp"]),
             (f"{name}.{code}.vstress_v", figures["stress"]),
             (f"{name}.{code}.pn_dbc", figures["pn_dbc"]),
+            (f"{name}.{code}.line_ph", figures["line_inductance"] * 1e12),
+            (f"{name}.{code}.line_us", figures["line_conductance"] * 1e6),
+            (f"{name}.{code}.rails_us", figures["rails_conductance"] * 1e6),
         ]
     lines += [
         (f"{name}.low_margin_mhz", result["low_margin"] * 1e-6),
         (f"{name}.high_margin_mhz", result["high_margin"] * 1e-6),
-        (f"{name}.rail_shift_mhz", result["rail_shift"] * 1e-6),
     ]
     return lines
 
@@ -468,7 +569,9 @@ REPORT_COLUMNS = (
     ("Swing, Q -20 % (Vpp)", lambda result: min(result["codes"][code]["swing_derated_vpp"] for code in CODES)),
     ("Stress (V)", lambda result: max(result["codes"][code]["stress"] for code in CODES)),
     ("Coverage margin (MHz)", lambda result: min(result["low_margin"], result["high_margin"]) * 1e-6),
-    ("Twice the rail shift (MHz)", lambda result: RAIL_MARGIN * result["rail_shift"] * 1e-6),
+    ("Line L all on (pH)", lambda result: result["codes"]["all_on"]["line_inductance"] * 1e12),
+    ("Rails and line loss all on (uS)", lambda result: (result["codes"]["all_on"]["line_conductance"]
+                                                        + result["codes"]["all_on"]["rails_conductance"]) * 1e6),
     ("L(1 MHz) all on (dBc/Hz)", lambda result: result["codes"]["all_on"]["pn_dbc"]),
 )
 
@@ -501,14 +604,18 @@ def unit_frequency(path: Path = UNITS_FILE) -> float:
 
 
 def core_of(core_file: Path, wiring_ff: float | None = None) -> dict:
-    """The design file's core, with its wiring replaced by WIRING_FF when given. The schematic basis
-    has no wiring, so its comparison with a simulation of the schematic sets it to zero."""
+    """The design file's core with the drawn cells' figures, or with WIRING_FF in place of their sum when
+    given. The schematic has no wiring, so its comparison with a simulation of the schematic sets it to
+    zero, and then the line and the tank's rails count neither."""
     core = load_core(core_file)
     if wiring_ff is not None:
         if isinstance(wiring_ff, bool) or not isinstance(wiring_ff, (int, float)) or not math.isfinite(wiring_ff) \
                 or wiring_ff < 0:
             raise InputError(f"the wiring must be a capacitance of zero or more, not {wiring_ff!r} fF")
-        core["wiring"]["differential_ff"] = float(wiring_ff)
+        core["drawn"] = {"differential_ff": float(wiring_ff), "conductance_us": 0.0,
+                         "cells": {cell: {"differential_ff": 0.0} for cell in DRAWN_CELLS}}
+        core["line"] = {**core["line"], "drawn": True}
+        core["schematic"] = True
     return core
 
 
@@ -561,8 +668,7 @@ def window(names, core_file: Path, units_file: Path, tank_file: Path, tables: Pa
             table = load_table(DEVICE, name, tables) if tables else load_table(DEVICE, name)
             result = evaluate(core, units, table, corner, geometry, design["frequency"],
                               joint_at(joints, name, joints_file), frequency)
-            needed = RAIL_MARGIN * result["rail_shift"]
-            worst = min(worst, result["low_margin"] - needed, result["high_margin"] - needed)
+            worst = min(worst, result["low_margin"] - COVERAGE_MARGIN_HZ, result["high_margin"] - COVERAGE_MARGIN_HZ)
         found.append((diameter, 2 * spiral_figures(geometry, design["frequency"], 27)["l_nh"], worst))
     return found
 

@@ -7,6 +7,7 @@ import pytest
 import yaml
 
 from rosctank import core
+from rosctank.drawn import CELLS as DRAWN_CELLS
 from rosctank.errors import InputError
 from rosctank.inductor import spiral
 
@@ -96,17 +97,63 @@ def test_bank_counts_of_both_codes(design):
         core.bank_counts(design, "mid")
 
 
+def drawn_cells(**differential):
+    cells = {cell: {"differential_ff": differential.get(cell, 0.0)} for cell in DRAWN_CELLS}
+    return {"cells": cells, "differential_ff": sum(differential.values()), "conductance_us": 0.0}
+
+
 def test_tank_load_by_hand(design, units):
     design["buffer"] = {"input_ff": 10.0, "input_us": 5.0}
-    design["wiring"]["differential_ff"] = 30.0
+    design["drawn"] = drawn_cells(tank=10.0, msb_bank=8.0, lsb_bank=6.0, fine_bank=4.0, gm_cell=2.0)
+    design["drawn"]["conductance_us"] = 3.0
     point = {"pair_capacitance": 130e-15, "gds": 2e-3}
     load = core.tank_load(design, units, point, "all_on", 7e-15)
     banks = 31 * 15.0 + 6.0 + 31 * 1.4 + 1.0 + 256 * 0.33
     assert load["banks_capacitance"] == pytest.approx(banks * 1e-15)
     assert load["capacitance"] == pytest.approx((130 + banks + 10.0 / 2 + 7 / 2 + 30.0) * 1e-15)
     assert load["on_conductance"] == pytest.approx((31 + 31) * 1e-6)
-    assert load["off_conductance"] == pytest.approx((1 + 1 + 256) * 1e-6 + 2.5e-6)
+    assert load["off_conductance"] == pytest.approx((1 + 1 + 256) * 1e-6 + 2.5e-6 + 3e-6)
     assert load["pair_conductance"] == pytest.approx(1e-3)
+
+    # each bank spread along its section with its excess, the fine bank and the pair at their ends
+    sections = {section["cell"]: found for section, found in zip(design["line"]["sections"], load["line_sections"])}
+    msb_length = next(section["length_um"] for section in design["line"]["sections"] if section["cell"] == "msb_bank")
+    assert sections["msb_bank"].spread_ff_per_um * msb_length == pytest.approx(31 * 15.0 + 6.0 + 8.0)
+    assert sections["msb_bank"].far_ff == 0.0
+    assert sections["fine_bank"].far_ff == pytest.approx(256 * 0.33 + 4.0)
+    assert sections["gm_cell"].far_ff == pytest.approx(130 + 2.0)
+
+
+def test_line_capacitance_counts_once(design, units):
+    # a line that no drawn cell holds yet adds its own capacitance, spread along it
+    design["drawn"] = drawn_cells()
+    point = {"pair_capacitance": 130e-15, "gds": 2e-3}
+    held = core.tank_load(design, units, point, "all_off", 0.0)
+    design["line"]["drawn"] = False
+    added = core.tank_load(design, units, point, "all_off", 0.0)
+    own = core.line_capacitance(design)
+    assert added["capacitance"] - held["capacitance"] == pytest.approx(own)
+    spread = sum(section.spread_ff_per_um * section.length_um for section in added["line_sections"])
+    assert spread - sum(section.spread_ff_per_um * section.length_um for section in held["line_sections"]) \
+        == pytest.approx(own * 1e15)
+
+
+def test_line_effects_by_hand(design, units):
+    # every capacitance at the far end: the whole line's inductance, and R w^2 C^2 of line and rails
+    design["drawn"] = drawn_cells()
+    design["line"]["sections"] = [{"cell": "msb_bank", "length_um": 100.0}, {"cell": "lsb_bank", "length_um": 100.0},
+                                  {"cell": "fine_bank", "length_um": 100.0}, {"cell": "gm_cell", "length_um": 100.0}]
+    load = {"capacitance": 500e-15, "line_sections": [core.rails_line.Section(100.0), core.rails_line.Section(100.0),
+                                                       core.rails_line.Section(100.0), core.rails_line.Section(100.0, 500.0)]}
+    found = core.line_effects(design, load, 5e9, 27.0)
+    pair = core.line_pair(design)
+    inductance = core.rails_line.inductance_per_um(pair, 400.0) * 400.0
+    assert found["effective_inductance"] == pytest.approx(inductance)
+    omega = 2 * math.pi * 5e9
+    resistance = core.rails_line.resistance_per_um(pair, 5e9, 27.0) * 400.0
+    assert found["line_conductance"] == pytest.approx(resistance * (omega * 500e-15) ** 2)
+    rails = core.rails_line.resistance_per_um(core.tank_rails(design), 5e9, 27.0) * design["wiring"]["rail_length_um"]
+    assert found["rails_conductance"] == pytest.approx(rails * (omega * 500e-15) ** 2)
 
 
 def switching(current):
@@ -169,20 +216,24 @@ def test_large_signal_peak_without_start_or_limit():
 @pytest.mark.parametrize("wiring, message", [(-1.0, "zero or more"), (math.nan, "zero or more"),
                                              (True, "zero or more")])
 def test_wiring_override(wiring, message):
-    assert core.core_of(core.CORE_FILE)["wiring"]["differential_ff"] == 30.0
-    assert core.core_of(core.CORE_FILE, 0.0)["wiring"]["differential_ff"] == 0.0
+    drawn = core.core_of(core.CORE_FILE)
+    assert drawn["drawn"]["differential_ff"] == pytest.approx(sum(
+        entry["differential_ff"] for entry in drawn["drawn"]["cells"].values()))
+    assert not drawn.get("schematic")
+    schematic = core.core_of(core.CORE_FILE, 0.0)
+    assert schematic["drawn"]["differential_ff"] == 0.0 and schematic["schematic"]
     with pytest.raises(InputError, match=message):
         core.core_of(core.CORE_FILE, wiring)
 
 
-def result(current=1.5e-3, headroom=0.1, on=None, off=None, low=100e6, high=100e6, shift=20e6):
+def result(current=1.5e-3, headroom=0.1, on=None, off=None, low=100e6, high=100e6):
     # the tail's current and the regulator's own come to the supply current checked here
     codes = {}
     for code, given in (("all_on", on or {}), ("all_off", off or {})):
         codes[code] = {"swing_vpp": 0.9, "swing_derated_vpp": 0.8, "startup_derated": 3.0, "stress": 1.4, **given}
     return {"point": {"current": current - 0.2e-3, "supply_current": current, "tail_headroom": headroom},
             "codes": codes,
-            "low_margin": low, "high_margin": high, "rail_shift": shift}
+            "low_margin": low, "high_margin": high}
 
 
 def test_margins_held():
@@ -229,11 +280,11 @@ def test_derated_startup_at_slow(on, off):
     assert len(found) == 1 and "start-up margin 1.9999" in found[0]
 
 
-@pytest.mark.parametrize("low, high, side", [(39.99e6, 100e6, "low"), (100e6, 39.99e6, "high")])
-def test_coverage_needs_twice_the_rail_shift(low, high, side):
-    assert core.problems_of("typ", result(low=40e6, high=40e6)) == []
+@pytest.mark.parametrize("low, high, side", [(49.99e6, 100e6, "low"), (100e6, 49.99e6, "high")])
+def test_coverage_needs_50_mhz_at_each_end(low, high, side):
+    assert core.problems_of("typ", result(low=50e6, high=50e6)) == []
     found = core.problems_of("typ", result(low=low, high=high))
-    assert len(found) == 1 and f"{side} coverage margin 39.99 MHz" in found[0]
+    assert len(found) == 1 and f"{side} coverage margin 49.99 MHz" in found[0] and "under 50 MHz" in found[0]
 
 
 JOINT = {"loads": [1.0e-3, 2.5e-3], "volts": [1.02, 0.98], "own_current": 0.2e-3}
@@ -347,3 +398,52 @@ def test_pair_capacitance_against_an_ac_drive(tmp_path):
     assert core.pair_capacitance(device, 64.0) * 1e15 == pytest.approx(measured["c_ff"][0], rel=0.02, abs=0)
     gain = 64.0 * (device["gds_s_per_um"] - device["gm_s_per_um"]) / 2
     assert gain * 1e3 == pytest.approx(measured["g_ms"][0], rel=0.02, abs=0)
+
+
+def line_entry(**changes):
+    entry = {"arrangement": "stacked", "width_um": 10.0, "drawn": True,
+             "sections": [{"cell": "msb_bank", "length_um": 300.0}, {"cell": "lsb_bank", "length_um": 200.0},
+                          {"cell": "fine_bank", "length_um": 10.0}, {"cell": "gm_cell", "length_um": 10.0}]}
+    entry.update(changes)
+    return entry
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"arrangement": "coaxial"}, "neither stacked nor side_by_side"),
+    ({"arrangement": "side_by_side"}, "line.gap_um is not a number"),
+    ({"width_um": 0.0}, "line.width_um must be positive"),
+    ({"drawn": "yes"}, "line.drawn"),
+    ({"sections": []}, "must list the cells"),
+    ({"sections": [{"cell": "tank", "length_um": 10.0}]}, "names no cell on the line"),
+    ({"sections": [{"cell": "msb_bank", "length_um": 10.0}, {"cell": "msb_bank", "length_um": 10.0},
+                   {"cell": "fine_bank", "length_um": 10.0}, {"cell": "gm_cell", "length_um": 10.0}]},
+     "must name each of"),
+    ({"sections": [{"cell": "msb_bank", "length_um": -1.0}]}, "length_um must be positive"),
+])
+def test_garbled_line_fails(changes, message):
+    with pytest.raises(InputError, match=message):
+        core.load_line(line_entry(**changes), core.CORE_FILE)
+
+
+def test_side_by_side_line_takes_its_gap():
+    found = core.load_line(line_entry(arrangement="side_by_side", gap_um=2.0), core.CORE_FILE)
+    assert found["gap_um"] == 2.0 and core.load_line(line_entry(), core.CORE_FILE)["gap_um"] is None
+
+
+def test_missing_drawn_figures_fail(tmp_path):
+    with pytest.raises(InputError):
+        core.load_core(core.CORE_FILE, tmp_path / "absent.yaml")
+
+
+def test_evaluate_spreads_the_line_both_ways(design, units):
+    geometry = spiral(6.0, 2.1, 100.0, 2)
+    corner = {"vdd": 1.2, "temp": 27}
+    found = core.evaluate(design, units, SquareLaw(), corner, geometry, 4.9e9, JOINT, UNIT_FREQUENCY)
+    for code in core.CODES:
+        figures = found["codes"][code]
+        assert figures["line_inductance"] > 0 and figures["line_conductance"] > 0 and figures["rails_conductance"] > 0
+        assert figures["f0_short"] > figures["f0"] > figures["f0_long"]
+    schematic = core.evaluate({**design, "schematic": True}, units, SquareLaw(), corner, geometry, 4.9e9, JOINT,
+                              UNIT_FREQUENCY)
+    assert schematic["codes"]["all_on"]["line_inductance"] == 0.0
+    assert schematic["codes"]["all_on"]["f0"] > found["codes"]["all_on"]["f0"]
