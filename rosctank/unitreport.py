@@ -16,7 +16,7 @@ NUMBERS = ("c_on_ff", "c_off_ff", "step_ff", "step_mhz", "g_on_us", "g_off_us",
            "vstress_on_v", "vstress_off_v")
 
 
-def read_runs(folder: Path, points: tuple) -> dict:
+def read_runs(folder: Path, points: tuple, cells: tuple = CELLS) -> dict:
     folder = Path(folder)
     if not folder.is_dir():
         raise InputError(f"run folder {folder} is missing")
@@ -26,6 +26,8 @@ def read_runs(folder: Path, points: tuple) -> dict:
             record = json.loads(path.read_text())
         except json.JSONDecodeError as error:
             raise InputError(f"{path} does not parse: {error}") from error
+        if not isinstance(record, dict) or not isinstance(record.get("figures", {}), dict):
+            raise InputError(f"{path} holds no record of a unit bench")
         key = (record.get("cell"), record.get("corner"))
         if record.get("seed") not in (None, ""):
             raise InputError(f"{path} is a mismatch sample, not a nominal run")
@@ -37,7 +39,7 @@ def read_runs(folder: Path, points: tuple) -> dict:
             if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise InputError(f"{path} has no figure {name}")
         runs[key] = figures
-    for cell in CELLS:
+    for cell in cells:
         for point in points:
             if (cell, point) not in runs:
                 raise InputError(f"{folder} has no run of {cell} at {point}")

@@ -51,6 +51,23 @@ def test_garbled_record_fails(tmp_path):
         unitreport.read_runs(tmp_path, unitreport.CORNERS)
 
 
+@pytest.mark.parametrize("text", ["[]", "3.0", '{"cell": "msb_unit", "corner": "typ", "figures": "none"}'])
+def test_record_that_is_no_table_fails(tmp_path, text):
+    full_set(tmp_path, unitreport.CORNERS)
+    (tmp_path / "msb_unit" / "typ" / "figures.json").write_text(text)
+    with pytest.raises(InputError, match="holds no record of a unit bench"):
+        unitreport.read_runs(tmp_path, unitreport.CORNERS)
+
+
+def test_runs_of_one_cell(tmp_path):
+    for point in unitreport.CORNERS:
+        write_run(tmp_path, "msb_unit", point, figures(9.3))
+    runs = unitreport.read_runs(tmp_path, unitreport.CORNERS, ("msb_unit",))
+    assert sorted(runs) == sorted(("msb_unit", point) for point in unitreport.CORNERS)
+    with pytest.raises(InputError, match="no run of lsb_unit at typ"):
+        unitreport.read_runs(tmp_path, unitreport.CORNERS)
+
+
 def test_record_without_a_figure_fails(tmp_path):
     full_set(tmp_path, unitreport.CORNERS)
     values = figures()
