@@ -168,7 +168,9 @@ def test_command_writes_the_cell(tmp_path, capsys):
 
 
 def test_every_trial_file_applies():
-    trials = sorted((regulator.ROOT / "design" / "trials").glob("*.yaml"))
+    # The msb_unit trials are copies of design/units.yaml, read by the unit tools (tests/test_msb_trials.py).
+    trials = sorted(path for path in (regulator.ROOT / "design" / "trials").glob("*.yaml")
+                    if not path.name.startswith("msb_unit_"))
     assert trials
     for path in trials:
         settings = regulator.trial_settings(path)
