@@ -10,7 +10,7 @@ CROSSINGS := slow_cold fast_hot_low slow_mos_fast_passives fast_mos_slow_passive
 SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 
-.PHONY: all setup build drawn netlists layouts tank rail gmid gmid-check core buffer buffer-extracted regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 gm regulator-extracted banks signoff units crossings units-report test lock clean
+.PHONY: all setup build drawn study netlists layouts tank rail gmid gmid-check core buffer buffer-extracted regulator regulator-report osc osc-mid tune tune-mid fine fine-samples fine-attempt2 gm regulator-extracted banks signoff units crossings units-report test lock clean
 
 all: setup signoff units
 
@@ -241,6 +241,10 @@ drawn: build
 	$(PYTHON) -m rosctank.drawn --netlists build/extracted --tank build/extracted_own/tank.spice \
 	    --out build/drawn_figures.yaml
 	diff -u design/drawn_figures.yaml build/drawn_figures.yaml
+
+# window study of the floorplan, the MSB unit and the tank by the hand equations (doc/core.rst)
+study: gmid
+	$(PYTHON) -m rosctank.study -j 2
 
 # rail loop inductance and the frequency shift that it implies
 rail: build/gds/tank.gds rosctank/railinductance.py

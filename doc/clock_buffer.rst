@@ -80,7 +80,7 @@ only the charge of the input capacitors.
    * - stage 3, drives CK
      - 5
      - 10
-     - 7 and 8
+     - 4 and 8
    * - bias diode
      -
      - 1
@@ -193,52 +193,52 @@ commit's design file. Every case toggles at every corner and crossing.
      - vstress_v
    * - typ
      - -0.017 (0.120)
-     - 1.227 (1.080)
-     - 1011
+     - 1.212 (1.080)
+     - 1009
      - 1157
      - 19.5
      - 297
-     - 2e-5
-     - 1.35
+     - 6e-5
+     - 1.30
    * - slow
-     - -0.002 (0.108)
-     - 1.096 (0.972)
-     - 791
+     - -0.001 (0.108)
+     - 1.086 (0.972)
+     - 787
      - 777
      - 17.4
      - 247
-     - 6e-5
-     - 1.21
+     - 2e-4
+     - 1.19
    * - fast
-     - -0.020 (0.132)
-     - 1.341 (1.188)
-     - 1297
+     - -0.019 (0.132)
+     - 1.319 (1.188)
+     - 1305
      - 1694
      - 21.9
      - 336
      - 6e-5
-     - 1.47
+     - 1.45
    * - slow_cold
      - -0.016 (0.108)
-     - 1.118 (0.972)
-     - 782
+     - 1.109 (0.972)
+     - 774
      - 678
      - 18.3
-     - 270
-     - 2e-4
-     - 1.28
+     - 271
+     - 2e-3
+     - 1.29
    * - fast_hot_low
-     - -0.006 (0.108)
-     - 1.088 (0.972)
-     - 1031
+     - -0.005 (0.108)
+     - 1.071 (0.972)
+     - 1038
      - 1210
      - 19.3
      - 276
      - 2e-5
-     - 1.19
+     - 1.16
    * - slow_mos_fast_passives
-     - 0.005 (0.108)
-     - 1.093 (0.972)
+     - 0.008 (0.108)
+     - 1.082 (0.972)
      - 817
      - 872
      - 17.5
@@ -247,21 +247,21 @@ commit's design file. Every case toggles at every corner and crossing.
      - 1.21
    * - fast_mos_slow_passives
      - -0.026 (0.132)
-     - 1.347 (1.188)
-     - 1215
+     - 1.328 (1.188)
+     - 1217
      - 1483
      - 21.6
      - 333
-     - 2e-4
-     - 1.50
+     - 6e-4
+     - 1.48
 
 The worst crossings come from the cases at 0.15 V and 5.6 GHz. The smallest
-margin is 103 mV on the 10 % crossing at slow_mos_fast_passives. The figures
+margin is 99 mV on the 90 % crossing at fast_hot_low. The figures
 are per side. The two buffers together load the tank with 8.7 to 11 fF of
 differential capacitance, and their input conductance of 247 to 336 uS on
 each side is a parallel resistance of 6.0 to 8.1 kOhm across the tank, which
-the hand equations charge against Rp (doc/core.rst). The runs took 0.24 to
-0.42 ms of CPU for each timepoint.
+the hand equations charge against Rp (doc/core.rst). The runs took 0.27 to
+0.34 ms of CPU for each timepoint.
 
 The chain of 2/4, 2/4, 3/6 and 4/8 um stages that came before gave 12.9 to
 15.7 fF and 179 to 239 uS over the same points, with a smallest margin of
@@ -318,11 +318,17 @@ capacitors added. Each gives the worst of the eight cases.
      - 3 fF
      - 0.167 and 0.964, no toggle
      - 0.058 and 1.066
+   * - 3/6, 3/6, 4/8, 5/10 um, last NMOS coupled by 4 um
+     - 3 fF
+     - 0.084 and 1.020
+     - 0.018 and 1.084
 
 The wider chain draws about 30 % more VDDB current (777 against 584 uA at
 rest at slow) and loads the tank with about 40 % more input conductance.
 A narrow first stage in front of the wider ones keeps the input at 15 fF and
-140 uS but misses at slow with 3 fF a node, so it was not taken.
+140 uS but misses at slow with 3 fF a node, so it was not taken. The last
+row is the chain as committed, whose last NMOS gate is coupled by a 4 um
+square (Start-up kick below).
 
 Options tried
 -------------
@@ -395,8 +401,7 @@ capacitors beside its inverter with their bottom plates joined on the
 driving node, so that the gate and drain nodes keep short wiring. The bias
 networks lie above and below the chain. signoff's drc, lvs and pex pass
 (``signoff run signoff/dco.toml --only drc,lvs,pex``), with 47 devices
-matched, 194.2 fF of wiring in the extraction and an area of 4,829.9 um2
-(78.81 by 61.285 um).
+matched, 193.3 fF of wiring in the extraction and an area of 4,755.4 um2.
 
 .. list-table:: Extracted capacitance of the signal nodes to VSS and VDDB (fF)
    :header-rows: 1
@@ -405,19 +410,20 @@ matched, 194.2 fF of wiring in the extraction and an area of 4,829.9 um2
      - To VSS and VDDB
      - To every other net
    * - GN0, GN1, GN2, GN3
-     - 1.85, 1.81, 1.66, 2.00
-     - 3.34, 3.34, 3.19, 3.85
+     - 1.84, 1.79, 1.69, 1.84
+     - 3.35, 3.36, 3.21, 3.19
    * - GP0, GP1, GP2, GP3
-     - 2.22, 2.16, 2.30, 2.62
-     - 3.92, 3.93, 4.11, 4.74
+     - 2.22, 2.16, 2.30, 2.71
+     - 3.92, 3.93, 4.11, 4.64
    * - D0, D1, D2
-     - 3.70, 3.70, 4.73
-     - 5.74, 5.75, 7.07
+     - 3.71, 3.80, 4.62
+     - 5.76, 5.81, 6.65
    * - CK
      - 2.81
      - 3.19
 
-The inner outputs carry most, from the Metal5 bottom plates of the next
+The table sums the capacitors of signoff's pex netlist that join each node
+to VSS and VDDB, and to every net. The inner outputs carry most, from the Metal5 bottom plates of the next
 coupling pair and the sidewall capacitance between each inverter's drain
 and source strips. Each gate also couples to its own driving node by 0.6 to
 0.9 fF, which adds to its coupling capacitor.
@@ -433,8 +439,8 @@ from those runs.
 .. include:: clock_buffer_extracted.rst
 
 The extracted cell toggles in every case at every point. Its smallest
-margin, 68 mV under the 10 % crossing at slow, is 42 mV less than the
-schematic's, and its input capacitance is 2.4 to 3.3 fF larger. The input
+margin, 57 mV under the 10 % crossing at slow, is 52 mV less than the
+schematic's, and its input capacitance is 2.4 to 3.4 fF larger. The input
 conductance is 6 to 9 % lower. ``signoff sim signoff/dco.toml buffer -j 2``
 gave the same figures at typ, slow and fast as the table, and met both rows.
 
@@ -452,28 +458,48 @@ and toggle as well.
      - gin_us
      - vstress_v
    * - fast_hot_low
-     - 0.003 (0.108)
-     - 1.075 (0.972)
+     - 0.004 (0.108)
+     - 1.061 (0.972)
      - 22.2
      - 258
-     - 1.18
+     - 1.14
    * - slow_mos_fast_passives
-     - 0.048 (0.108)
-     - 1.056 (0.972)
-     - 20.7
+     - 0.062 (0.108)
+     - 1.043 (0.972)
+     - 20.8
      - 230
-     - 1.20
+     - 1.21
    * - fast_mos_slow_passives
      - -0.017 (0.132)
-     - 1.333 (1.188)
+     - 1.319 (1.188)
      - 24.1
      - 312
-     - 1.48
+     - 1.44
 
 The hand equations of the core still charge each tank node with the
 schematic's worst input, 21.9 fF and 336 uS, because the dco_core schematic
 holds the schematic buffer. The extracted buffer's worst is 24.3 fF and
 316 uS.
+
+Start-up kick
+-------------
+
+While the joint rises after EN, the tank nodes move by most of a volt in
+common mode, and the AC-coupled chain sits at its rails before the
+oscillation reaches it. The last stage's NMOS gate bias loop charges the
+gate while D2 is low, and the first full swing of D2 then couples onto the
+charged gate. In the core's osc bench at fast (seed of spec.yaml) the gate
+of ``xbuffer_n.xmn3`` reached 1.662 V about 20 ns after EN with its drain
+low, over the 1.65 V limit, when its coupling capacitor was a 7 um square.
+Runs of ``python3 -m rosctank.oscbench --corner fast -j 2`` on the
+schematic with that stage's sizes changed read 1.679 V with the earlier
+4/8 um stage and its 6 um coupling, 1.634 V with a 5 um coupling and
+1.565 V with a 4 um coupling. The 4 um square, about 0.7 of D2 on the gate,
+is committed. It leaves the toggle figures above within 10 mV of the 7 um
+square's on the schematic. With it the osc bench read 1.614 V at the
+fast_mos_slow_passives crossing, 1.520 V at slow_cold and 1.491 V at typ,
+all under the limit, and the plan's 80 mV margin is still missed at the
+crossing (``miss:buffer_startup_stress``).
 
 What was not run
 ----------------

@@ -469,6 +469,63 @@ tank and a short side-by-side line) has not been run. The tail keeps
 joint sags to 1.00 V at the tail's 1.68 mA, 106 mV at slow_cold, and 58 mV
 at the slow_mos_fast_passives crossing.
 
+Window study
+------------
+
+``python3 -m rosctank.study -j 4`` scans, by the hand equations on the
+drawn basis, the floorplan, the MSB unit and the tank together, and writes
+the tables below. For each combination it finds the spirals' diameter at
+which the low and the high coverage margins meet, which is the best worst
+margin over the seven points, and then works the swing and the start-up
+margin at slow and slow_cold at that diameter.
+
+.. list-table:: What the study scans
+   :header-rows: 1
+
+   * - Choice
+     - Values
+   * - floorplan
+     - the drawn one, and the banks folded into 2, 3 or 4 rows on each side
+       of a side-by-side TopMetal2 pair of 10 um at a 2 um gap or 30 um at
+       a 3 um gap (both near 60 Ohm, doc/line.rst)
+   * - MSB unit
+     - the committed unit and the four trial units of the units report
+       (MSB unit sizes for the window study), each measured on its
+       extraction
+   * - tank
+     - one or two turns of 10, 14 or 18 um track at the design file's
+       space, any diameter from the PCell's smallest to 500 um
+
+A folded bank runs 1/rows of its drawn length along the line, followed by
+10 um links to the fine bank and the gm cell. Its drawn excess over its
+units keeps the plates, pads and crossings and loses the stacked rails'
+own capacitance (0.20 fF/um), and the folded line adds its own (0.14 fF/um
+for either pair). The tank's own rails and extraction stay as drawn. These
+are estimates of cells not drawn yet, and the next issue draws them.
+
+.. include:: core_study.rst
+
+The widest coverage comes with the 6 um switch (up to 122 MHz over the
+50 MHz that each end needs), but only with swings at slow far under the
+specification's 0.6 Vpp. The switch's on-state loss at f0 costs more swing
+than the capacitance it saves buys back. Ranked by coverage first and then
+by swing and start-up at slow, the kept point is the committed MSB unit
+with the banks folded into 4 rows on each side of the 30/3 um pair
+(167 um of line) and one-turn spirals of 18 um track near 301 um
+(1.50 nH for the pair). It holds 21 MHz over the 50 MHz margin at every
+point, a swing at slow of 0.713 Vpp, 0.575 Vpp with Q 20 % low, and a
+start-up margin of 1.30 with Q 20 % low.
+
+The swing with Q derated misses the plan's 0.66 Vpp by 85 mV and the
+start-up margin misses the plan's 2 by 0.70, so swing and start-up at slow
+bind once coverage holds. The line's and the rails' loss and the MSB
+switch's on-state loss set them, so a lower-loss MSB unit (a wider switch
+with a smaller off-state capacitance per um, or a cap_cmim that lets the
+switch grow) and the tank's own rails (a side-by-side feed of lower
+resistance) are the changes that would lift them. The kept point is not
+written into the design files in this commit. ``miss:core_coverage_drawn``,
+``miss:core_swing_slow`` and ``miss:core_startup_slow`` stay until it is.
+
 Figures
 -------
 

@@ -256,12 +256,12 @@ keeps it open. Rows 1 to 11 follow the numbering of the review of the plan.
        with its own cap_cmim and bias, so both devices of a stage conduct
        at ss and 1.08 V.
      - ``make buffer`` toggles it from 0.15 V a side at 4.3 and 5.6 GHz at
-       the three corners and the four crossings in CI, with 103 mV of
+       the three corners and the four crossings in CI, with 99 mV of
        margin at worst. The chain was widened after a narrower one stopped
        toggling at slow with 2 fF on each node. signoff's row
        buffer_toggle holds the drawn cell's extraction at typ, slow and
        fast, and ``make buffer-extracted`` runs it at slow_cold, where the
-       least margin is 68 mV at slow (doc/clock_buffer.rst).
+       least margin is 57 mV at slow (doc/clock_buffer.rst).
    * - D8
      - A transient of tens of ns holds no 1 MHz flicker, and the tail's
        1/f noise alone would leave the pn figure about 4.7 dB low.

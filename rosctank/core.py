@@ -415,9 +415,9 @@ def oscillator(point: dict, load: dict, inductance: float, series_resistance: fl
 
 
 def evaluate(core: dict, units: dict, table, corner: dict, geometry, design_frequency: float,
-             joint: dict, unit_frequency: float) -> dict:
+             joint: dict, unit_frequency: float, coverage_only: bool = False) -> dict:
     """The joint is the regulator's at the core's own current. The stress takes the joint's greatest
-    voltage over the regulator's loads."""
+    voltage over the regulator's loads. COVERAGE_ONLY leaves out the oscillator, for scans of the window."""
     high = max(joint["volts"])
     temperature = corner["temp"]
     model = spiral_figures(geometry, design_frequency, temperature)
@@ -460,29 +460,33 @@ def evaluate(core: dict, units: dict, table, corner: dict, geometry, design_freq
         effective = line["effective_inductance"]
         load["off_conductance"] += line["line_conductance"] + line["rails_conductance"]
 
-        settings = (corner["vdd"], high, response, unit_frequency)
         total = inductance + rails + effective
-        nominal = oscillator(point, load, total, series, *settings)
-        derated = oscillator(point, load, total, series / Q_DERATING, *settings)
-        short = oscillator(point, load, inductance * (1 - INDUCTANCE_SPREAD) + rails + effective * (1 - LINE_SPREAD),
-                           series, *settings)
-        long = oscillator(point, load, inductance * (1 + INDUCTANCE_SPREAD) + rails + effective * (1 + LINE_SPREAD),
-                          series, *settings)
-        # a tank that does not start has no swing, and its phase noise no meaning
-        power = nominal["peak"] ** 2 / (2 * nominal["rp_large"])
+        short = inductance * (1 - INDUCTANCE_SPREAD) + rails + effective * (1 - LINE_SPREAD)
+        long = inductance * (1 + INDUCTANCE_SPREAD) + rails + effective * (1 + LINE_SPREAD)
         codes[code] = {
-            **nominal,
+            "f0": resonance_frequency(total, load["capacitance"]),
             "capacitance": load["capacitance"],
-            "startup_derated": derated["startup"],
-            "swing_derated_vpp": derated["swing_vpp"],
-            "f0_short": short["f0"],
-            "f0_long": long["f0"],
+            "f0_short": resonance_frequency(short, load["capacitance"]),
+            "f0_long": resonance_frequency(long, load["capacitance"]),
             "line_inductance": effective,
             "line_conductance": line["line_conductance"],
             "rails_conductance": line["rails_conductance"],
+        }
+        if coverage_only:
+            continue
+
+        settings = (corner["vdd"], high, response, unit_frequency)
+        nominal = oscillator(point, load, total, series, *settings)
+        derated = oscillator(point, load, total, series / Q_DERATING, *settings)
+        # a tank that does not start has no swing, and its phase noise no meaning
+        power = nominal["peak"] ** 2 / (2 * nominal["rp_large"])
+        codes[code].update({
+            **nominal,
+            "startup_derated": derated["startup"],
+            "swing_derated_vpp": derated["swing_vpp"],
             "pn_dbc": leeson(OFFSET_HZ, nominal["f0"], nominal["q"], power, core["noise_factor"], temperature)
             if power > 0 else math.inf,
-        }
+        })
 
     return {"point": point, "codes": codes, "inductance": inductance,
             "low_margin": BAND_HZ[0] - codes["all_on"]["f0_short"],
@@ -674,7 +678,7 @@ def window(names, core_file: Path, units_file: Path, tank_file: Path, tables: Pa
             units = load_unit_figures(units_file)[corner["cap"]]
             table = load_table(DEVICE, name, tables) if tables else load_table(DEVICE, name)
             result = evaluate(core, units, table, corner, geometry, design["frequency"],
-                              joint_at(joints, name, joints_file), frequency)
+                              joint_at(joints, name, joints_file), frequency, coverage_only=True)
             worst = min(worst, result["low_margin"] - COVERAGE_MARGIN_HZ, result["high_margin"] - COVERAGE_MARGIN_HZ)
         found.append((diameter, 2 * spiral_figures(geometry, design["frequency"], 27)["l_nh"], worst))
     return found

@@ -20,7 +20,7 @@ The centre-tap regulator stands in two rows of devices with a routing channel be
 
 The clock buffer runs left to right in signal-flow order, with IN at the left end and CK at the right end of its chain of four stages. Each stage is a column of its two coupling cap_cmim, the PMOS gate's over the NMOS gate's, with the stage's inverter just right of it and the NMOS under the PMOS. The two capacitors meet at the height of the inverter's drain bar, and their Metal5 bottom plates form one plate on the driving node, which the previous stage's drain bar reaches through one via stack. Each top plate is brought out on a TopMetal1 tab to a TopVia1 beside the bottom plate, and a via stack drops from there to the contacted end of the gate's poly bar. The NMOS gate bar lies under the NMOS and the PMOS gate bar over the PMOS, and the sources cross them on Metal1 to the VSS rail under the inverters and the VDDB rail over them. Each PMOS stands in a well of its own with one ntap1, and each NMOS has a ptap1 in the VSS rail.
 
-The bias networks lie above and below the chain, so that the gate and drain nodes keep short wiring. Over the VDDB rail stand each stage's PMOS gate resistor, with its end over the gate's landing, and its VBP filter resistor, which hangs from the VBP line on Metal3. Under the VSS rail hang the NMOS gate resistor, with its end under the gate's landing, and the output resistor, whose far end runs on Metal2 into the next stage's bottom plate. The filter capacitor sits over the coupling pair and the joint capacitor under it, each 3 um away because Metal5 sidewall capacitance would otherwise load the driving node. Their bottom plates join Metal5 bands of VDDB at the top and VSS at the bottom, and the pull-up resistors hang from a VDDB line on Metal3 at the bottom of the cell. The bias diode stands right of the last stage under its bypass capacitor, and the bias resistor stands at the right edge beyond the supply straps. With the sizes of the design file the cell is 78.81 um by 61.285 um.
+The bias networks lie above and below the chain, so that the gate and drain nodes keep short wiring. Over the VDDB rail stand each stage's PMOS gate resistor, with its end over the gate's landing, and its VBP filter resistor, which hangs from the VBP line on Metal3. Under the VSS rail hang the NMOS gate resistor, with its end under the gate's landing, and the output resistor, whose far end runs on Metal2 into the next stage's bottom plate. The filter capacitor sits over the coupling pair and the joint capacitor under it, each 3 um away because Metal5 sidewall capacitance would otherwise load the driving node. Their bottom plates join Metal5 bands of VDDB at the top and VSS at the bottom, and the pull-up resistors hang from a VDDB line on Metal3 at the bottom of the cell. The bias diode stands right of the last stage under its bypass capacitor, and the bias resistor stands at the right edge beyond the supply straps. With the sizes of the design file the cell is 78.81 um by 60.34 um.
 
 The MSB and LSB banks (`msb_bank`, `lsb_bank`) share one floorplan, drawn by `bank.py` around the unit that `units.py` draws, with its labels removed. The tank's rails run along the whole cell, P on TopMetal2 over N on TopMetal1, each 10 um wide, so that a bank can continue the tank's rails. Sixteen units stand in a row below the rails and sixteen in a mirrored row above, each with its capacitors towards the rails and 1 um between units. Bit 4 takes every other place of each row, bit 3 every fourth, and so on down to bit 0, and the place of bit 0 in the upper row holds the dummy (`python3 -m rosctank.bank map`). Each unit's N plate rises on TopMetal1 into the N rail. A TopMetal2 tooth of the P rail comes down over its P plate and reaches it through two TopVia2 cuts on a TopMetal1 pad over the plate, so that no P strip runs beside the N strip on TopMetal1. Between the units and the rails run six Metal2 tracks for HALF and BIAS0 to BIAS4, which each unit's BIAS bus reaches on Metal3. On the far side of each row run a Metal1 VSS rail, which every unit's ptap1 joins, and five Metal2 tracks for B0 to B4, which each unit's gate bar reaches on Metal3 from a drop left of its ptap1. The dummy's gate bar drops to the VSS rail on Metal1.
 
