@@ -1,17 +1,15 @@
 import argparse
 import json
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ROOT
 from .clockbuffer import CELL
 from .errors import InputError, RosctankError, exit_status
+from .views import VIEWS, broken, run_both
 from .regulatorreport import number, read_point, table
 
 POINTS = ("typ", "slow", "fast", "slow_cold")
-VIEWS = ("schematic", "extracted")
 SCHEMATIC = ROOT / "build" / "schematic" / f"{CELL}.spice"
 NETLIST = ROOT / "build" / "extracted" / f"{CELL}.spice"
 RUNS = ROOT / "build" / f"{CELL}_extracted"
@@ -33,22 +31,8 @@ FIGURES = (
 )
 
 
-def run_view(view: str, point: str, folder: Path, netlist: Path) -> dict:
-    command = [sys.executable, "-m", "rosctank.bufferbench", "--corner", point, "--dir", str(folder / view / point)]
-    if view == "extracted":
-        command += ["--netlist", str(netlist)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return {"name": f"{view} {point}", "status": result.returncode, "stderr": result.stderr.strip()}
-
-
 def run_all(folder: Path, netlist: Path, workers: int) -> list:
-    if not Path(netlist).is_file():
-        raise InputError(f"extracted netlist {netlist} is missing; run signoff extract signoff/dco.toml {CELL} first")
-    if workers < 1:
-        raise InputError(f"jobs must be at least 1, not {workers}")
-    jobs = [(view, point) for view in VIEWS for point in POINTS]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run_view(*job, folder, Path(netlist)), jobs))
+    return run_both("rosctank.bufferbench", CELL, POINTS, folder, netlist, workers)
 
 
 def with_margins(point: dict) -> dict:
@@ -137,13 +121,8 @@ def main(argv=None) -> int:
 
     try:
         folder = Path(args.runs)
-        if args.run:
-            failed = [result for result in run_all(folder, Path(args.netlist), args.jobs)
-                      if result["status"] not in (0, 1)]
-            for result in failed:
-                print(f"error: {result['name']}: {result['stderr']}", file=sys.stderr)
-            if failed:
-                return 3
+        if args.run and broken(run_all(folder, Path(args.netlist), args.jobs)):
+            return 3
         runs = read_runs(folder)
         verdict = judge(runs)
         command = "python3 -m rosctank.bufferextracted"

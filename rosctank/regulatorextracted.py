@@ -1,18 +1,16 @@
 import argparse
 import json
-import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from . import ROOT
 from .errors import InputError, RosctankError, exit_status
+from .views import VIEWS, broken, run_both
 from .regulator import CELL, REGULATOR_FILE, load_regulator
 from .regulatorbench import PHASE_MARGIN_MIN_DEG, worst
 from .regulatorreport import judge_windows, number, read_point, table
 
 CORNERS = ("typ", "slow", "fast")
-VIEWS = ("schematic", "extracted")
 NETLIST = ROOT / "build" / "signoff" / "dco" / "netlists" / f"{CELL}.spice"
 RUNS = ROOT / "build" / f"{CELL}_extracted"
 OUT = ROOT / "doc" / "tap_regulator_extracted.rst"
@@ -34,23 +32,8 @@ FIGURES = (
 )
 
 
-def run_view(view: str, corner: str, folder: Path, netlist: Path) -> dict:
-    command = [sys.executable, "-m", "rosctank.regulatorbench", "--corner", corner,
-               "--dir", str(folder / view / corner)]
-    if view == "extracted":
-        command += ["--netlist", str(netlist)]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-    return {"name": f"{view} {corner}", "status": result.returncode, "stderr": result.stderr.strip()}
-
-
 def run_all(folder: Path, netlist: Path, workers: int) -> list:
-    if not Path(netlist).is_file():
-        raise InputError(f"extracted netlist {netlist} is missing; run signoff's pex on {CELL} first")
-    if workers < 1:
-        raise InputError(f"jobs must be at least 1, not {workers}")
-    jobs = [(view, corner) for view in VIEWS for corner in CORNERS]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(lambda job: run_view(*job, folder, Path(netlist)), jobs))
+    return run_both("rosctank.regulatorbench", CELL, CORNERS, folder, netlist, workers)
 
 
 def read_runs(folder: Path) -> dict:
@@ -132,13 +115,8 @@ def main(argv=None) -> int:
 
     try:
         folder = Path(args.runs)
-        if args.run:
-            failed = [result for result in run_all(folder, Path(args.netlist), args.jobs)
-                      if result["status"] not in (0, 1)]
-            for result in failed:
-                print(f"error: {result['name']}: {result['stderr']}", file=sys.stderr)
-            if failed:
-                return 3
+        if args.run and broken(run_all(folder, Path(args.netlist), args.jobs)):
+            return 3
         runs = read_runs(folder)
         verdict = judge(runs, load_regulator(REGULATOR_FILE).get("windows"))
         command = "python3 -m rosctank.regulatorextracted"

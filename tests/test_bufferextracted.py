@@ -111,3 +111,20 @@ def test_report_is_marked_generated(runs):
 def test_missing_extraction_fails(tmp_path):
     with pytest.raises(InputError, match="run signoff extract"):
         bufferextracted.run_all(tmp_path, tmp_path / "none.spice", 1)
+
+
+def test_only_a_run_that_could_not_measure_is_broken(capsys):
+    from rosctank.views import broken
+
+    results = [{"name": "schematic typ", "status": 0, "stderr": ""},
+               {"name": "extracted slow", "status": 1, "stderr": "error: CK misses"},
+               {"name": "extracted fast", "status": 3, "stderr": "ngspice failed"}]
+    assert [result["name"] for result in broken(results)] == ["extracted fast"]
+    assert capsys.readouterr().err == "error: extracted fast: ngspice failed\n"
+
+
+def test_jobs_below_one_are_refused(tmp_path):
+    netlist = tmp_path / "clock_buffer.spice"
+    netlist.write_text("* netlist\n")
+    with pytest.raises(InputError, match="jobs must be at least 1"):
+        bufferextracted.run_all(tmp_path, netlist, 0)
