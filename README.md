@@ -70,38 +70,42 @@ was seen.
 ## CI
 
 CI runs `.ci/run`, which installs what it uses, runs `make test`, builds,
+holds the drawn cells' figures equal to their extractions (`make drawn`),
 runs the sign-off whole, runs the unit, clock buffer and regulator benches
 and prints `signoff/pending`. The sign-off runs the osc and tune benches on
-the dco_core schematic at the three corners, the fine bench's 30 mismatch
-samples on the extracted fine bank at typ, and the faults of the osc
-bench's rows and of the fine bank.
-It prints the time of each part. A fresh clone of main (fe66484) under a
+the dco_core schematic at the three corners, the clock buffer's bench on
+its extraction at the same corners, the fine bench's 30 mismatch samples on
+the extracted fine bank at typ, and the faults of the osc bench's rows and
+of the fine bank.
+It prints the time of each part. A fresh clone of main (120e459) under a
 CPU affinity of two cores, with an empty HOME and CI=true, gave these times
 on a machine whose Python packages were already installed and whose other
-cores were busy with other simulations and layout runs.
+cores were mostly idle.
 
 | part | time (s) |
 |---|---|
-| apt and pip install | 8 |
-| gm/ID tables and pytest (890 tests) | 96 |
-| build | 17 |
-| `signoff run signoff/dco.toml` | 2,220 |
+| apt and pip install | 9 |
+| gm/ID tables and pytest (1,210 tests) | 196 |
+| build | 32 |
+| drawn figures (`make drawn`) | 4 |
+| `signoff run signoff/dco.toml` | 2,637 |
 | unit benches (`make units`) | 9 |
-| clock buffer bench (`make buffer`) | 106 |
-| regulator bench (`make regulator`) | 109 |
-| whole run | 2,564 |
+| clock buffer bench (`make buffer`) | 110 |
+| regulator bench (`make regulator`) | 93 |
+| whole run | 3,090 |
 
-Within the sign-off, drc, lvs and pex took 242, 266 and 243 s side by side,
-the spec check, which runs the osc and tune benches at the three corners
-and the fine bench's 30 samples, took 814 s, and the faults took 1,406 s.
-The faults run the osc bench's rows on each of the three patched copies of
-the core's design file, the fine bench's 30 samples on the copy with the
-fine bank's MSB short, and every row once more on the unpatched copy. The
-plan's shares are 10 minutes for osc and tune, 6 minutes for the fine
-bench's samples and 15 minutes for all the faults, so the faults run about
-8 minutes over theirs. The benches' long forms, the crossings and the load
-bench run outside CI (`make osc`, `make osc-mid`, `make tune`,
-`make tune-mid`, `make fine`).
+Within the sign-off, drc, lvs and pex took 300, 507 and 482 s side by side,
+the spec check, which runs the osc and tune benches and the buffer's bench
+at the three corners and the fine bench's 30 samples, took 998 s, and the
+faults took 1,638 s. The faults run the osc bench's rows on each of the
+three patched copies of the core's design file, the fine bench's 30
+samples on the copy with the fine bank's MSB short, and every row once more
+on the unpatched copy. The plan's shares are 10 minutes for osc and tune,
+6 minutes for the fine bench's samples and 15 minutes for all the faults,
+so the faults run about 12 minutes over theirs, and the whole run leaves
+about 8 minutes of the 60. The benches' long forms, the crossings and the
+load bench run outside CI (`make osc`, `make osc-mid`, `make tune`,
+`make tune-mid`, `make fine`, `make buffer-extracted`).
 
 ## Sign-off
 
